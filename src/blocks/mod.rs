@@ -1,0 +1,3 @@
+pub mod column;
+pub mod pixel;
+pub mod ring_case;

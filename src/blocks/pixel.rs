@@ -1,0 +1,217 @@
+use serde::Deserialize;
+
+use crate::devices::pnp::Pnp;
+use crate::drawing::Drawing;
+use crate::geometry::{Nm, Point, Rect};
+use crate::netlist::{microns, Subcircuit};
+use crate::primitives::diff_pair::DiffPair;
+use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::primitives::ladder::LadderSegment;
+use crate::primitives::mirror::Mirror;
+use crate::r#abstract::{Direction, PortKind, Use};
+use crate::tech::*;
+
+pub const PORTS: [&str; 6] = ["LO", "HI", "OUT", "PH", "VDD", "VSS"];
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Size {
+    pub w: f64,
+    pub l: f64,
+}
+
+/// The pixel's description, in microns.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PixelDescription {
+    /// Where the sizes come from, recorded with the design.
+    pub sizing: String,
+    pub pair: Size,
+    pub mirror: Size,
+    /// Width and the length of each half of the ladder segment.
+    pub ladder: Size,
+    /// Extra base-well margin around the pnp, kept free of metal.
+    #[serde(default)]
+    pub light_window: f64,
+}
+
+/// Converts microns to nanometres, refusing a value off the 5 nm grid.
+pub fn nanometres(what: &str, microns: f64) -> Result<Nm, String> {
+    let value = (microns * 1000.0).round();
+    if (value - microns * 1000.0).abs() > 1e-6 || value as Nm % crate::geometry::GRID != 0 {
+        return Err(format!("{what}: {microns} um is off the 5 nm manufacturing grid"));
+    }
+    Ok(value as Nm)
+}
+
+#[derive(Clone, Debug)]
+pub struct Pixel {
+    pub pair: DiffPair,
+    pub mirror: Mirror,
+    pub ladder: LadderSegment,
+    pub pnp: Pnp,
+}
+
+impl Pixel {
+    pub fn from_description(description: &PixelDescription) -> Result<Pixel, String> {
+        let pixel = Pixel {
+            pair: DiffPair { width: nanometres("pair w", description.pair.w)?, length: nanometres("pair l", description.pair.l)? },
+            mirror: Mirror { width: nanometres("mirror w", description.mirror.w)?, length: nanometres("mirror l", description.mirror.l)? },
+            ladder: LadderSegment { width: nanometres("ladder w", description.ladder.w)?, half: nanometres("ladder l", description.ladder.l)? },
+            pnp: Pnp { window: nanometres("light_window", description.light_window)? },
+        };
+        pixel.pair.check()?;
+        pixel.mirror.check()?;
+        pixel.ladder.check()?;
+        pixel.pnp.check()?;
+        Ok(pixel)
+    }
+
+    /// The netlist half, from the description alone.
+    pub fn netlist(&self) -> Subcircuit {
+        let mut pixel = Subcircuit::new("pixel", &PORTS);
+        let pair = [("w", microns(self.pair.width)), ("l", microns(self.pair.length))];
+        let mirror = [("w", microns(self.mirror.width)), ("l", microns(self.mirror.length))];
+        let ladder = [("w", microns(self.ladder.width)), ("l", microns(self.ladder.half))];
+        pixel.add("xm1", &["mirror", "tap", "tail", "VSS"], NFET, &pair);
+        pixel.add("xm2", &["OUT", "OUT", "tail", "VSS"], NFET, &pair);
+        pixel.add("xm3", &["mirror", "mirror", "VDD", "VDD"], PFET, &mirror);
+        pixel.add("xm4", &["OUT", "mirror", "VDD", "VDD"], PFET, &mirror);
+        pixel.add("xq1", &["VSS", "PH", "tail"], PNP, &[]);
+        pixel.add("xra", &["LO", "tap", "VSS"], RESISTOR, &ladder);
+        pixel.add("xrb", &["tap", "HI", "VSS"], RESISTOR, &ladder);
+        pixel
+    }
+
+    pub fn ports() -> Vec<PortKind> {
+        let kind = |name: &str, direction, usage| PortKind { name: name.to_string(), direction, usage };
+        vec![
+            kind("LO", Direction::Inout, Use::Signal),
+            kind("HI", Direction::Inout, Use::Signal),
+            kind("OUT", Direction::Inout, Use::Signal),
+            kind("PH", Direction::Input, Use::Signal),
+            kind("VDD", Direction::Inout, Use::Power),
+            kind("VSS", Direction::Inout, Use::Ground),
+        ]
+    }
+
+    /// The drawing half. The tile is [0, width] along the column axis (x).
+    pub fn drawing(&self, name: &str) -> Drawing {
+        let mut top = Drawing::new(name);
+        let pair = self.pair.draw("pair");
+        let mirror = self.mirror.draw("mirror");
+        let strip = self.ladder.draw("ladder");
+        let pnp = self.pnp.draw("pnp");
+
+        // tile width: the wider of the pair in its thick-oxide margin and the mirror's well
+        let pair_span = pair.ring.outer.width() + 2 * HVI_ENCLOSES_DIFF.value;
+        let width = pair_span.max(mirror.well.width());
+        let centre = width / 2;
+        let pair_x = centre - (pair.ring.outer.x0 + pair.ring.outer.x1) / 2;
+        let mirror_x = centre - (mirror.well.x0 + mirror.well.x1) / 2;
+        let pair_x = crate::geometry::snap_down(pair_x);
+        let mirror_x = crate::geometry::snap_down(mirror_x);
+
+        // ladder and pnp band, below the thick oxide
+        let line = Rect::new(0, 0, width, GuardRing::width());
+        let head_floor = strip.head_metal.iter().map(|rect| rect.y0).min().unwrap();
+        let strip_y = crate::geometry::snap_up((line.y1 + MET1_SPACE.value - head_floor).max(RPM_ENCLOSES_POLY.value));
+        let strip_at = Point::new(RPM_ENCLOSES_POLY.value, strip_y);
+        top.merge(&strip.drawing, strip_at);
+        let poly = strip.poly.moved(strip_at);
+        let heads: Vec<Rect> = strip.head_metal.iter().map(|rect| rect.moved(strip_at)).collect();
+
+        let tail_x = pair_x + pair.row.columns[1].centre().x;
+        let pnp_hole_offset = PTAP_TO_NWELL.value;
+        let well = pnp.well;
+        let pnp_ring_local = well.grow(pnp_hole_offset + GuardRing::width());
+        let pnp_at = Point::new(crate::geometry::snap_down(tail_x - pnp.emitter.centre().x), -pnp_ring_local.y0);
+        top.merge(&pnp.drawing, pnp_at);
+        let pnp_ring = GuardRing { kind: RingKind::P, hole: well.grow(pnp_hole_offset).moved(pnp_at), gap: false }.draw("pnp_ring");
+        top.merge(&pnp_ring.drawing, Point::new(0, 0));
+        let well = well.moved(pnp_at);
+
+        // pair above the band
+        let low_y = (well.y1 + MV_DIFF_TO_LVNWELL.value).max(well.y1 + HVI_TO_LVNWELL.value + HVI_ENCLOSES_DIFF.value)
+            .max(poly.y1 + POLY_RESISTOR_TO_DIFF.value)
+            .max(pnp_ring.outer.y1 + DIFFTAP_SPACE.value);
+        let pair_at = Point::new(pair_x, crate::geometry::snap_up(low_y - pair.ring.outer.y0));
+        top.merge(&pair.drawing, pair_at);
+        let pair_ring = pair.ring.outer.moved(pair_at);
+        let pair_columns: Vec<Rect> = pair.row.columns.iter().map(|rect| rect.moved(pair_at)).collect();
+        let pair_heads: Vec<Rect> = pair.row.heads.iter().map(|rect| rect.moved(pair_at)).collect();
+
+        // mirror above the pair
+        let mirror_y = pair_ring.y1 + MV_NWELL_DIFF_TO_PTAP.value - mirror.ring.outer.y0;
+        let mirror_at = Point::new(mirror_x, crate::geometry::snap_up(mirror_y));
+        top.merge(&mirror.drawing, mirror_at);
+        let mirror_well = mirror.well.moved(mirror_at);
+        let mirror_columns: Vec<Rect> = mirror.row.columns.iter().map(|rect| rect.moved(mirror_at)).collect();
+        let mirror_bar = mirror.row.heads[0].moved(mirror_at);
+        let mirror_ring = mirror.ring.outer.moved(mirror_at);
+
+        top.add(Layer::Hvi, Rect::new(0, pair_ring.y0 - HVI_ENCLOSES_DIFF.value, width, mirror_well.y1));
+
+        // supplies
+        let pair_bottom = pair.ring.sides[0].moved(pair_at);
+        let vss_strap = crate::devices::strap(&mut top, pair_bottom).expect("the pair ring holds mcons");
+        let vss = Rect::new(0, vss_strap.y0, width, vss_strap.y1);
+        top.add(Layer::Met1, vss);
+        let pnp_top = pnp_ring.sides[1];
+        let pnp_strap = crate::devices::strap(&mut top, pnp_top).expect("the pnp ring holds mcons");
+        top.add(Layer::Met1, Rect::new(pnp_strap.x0, pnp_strap.y0, pnp_strap.x1, vss.y1));
+        let mirror_top = mirror.ring.sides[1].moved(mirror_at);
+        let vdd_strap = crate::devices::strap(&mut top, mirror_top).expect("the mirror ring holds mcons");
+        let vdd = Rect::new(0, vdd_strap.y0, width, vdd_strap.y1);
+        top.add(Layer::Met1, vdd);
+        let source = mirror_columns[1];
+        top.add(Layer::Met1, Rect::new(source.x0, source.y0, source.x1, vdd.y1));
+
+        // drains: D1 to D3 (mirror node), D2 to D4 (OUT)
+        let middle = (pair_ring.y1 + mirror_ring.y0) / 2;
+        for (low, high) in [(pair_columns[0], mirror_columns[0]), (pair_columns[2], mirror_columns[2])] {
+            top.add(Layer::Met1, Rect::new(low.x0, low.y0, low.x1, middle + low.width() / 2));
+            top.add(Layer::Met1, Rect::new(low.x0.min(high.x0), middle - low.width() / 2, low.x1.max(high.x1), middle + low.width() / 2));
+            top.add(Layer::Met1, Rect::new(high.x0, middle - high.width() / 2, high.x1, high.y1));
+        }
+        let minus_head = pair_heads[1];
+        top.add(Layer::Met1, Rect::new(minus_head.x0, minus_head.y0, pair_columns[2].x1, minus_head.y1));
+        top.add(Layer::Met1, Rect::new(mirror_columns[0].x0, mirror_bar.y0, mirror_bar.x1, mirror_bar.y1));
+
+        // output on metal 2 along the column
+        let (_, out_pad) = crate::devices::via(&mut top, Point::new(pair_columns[2].centre().x, middle));
+        let out = Rect::new(0, out_pad.y0, width, out_pad.y1);
+        top.add(Layer::Met2, out);
+
+        // tap to the plus gate, tail to the emitter, both on metal 2 across the ground rail
+        let tap = heads[1];
+        let tap_x = tap.centre().x;
+        let (_, tap_low) = crate::devices::via(&mut top, Point::new(tap_x, tap.centre().y));
+        let (_, tap_high) = crate::devices::via(&mut top, Point::new(tap_x, pair_heads[0].centre().y));
+        top.add(Layer::Met2, Rect::new(tap_low.x0, tap_low.y0, tap_low.x1, tap_high.y1));
+        let emitter = pnp.emitter_metal.moved(pnp_at);
+        let tail_column = pair_columns[1];
+        let (_, tail_low) = crate::devices::via(&mut top, Point::new(tail_column.centre().x, emitter.centre().y));
+        let tail_via_y = tail_column.y0 + (VIA.value + 2 * MET1_ENCLOSES_VIA_ONE_WAY.value) / 2;
+        let (_, tail_high) = crate::devices::via(&mut top, Point::new(tail_column.centre().x, crate::geometry::snap_up(tail_via_y)));
+        top.add(Layer::Met2, Rect::new(tail_low.x0, tail_low.y0, tail_low.x1, tail_high.y1));
+
+        // ladder ends to the tile edges
+        let lo = Rect::new(0, line.y0, heads[0].x1, line.y1);
+        let hi = Rect::new(heads[2].x0, line.y0, width, line.y1);
+        top.add(Layer::Met1, lo);
+        top.add(Layer::Met1, hi);
+        top.add(Layer::Met1, Rect::new(heads[0].x0, line.y0, heads[0].x1, heads[0].y1));
+        top.add(Layer::Met1, Rect::new(heads[2].x0, line.y0, heads[2].x1, heads[2].y1));
+
+        // ports
+        let edge = GuardRing::width();
+        top.label("LO", Layer::Met1, Rect::new(0, lo.y0, edge, lo.y1));
+        top.label("HI", Layer::Met1, Rect::new(width - edge, hi.y0, width, hi.y1));
+        top.label("OUT", Layer::Met2, Rect::new(0, out.y0, edge, out.y1));
+        top.label("PH", Layer::Met1, pnp.base_metal.moved(pnp_at));
+        top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
+        top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
+        top
+    }
+}

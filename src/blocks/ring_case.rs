@@ -1,0 +1,71 @@
+use serde::Deserialize;
+
+use crate::devices::mos::{MosRow, Polarity, Side};
+use crate::devices::pnp::Pnp;
+use crate::drawing::Drawing;
+use crate::geometry::Point;
+use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::tech::*;
+
+/// A test structure for the guard-ring check: one device and one ring, drawn right or wrong on purpose.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RingCase {
+    pub name: String,
+    pub device: String,
+    pub ring: String,
+    #[serde(default)]
+    pub gap: bool,
+    #[serde(default)]
+    pub outside: bool,
+}
+
+impl RingCase {
+    pub fn check(&self) -> Result<(), String> {
+        if !["nfet", "pfet", "pnp"].contains(&self.device.as_str()) {
+            return Err(format!("ring case {}: device {} is none of nfet, pfet, pnp", self.name, self.device));
+        }
+        if !["p", "n", "none"].contains(&self.ring.as_str()) {
+            return Err(format!("ring case {}: ring {} is none of p, n, none", self.name, self.ring));
+        }
+        Ok(())
+    }
+
+    pub fn drawing(&self) -> Drawing {
+        let mut top = Drawing::new(&self.name);
+        let (device, hole, thick) = match self.device.as_str() {
+            "pnp" => {
+                let pnp = Pnp { window: 0 }.draw("pnp");
+                let hole = pnp.well.grow(PTAP_TO_NWELL.value);
+                top.merge(&pnp.drawing, Point::new(0, 0));
+                (pnp.well, hole, false)
+            }
+            kind => {
+                let polarity = if kind == "nfet" { Polarity::N } else { Polarity::P };
+                let row = MosRow { polarity, width: 1000, length: 1000, heads: vec![Side::Top], joined_heads: false }.draw("device");
+                top.merge(&row.drawing, Point::new(0, 0));
+                let hole = row.extent.grow(MV_NDIFF_TO_MV_PTAP.value.max(NWELL_ENCLOSES_MV_NTAP.value + DIFFTAP_SPACE.value));
+                if polarity == Polarity::P && self.ring != "n" {
+                    top.add(Layer::Nwell, row.diffusion.grow(NWELL_ENCLOSES_MV_PDIFF.value).union(&row.extent));
+                }
+                (row.extent, hole, true)
+            }
+        };
+        let hole = if self.outside { hole.moved(Point::new(hole.width() + 3000, 0)) } else { hole };
+        let kind = match self.ring.as_str() {
+            "p" => Some(RingKind::P),
+            "n" => Some(RingKind::N),
+            _ => None,
+        };
+        let mut extent = device;
+        if let Some(kind) = kind {
+            let ring = GuardRing { kind, hole, gap: self.gap }.draw("ring");
+            extent = extent.union(&ring.outer.grow(NWELL_ENCLOSES_MV_NTAP.value));
+            top.merge(&ring.drawing, Point::new(0, 0));
+        }
+        if thick {
+            top.add(Layer::Hvi, extent.grow(HVI_ENCLOSES_DIFF.value));
+        }
+        top
+    }
+}

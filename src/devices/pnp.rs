@@ -1,0 +1,64 @@
+use crate::drawing::Drawing;
+use crate::geometry::{Nm, Rect};
+use crate::tech::*;
+
+/// The vertical pnp: a p+ emitter and an n+ base tap in a low-voltage nwell marked as a pnp. Its collector is the substrate.
+#[derive(Clone, Debug)]
+pub struct Pnp {
+    /// Extra nwell beyond the least, on every side, kept free of metal as the light window.
+    pub window: Nm,
+}
+
+#[derive(Clone, Debug)]
+pub struct PnpLayout {
+    pub drawing: Drawing,
+    pub emitter: Rect,
+    pub well: Rect,
+    /// Metal 1 over the emitter and the base tap.
+    pub emitter_metal: Rect,
+    pub base_metal: Rect,
+    /// The part of the well that no metal covers.
+    pub window: Rect,
+}
+
+impl Pnp {
+    pub fn check(&self) -> Result<(), String> {
+        if self.window < 0 || self.window % crate::geometry::GRID != 0 {
+            return Err(format!("pnp: the light window margin must be a positive multiple of 5 nm"));
+        }
+        Ok(())
+    }
+
+    /// Draws the pnp with the emitter's lower left corner at the origin. Nothing here is thick-oxide.
+    pub fn draw(&self, name: &str) -> PnpLayout {
+        let mut drawing = Drawing::new(name);
+        let emitter = Rect::sized(0, 0, PNP_EMITTER, PNP_EMITTER);
+        let base = Rect::sized(emitter.x1 + DIFFTAP_SPACE.value, 0, LICON.value + 2 * DIFF_ENCLOSES_LICON_ONE_WAY.value, PNP_EMITTER);
+        drawing.add(Layer::Diff, emitter);
+        drawing.add(Layer::Tap, base);
+
+        let well = emitter.union(&base).grow(NWELL_ENCLOSES_PDIFF.value.max(NWELL_ENCLOSES_NTAP.value)).grow(self.window);
+        drawing.add(Layer::Nwell, well);
+        drawing.add(Layer::PnpId, well);
+
+        // the implants meet halfway between emitter and base
+        let split = emitter.x1 + DIFFTAP_SPACE.value / 2;
+        // and reach the collector ring's implant, so no narrow implant gap is left
+        let reach = well.grow(PTAP_TO_NWELL.value - IMPLANT_ENCLOSES_DIFF.value);
+        drawing.add(Layer::Psdm, Rect::new(reach.x0, reach.y0, split, reach.y1));
+        drawing.add(Layer::Nsdm, Rect::new(split, reach.y0, reach.x1, reach.y1));
+
+        // contacts
+        let emitter_cuts = crate::devices::cuts_in(emitter.grow(-DIFF_ENCLOSES_LICON_ONE_WAY.value), LICON.value, LICON_SPACE.value);
+        drawing.add_all(Layer::Licon, emitter_cuts);
+        drawing.add(Layer::Li, emitter);
+        let emitter_metal = crate::devices::strap(&mut drawing, emitter).expect("the emitter holds an mcon");
+        let base_cut = Rect::centred(base.centre().x, base.centre().y, LICON.value, LICON.value);
+        drawing.add(Layer::Licon, base_cut);
+        let base_li = Rect::new(base_cut.x0, base.y0, base_cut.x1, base.y1);
+        drawing.add(Layer::Li, base_li);
+        let base_metal = crate::devices::strap(&mut drawing, base_cut.grow_xy(0, 0)).expect("the base holds an mcon");
+
+        PnpLayout { drawing, emitter, well, emitter_metal, base_metal, window: well }
+    }
+}

@@ -1,0 +1,187 @@
+use crate::geometry::Nm;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    PolyRes,
+    Licon,
+    Npc,
+    Li,
+    Mcon,
+    Met1,
+    Via,
+    Met2,
+    Nsdm,
+    Psdm,
+    Hvi,
+    Rpm,
+    PnpId,
+}
+
+impl Layer {
+    /// GDS layer and datatype of the drawing.
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::PolyRes => (66, 13),
+            Layer::Licon => (66, 44),
+            Layer::Npc => (95, 20),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via => (68, 44),
+            Layer::Met2 => (69, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Hvi => (75, 20),
+            Layer::Rpm => (86, 20),
+            Layer::PnpId => (82, 44),
+        }
+    }
+
+    /// GDS layer and datatype of text labels on a routing layer.
+    pub fn label(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Li => Some((67, 5)),
+            Layer::Met1 => Some((68, 5)),
+            Layer::Met2 => Some((69, 5)),
+            _ => None,
+        }
+    }
+
+    /// GDS layer and datatype of pin shapes.
+    pub fn pin(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Li => Some((67, 16)),
+            Layer::Met1 => Some((68, 16)),
+            Layer::Met2 => Some((69, 16)),
+            _ => None,
+        }
+    }
+
+    /// The name in the technology LEF.
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            _ => None,
+        }
+    }
+}
+
+/// A SKY130 design rule: its name in the rule manual and its value.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Rule {
+    pub name: &'static str,
+    pub value: Nm,
+}
+
+impl Rule {
+    pub const fn new(name: &'static str, value: Nm) -> Self {
+        Rule { name, value }
+    }
+}
+
+macro_rules! rules {
+    ($($constant:ident = $name:literal, $value:literal;)*) => {
+        $(pub const $constant: Rule = Rule::new($name, $value);)*
+    };
+}
+
+// spacings are edge to edge, enclosures from the inner shape's edge
+rules! {
+    NWELL_WIDTH = "nwell.1", 840;
+    NWELL_SPACE = "nwell.2a", 1270;
+    HVNWELL_TO_LVNWELL = "nwell.8", 2000;
+    DIFF_WIDTH = "difftap.1", 150;
+    TRANSISTOR_WIDTH = "difftap.2", 420;
+    DIFFTAP_SPACE = "difftap.3", 270;
+    MV_DIFF_WIDTH = "difftap.14", 290;
+    MV_DIFF_SPACE = "difftap.15a", 300;
+    MV_NDIFF_TO_MV_PTAP = "difftap.15b", 370;
+    LV_TO_MV_DIFF = "difftap.23", 360;
+    NWELL_ENCLOSES_PDIFF = "difftap.8", 180;
+    NDIFF_TO_NWELL = "difftap.9", 340;
+    NWELL_ENCLOSES_NTAP = "difftap.10", 180;
+    PTAP_TO_NWELL = "difftap.11", 130;
+    NWELL_ENCLOSES_MV_PDIFF = "difftap.17", 330;
+    NWELL_ENCLOSES_MV_NTAP = "difftap.19", 330;
+    MV_NWELL_DIFF_TO_PTAP = "difftap.20", 760;
+    HVI_WIDTH = "hvi.1", 600;
+    HVI_SPACE = "hvi.2a", 700;
+    HVI_ENCLOSES_DIFF = "hvi.4", 185;
+    HVI_TO_LVNWELL = "hvi.5", 700;
+    MV_DIFF_TO_LVNWELL = "hvi.5+nsd.5", 825;
+    POLY_WIDTH = "poly.1a", 150;
+    POLY_SPACE = "poly.2", 210;
+    POLY_TO_DIFF = "poly.4", 75;
+    POLY_TO_TAP = "poly.5", 55;
+    DIFF_PAST_GATE = "poly.7", 250;
+    POLY_PAST_GATE = "poly.8", 130;
+    POLY_RESISTOR_TO_DIFF = "poly.9", 480;
+    MV_GATE_LENGTH = "poly.13", 500;
+    RPM_WIDTH = "rpm.1a", 1270;
+    RPM_SPACE = "rpm.2", 840;
+    RPM_ENCLOSES_POLY = "rpm.3", 200;
+    PRECISION_RESISTOR_TO_NDIFF = "rpm.3+rpm.6+nsd.5a", 525;
+    PRECISION_RESISTOR_TO_MV_NDEVICE = "rpm.3+rpm.9+hvntm.3", 585;
+    NPC_ENCLOSES_RESISTOR = "npc.5", 95;
+    LICON = "licon.1", 170;
+    RESISTOR_LICON_WIDTH = "licon.1b", 190;
+    RESISTOR_LICON_LENGTH = "licon.1c", 2000;
+    LICON_SPACE = "licon.2", 170;
+    RESISTOR_LICON_SPACE = "licon.2b", 350;
+    DIFF_ENCLOSES_LICON = "licon.5a", 40;
+    DIFF_ENCLOSES_LICON_ONE_WAY = "licon.5c", 60;
+    TAP_ENCLOSES_LICON_ONE_WAY = "licon.7", 120;
+    POLY_ENCLOSES_LICON = "licon.8", 50;
+    POLY_ENCLOSES_LICON_ONE_WAY = "licon.8a", 80;
+    LICON_TO_GATE = "licon.11", 55;
+    POLY_LICON_TO_DIFF = "licon.14", 190;
+    POLY_LICON_TO_PDIFF = "licon.9+psdm.5a", 235;
+    NPC_ENCLOSES_POLY_LICON = "licon.6", 100;
+    LI_WIDTH = "li.1", 170;
+    LI_SPACE = "li.3", 170;
+    LI_ENCLOSES_LICON_ONE_WAY = "li.5", 80;
+    LI_AREA = "li.6", 56100;
+    MCON = "mcon.1", 170;
+    MCON_SPACE = "mcon.2", 190;
+    MET1_ENCLOSES_MCON = "met1.4", 30;
+    MET1_ENCLOSES_MCON_ONE_WAY = "met1.5", 60;
+    MET1_WIDTH = "met1.1", 140;
+    MET1_SPACE = "met1.2", 140;
+    MET1_AREA = "met1.6", 83000;
+    VIA = "via.1a", 150;
+    VIA_SPACE = "via.2", 170;
+    MET1_ENCLOSES_VIA = "via.4a", 55;
+    MET1_ENCLOSES_VIA_ONE_WAY = "via.5a", 85;
+    MET2_WIDTH = "met2.1", 140;
+    MET2_SPACE = "met2.2", 140;
+    MET2_AREA = "met2.6", 67600;
+    MET2_ENCLOSES_VIA = "met2.4", 55;
+    MET2_ENCLOSES_VIA_ONE_WAY = "met2.5", 85;
+    IMPLANT_WIDTH = "nsd.1", 380;
+    IMPLANT_ENCLOSES_DIFF = "nsd.5a", 125;
+    POLY_RESISTOR_HEAD = "licon.1c+li.5", 2160;
+}
+
+/// The widths that the res_high_po model offers.
+pub const RES_HIGH_PO_WIDTHS: [Nm; 5] = [350, 690, 1410, 2850, 5730];
+
+/// The pnp that Magic extracts as sky130_fd_pr__pnp_05v5_W0p68L0p68.
+pub const PNP_EMITTER: Nm = 680;
+
+/// Model bins of the 5 V MOS devices, in nm: (least L, greatest L, least W, greatest W).
+pub const MV_MOS_BINS: (Nm, Nm, Nm, Nm) = (500, 20_000, 420, 100_000);
+
+pub const NFET: &str = "sky130_fd_pr__nfet_g5v0d10v5";
+pub const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";
+pub const PNP: &str = "sky130_fd_pr__pnp_05v5_W0p68L0p68";
+pub const RESISTOR: &str = "sky130_fd_pr__res_high_po";
