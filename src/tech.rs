@@ -168,6 +168,7 @@ rules! {
     MET2_ENCLOSES_VIA = "met2.4", 55;
     MET2_ENCLOSES_VIA_ONE_WAY = "met2.5", 85;
     IMPLANT_WIDTH = "nsd.1", 380;
+    IMPLANT_SPACE = "nsd.2", 380;
     IMPLANT_ENCLOSES_DIFF = "nsd.5a", 125;
     POLY_RESISTOR_HEAD = "licon.1c+li.5", 2160;
 }

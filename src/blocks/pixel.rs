@@ -150,6 +150,10 @@ impl Pixel {
         let mirror_bar = mirror.row.heads[0].moved(mirror_at);
         let mirror_ring = mirror.ring.outer.moved(mirror_at);
 
+        // one p implant from the band to the pair's ring, so no narrow implant gap is left between them
+        let band_top = (strip.extent.moved(strip_at).y1).min(pnp_ring.outer.y1 + IMPLANT_ENCLOSES_DIFF.value);
+        let band_high = pair_ring.y0 - IMPLANT_ENCLOSES_DIFF.value;
+        top.add(Layer::Psdm, Rect::new(0, band_top.min(band_high - IMPLANT_WIDTH.value), width, band_high));
         top.add(Layer::Hvi, Rect::new(0, pair_ring.y0 - HVI_ENCLOSES_DIFF.value, width, mirror_well.y1));
 
         // supplies

@@ -62,6 +62,8 @@ pub struct MosLayout {
     pub heads: Vec<Rect>,
     /// Everything of the row but the well: diffusion, poly and implant.
     pub extent: Rect,
+    /// The poly contacts and the local interconnect over them, one pair a head.
+    pub head_cuts: Vec<(Rect, Rect)>,
 }
 
 impl MosRow {
@@ -138,6 +140,7 @@ impl MosRow {
 
         // gates and their contact heads
         let mut heads = Vec::new();
+        let mut head_cuts = Vec::new();
         let inset = LICON_TO_GATE.value + MET1_SPACE.value;
         let contact_row = |side: Side| match side {
             Side::Top => Rect::new(0, width + self.polarity.licon_to_diff().value, 0, width + self.polarity.licon_to_diff().value + LICON.value),
@@ -173,11 +176,12 @@ impl MosRow {
             drawing.add(Layer::Npc, cut_span.grow(NPC_ENCLOSES_POLY_LICON.value));
             let li = cut_span.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.value, 0);
             drawing.add(Layer::Li, li);
+            head_cuts.push((cut_span, li));
             let metal = crate::devices::strap(&mut drawing, li).expect("a gate head holds an mcon");
             heads.push(metal);
         }
 
         let extent = drawing.shapes.iter().fold(implant, |total, (_, rect)| total.union(rect));
-        MosLayout { drawing, diffusion, gates, columns, heads, extent }
+        MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts }
     }
 }

@@ -57,7 +57,7 @@ impl Pnp {
         drawing.add(Layer::Licon, base_cut);
         let base_li = Rect::new(base_cut.x0, base.y0, base_cut.x1, base.y1);
         drawing.add(Layer::Li, base_li);
-        let base_metal = crate::devices::strap(&mut drawing, base_cut.grow_xy(0, 0)).expect("the base holds an mcon");
+        let base_metal = crate::devices::strap(&mut drawing, base_li).expect("the base holds an mcon");
 
         PnpLayout { drawing, emitter, well, emitter_metal, base_metal, window: well }
     }

@@ -32,6 +32,9 @@ impl DiffPair {
         let mut drawing = row.drawing.clone();
         let poly = drawing.flat(Layer::Poly).into_iter().reduce(|total, rect| total.union(&rect)).unwrap();
         let mut hole = row.diffusion.grow(MV_NDIFF_TO_MV_PTAP.value).union(&poly.grow(POLY_TO_TAP.value));
+        for (cuts, li) in &row.head_cuts {
+            hole = hole.union(&cuts.grow(POLY_LICON_TO_PDIFF.value)).union(&li.grow(LI_SPACE.value));
+        }
 
         // the ring's metal strap below must clear a via landing on the plus gate's head
         let landing = (VIA.value + 2 * MET1_ENCLOSES_VIA.value - row.heads[0].height()).max(0) / 2;

@@ -31,7 +31,10 @@ impl Mirror {
         let row = self.row().draw(name);
         let mut drawing = row.drawing.clone();
         let poly = drawing.flat(Layer::Poly).into_iter().reduce(|total, rect| total.union(&rect)).unwrap();
-        let hole = row.diffusion.grow(DIFFTAP_SPACE.value).union(&poly.grow(POLY_TO_TAP.value));
+        let mut hole = row.diffusion.grow(DIFFTAP_SPACE.value).union(&poly.grow(POLY_TO_TAP.value));
+        for (cuts, li) in &row.head_cuts {
+            hole = hole.union(&cuts.grow(POLY_LICON_TO_DIFF.value)).union(&li.grow(LI_SPACE.value));
+        }
         let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
         let ring = GuardRing { kind: RingKind::N, hole, gap: false }.draw(name);
         drawing.merge(&ring.drawing, Point::new(0, 0));
