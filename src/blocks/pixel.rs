@@ -150,6 +150,11 @@ impl Pixel {
         let mirror_bar = mirror.row.heads[0].moved(mirror_at);
         let mirror_ring = mirror.ring.outer.moved(mirror_at);
 
+        // the pair ring's implant runs to the tile edges, where it joins the next pixel's
+        let implant_span = pair_ring.grow(IMPLANT_ENCLOSES_DIFF.value);
+        top.add(Layer::Psdm, Rect::new(0, implant_span.y0, pair_ring.x0, implant_span.y1));
+        top.add(Layer::Psdm, Rect::new(pair_ring.x1, implant_span.y0, width, implant_span.y1));
+
         // one p implant from the band to the pair's ring, so no narrow implant gap is left between them
         let band_top = (strip.extent.moved(strip_at).y1).min(pnp_ring.outer.y1 + IMPLANT_ENCLOSES_DIFF.value);
         let band_high = pair_ring.y0 - IMPLANT_ENCLOSES_DIFF.value;
