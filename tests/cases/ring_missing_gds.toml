@@ -1,0 +1,2 @@
+# no GDS file at all
+expect = { result = "fail", says = "no such file", gds = "missing" }

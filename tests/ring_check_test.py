@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+import os
+import shutil
+import subprocess
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CHECK = ROOT / "checks" / "ring_check.py"
+EDIT = ROOT / "tests" / "ring_edit.py"
+CASES = ROOT / "tests" / "cases"
+WORK = ROOT / "build" / "ring_cases"
+
+# guards against a hung tool, and a time-out fails the case
+BUILD_TIMEOUT = 1800
+RUN_TIMEOUT = 300
+
+KNOWN_MISSES = {
+    "ring_li_islands": "a licon under li counts as a contact whether or not li joins it to the next cut, "
+                       "so a ring whose cuts sit on separate li pads passes",
+}
+
+
+class CaseError(Exception):
+    pass
+
+
+def python_exe():
+    path = os.environ.get("PYTHON_EXE")
+    if not path:
+        raise CaseError("PYTHON_EXE is not set, so the ring check has no interpreter")
+    if not os.access(path, os.X_OK):
+        raise CaseError(f"PYTHON_EXE {path} is not an executable")
+    return path
+
+
+def run(command, timeout, what):
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise CaseError(f"{what}: {error}")
+    except subprocess.TimeoutExpired:
+        raise CaseError(f"{what}: no answer within {timeout} s")
+    return result
+
+
+def build_library():
+    result = run(["cargo", "build", "--release", "-q"], BUILD_TIMEOUT, "cargo build")
+    if result.returncode:
+        raise CaseError(f"cargo build failed:\n{result.stderr}")
+
+
+def load_case(path):
+    with open(path, "rb") as stream:
+        case = tomllib.load(stream)
+    expect = case.get("expect")
+    if not isinstance(expect, dict):
+        raise CaseError(f"{path.name} has no expect table")
+    if expect.get("result") not in ("pass", "fail") or not expect.get("says"):
+        raise CaseError(f"{path.name}: expect needs result = pass or fail and a says text")
+    ring_case = case.get("ring_case")
+    if ring_case is not None and ring_case.get("name") != path.stem:
+        raise CaseError(f"{path.name}: ring_case name {ring_case.get('name')!r} is not the file name")
+    if ring_case is None and expect.get("gds") not in ("missing", "garbled"):
+        raise CaseError(f"{path.name} has no ring_case to draw and names no missing or garbled GDS")
+    return case, expect
+
+
+def prepare(path, expect, folder):
+    name = path.stem
+    gds = folder / "gds" / f"{name}.gds"
+    if expect.get("gds") == "missing":
+        return gds
+    if expect.get("gds") == "garbled":
+        gds.parent.mkdir(parents=True)
+        gds.write_text("HEADER 600\nthis is not a stream\n")
+        return gds
+
+    command = ["cargo", "run", "--release", "-q", "--", "build", str(path), "--out", str(folder)]
+    result = run(command, BUILD_TIMEOUT, f"cargo run for {name}")
+    if result.returncode:
+        raise CaseError(f"the library cannot draw {name}:\n{result.stdout}{result.stderr}")
+    if not gds.is_file():
+        raise CaseError(f"the library wrote no {gds}")
+
+    edit = expect.get("edit")
+    if edit:
+        operation, _, value = edit.partition(" ")
+        if operation == "truncate":
+            data = gds.read_bytes()
+            gds.write_bytes(data[: int(value)])
+        else:
+            command = [python_exe(), str(EDIT), str(gds), name, operation, value or "-"]
+            result = run(command, RUN_TIMEOUT, f"edit {edit} of {name}")
+            if result.returncode:
+                raise CaseError(f"edit {edit} of {name} failed:\n{result.stderr}")
+    return gds
+
+
+def setUpModule():
+    python_exe()
+    build_library()
+
+
+class RingCase(unittest.TestCase):
+    path = None
+
+    # drawing, editing and running the check happen here, so that an error on
+    # the way fails a known miss too instead of passing as its expected failure
+    def setUp(self):
+        self.case, self.expect = load_case(self.path)
+        WORK.mkdir(parents=True, exist_ok=True)
+        self.folder = Path(tempfile.mkdtemp(prefix=f"{self.path.stem}_", dir=WORK))
+        gds = prepare(self.path, self.expect, self.folder)
+        top = self.expect.get("top", self.path.stem)
+
+        command = [python_exe(), str(CHECK), str(gds), top]
+        self.result = run(command, RUN_TIMEOUT, f"ring check of {self.path.stem}")
+        self.output = self.result.stdout + self.result.stderr
+        self.report = f"{self.path.stem}: exit {self.result.returncode}, files in {self.folder}\n{self.output}"
+        if "Traceback" in self.output:
+            raise CaseError(f"the ring check crashed\n{self.report}")
+
+    def verdict(self):
+        self.assertIn(self.expect["says"].lower(), self.output.lower(), self.report)
+        if self.expect["result"] == "pass":
+            self.assertEqual(self.result.returncode, 0, self.report)
+            self.assertRegex(self.result.stdout, r"(?m)^ring check: \d+ devices?, all enclosed$", self.report)
+        else:
+            self.assertNotEqual(self.result.returncode, 0, self.report)
+            self.assertNotIn("all enclosed", self.output, self.report)
+        shutil.rmtree(self.folder)
+
+
+class CaseListTest(unittest.TestCase):
+    def test_cases_present(self):
+        names = {path.stem for path in CASES.glob("ring_*.toml")}
+        self.assertTrue(names, f"no ring cases in {CASES}")
+        for name in KNOWN_MISSES:
+            self.assertIn(name, names, f"known miss {name} has no case file")
+
+
+def add_case(path):
+    def test(self):
+        self.verdict()
+
+    test.__doc__ = path.read_text().splitlines()[0].lstrip("# ")
+    if path.stem in KNOWN_MISSES:
+        test = unittest.expectedFailure(test)
+    name = "".join(part.title() for part in path.stem.split("_"))
+    globals()[name] = type(name, (RingCase,), {"path": path, "test_verdict": test})
+
+
+for case_path in sorted(CASES.glob("ring_*.toml")):
+    add_case(case_path)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
