@@ -2,7 +2,6 @@
 import os
 import shutil
 import subprocess
-import tempfile
 import tomllib
 import unittest
 from pathlib import Path
@@ -111,8 +110,9 @@ class RingCase(unittest.TestCase):
     # the way fails a known miss too instead of passing as its expected failure
     def setUp(self):
         self.case, self.expect = load_case(self.path)
-        WORK.mkdir(parents=True, exist_ok=True)
-        self.folder = Path(tempfile.mkdtemp(prefix=f"{self.path.stem}_", dir=WORK))
+        self.folder = WORK / self.path.stem
+        shutil.rmtree(self.folder, ignore_errors=True)
+        self.folder.mkdir(parents=True)
         gds = prepare(self.path, self.expect, self.folder)
         top = self.expect.get("top", self.path.stem)
 
