@@ -43,13 +43,11 @@ fn rect(shape: &Rect) -> LefGeometry {
 pub fn abstract_of(drawing: &Drawing, ports: &[PortKind]) -> Result<LefLibrary, String> {
     let bounds = drawing.bounds().ok_or_else(|| format!("{} has no shapes", drawing.name))?;
     let mut pins = Vec::new();
-    let mut pinned: Vec<(Layer, Rect)> = Vec::new();
     for port in ports {
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
         for label in drawing.labels.iter().filter(|label| label.text == port.name) {
             let name = label.layer.lef_name().ok_or_else(|| format!("{} is labelled on no routing layer", port.name))?;
-            let shape = label.shape.moved(crate::geometry::Point::new(-bounds.x0, -bounds.y0));
-            pinned.push((label.layer, label.shape));
+            let shape = label.shape;
             match layers.iter_mut().find(|layer| layer.layer_name == name) {
                 Some(layer) => layer.geometries.push(rect(&shape)),
                 None => layers.push(LefLayerGeometries { layer_name: name.to_string(), geometries: vec![rect(&shape)], ..Default::default() }),
@@ -80,19 +78,18 @@ pub fn abstract_of(drawing: &Drawing, ports: &[PortKind]) -> Result<LefLibrary, 
         let shapes: Vec<LefGeometry> = drawing
             .flat(layer)
             .iter()
-            .map(|shape| rect(&shape.moved(crate::geometry::Point::new(-bounds.x0, -bounds.y0))))
+            .map(rect)
             .collect();
         if !shapes.is_empty() {
             obstructions.push(LefLayerGeometries { layer_name: layer.lef_name().unwrap().to_string(), geometries: shapes, ..Default::default() });
         }
     }
-    let _ = pinned;
 
     let lefmacro = LefMacro {
         name: drawing.name.clone(),
         class: Some(LefMacroClass::Block { tp: None }),
         foreign: Some(LefForeign { cell_name: drawing.name.clone(), pt: Some(point(0, 0)), orient: Default::default() }),
-        origin: Some(point(0, 0)),
+        origin: Some(point(-bounds.x0, -bounds.y0)),
         size: Some((decimal(bounds.width()), decimal(bounds.height()))),
         pins,
         obs: obstructions,

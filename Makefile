@@ -1,0 +1,35 @@
+PYTHON_EXE ?= /opt/eda/bin/python3
+CARGO ?= cargo
+DESCRIPTION ?= designs/column.toml
+GENERATOR = target/release/revealspot
+
+.PHONY: all build generator test ring-check ring-test fit-test signoff check clean
+
+all: build
+
+generator:
+	$(CARGO) build --release --locked
+
+build: generator
+	$(GENERATOR) build $(DESCRIPTION) --out build
+
+test: generator
+	$(CARGO) test --release --locked
+
+ring-check: build
+	$(PYTHON_EXE) checks/ring_check.py build/gds/pixel.gds pixel
+	$(PYTHON_EXE) checks/ring_check.py build/gds/column.gds column
+
+ring-test: generator
+	PYTHON_EXE=$(PYTHON_EXE) python3 tests/ring_check_test.py
+
+fit-test:
+	python3 tests/track_fit_test.py
+
+signoff: build
+	signoff run signoff/column.toml
+
+check: test ring-check ring-test fit-test signoff
+
+clean:
+	rm -rf build
