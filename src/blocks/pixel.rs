@@ -1,6 +1,7 @@
 use serde::Deserialize;
 
 use crate::devices::pnp::Pnp;
+use crate::devices::resistor::StripLayout;
 use crate::drawing::Drawing;
 use crate::geometry::{Nm, Point, Rect};
 use crate::netlist::{microns, Subcircuit};
@@ -33,6 +34,8 @@ pub struct PixelDescription {
     /// Extra base-well margin around the pnp, kept free of metal.
     #[serde(default)]
     pub light_window: f64,
+    /// The least well area that no metal covers, in square microns, which the window check holds the layout to.
+    pub light_area: Option<f64>,
 }
 
 /// Converts microns to nanometres, refusing a value off the 5 nm grid.
@@ -95,6 +98,14 @@ impl Pixel {
         ]
     }
 
+    /// Where the ladder strip's origin lies in the tile: its centre head's metal clears the ladder-end line below.
+    pub fn ladder_at(strip: &StripLayout) -> Point {
+        let line = GuardRing::width();
+        let head_floor = strip.head_metal.iter().map(|rect| rect.y0).min().unwrap();
+        let strip_y = crate::geometry::snap_up((line + MET1_SPACE.value - head_floor).max(RPM_ENCLOSES_POLY.value));
+        Point::new(RPM_ENCLOSES_POLY.value, strip_y)
+    }
+
     /// The drawing half. The tile is [0, width] along the column axis (x).
     pub fn drawing(&self, name: &str) -> Drawing {
         let mut top = Drawing::new(name);
@@ -114,9 +125,7 @@ impl Pixel {
 
         // ladder and pnp band, below the thick oxide
         let line = Rect::new(0, 0, width, GuardRing::width());
-        let head_floor = strip.head_metal.iter().map(|rect| rect.y0).min().unwrap();
-        let strip_y = crate::geometry::snap_up((line.y1 + MET1_SPACE.value - head_floor).max(RPM_ENCLOSES_POLY.value));
-        let strip_at = Point::new(RPM_ENCLOSES_POLY.value, strip_y);
+        let strip_at = Self::ladder_at(&strip);
         top.merge(&strip.drawing, strip_at);
         let poly = strip.poly.moved(strip_at);
         let heads: Vec<Rect> = strip.head_metal.iter().map(|rect| rect.moved(strip_at)).collect();
