@@ -134,7 +134,10 @@ impl Pixel {
         let pnp_hole_offset = PTAP_TO_NWELL.value;
         let well = pnp.well;
         let pnp_ring_local = well.grow(pnp_hole_offset + GuardRing::width());
-        let pnp_at = Point::new(crate::geometry::snap_down(tail_x - pnp.emitter.centre().x), -pnp_ring_local.y0);
+        // under the tail column where the ladder leaves room, else just clear of the ladder
+        let clear_x = (poly.x1 + POLY_RESISTOR_TO_DIFF.value).max(strip.extent.moved(strip_at).x1 + IMPLANT_SPACE.value + IMPLANT_ENCLOSES_DIFF.value) - pnp_ring_local.x0;
+        let pnp_x = crate::geometry::snap_down(tail_x - pnp.emitter.centre().x).max(crate::geometry::snap_up(clear_x));
+        let pnp_at = Point::new(pnp_x, -pnp_ring_local.y0);
         top.merge(&pnp.drawing, pnp_at);
         let pnp_ring = GuardRing { kind: RingKind::P, hole: well.grow(pnp_hole_offset).moved(pnp_at), gap: false }.draw("pnp_ring");
         top.merge(&pnp_ring.drawing, Point::new(0, 0));
@@ -165,7 +168,7 @@ impl Pixel {
         top.add(Layer::Psdm, Rect::new(pair_ring.x1, implant_span.y0, width, implant_span.y1));
 
         // one p implant from the band to the pair's ring, so no narrow implant gap is left between them
-        let band_top = (strip.extent.moved(strip_at).y1).min(pnp_ring.outer.y1 + IMPLANT_ENCLOSES_DIFF.value);
+        let band_top = (strip.extent.moved(strip_at).y1).max(pnp_ring.outer.y1 + IMPLANT_ENCLOSES_DIFF.value);
         let band_high = pair_ring.y0 - IMPLANT_ENCLOSES_DIFF.value;
         top.add(Layer::Psdm, Rect::new(0, band_top.min(band_high - IMPLANT_WIDTH.value), width, band_high));
         top.add(Layer::Hvi, Rect::new(0, pair_ring.y0 - HVI_ENCLOSES_DIFF.value, width, mirror_well.y1));
@@ -209,10 +212,11 @@ impl Pixel {
         top.add(Layer::Met2, Rect::new(tap_low.x0, tap_low.y0, tap_low.x1, tap_high.y1));
         let emitter = pnp.emitter_metal.moved(pnp_at);
         let tail_column = pair_columns[1];
-        let (_, tail_low) = crate::devices::via(&mut top, Point::new(tail_column.centre().x, emitter.centre().y));
+        let (_, tail_low) = crate::devices::via(&mut top, emitter.centre());
         let tail_via_y = tail_column.y0 + (VIA.value + 2 * MET1_ENCLOSES_VIA_ONE_WAY.value) / 2;
         let (_, tail_high) = crate::devices::via(&mut top, Point::new(tail_column.centre().x, crate::geometry::snap_up(tail_via_y)));
         top.add(Layer::Met2, Rect::new(tail_low.x0, tail_low.y0, tail_low.x1, tail_high.y1));
+        top.add(Layer::Met2, Rect::new(tail_low.x0.min(tail_high.x0), tail_high.y0, tail_low.x1.max(tail_high.x1), tail_high.y1));
 
         // ladder ends to the tile edges
         let lo = Rect::new(0, line.y0, heads[0].x1, line.y1);
