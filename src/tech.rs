@@ -19,6 +19,13 @@ pub enum Layer {
     Hvi,
     Rpm,
     PnpId,
+    FillObsFom,
+    FillObsPoly,
+    FillObsM1,
+    FillObsM2,
+    FillObsM3,
+    FillObsM4,
+    FillObsM5,
 }
 
 impl Layer {
@@ -42,6 +49,13 @@ impl Layer {
             Layer::Hvi => (75, 20),
             Layer::Rpm => (86, 20),
             Layer::PnpId => (82, 44),
+            Layer::FillObsFom => (22, 24),
+            Layer::FillObsPoly => (33, 24),
+            Layer::FillObsM1 => (62, 24),
+            Layer::FillObsM2 => (105, 52),
+            Layer::FillObsM3 => (107, 24),
+            Layer::FillObsM4 => (112, 4),
+            Layer::FillObsM5 => (117, 4),
         }
     }
 

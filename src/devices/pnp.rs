@@ -1,6 +1,10 @@
 use crate::drawing::Drawing;
 use crate::geometry::{Nm, Rect};
+use crate::primitives::guard_ring::GuardRing;
 use crate::tech::*;
+
+/// The kit's fill-block layers for metal 1 to metal 5.
+pub const METAL_FILL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, Layer::FillObsM3, Layer::FillObsM4, Layer::FillObsM5];
 
 /// The vertical pnp: a p+ emitter and an n+ base tap in a low-voltage nwell marked as a pnp. Its collector is the substrate.
 #[derive(Clone, Debug)]
@@ -14,10 +18,10 @@ pub struct PnpLayout {
     pub drawing: Drawing,
     pub emitter: Rect,
     pub well: Rect,
-    /// Metal 1 over the emitter and the base tap.
+    /// Metal 1 over the emitter and the base tap. The emitter strap is repeated on metal 2.
     pub emitter_metal: Rect,
     pub base_metal: Rect,
-    /// The part of the well that no metal covers.
+    /// The light window: the whole well, under the fill blocks.
     pub window: Rect,
 }
 
@@ -41,6 +45,26 @@ impl Pnp {
         drawing.add(Layer::Nwell, well);
         drawing.add(Layer::PnpId, well);
 
+        // fill blocks
+        drawing.add(Layer::FillObsFom, well);
+        // Magic reads FILLOBSPOLY into its active obstruction without cutting out diffusion, and that
+        // obstruction would erase the emitter and the base tap, so the poly block leaves both open.
+        let row = Rect::new(well.x0, emitter.y0, well.x1, emitter.y1);
+        drawing.add_all(Layer::FillObsPoly, [
+            Rect::new(well.x0, well.y0, well.x1, row.y0),
+            Rect::new(well.x0, row.y1, well.x1, well.y1),
+            Rect::new(well.x0, row.y0, emitter.x0, row.y1),
+            Rect::new(emitter.x1, row.y0, base.x0, row.y1),
+            Rect::new(base.x1, row.y0, well.x1, row.y1),
+        ]);
+        // Magic checks the metal blocks as metal, so a wire ending within a spacing of a block edge
+        // is an error while a wire running into the block is not. The blocks therefore reach over the
+        // collector ring, whose straps and rails then run into them.
+        let ring = well.grow(PTAP_TO_NWELL.value + GuardRing::width());
+        for layer in METAL_FILL_BLOCKS {
+            drawing.add(layer, ring);
+        }
+
         // the implants meet halfway between emitter and base
         let split = emitter.x1 + DIFFTAP_SPACE.value / 2;
         // and reach the collector ring's implant, so no narrow implant gap is left
@@ -53,6 +77,9 @@ impl Pnp {
         drawing.add_all(Layer::Licon, emitter_cuts);
         drawing.add(Layer::Li, emitter);
         let emitter_metal = crate::devices::strap(&mut drawing, emitter).expect("the emitter holds an mcon");
+        // The emitter strap is repeated on metal 2 so that a via landing on it is enclosed on every
+        // side. Magic fails a via whose metal 2 side meets the metal 2 block at zero enclosure.
+        drawing.add(Layer::Met2, emitter_metal);
         let base_cut = Rect::centred(base.centre().x, base.centre().y, LICON.value, LICON.value);
         drawing.add(Layer::Licon, base_cut);
         let base_li = Rect::new(base_cut.x0, base.y0, base_cut.x1, base.y1);
