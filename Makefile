@@ -3,7 +3,7 @@ CARGO ?= cargo
 DESCRIPTION ?= designs/column.toml
 GENERATOR = target/release/revealspot
 
-.PHONY: all build generator test ring-check ring-test fit-test signoff check clean
+.PHONY: all build generator test ring-check ring-test window-check window-test fit-test signoff check clean
 
 all: build
 
@@ -23,13 +23,20 @@ ring-check: build
 ring-test: generator
 	PYTHON_EXE=$(PYTHON_EXE) python3 tests/ring_check_test.py
 
+window-check: build
+	$(PYTHON_EXE) checks/window_check.py build/gds/pixel.gds pixel $(DESCRIPTION)
+	$(PYTHON_EXE) checks/window_check.py build/gds/column.gds column $(DESCRIPTION)
+
+window-test: generator
+	PYTHON_EXE=$(PYTHON_EXE) python3 tests/window_check_test.py
+
 fit-test:
 	python3 tests/track_fit_test.py
 
 signoff: build
 	signoff run signoff/column.toml
 
-check: test ring-check ring-test fit-test signoff
+check: test ring-check ring-test window-check window-test fit-test signoff
 
 clean:
 	rm -rf build

@@ -5,18 +5,15 @@ The column is 32 abutted pixels, each a vertical pnp photoreceptor whose
 emitter current is the tail of a five-transistor follower, with the plus input
 of every follower at its tap on a res_high_po ladder and all outputs joined at
 OUT. The findings R1 to R7 were raised against the plan in the Design review of
-the column architecture and are restated here with the fix the plan took. S1
-and S2 were raised later against the same plan, and both were checked with the
-runs named in their rows. At commit 920695c the repository holds the pixel
-and column generators, the generator tests, and the track testbench with the
-tests of its line fit. Of these only the generator tests were run for this
-document (``cargo test --test generators``, 6 of 6 passed). Every other test
-in the last column is either not built yet, in which case the step of the
-architecture's Order of work that builds it is named, or was not run here.
+the column architecture and are restated here with the fix that was taken. S1
+and S2 came from a second reading of the plan. Figures marked "sign-off run"
+come from ``signoff run signoff/column.toml`` on the extracted layout, as
+``make check`` runs it.
+The sign-off run quoted is the one at commit 129120b.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 33 8 30 24
 
    * - ID
      - Failing case
@@ -26,139 +23,97 @@ architecture's Order of work that builds it is named, or was not run here.
    * - R1
      - Magic extracts no device from a pnp drawn under the thick-oxide marker
        (75/20), because its pnp rule takes thin-oxide p+ diffusion only, so
-       every pixel would fail LVS. Without the marker the same shapes extract
-       as sky130_fd_pr__pnp_05v5_W0p68L0p68.
+       every pixel would fail LVS.
      - high
      - The pnp, its nwell, base tap and collector ring are kept out of the
-       marker by 0.7 µm (hvi.5). The low-voltage nwell keeps 2.0 µm from the
-       mirror's nwell (hvnwell.8), 0.825 µm from 5 V diffusion and 1.27 µm
-       from the pnp well of the next pixel. No tap may straddle the marker
-       edge (hvdifftap.21), so the pnp has a ring of its own (the
-       architecture, section Layout).
-     - LVS of the pixel in ``signoff run`` showing Q1, and the generator
-       test no_thick_oxide_over_the_pnp. The test exists and passed at
-       920695c. The pixel is configured for signoff, but LVS was not run
-       here, and both belong to step 1.
+       marker. The well keeps 0.7 µm from the marker (hvi.5), 0.825 µm from
+       5 V diffusion and 2.0 µm from the mirror's nwell (nwell.8), and the
+       pnp has a thin-oxide ring of its own (hvdifftap.21).
+     - LVS of the pixel and the column in the sign-off run, where Magic
+       extracts Q1 as sky130_fd_pr__pnp_05v5_W0p68L0p68 (7 devices and 6
+       ports match, 224 devices and 37 ports in the column). The generator
+       test no_thick_oxide_over_the_pnp in ``cargo test``.
    * - R2
-     - The first three corners missed the extremes of the mean-mode slope.
-       At ss, 5.5 V, 85 °C it is 0.452 and at ff, 4.5 V, −40 °C it is 0.543,
-       outside the 0.475 to 0.540 those corners showed. Over the operating
-       range the slope spreads by 0.091 of the 0.10 window.
+     - The first three corners missed the extremes of the mean-mode slope
+       (0.452 at ss, 5.5 V, 85 °C and 0.543 at ff, 4.5 V, −40 °C).
      - high
-     - ss_hot and ff_cold were added to the corners of the specification,
-       and the pair's W/L was chosen to centre the spread. The nominal run of
-       the sizing study at pair 4.8/12 and mirror 7.5/12 was repeated for this
-       document and gives 0.457 (ss_hot) to 0.544 (ff_cold).
-     - The track testbench at all five corners in ``signoff run``, and the
-       crossing runs outside CI, both in step 2. The testbench exists, the
-       corner rows were not run here, and the crossing runs are not made
-       yet.
+     - ss_hot and ff_cold are corners of the specification, and the pair's
+       W/L centres the spread.
+     - The track testbench at all five corners in the sign-off run gives
+       0.4550 (ss_hot) to 0.5467 (ff_cold) on the extracted column (Column,
+       section Track figures). The crossing runs outside CI are recorded in
+       Crossing runs.
    * - R3
-     - At the first, smaller sizing the mismatch row had 0.14 % of margin
-       (mean + 3σ of 1.86 % against 2 %). The standard error of that figure
-       from 40 samples is about 0.11 %, and another seed set gives 1.73 %,
-       while signoff draws seeds of its own.
+     - At the first, smaller sizing the mismatch row had 0.14 % of margin,
+       less than two standard errors of a 40-sample estimate.
      - medium
-     - The pixel is sized for at most 1.6 % on the schematic over two seed
-       sets. Pair 4.8/12 and mirror 7.5/12 give 1.21 % (the architecture,
-       section Sizing). That figure was not rerun for this document.
-     - mean_deviation_mc in ``signoff run`` on the extracted column, and the
-       sizing study with two seed sets. Not built yet, with the mismatch
-       samples in step 3.
+     - The pixel is sized for at most 1.6 % on the schematic (pair 4.8/12,
+       mirror 7.5/12).
+     - mean_deviation_mc in the sign-off run: 1.36 % at mean + 3σ of 40
+       samples of the extracted column at tt.
    * - R4
-     - The mean-mode slope follows the light level, because the inversion
-       level of the pair does. At tt it is 0.547 at 0.5 nA and 0.396 at 8 nA,
-       and the band from 1 nA to 4 nA leaves the window at several corners.
-       The specification named no light level.
+     - The mean-mode slope follows the light level, and the specification
+       named none.
      - medium
      - Every corner sets 2 nA a pixel, the testbench takes the photocurrent
        from the corner, and the stretch row mean_slope_light reports 1 nA and
-       4 nA. The datasheet states the band of light over which the slope
-       holds.
-     - mean_slope_light in ``signoff run`` with the corner rows (step 2), and
-       the light sweep of the datasheet (step 4). The row was not run here,
-       and the sweep is not built yet.
+       4 nA.
+     - mean_slope_light in the sign-off run: 0.3975 to 0.5699 over the five
+       corners, missed at four of the ten points (Column, section Track
+       figures). The light sweep of the datasheet is not built yet (step 4).
    * - R5
-     - The ladder error left out the resistor heads. Each head is about
-       221 Ω with 6.3 %·µm/√w mismatch, which puts the error at the middle
-       tap near 0.11 % of the span (1σ) rather than 0.07 %. A ladder-only
-       Monte Carlo of 48 seeds gave 0.105 %. A head is also at least 2.16 µm
-       long.
+     - The ladder error left out the resistor heads, about 221 Ω each with
+       6.3 %·µm/√w mismatch, which puts the middle tap's error near 0.11 % of
+       the span (1σ).
      - medium
-     - The error is quoted with the heads (the architecture, section Sizing),
-       and RA and RB share one centre head, which halves the number of heads.
-     - A ladder-only mismatch run against the hand calculation. Not built
-       yet, step 2.
+     - The error is quoted with the heads, and RA and RB share one centre
+       head.
+     - The ladder-only mismatch run of the drawn ladder against the hand
+       calculation (Ladder mismatch).
    * - R6
-     - The plan expected LVS to see a missing guard ring as an open body or
-       collector. In the column the substrate is one net tapped by every other
-       pixel, so LVS sees no change when one ring is left out.
+     - In the column the substrate is one net, so LVS sees no change when one
+       pixel's ring is left out.
      - medium
-     - The ring check is the only gate for a missing ring, and the fault
-       guard_ring_removed must fail it.
-     - The guard_ring_removed fault against the ring check, and the ring
-       check's own tests. Neither is committed at 920695c, and both belong
-       to step 1.
+     - The project's ring check (checks/ring_check.py) is the gate for a
+       missing ring.
+     - The fault guard_ring_removed, caught by ``make ring-check`` in the
+       sign-off run, and the ring check's 22 tests in ``make check`` (one,
+       ring_li_islands, is a listed known miss: a ring whose cuts sit on
+       separate li pads passes).
    * - R7
-     - A tanh model of the follower with the physical κ of about 0.7 misses
-       the extracted mean-mode output by 1.2 % of the span, over the 1 % row.
+     - A tanh model with the physical κ of about 0.7 misses the extracted
+       mean-mode output by 1.2 % of the span.
      - medium
-     - κ and the offset of the Verilog-A model are fitted to the extracted
-       column at tt and the fit is recorded. A fitted κ of 0.4 to 0.5 agrees
-       within 0.7 %.
-     - model_mean_error and model_median_error in ``signoff run``. Not built
-       yet, with the Verilog-A model in step 3.
+     - κ and the offset of the Verilog-A model are to be fitted to the
+       extracted column at tt.
+     - model_mean_error and model_median_error, open in signoff/pending
+       until the Verilog-A model is written (step 3).
    * - S1
-     - The plan gives the photoreceptor no light-collecting area, and metal or
-       fill may cover the well. The pixel drawn at 920695c leaves 1.00 µm² of
-       its 1.66 µm² well free of li1 and metal (OUT on metal 2 crosses it),
-       so at 0.4 A/W it needs 5000 W/m² on the chip for 2 nA and gives 0.4 pA
-       to 4 pA in indoor light of 1 W/m² to 10 W/m². Even a 3.5 by 3.5 µm
-       well needs 408 W/m². The sizing study gives a mean-mode slope of 0.508
-       to 0.605 at 50 pA and 0.370 to 0.509 at 5 pA, each outside the window
-       at three corners. DRC, LVS, the ring check and the rows cannot see
-       what covers the well, because the testbench injects the current at PH.
-       The case holds, and the drawn well is smaller than the case assumed.
+     - The plan gave the photoreceptor no light-collecting area. The least
+       pixel left 1.0 µm² of its well free of metal, which needs 5000 W/m²
+       for 2 nA at 0.4 A/W, and nothing kept metal or fill off the well.
      - high
-     - The pnp description names a light window of exposed base well (its
-       light_window margin, left at 0 in the design at 920695c). The window
-       lies inside the pixel outline, so it is counted in pixel_area, and no
-       route may cross it. The irradiance at which it collects 2 nA is stated
-       with it and in the datasheet. The generator is to cover the window
-       with FILLOBSFOM, FILLOBSPOLY and FILLOBSM1 to FILLOBSM5, and a window
-       check fails on any li1, metal 1 to metal 5 or fill shape over it, on
-       the cell and on the filled layout (Light window of the photoreceptor,
-       section Light window). No limit changes.
-     - The area measurement, the calculation and the two low-light sizing
-       runs in Light window of the photoreceptor, sections Pixel as drawn,
-       Irradiance for 2 nA and Slope at low light. The window check and a
-       generator test of the window are not built yet, and come with the
-       pixel in step 1.
+     - The pixel description names a light window (light_window = 1.7 µm of
+       extra well on every side) and the least exposed area (light_area =
+       20 µm², 2 nA at 250 W/m²). The well is covered with the kit's
+       fill-block layers, and the window check (checks/window_check.py) fails
+       when the exposed well is smaller than light_area or a fill block is
+       missing. The window is counted in the pixel area (598.5 µm²).
+     - ``make window-check`` on the pixel and the column and the window
+       check's tests in ``make check``. The drawn pixel exposes 21.09 µm²,
+       against a hand figure of 22.200 − 0.462 − 0.116 − 0.039 − 0.489 =
+       21.094 µm² (well, emitter li, base li, base metal 1 beyond its li, and
+       the tail on metal 2 beyond the emitter), see Light window of the
+       photoreceptor.
    * - S2
-     - Random offsets of the pair and the mirror add a random term to the
-       mean-mode slope that no row sees, because mean_slope runs without
-       mismatch and mean_deviation_mc removes the fitted slope. With 40
-       mismatch samples the slope σ is 0.0110 at ss_hot and 0.0129 at
-       ff_cold, a little above the hand estimate of 0.009. The 3σ band is
-       0.425 to 0.491 at ss_hot and 0.507 to 0.584 at ff_cold, and 10 and 13
-       of 40 samples fall outside 0.45 to 0.55. At tt every sample is inside.
-       The case holds.
+     - Random offsets of the pair and mirror give the mean-mode slope a
+       spread that no row saw.
      - high
-     - None by sizing. Pair 8/20, mirror 12.5/20 and both together keep the
-       nominal slopes within 0.456 to 0.544 over the five corners and cut σ as
-       one over the square root of the gate area, to 0.0066 and 0.0077 at best,
-       which still leaves 8 and 10 of 40 samples outside. A band inside the
-       window needs σ of about 0.002, some 35 to 40 times the gate area. The
-       pixel keeps its sizing and no limit changes. A 3σ slope row at ss_hot
-       and ff_cold, if it is added, stands in signoff/pending until the column
-       has a gain trim or calibration, such as the calibration maps of step 6
-       (Mean-mode slope under mismatch, section What follows for the
-       specification).
-     - ``python3 studies/slope_mismatch/slope_mismatch.py`` for the chosen
-       sizing and each attempt, with the nominal sizing study for the five
-       corners (Mean-mode slope under mismatch, sections Results at the chosen
-       sizing and Sizing attempts). This study runs outside CI.
-
-Every run named in the rows used fixed seeds, one thread and one folder for
-each ngspice run, and at most three runs at a time. The nominal sizing run
-quoted in R2 is ``python3 /work/shared/studies/column_sizing/sizing.py --wn 4.8 --ln 12 --wp 7.5 --lp 12 --seeds 0 --jobs 3``.
+     - The project's row mean_slope_mc holds the slope to 0.45 to 0.55 at 3σ
+       of 40 samples at ss_hot and ff_cold. It is not met, and three sizing
+       attempts (pair 8/20, mirror 12.5/20, both) do not meet it either, so
+       it stands in signoff/pending, recorded as out of reach, until the
+       column has a gain trim or calibration (step 6).
+     - mean_slope_mc in the sign-off run: 0.425 to 0.480 at ss_hot and 0.511
+       to 0.576 at ff_cold. The attempts are in Mean-mode slope under
+       mismatch.

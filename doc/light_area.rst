@@ -99,8 +99,8 @@ At the photocurrents a small well gives in indoor light, the mean-mode slope
 leaves its window. The shared sizing study at the chosen sizing was run at
 50 pA and 5 pA a pixel::
 
-   python3 /work/shared/studies/column_sizing/sizing.py --wn 4.8 --ln 12 --wp 7.5 --lp 12 --photocurrent 5e-11 --seeds 0 --jobs 3 --work /tmp/sizing_light_5e-11
-   python3 /work/shared/studies/column_sizing/sizing.py --wn 4.8 --ln 12 --wp 7.5 --lp 12 --photocurrent 5e-12 --seeds 0 --jobs 3 --work /tmp/sizing_light_5e-12
+   python3 ../shared/studies/column_sizing/sizing.py --wn 4.8 --ln 12 --wp 7.5 --lp 12 --photocurrent 5e-11 --seeds 0 --jobs 3 --work build/sizing_light_5e-11
+   python3 ../shared/studies/column_sizing/sizing.py --wn 4.8 --ln 12 --wp 7.5 --lp 12 --photocurrent 5e-12 --seeds 0 --jobs 3 --work build/sizing_light_5e-12
 
 .. list-table::
    :header-rows: 1

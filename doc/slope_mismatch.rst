@@ -109,7 +109,7 @@ Three changes were tried with the same study and seeds. Each keeps the W/L of
 the pair and the mirror, so the nominal slopes stay where the pair's W/L put
 them, and takes the length of one or both devices to 20 µm, the end of the
 model bins. The nominal five-corner slopes come from the shared sizing study,
-``python3 /work/shared/studies/column_sizing/sizing.py --wn W --ln L --wp W --lp L --seeds 0 --jobs 3 --work /tmp/sizing_NAME``,
+``python3 ../shared/studies/column_sizing/sizing.py --wn W --ln L --wp W --lp L --seeds 0 --jobs 3 --work build/sizing_NAME``,
 and the mismatch figures from
 ``python3 studies/slope_mismatch/slope_mismatch.py --wn W --ln L --wp W --lp L --work build/slope_mismatch/NAME``.
 Gate area is the total of M1 to M4.
