@@ -196,10 +196,33 @@ names as waffle-drop layers.
 
 The technology file reads no fill-block layer for li1, so li fill (56/28) is
 kept off the window only by the fill style's own clearance to diffusion and
-poly. The window check must therefore run on the filled layout as well as on
-the cell. It fails when any shape on li1 (67/20), metal 1 to metal 5 (68/20 to
-72/20) or a fill layer overlaps the window, or when a fill-block layer does not
-cover it. The check and a generator test of the window are built with the
-pixel (step 1 of the architecture's Order of work). At commit 920695c the
-generator draws no fill-block layer, and neither the check nor the test
-exists.
+poly, and the window check counts the li and metal fill layers as cover.
+
+Chosen window
+-------------
+
+The pixel takes ``light_window = 1.7`` µm and ``light_area = 20`` µm² in
+designs/column.toml, which is 2 nA at 250 W/m² and 0.4 A/W. The well grows to
+5.00 by 4.44 µm (22.20 µm²), and the window check measures 21.09 µm² of it free
+of li and metal, so the window collects 2 nA at 237 W/m². By hand, the well
+less the emitter's li (0.462 µm²), the base's li (0.116 µm²), the base's
+metal 1 beyond its li (0.039 µm²) and the tail on metal 2 beyond the emitter
+(0.489 µm²) leaves 21.094 µm², which agrees with the check. The pixel grows from
+508 µm² to 598.5 µm², inside the 900 µm² row.
+
+The generator covers the well with FILLOBSFOM and with FILLOBSPOLY less the
+emitter and the base tap, because Magic folds the poly block into its active
+obstruction and would otherwise erase both diffusions. The metal 1 to metal 5
+blocks reach over the collector ring, so the ring's straps and the rails run
+into them rather than stopping just short, which Magic checks as metal
+spacing. The emitter strap is repeated on metal 2 so that the via to the tail
+is enclosed on every side. These figures come from::
+
+   make build
+   make window-check
+
+The check (checks/window_check.py) fails when the exposed area of any pnp well
+is below light_area, when a fill-block layer does not cover the well, or when
+its input cannot be read. Its tests run in ``make check``. A grating of narrow
+metal slits over the well still counts as exposed, and is a listed known miss
+of those tests.
