@@ -1,7 +1,8 @@
-import os
 import sys
 
 import klayout.db as db
+
+from gds_input import InputError, read_top
 
 LAYERS = {
     "diff": (65, 20),
@@ -32,33 +33,9 @@ NAMES = {
 }
 
 
-class InputError(Exception):
-    pass
-
-
 def load(path, top_name):
-    if not os.path.isfile(path):
-        raise InputError(f"no such file: {path}")
+    layout, top = read_top(path, top_name)
 
-    # a GDSII stream opens with a 6-byte HEADER record, and KLayout would
-    # otherwise try other formats on a file that is not one
-    with open(path, "rb") as stream:
-        head = stream.read(4)
-    if len(head) < 4 or head[0:2] != b"\x00\x06" or head[2:4] != b"\x00\x02":
-        raise InputError(f"not a GDSII stream (no HEADER record): {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}")
-
-    top = layout.cell(top_name)
-    if top is None:
-        names = ", ".join(sorted(layout.cell(index).name for index in layout.each_top_cell())) or "none"
-        raise InputError(f"no cell {top_name} in {path} (top cells: {names})")
-
-    layout.flatten(top.cell_index(), -1, True)
     regions = {}
     for name, (layer, datatype) in LAYERS.items():
         index = layout.find_layer(layer, datatype)

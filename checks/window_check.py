@@ -6,6 +6,8 @@ import tomllib
 
 import klayout.db as db
 
+from gds_input import InputError, read_top
+
 NWELL = (64, 20)
 PNP_ID = (82, 44)
 DIFF = (65, 20)
@@ -46,10 +48,6 @@ ACTIVE_BLOCKS = {
 }
 
 
-class InputError(Exception):
-    pass
-
-
 def light_area(path, override):
     if not os.path.isfile(path):
         raise InputError(f"no such description: {path}")
@@ -73,25 +71,7 @@ def light_area(path, override):
 
 
 def load(path, top_name):
-    if not os.path.isfile(path):
-        raise InputError(f"no such file: {path}")
-
-    # KLayout guesses the format of a file that is not GDSII, so the HEADER record is checked first
-    with open(path, "rb") as stream:
-        head = stream.read(4)
-    if len(head) < 4 or head[0:2] != b"\x00\x06" or head[2:4] != b"\x00\x02":
-        raise InputError(f"not a GDSII stream (no HEADER record): {path}")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}")
-
-    top = layout.cell(top_name)
-    if top is None:
-        names = ", ".join(sorted(layout.cell(index).name for index in layout.each_top_cell())) or "none"
-        raise InputError(f"no cell {top_name} in {path} (top cells: {names})")
+    layout, top = read_top(path, top_name)
 
     def region(*layers):
         found = db.Region()

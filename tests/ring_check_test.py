@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 import os
 import shutil
-import subprocess
 import tomllib
 import unittest
 from pathlib import Path
+
+from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "ring_check.py"
@@ -13,42 +14,12 @@ CASES = ROOT / "tests" / "cases"
 WORK = ROOT / "build" / "ring_cases"
 
 # guards against a hung tool, and a time-out fails the case
-BUILD_TIMEOUT = 1800
 RUN_TIMEOUT = 300
 
 KNOWN_MISSES = {
     "ring_li_islands": "a licon under li counts as a contact whether or not li joins it to the next cut, "
                        "so a ring whose cuts sit on separate li pads passes",
 }
-
-
-class CaseError(Exception):
-    pass
-
-
-def python_exe():
-    path = os.environ.get("PYTHON_EXE")
-    if not path:
-        raise CaseError("PYTHON_EXE is not set, so the ring check has no interpreter")
-    if not os.access(path, os.X_OK):
-        raise CaseError(f"PYTHON_EXE {path} is not an executable")
-    return path
-
-
-def run(command, timeout, what):
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise CaseError(f"{what}: {error}")
-    except subprocess.TimeoutExpired:
-        raise CaseError(f"{what}: no answer within {timeout} s")
-    return result
-
-
-def build_library():
-    result = run(["cargo", "build", "--release", "-q"], BUILD_TIMEOUT, "cargo build")
-    if result.returncode:
-        raise CaseError(f"cargo build failed:\n{result.stderr}")
 
 
 def load_case(path):
@@ -91,7 +62,7 @@ def prepare(path, expect, folder):
             data = gds.read_bytes()
             gds.write_bytes(data[: int(value)])
         else:
-            command = [python_exe(), str(EDIT), str(gds), name, operation, value or "-"]
+            command = [python_exe("ring check"), str(EDIT), str(gds), name, operation, value or "-"]
             result = run(command, RUN_TIMEOUT, f"edit {edit} of {name}")
             if result.returncode:
                 raise CaseError(f"edit {edit} of {name} failed:\n{result.stderr}")
@@ -99,7 +70,7 @@ def prepare(path, expect, folder):
 
 
 def setUpModule():
-    python_exe()
+    python_exe("ring check")
     build_library()
 
 
@@ -116,7 +87,7 @@ class RingCase(unittest.TestCase):
         gds = prepare(self.path, self.expect, self.folder)
         top = self.expect.get("top", self.path.stem)
 
-        command = [python_exe(), str(CHECK), str(gds), top]
+        command = [python_exe("ring check"), str(CHECK), str(gds), top]
         self.result = run(command, RUN_TIMEOUT, f"ring check of {self.path.stem}")
         self.output = self.result.stdout + self.result.stderr
         self.report = f"{self.path.stem}: exit {self.result.returncode}, files in {self.folder}\n{self.output}"

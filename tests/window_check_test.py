@@ -2,10 +2,11 @@
 import os
 import re
 import shutil
-import subprocess
 import tomllib
 import unittest
 from pathlib import Path
+
+from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "window_check.py"
@@ -14,7 +15,6 @@ CASES = ROOT / "tests" / "cases"
 WORK = ROOT / "build" / "window_cases"
 
 # guards against a hung tool, and a time-out fails the case
-BUILD_TIMEOUT = 1800
 RUN_TIMEOUT = 300
 
 KNOWN_MISSES = {
@@ -24,35 +24,6 @@ KNOWN_MISSES = {
 
 WELL_LINE = re.compile(r"^window check: (\(.*\)-\(.*\)) um: exposed (\d+\.\d\d) um2 of (\d+\.\d\d) um2$", re.M)
 SUMMARY = re.compile(r"^window check: (\d+) wells?, least exposed (\d+\.\d\d) um2 \(at least (\S+)\)$", re.M)
-
-
-class CaseError(Exception):
-    pass
-
-
-def python_exe():
-    path = os.environ.get("PYTHON_EXE")
-    if not path:
-        raise CaseError("PYTHON_EXE is not set, so the window check has no interpreter")
-    if not os.access(path, os.X_OK):
-        raise CaseError(f"PYTHON_EXE {path} is not an executable")
-    return path
-
-
-def run(command, timeout, what):
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise CaseError(f"{what}: {error}")
-    except subprocess.TimeoutExpired:
-        raise CaseError(f"{what}: no answer within {timeout} s")
-    return result
-
-
-def build_library():
-    result = run(["cargo", "build", "--release", "-q"], BUILD_TIMEOUT, "cargo build")
-    if result.returncode:
-        raise CaseError(f"cargo build failed:\n{result.stderr}")
 
 
 def load_case(path):
@@ -99,7 +70,7 @@ def prepare_gds(path, case, expect, folder):
             data = gds.read_bytes()
             gds.write_bytes(data[: int(value)])
             continue
-        command = [python_exe(), str(EDIT), str(gds), cell] + edit.split()
+        command = [python_exe("window check"), str(EDIT), str(gds), cell] + edit.split()
         result = run(command, RUN_TIMEOUT, f"edit {edit} of {name}")
         if result.returncode:
             raise CaseError(f"edit {edit} of {name} failed:\n{result.stderr}")
@@ -131,7 +102,7 @@ def least_arguments(expect):
 
 
 def setUpModule():
-    python_exe()
+    python_exe("window check")
     build_library()
 
 
@@ -149,7 +120,7 @@ class WindowCase(unittest.TestCase):
         description, least = prepare_description(self.path, self.expect, self.folder)
         top = self.expect.get("top", cell)
 
-        command = [python_exe(), str(CHECK), str(gds), top, str(description)] + least
+        command = [python_exe("window check"), str(CHECK), str(gds), top, str(description)] + least
         self.result = run(command, RUN_TIMEOUT, f"window check of {self.path.stem}")
         self.output = self.result.stdout + self.result.stderr
         self.report = f"{self.path.stem}: exit {self.result.returncode}, files in {self.folder}\n{self.output}"
