@@ -1,0 +1,19 @@
+revealspot-cells
+================
+
+revealspot-cells draws the SKY130 5 V devices and the primitives built from
+them, and the first block built with them, a 32-pixel centre-of-intensity
+column after DeWeerth and Mead (A Two-Dimensional Visual Tracking Array). Each
+description in designs/ gives the SPICE subcircuit, the GDS and the LEF of
+every cell it names, and ``signoff run signoff/column.toml`` signs them off.
+
+.. toctree::
+   :maxdepth: 1
+
+   pixel
+   column
+   light_area
+   slope_mismatch
+   crossings
+   ladder_mismatch
+   design_review
