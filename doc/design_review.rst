@@ -41,8 +41,12 @@ The sign-off run quoted is the one at commit 129120b.
        W/L centres the spread.
      - The track testbench at all five corners in the sign-off run gives
        0.4550 (ss_hot) to 0.5467 (ff_cold) on the extracted column (Column,
-       section Track figures). The crossing runs outside CI are recorded in
-       Crossing runs.
+       section Track figures). The crossing runs outside CI (Crossing runs)
+       keep every tt, ss and ff crossing inside these ends (0.4585 to
+       0.5465). fs at 85 °C gives 0.439 to 0.448 at both supplies and both
+       passive corners, which misses the row. fs lies outside the
+       specification's process range, so these are named as corners that
+       the specification lacks, in signoff/pending.
    * - R3
      - At the first, smaller sizing the mismatch row had 0.14 % of margin,
        less than two standard errors of a 40-sample estimate.
@@ -68,8 +72,12 @@ The sign-off run quoted is the one at commit 129120b.
      - medium
      - The error is quoted with the heads, and RA and RB share one centre
        head.
-     - The ladder-only mismatch run of the drawn ladder against the hand
-       calculation (Ladder mismatch).
+     - The ladder-only mismatch run of the drawn, extracted ladder (Ladder
+       mismatch): 0.145 % and 0.143 % of the span at pixels 15 and 16 over
+       seeds 1 to 40, and 0.104 % and 0.105 % over seeds 41 to 240, against
+       0.106 % by hand from the kit model. The 40-seed figure is 1.37 times
+       the hand figure, which the 200-seed run puts down to the spread of
+       that seed set.
    * - R6
      - In the column the substrate is one net, so LVS sees no change when one
        pixel's ring is left out.
