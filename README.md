@@ -21,7 +21,7 @@ The project needs the installed sign-off tool `signoff`, which runs the kit's DR
 |---|---|
 | src | the crate: tech, geometry, netlist, drawing, abstract, devices, primitives, blocks |
 | designs | descriptions of the blocks |
-| checks | the guard-ring check (KLayout) |
+| checks | the guard-ring and light-window checks (KLayout) |
 | tb | testbenches |
 | tests | Rust tests, the check and fit tests, their cases and the planted faults |
 | signoff | the sign-off configuration, the locked specification and the pending list |
