@@ -35,3 +35,31 @@ def build_library():
     result = run(["cargo", "build", "--release", "-q"], BUILD_TIMEOUT, "cargo build")
     if result.returncode:
         raise CaseError(f"cargo build failed:\n{result.stderr}")
+
+
+def register_cases(namespace, base, prefix, known_misses):
+    """One test class for each tests/cases/PREFIX_*.toml, derived from base, and one that lists them.
+
+    A known miss stays in as an expected failure, so it is printed without failing the run.
+    """
+    import unittest
+
+    cases = ROOT / "tests" / "cases"
+
+    class CaseListTest(unittest.TestCase):
+        def test_cases_present(self):
+            names = {path.stem for path in cases.glob(f"{prefix}_*.toml")}
+            self.assertTrue(names, f"no {prefix} cases in {cases}")
+            for name in known_misses:
+                self.assertIn(name, names, f"known miss {name} has no case file")
+
+    namespace["CaseListTest"] = CaseListTest
+    for path in sorted(cases.glob(f"{prefix}_*.toml")):
+        def test(self):
+            self.verdict()
+
+        test.__doc__ = path.read_text().splitlines()[0].lstrip("# ")
+        if path.stem in known_misses:
+            test = unittest.expectedFailure(test)
+        name = "".join(part.title() for part in path.stem.split("_"))
+        namespace[name] = type(name, (base,), {"path": path, "test_verdict": test})

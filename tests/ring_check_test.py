@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
-import os
 import shutil
 import tomllib
 import unittest
 from pathlib import Path
 
-from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, run
+from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, register_cases, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "ring_check.py"
 EDIT = ROOT / "tests" / "ring_edit.py"
-CASES = ROOT / "tests" / "cases"
 WORK = ROOT / "build" / "ring_cases"
 
 # guards against a hung tool, and a time-out fails the case
@@ -105,27 +103,7 @@ class RingCase(unittest.TestCase):
         shutil.rmtree(self.folder)
 
 
-class CaseListTest(unittest.TestCase):
-    def test_cases_present(self):
-        names = {path.stem for path in CASES.glob("ring_*.toml")}
-        self.assertTrue(names, f"no ring cases in {CASES}")
-        for name in KNOWN_MISSES:
-            self.assertIn(name, names, f"known miss {name} has no case file")
-
-
-def add_case(path):
-    def test(self):
-        self.verdict()
-
-    test.__doc__ = path.read_text().splitlines()[0].lstrip("# ")
-    if path.stem in KNOWN_MISSES:
-        test = unittest.expectedFailure(test)
-    name = "".join(part.title() for part in path.stem.split("_"))
-    globals()[name] = type(name, (RingCase,), {"path": path, "test_verdict": test})
-
-
-for case_path in sorted(CASES.glob("ring_*.toml")):
-    add_case(case_path)
+register_cases(globals(), RingCase, "ring", KNOWN_MISSES)
 
 
 if __name__ == "__main__":

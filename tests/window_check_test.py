@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
-import os
 import re
 import shutil
 import tomllib
 import unittest
 from pathlib import Path
 
-from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, run
+from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, register_cases, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "window_check.py"
 EDIT = ROOT / "tests" / "window_edit.py"
-CASES = ROOT / "tests" / "cases"
 WORK = ROOT / "build" / "window_cases"
 
 # guards against a hung tool, and a time-out fails the case
@@ -159,27 +157,7 @@ class WindowCase(unittest.TestCase):
             self.assertEqual(set(failing), {box}, self.report)
 
 
-class CaseListTest(unittest.TestCase):
-    def test_cases_present(self):
-        names = {path.stem for path in CASES.glob("window_*.toml")}
-        self.assertTrue(names, f"no window cases in {CASES}")
-        for name in KNOWN_MISSES:
-            self.assertIn(name, names, f"known miss {name} has no case file")
-
-
-def add_case(path):
-    def test(self):
-        self.verdict()
-
-    test.__doc__ = path.read_text().splitlines()[0].lstrip("# ")
-    if path.stem in KNOWN_MISSES:
-        test = unittest.expectedFailure(test)
-    name = "".join(part.title() for part in path.stem.split("_"))
-    globals()[name] = type(name, (WindowCase,), {"path": path, "test_verdict": test})
-
-
-for case_path in sorted(CASES.glob("window_*.toml")):
-    add_case(case_path)
+register_cases(globals(), WindowCase, "window", KNOWN_MISSES)
 
 
 if __name__ == "__main__":
