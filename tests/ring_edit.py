@@ -1,6 +1,10 @@
 import sys
+from pathlib import Path
 
 import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "checks"))
+from gds_input import InputError, read_top  # noqa: E402
 
 TAP = (65, 44)
 LICON = (66, 44)
@@ -160,16 +164,14 @@ def main(arguments):
         return 2
     path, top_name, edit, value = arguments
 
-    layout = db.Layout()
-    layout.read(path)
-    top = layout.cell(top_name)
-    if top is None:
-        print(f"ring edit: no cell {top_name} in {path}", file=sys.stderr)
+    try:
+        layout, top = read_top(path, top_name)
+    except InputError as error:
+        print(f"ring edit: {error}", file=sys.stderr)
         return 2
     if abs(layout.dbu - 0.001) > 1e-9:
         print(f"ring edit: {path} has a database unit of {layout.dbu} um, not 1 nm", file=sys.stderr)
         return 2
-    layout.flatten(top.cell_index(), -1, True)
 
     try:
         if edit == "cut_stretch_um":
