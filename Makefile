@@ -2,8 +2,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CARGO ?= cargo
 DESCRIPTION ?= designs/column.toml
 GENERATOR = target/release/revealspot
+TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all build generator test ring-check ring-test window-check window-test fit-test signoff check clean
+.PHONY: all build generator test ring-check ring-test window-check window-test fit-test lef-check lef-test signoff check clean
 
 all: build
 
@@ -33,10 +34,16 @@ window-test: generator
 fit-test:
 	python3 tests/track_fit_test.py
 
+lef-check: build
+	python3 checks/lef_check.py $(TECH_LEF) build/lef/*.lef lef/*.lef
+
+lef-test:
+	python3 tests/lef_check_test.py
+
 signoff: build
 	signoff run signoff/column.toml
 
-check: test ring-check ring-test window-check window-test fit-test signoff
+check: test ring-check ring-test window-check window-test fit-test lef-check lef-test signoff
 
 clean:
 	rm -rf build

@@ -7,9 +7,11 @@ The first block built with it is a 32-pixel centre-of-intensity column after DeW
 ## Use
 
     make          # builds every view of designs/column.toml into build/gds, build/spice and build/lef
-    make check    # cargo test, the ring-check and line-fit tests, and signoff run signoff/column.toml
+    make check    # cargo test, the ring, window, line-fit and LEF checks with their tests, and signoff run signoff/column.toml
 
 `make check` is the project's test command, and `.ci/run` runs it on a clean clone.
+
+The LEF views are written through lef21 and then mended, because lef21 ends the MACRO statement with a semicolon that the LEF grammar does not allow and OpenROAD discards the whole file on it. `make lef-check` loads the kit's technology LEF and every LEF view into OpenROAD and fails on any error or warning of its LEF parser.
 
 ## Sign-off
 
@@ -21,7 +23,7 @@ The project needs the installed sign-off tool `signoff`, which runs the kit's DR
 |---|---|
 | src | the crate: tech, geometry, netlist, drawing, abstract, devices, primitives, blocks |
 | designs | descriptions of the blocks |
-| checks | the guard-ring and light-window checks (KLayout) |
+| checks | the guard-ring and light-window checks (KLayout) and the LEF load check (OpenROAD) |
 | tb | testbenches |
 | tests | Rust tests, the check and fit tests, their cases and the planted faults |
 | signoff | the sign-off configuration, the locked specification and the pending list |
