@@ -20,11 +20,22 @@ pub enum Use {
     Ground,
 }
 
+/// A port of a cell, declared once: the netlist, the labels and the LEF all read it.
 #[derive(Clone, Debug, PartialEq)]
-pub struct PortKind {
+pub struct Port {
     pub name: String,
     pub direction: Direction,
     pub usage: Use,
+}
+
+impl Port {
+    pub fn new(name: &str, direction: Direction, usage: Use) -> Port {
+        Port { name: name.to_string(), direction, usage }
+    }
+
+    pub fn signal(name: &str, direction: Direction) -> Port {
+        Port::new(name, direction, Use::Signal)
+    }
 }
 
 fn decimal(value: Nm) -> LefDecimal {
@@ -40,8 +51,11 @@ fn rect(shape: &Rect) -> LefGeometry {
 }
 
 /// The abstract of a drawing: its box, a pin for every labelled port and every other metal as an obstruction.
-pub fn abstract_of(drawing: &Drawing, ports: &[PortKind]) -> Result<LefLibrary, String> {
+pub fn abstract_of(drawing: &Drawing, ports: &[Port]) -> Result<LefLibrary, String> {
     let bounds = drawing.bounds().ok_or_else(|| format!("{} has no shapes", drawing.name))?;
+    if let Some(label) = drawing.labels.iter().find(|label| !ports.iter().any(|port| port.name == label.text)) {
+        return Err(format!("{} labels {}, which is none of its ports", drawing.name, label.text));
+    }
     let mut pins = Vec::new();
     for port in ports {
         let mut layers: Vec<LefLayerGeometries> = Vec::new();

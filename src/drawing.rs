@@ -49,13 +49,28 @@ impl Drawing {
         }
     }
 
-    /// Copies another drawing's shapes, moved, into this one.
-    pub fn merge(&mut self, other: &Drawing, by: Point) {
+    /// Copies another drawing's shapes and labels, moved, into this one. A drawing with instances is refused, because they would be lost.
+    pub fn merge(&mut self, other: &Drawing, by: Point) -> Result<(), String> {
+        if !other.instances.is_empty() {
+            return Err(format!("{}: merging {} would drop its {} instances", self.name, other.name, other.instances.len()));
+        }
         for (layer, rect) in &other.shapes {
             self.shapes.push((*layer, rect.moved(by)));
         }
         for label in &other.labels {
             self.labels.push(Label { at: label.at + by, shape: label.shape.moved(by), ..label.clone() });
+        }
+        Ok(())
+    }
+
+    /// The same drawing, every shape, label and instance moved by `by`.
+    pub fn moved(&self, by: Point) -> Drawing {
+        Drawing {
+            name: self.name.clone(),
+            shapes: self.shapes.iter().map(|(layer, rect)| (*layer, rect.moved(by))).collect(),
+            labels: self.labels.iter().map(|label| Label { at: label.at + by, shape: label.shape.moved(by), ..label.clone() }).collect(),
+            instances: self.instances.iter().map(|instance| Instance { at: instance.at + by, ..instance.clone() }).collect(),
+            children: self.children.clone(),
         }
     }
 
@@ -64,12 +79,25 @@ impl Drawing {
         self.labels.push(Label { text: text.to_string(), layer, at: shape.centre(), shape });
     }
 
-    pub fn place(&mut self, child: &Drawing, at: Point) {
-        self.children.entry(child.name.clone()).or_insert_with(|| child.clone());
-        for (name, grandchild) in &child.children {
-            self.children.entry(name.clone()).or_insert_with(|| grandchild.clone());
+    /// Places a child cell. A child that differs from a cell of the same name already placed is refused.
+    pub fn place(&mut self, child: &Drawing, at: Point) -> Result<(), String> {
+        if child.name == self.name {
+            return Err(format!("{} cannot place a cell of its own name", self.name));
+        }
+        let mut cells = vec![(child.name.clone(), child.clone())];
+        cells.extend(child.children.iter().map(|(name, grandchild)| (name.clone(), grandchild.clone())));
+        for (name, cell) in &cells {
+            if let Some(known) = self.children.get(name) {
+                if known != cell {
+                    return Err(format!("{}: two different cells are named {name}", self.name));
+                }
+            }
+        }
+        for (name, cell) in cells {
+            self.children.entry(name).or_insert(cell);
         }
         self.instances.push(Instance { cell: child.name.clone(), at });
+        Ok(())
     }
 
     /// The box of every shape, this cell's and its instances'.
@@ -92,9 +120,9 @@ impl Drawing {
         found
     }
 
-    fn structure(&self) -> GdsStruct {
+    fn structure(&self, dates: GdsDateTimes) -> GdsStruct {
         let mut structure = GdsStruct::new(self.name.clone());
-        structure.dates = fixed_dates();
+        structure.dates = dates;
         for (layer, rect) in &self.shapes {
             let (number, datatype) = layer.gds();
             structure.elems.push(GdsElement::GdsBoundary(boundary(number, datatype, rect)));
@@ -122,19 +150,20 @@ impl Drawing {
         structure
     }
 
-    pub fn library(&self) -> GdsLibrary {
+    pub fn library(&self) -> Result<GdsLibrary, String> {
+        let dates = build_dates()?;
         let mut library = GdsLibrary::new(self.name.clone());
-        library.dates = fixed_dates();
+        library.dates = dates.clone();
         library.units = GdsUnits::new(1e-3, 1e-9);
         for child in self.children.values() {
-            library.structs.push(child.structure());
+            library.structs.push(child.structure(dates.clone()));
         }
-        library.structs.push(self.structure());
-        library
+        library.structs.push(self.structure(dates));
+        Ok(library)
     }
 
     pub fn write_gds(&self, path: &Path) -> Result<(), String> {
-        self.library().save(path).map_err(|error| format!("{}: {:?}", path.display(), error))
+        self.library()?.save(path).map_err(|error| format!("{}: {:?}", path.display(), error))
     }
 }
 
@@ -148,8 +177,12 @@ fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsBoundary {
     }
 }
 
-// fixed stamps keep rebuilt files byte for byte equal
-fn fixed_dates() -> GdsDateTimes {
-    let stamp = chrono::NaiveDate::from_ymd_opt(2026, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
-    GdsDateTimes { modified: stamp, accessed: stamp }
+// the stamp is SOURCE_DATE_EPOCH where it is set, else the epoch, so rebuilt files are equal byte for byte
+fn build_dates() -> Result<GdsDateTimes, String> {
+    let seconds = match std::env::var("SOURCE_DATE_EPOCH") {
+        Ok(text) => text.trim().parse::<i64>().map_err(|_| format!("SOURCE_DATE_EPOCH {text:?} is no count of seconds"))?,
+        Err(_) => 0,
+    };
+    let stamp = chrono::DateTime::from_timestamp(seconds, 0).ok_or_else(|| format!("SOURCE_DATE_EPOCH {seconds} is out of range"))?.naive_utc();
+    Ok(GdsDateTimes { modified: stamp, accessed: stamp })
 }

@@ -127,6 +127,24 @@ pub fn centred_run(from: Nm, to: Nm, size: Nm, space: Nm) -> Vec<Nm> {
     (0..count).map(|index| start + index * pitch).collect()
 }
 
+/// Microns as SPICE writes them, from nanometres.
+pub fn microns(value: Nm) -> String {
+    let text = format!("{:.3}", value as f64 / 1000.0);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// Converts microns to nanometres, refusing a value off the 5 nm grid.
+pub fn nanometres(what: &str, microns: f64) -> Result<Nm, String> {
+    if !microns.is_finite() {
+        return Err(format!("{what}: {microns} um is no length"));
+    }
+    let value = (microns * 1000.0).round();
+    if (value - microns * 1000.0).abs() > 1e-6 || value as Nm % GRID != 0 {
+        return Err(format!("{what}: {microns} um is off the 5 nm manufacturing grid"));
+    }
+    Ok(value as Nm)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -137,6 +155,21 @@ mod tests {
         assert_eq!(snap_up(15), 15);
         assert_eq!(snap_up(-11), -10);
         assert_eq!(snap_down(-11), -15);
+    }
+
+    #[test]
+    fn microns_are_short() {
+        assert_eq!(microns(4800), "4.8");
+        assert_eq!(microns(12000), "12");
+        assert_eq!(microns(1410), "1.41");
+        assert_eq!(microns(5), "0.005");
+    }
+
+    #[test]
+    fn nanometres_refuse_the_off_grid() {
+        assert_eq!(nanometres("w", 4.8), Ok(4800));
+        assert!(nanometres("w", 4.802).unwrap_err().contains("off the 5 nm"));
+        assert!(nanometres("w", f64::NAN).is_err());
     }
 
     #[test]

@@ -1,5 +1,6 @@
 pub mod r#abstract;
 pub mod blocks;
+pub mod contacts;
 pub mod devices;
 pub mod drawing;
 pub mod geometry;
@@ -12,18 +13,29 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use blocks::column::{Column, ColumnDescription};
+use devices::mos::{MosCell, MosDescription, Polarity};
+use devices::pnp::{PnpCell, PnpDescription};
+use devices::resistor::{ResistorCell, ResistorDescription};
 use blocks::pixel::{Pixel, PixelDescription};
 use blocks::ring_case::RingCase;
 use drawing::Drawing;
 use netlist::Subcircuit;
-use r#abstract::PortKind;
+use r#abstract::Port;
 
 pub const GENERATOR: &str = "revealspot-cells";
 
-/// One description file: the pixel, the column built from it, or a ring-check test structure.
+/// One description file: library cells of the devices, the pixel and the column built from it, or a ring-check test structure.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Description {
+    #[serde(default)]
+    pub nfet: Vec<MosDescription>,
+    #[serde(default)]
+    pub pfet: Vec<MosDescription>,
+    #[serde(default)]
+    pub pnp: Vec<PnpDescription>,
+    #[serde(default)]
+    pub resistor: Vec<ResistorDescription>,
     pub pixel: Option<PixelDescription>,
     pub column: Option<ColumnDescription>,
     pub ring_case: Option<RingCase>,
@@ -36,7 +48,26 @@ pub struct Built {
     pub name: String,
     pub netlist: Option<Subcircuit>,
     pub drawing: Drawing,
-    pub ports: Vec<PortKind>,
+    pub ports: Vec<Port>,
+}
+
+/// A library cell: one generator's two halves, built from its own parameters.
+pub trait Generator {
+    fn name(&self) -> String;
+    fn ports(&self) -> Vec<Port>;
+    fn netlist(&self) -> Subcircuit;
+    fn drawing(&self) -> Result<Drawing, String>;
+
+    fn built(&self) -> Result<Built, String> {
+        let name = self.name();
+        let drawing = self.drawing().map_err(|error| format!("{name}: {error}"))?;
+        Ok(Built { name, netlist: Some(self.netlist()), drawing, ports: self.ports() })
+    }
+}
+
+/// A library cell's name from a length, with p for the decimal point (4.8 um is 4p8).
+pub fn name_number(value: geometry::Nm) -> String {
+    geometry::microns(value).replace('.', "p")
 }
 
 pub fn read_description(path: &Path) -> Result<Description, String> {
@@ -47,25 +78,41 @@ pub fn read_description(path: &Path) -> Result<Description, String> {
 /// Every cell of a description, checked whole before anything is written.
 pub fn build(description: &Description) -> Result<Vec<Built>, String> {
     let mut built = Vec::new();
+    for (polarity, tables) in [(Polarity::N, &description.nfet), (Polarity::P, &description.pfet)] {
+        for table in tables {
+            built.push(MosCell::from_description(polarity, table)?.built()?);
+        }
+    }
+    for table in &description.pnp {
+        built.push(PnpCell::from_description(table)?.built()?);
+    }
+    for table in &description.resistor {
+        built.push(ResistorCell::from_description(table)?.built()?);
+    }
     if let Some(case) = &description.ring_case {
         case.check()?;
-        built.push(Built { name: case.name.clone(), netlist: None, drawing: case.drawing(), ports: Vec::new() });
+        built.push(Built { name: case.name.clone(), netlist: None, drawing: case.drawing()?, ports: Vec::new() });
     }
     if let Some(pixel_description) = &description.pixel {
         let pixel = Pixel::from_description(pixel_description)?;
         if let Some(column_description) = &description.column {
             Column::check(column_description)?;
         }
-        built.push(Built { name: "pixel".into(), netlist: Some(pixel.netlist()), drawing: pixel.drawing("pixel"), ports: Pixel::ports() });
+        built.push(Built { name: "pixel".into(), netlist: Some(pixel.netlist()), drawing: pixel.drawing("pixel")?, ports: Pixel::ports() });
         if let Some(column_description) = &description.column {
             let column = Column { pixel, pixels: column_description.pixels };
-            built.push(Built { name: "column".into(), netlist: Some(column.netlist()), drawing: column.drawing("column"), ports: column.ports() });
+            built.push(Built { name: "column".into(), netlist: Some(column.netlist()), drawing: column.drawing("column")?, ports: column.ports() });
         }
     } else if description.column.is_some() {
         return Err("a column needs a [pixel] description".into());
     }
     if built.is_empty() {
-        return Err("the description holds no [pixel] and no [ring_case]".into());
+        return Err("the description holds no cell".into());
+    }
+    for (index, cell) in built.iter().enumerate() {
+        if built[..index].iter().any(|earlier| earlier.name == cell.name) {
+            return Err(format!("two cells are named {}", cell.name));
+        }
     }
     for cell in &built {
         if let Some(shape) = cell.drawing.shapes.iter().find(|(_, rect)| !rect.on_grid()) {

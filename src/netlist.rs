@@ -1,5 +1,7 @@
 use std::fmt::Write;
 
+use crate::r#abstract::Port;
+
 /// One device or subcircuit instance: its name, its nets in the model's pin order, the model and its parameters.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Element {
@@ -20,8 +22,8 @@ pub struct Subcircuit {
 }
 
 impl Subcircuit {
-    pub fn new(name: &str, ports: &[&str]) -> Self {
-        Subcircuit { name: name.to_string(), ports: ports.iter().map(|port| port.to_string()).collect(), ..Default::default() }
+    pub fn new(name: &str, ports: &[Port]) -> Self {
+        Subcircuit { name: name.to_string(), ports: ports.iter().map(|port| port.name.clone()).collect(), ..Default::default() }
     }
 
     pub fn add(&mut self, name: &str, nets: &[&str], model: &str, parameters: &[(&str, String)]) {
@@ -61,21 +63,9 @@ impl Subcircuit {
     }
 }
 
-/// Microns as SPICE writes them, from nanometres.
-pub fn microns(value: i64) -> String {
-    let text = format!("{:.3}", value as f64 / 1000.0);
-    text.trim_end_matches('0').trim_end_matches('.').to_string()
-}
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    #[test]
-    fn microns_are_short() {
-        assert_eq!(microns(4800), "4.8");
-        assert_eq!(microns(12000), "12");
-        assert_eq!(microns(1410), "1.41");
-        assert_eq!(microns(5), "0.005");
-    }
 }

@@ -5,7 +5,7 @@ use crate::drawing::Drawing;
 use crate::geometry::{Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::tiled::TiledArray;
-use crate::r#abstract::{Direction, PortKind, Use};
+use crate::r#abstract::{Direction, Port, };
 use crate::tech::Layer;
 
 #[derive(Clone, Debug, Deserialize)]
@@ -27,33 +27,19 @@ impl Column {
         Ok(())
     }
 
-    pub fn port_names(&self) -> Vec<String> {
-        let mut ports = vec!["V0".to_string(), "VN".to_string(), "OUT".to_string()];
-        ports.extend((0..self.pixels).map(|index| format!("PH{index}")));
-        ports.extend(["VDD".to_string(), "VSS".to_string()]);
+    /// The ladder ends, the pixel's OUT and supplies, and one PH a pixel.
+    pub fn ports(&self) -> Vec<Port> {
+        let pixel = Pixel::ports();
+        let of_pixel = |name: &str| pixel.iter().find(|port| port.name == name).expect("the pixel declares it").clone();
+        let mut ports = vec![Port::signal("V0", Direction::Input), Port::signal("VN", Direction::Input), of_pixel("OUT")];
+        ports.extend((0..self.pixels).map(|index| Port::signal(&format!("PH{index}"), of_pixel("PH").direction)));
+        ports.extend([of_pixel("VDD"), of_pixel("VSS")]);
         ports
-    }
-
-    pub fn ports(&self) -> Vec<PortKind> {
-        self.port_names()
-            .into_iter()
-            .map(|name| {
-                let (direction, usage) = match name.as_str() {
-                    "OUT" => (Direction::Output, Use::Signal),
-                    "VDD" => (Direction::Inout, Use::Power),
-                    "VSS" => (Direction::Inout, Use::Ground),
-                    _ => (Direction::Input, Use::Signal),
-                };
-                PortKind { name, direction, usage }
-            })
-            .collect()
     }
 
     /// The netlist half: the pixels chained from V0 to VN, built from the description alone.
     pub fn netlist(&self) -> Subcircuit {
-        let names = self.port_names();
-        let ports: Vec<&str> = names.iter().map(String::as_str).collect();
-        let mut column = Subcircuit::new("column", &ports);
+        let mut column = Subcircuit::new("column", &self.ports());
         column.uses(&self.pixel.netlist());
         for index in 0..self.pixels {
             let low = if index == 0 { "V0".to_string() } else { format!("ladder{index}") };
@@ -64,11 +50,11 @@ impl Column {
         column
     }
 
-    pub fn drawing(&self, name: &str) -> Drawing {
-        let tile = self.pixel.drawing("pixel");
+    pub fn drawing(&self, name: &str) -> Result<Drawing, String> {
+        let tile = self.pixel.drawing("pixel")?;
         let bounds = tile.bounds().expect("the pixel has shapes");
         let pitch = bounds.width();
-        let mut column = TiledArray { count: self.pixels, pitch }.draw(name, &tile);
+        let mut column = TiledArray { count: self.pixels, pitch }.draw(name, &tile)?;
         let shifted = |label: &str, index: usize| -> Rect {
             let found = tile.labels.iter().find(|each| each.text == label).expect("the pixel labels every port");
             found.shape.moved(Point::new(index as i64 * pitch, 0))
@@ -82,6 +68,6 @@ impl Column {
         for index in 0..self.pixels {
             column.label(&format!("PH{index}"), Layer::Met1, shifted("PH", index));
         }
-        column
+        Ok(column)
     }
 }

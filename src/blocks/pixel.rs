@@ -3,16 +3,15 @@ use serde::Deserialize;
 use crate::devices::pnp::Pnp;
 use crate::devices::resistor::StripLayout;
 use crate::drawing::Drawing;
-use crate::geometry::{Nm, Point, Rect};
-use crate::netlist::{microns, Subcircuit};
+use crate::geometry::{nanometres, Point, Rect};
+use crate::geometry::microns;
+use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::{GuardRing, RingKind};
 use crate::primitives::ladder::LadderSegment;
 use crate::primitives::mirror::Mirror;
-use crate::r#abstract::{Direction, PortKind, Use};
+use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
-
-pub const PORTS: [&str; 6] = ["LO", "HI", "OUT", "PH", "VDD", "VSS"];
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -36,15 +35,6 @@ pub struct PixelDescription {
     pub light_window: f64,
     /// The least well area that no metal covers, in square microns, which the window check holds the layout to.
     pub light_area: Option<f64>,
-}
-
-/// Converts microns to nanometres, refusing a value off the 5 nm grid.
-pub fn nanometres(what: &str, microns: f64) -> Result<Nm, String> {
-    let value = (microns * 1000.0).round();
-    if (value - microns * 1000.0).abs() > 1e-6 || value as Nm % crate::geometry::GRID != 0 {
-        return Err(format!("{what}: {microns} um is off the 5 nm manufacturing grid"));
-    }
-    Ok(value as Nm)
 }
 
 #[derive(Clone, Debug)]
@@ -72,7 +62,7 @@ impl Pixel {
 
     /// The netlist half, from the description alone.
     pub fn netlist(&self) -> Subcircuit {
-        let mut pixel = Subcircuit::new("pixel", &PORTS);
+        let mut pixel = Subcircuit::new("pixel", &Self::ports());
         let pair = [("w", microns(self.pair.width)), ("l", microns(self.pair.length))];
         let mirror = [("w", microns(self.mirror.width)), ("l", microns(self.mirror.length))];
         let ladder = [("w", microns(self.ladder.width)), ("l", microns(self.ladder.half))];
@@ -86,15 +76,14 @@ impl Pixel {
         pixel
     }
 
-    pub fn ports() -> Vec<PortKind> {
-        let kind = |name: &str, direction, usage| PortKind { name: name.to_string(), direction, usage };
+    pub fn ports() -> Vec<Port> {
         vec![
-            kind("LO", Direction::Inout, Use::Signal),
-            kind("HI", Direction::Inout, Use::Signal),
-            kind("OUT", Direction::Inout, Use::Signal),
-            kind("PH", Direction::Input, Use::Signal),
-            kind("VDD", Direction::Inout, Use::Power),
-            kind("VSS", Direction::Inout, Use::Ground),
+            Port::signal("LO", Direction::Inout),
+            Port::signal("HI", Direction::Inout),
+            Port::signal("OUT", Direction::Output),
+            Port::signal("PH", Direction::Input),
+            Port::new("VDD", Direction::Inout, Use::Power),
+            Port::new("VSS", Direction::Inout, Use::Ground),
         ]
     }
 
@@ -107,10 +96,10 @@ impl Pixel {
     }
 
     /// The drawing half. The tile is [0, width] along the column axis (x).
-    pub fn drawing(&self, name: &str) -> Drawing {
+    pub fn drawing(&self, name: &str) -> Result<Drawing, String> {
         let mut top = Drawing::new(name);
-        let pair = self.pair.draw("pair");
-        let mirror = self.mirror.draw("mirror");
+        let pair = self.pair.draw("pair")?;
+        let mirror = self.mirror.draw("mirror")?;
         let strip = self.ladder.draw("ladder");
         let pnp = self.pnp.draw("pnp");
 
@@ -125,42 +114,41 @@ impl Pixel {
 
         // ladder and pnp band, below the thick oxide
         let line = Rect::new(0, 0, width, GuardRing::width());
-        let strip_at = Self::ladder_at(&strip);
-        top.merge(&strip.drawing, strip_at);
-        let poly = strip.poly.moved(strip_at);
-        let heads: Vec<Rect> = strip.head_metal.iter().map(|rect| rect.moved(strip_at)).collect();
+        let strip = strip.moved(Self::ladder_at(&strip));
+        top.merge(&strip.drawing, Point::new(0, 0))?;
+        let poly = strip.poly;
+        let heads = &strip.head_metal;
 
         let tail_x = pair_x + pair.row.columns[1].centre().x;
         let pnp_hole_offset = PTAP_TO_NWELL.value;
-        let well = pnp.well;
-        let pnp_ring_local = well.grow(pnp_hole_offset + GuardRing::width());
+        let pnp_ring_local = pnp.well.grow(pnp_hole_offset + GuardRing::width());
         // under the tail column where the ladder leaves room, else just clear of the ladder
-        let clear_x = (poly.x1 + POLY_RESISTOR_TO_DIFF.value).max(strip.extent.moved(strip_at).x1 + IMPLANT_SPACE.value + IMPLANT_ENCLOSES_DIFF.value) - pnp_ring_local.x0;
+        let clear_x = (poly.x1 + POLY_RESISTOR_TO_DIFF.value).max(strip.extent.x1 + IMPLANT_SPACE.value + IMPLANT_ENCLOSES_DIFF.value) - pnp_ring_local.x0;
         let pnp_x = crate::geometry::snap_down(tail_x - pnp.emitter.centre().x).max(crate::geometry::snap_up(clear_x));
-        let pnp_at = Point::new(pnp_x, -pnp_ring_local.y0);
-        top.merge(&pnp.drawing, pnp_at);
-        let pnp_ring = GuardRing { kind: RingKind::P, hole: well.grow(pnp_hole_offset).moved(pnp_at), gap: false }.draw("pnp_ring");
-        top.merge(&pnp_ring.drawing, Point::new(0, 0));
-        let well = well.moved(pnp_at);
+        let pnp = pnp.moved(Point::new(pnp_x, -pnp_ring_local.y0));
+        top.merge(&pnp.drawing, Point::new(0, 0))?;
+        let pnp_ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(pnp_hole_offset), gap: false }.draw("pnp_ring");
+        top.merge(&pnp_ring.drawing, Point::new(0, 0))?;
+        let well = pnp.well;
 
         // pair above the band
         let low_y = (well.y1 + MV_DIFF_TO_LVNWELL.value).max(well.y1 + HVI_TO_LVNWELL.value + HVI_ENCLOSES_DIFF.value)
             .max(poly.y1 + POLY_RESISTOR_TO_DIFF.value)
             .max(pnp_ring.outer.y1 + DIFFTAP_SPACE.value);
-        let pair_at = Point::new(pair_x, crate::geometry::snap_up(low_y - pair.ring.outer.y0));
-        top.merge(&pair.drawing, pair_at);
-        let pair_ring = pair.ring.outer.moved(pair_at);
-        let pair_columns: Vec<Rect> = pair.row.columns.iter().map(|rect| rect.moved(pair_at)).collect();
-        let pair_heads: Vec<Rect> = pair.row.heads.iter().map(|rect| rect.moved(pair_at)).collect();
+        let pair = pair.moved(Point::new(pair_x, crate::geometry::snap_up(low_y - pair.ring.outer.y0)));
+        top.merge(&pair.drawing, Point::new(0, 0))?;
+        let pair_ring = pair.ring.outer;
+        let pair_columns = &pair.row.columns;
+        let pair_heads = &pair.row.heads;
 
         // mirror above the pair
         let mirror_y = pair_ring.y1 + MV_NWELL_DIFF_TO_PTAP.value - mirror.ring.outer.y0;
-        let mirror_at = Point::new(mirror_x, crate::geometry::snap_up(mirror_y));
-        top.merge(&mirror.drawing, mirror_at);
-        let mirror_well = mirror.well.moved(mirror_at);
-        let mirror_columns: Vec<Rect> = mirror.row.columns.iter().map(|rect| rect.moved(mirror_at)).collect();
-        let mirror_bar = mirror.row.heads[0].moved(mirror_at);
-        let mirror_ring = mirror.ring.outer.moved(mirror_at);
+        let mirror = mirror.moved(Point::new(mirror_x, crate::geometry::snap_up(mirror_y)));
+        top.merge(&mirror.drawing, Point::new(0, 0))?;
+        let mirror_well = mirror.well;
+        let mirror_columns = &mirror.row.columns;
+        let mirror_bar = mirror.row.heads[0];
+        let mirror_ring = mirror.ring.outer;
 
         // the pair ring's implant runs to the tile edges, where it joins the next pixel's
         let implant_span = pair_ring.grow(IMPLANT_ENCLOSES_DIFF.value);
@@ -168,21 +156,21 @@ impl Pixel {
         top.add(Layer::Psdm, Rect::new(pair_ring.x1, implant_span.y0, width, implant_span.y1));
 
         // one p implant from the band to the pair's ring, so no narrow implant gap is left between them
-        let band_top = (strip.extent.moved(strip_at).y1).max(pnp_ring.outer.y1 + IMPLANT_ENCLOSES_DIFF.value);
+        let band_top = strip.extent.y1.max(pnp_ring.outer.y1 + IMPLANT_ENCLOSES_DIFF.value);
         let band_high = pair_ring.y0 - IMPLANT_ENCLOSES_DIFF.value;
         top.add(Layer::Psdm, Rect::new(0, band_top.min(band_high - IMPLANT_WIDTH.value), width, band_high));
         top.add(Layer::Hvi, Rect::new(0, pair_ring.y0 - HVI_ENCLOSES_DIFF.value, width, mirror_well.y1));
 
         // supplies
-        let pair_bottom = pair.ring.sides[0].moved(pair_at);
-        let vss_strap = crate::devices::strap(&mut top, pair_bottom).expect("the pair ring holds mcons");
+        let pair_bottom = pair.ring.sides[0];
+        let vss_strap = crate::contacts::strap(&mut top, pair_bottom).expect("the pair ring holds mcons");
         let vss = Rect::new(0, vss_strap.y0, width, vss_strap.y1);
         top.add(Layer::Met1, vss);
         let pnp_top = pnp_ring.sides[1];
-        let pnp_strap = crate::devices::strap(&mut top, pnp_top).expect("the pnp ring holds mcons");
+        let pnp_strap = crate::contacts::strap(&mut top, pnp_top).expect("the pnp ring holds mcons");
         top.add(Layer::Met1, Rect::new(pnp_strap.x0, pnp_strap.y0, pnp_strap.x1, vss.y1));
-        let mirror_top = mirror.ring.sides[1].moved(mirror_at);
-        let vdd_strap = crate::devices::strap(&mut top, mirror_top).expect("the mirror ring holds mcons");
+        let mirror_top = mirror.ring.sides[1];
+        let vdd_strap = crate::contacts::strap(&mut top, mirror_top).expect("the mirror ring holds mcons");
         let vdd = Rect::new(0, vdd_strap.y0, width, vdd_strap.y1);
         top.add(Layer::Met1, vdd);
         let source = mirror_columns[1];
@@ -200,21 +188,21 @@ impl Pixel {
         top.add(Layer::Met1, Rect::new(mirror_columns[0].x0, mirror_bar.y0, mirror_bar.x1, mirror_bar.y1));
 
         // output on metal 2 along the column
-        let (_, out_pad) = crate::devices::via(&mut top, Point::new(pair_columns[2].centre().x, middle));
+        let (_, out_pad) = crate::contacts::via(&mut top, Point::new(pair_columns[2].centre().x, middle));
         let out = Rect::new(0, out_pad.y0, width, out_pad.y1);
         top.add(Layer::Met2, out);
 
         // tap to the plus gate, tail to the emitter, both on metal 2 across the ground rail
         let tap = heads[1];
         let tap_x = tap.centre().x;
-        let (_, tap_low) = crate::devices::via(&mut top, Point::new(tap_x, tap.centre().y));
-        let (_, tap_high) = crate::devices::via(&mut top, Point::new(tap_x, pair_heads[0].centre().y));
+        let (_, tap_low) = crate::contacts::via(&mut top, Point::new(tap_x, tap.centre().y));
+        let (_, tap_high) = crate::contacts::via(&mut top, Point::new(tap_x, pair_heads[0].centre().y));
         top.add(Layer::Met2, Rect::new(tap_low.x0, tap_low.y0, tap_low.x1, tap_high.y1));
-        let emitter = pnp.emitter_metal.moved(pnp_at);
+        let emitter = pnp.emitter_metal;
         let tail_column = pair_columns[1];
-        let (_, tail_low) = crate::devices::via(&mut top, emitter.centre());
+        let (_, tail_low) = crate::contacts::via(&mut top, emitter.centre());
         let tail_via_y = tail_column.y0 + (VIA.value + 2 * MET1_ENCLOSES_VIA_ONE_WAY.value) / 2;
-        let (_, tail_high) = crate::devices::via(&mut top, Point::new(tail_column.centre().x, crate::geometry::snap_up(tail_via_y)));
+        let (_, tail_high) = crate::contacts::via(&mut top, Point::new(tail_column.centre().x, crate::geometry::snap_up(tail_via_y)));
         top.add(Layer::Met2, Rect::new(tail_low.x0, tail_low.y0, tail_low.x1, tail_high.y1));
         top.add(Layer::Met2, Rect::new(tail_low.x0.min(tail_high.x0), tail_high.y0, tail_low.x1.max(tail_high.x1), tail_high.y1));
 
@@ -231,9 +219,9 @@ impl Pixel {
         top.label("LO", Layer::Met1, Rect::new(0, lo.y0, edge, lo.y1));
         top.label("HI", Layer::Met1, Rect::new(width - edge, hi.y0, width, hi.y1));
         top.label("OUT", Layer::Met2, Rect::new(0, out.y0, edge, out.y1));
-        top.label("PH", Layer::Met1, pnp.base_metal.moved(pnp_at));
+        top.label("PH", Layer::Met1, pnp.base_metal);
         top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
         top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
-        top
+        Ok(top)
     }
 }

@@ -31,19 +31,19 @@ impl RingCase {
         Ok(())
     }
 
-    pub fn drawing(&self) -> Drawing {
+    pub fn drawing(&self) -> Result<Drawing, String> {
         let mut top = Drawing::new(&self.name);
         let (device, hole, thick) = match self.device.as_str() {
             "pnp" => {
                 let pnp = Pnp { window: 0 }.draw("pnp");
                 let hole = pnp.well.grow(PTAP_TO_NWELL.value);
-                top.merge(&pnp.drawing, Point::new(0, 0));
+                top.merge(&pnp.drawing, Point::new(0, 0))?;
                 (pnp.well, hole, false)
             }
             kind => {
                 let polarity = if kind == "nfet" { Polarity::N } else { Polarity::P };
                 let row = MosRow { polarity, width: 1000, length: 1000, heads: vec![Side::Top], joined_heads: false }.draw("device");
-                top.merge(&row.drawing, Point::new(0, 0));
+                top.merge(&row.drawing, Point::new(0, 0))?;
                 let hole = row.extent.grow(MV_NDIFF_TO_MV_PTAP.value.max(NWELL_ENCLOSES_MV_NTAP.value + DIFFTAP_SPACE.value));
                 if polarity == Polarity::P && self.ring != "n" {
                     top.add(Layer::Nwell, row.diffusion.grow(NWELL_ENCLOSES_MV_PDIFF.value).union(&row.extent));
@@ -61,11 +61,11 @@ impl RingCase {
         if let Some(kind) = kind {
             let ring = GuardRing { kind, hole, gap: self.gap }.draw("ring");
             extent = extent.union(&ring.outer.grow(NWELL_ENCLOSES_MV_NTAP.value));
-            top.merge(&ring.drawing, Point::new(0, 0));
+            top.merge(&ring.drawing, Point::new(0, 0))?;
         }
         if thick {
             top.add(Layer::Hvi, extent.grow(HVI_ENCLOSES_DIFF.value));
         }
-        top
+        Ok(top)
     }
 }

@@ -1,7 +1,12 @@
+use serde::Deserialize;
+
 use crate::drawing::Drawing;
-use crate::geometry::{centred_run, Nm, Rect};
-use crate::netlist::microns;
+use crate::geometry::{centred_run, Nm, Point, Rect};
+use crate::geometry::microns;
+use crate::netlist::Subcircuit;
+use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
+use crate::{name_number, Generator};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Polarity {
@@ -64,6 +69,21 @@ pub struct MosLayout {
     pub extent: Rect,
     /// The poly contacts and the local interconnect over them, one pair a head.
     pub head_cuts: Vec<(Rect, Rect)>,
+}
+
+impl MosLayout {
+    pub fn moved(&self, by: Point) -> MosLayout {
+        let each = |rects: &[Rect]| rects.iter().map(|rect| rect.moved(by)).collect::<Vec<Rect>>();
+        MosLayout {
+            drawing: self.drawing.moved(by),
+            diffusion: self.diffusion.moved(by),
+            gates: each(&self.gates),
+            columns: each(&self.columns),
+            heads: each(&self.heads),
+            extent: self.extent.moved(by),
+            head_cuts: self.head_cuts.iter().map(|(cuts, li)| (cuts.moved(by), li.moved(by))).collect(),
+        }
+    }
 }
 
 impl MosRow {
@@ -134,7 +154,7 @@ impl MosRow {
             let first = rows[0];
             let last = rows[rows.len() - 1] + LICON.value;
             drawing.add(Layer::Li, Rect::new(x, first - LI_ENCLOSES_LICON_ONE_WAY.value, x + LICON.value, last + LI_ENCLOSES_LICON_ONE_WAY.value));
-            let metal = crate::devices::strap(&mut drawing, Rect::new(x, first, x + LICON.value, last)).expect("a transistor column holds an mcon");
+            let metal = crate::contacts::strap(&mut drawing, Rect::new(x, first, x + LICON.value, last)).expect("a transistor column holds an mcon");
             columns.push(metal);
         }
 
@@ -177,11 +197,75 @@ impl MosRow {
             let li = cut_span.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.value, 0);
             drawing.add(Layer::Li, li);
             head_cuts.push((cut_span, li));
-            let metal = crate::devices::strap(&mut drawing, li).expect("a gate head holds an mcon");
+            let metal = crate::contacts::strap(&mut drawing, li).expect("a gate head holds an mcon");
             heads.push(metal);
         }
 
         let extent = drawing.shapes.iter().fold(implant, |total, (_, rect)| total.union(rect));
         MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts }
+    }
+}
+
+fn one() -> usize {
+    1
+}
+
+/// An nfet or pfet table of a description, in microns.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MosDescription {
+    pub name: Option<String>,
+    /// Width of each finger.
+    pub w: f64,
+    pub l: f64,
+    #[serde(default = "one")]
+    pub fingers: usize,
+}
+
+/// A 5 V transistor as a library cell: fingers in one diffusion, its body ring, well and thick-oxide marker.
+#[derive(Clone, Debug)]
+pub struct MosCell {
+    pub name: Option<String>,
+    pub polarity: Polarity,
+    pub width: Nm,
+    pub length: Nm,
+    pub fingers: usize,
+}
+
+impl MosCell {
+    pub fn from_description(polarity: Polarity, description: &MosDescription) -> Result<MosCell, String> {
+        let _ = (polarity, description);
+        Err("the MOS cell is not built yet".into())
+    }
+}
+
+impl Generator for MosCell {
+    fn name(&self) -> String {
+        let device = match self.polarity {
+            Polarity::N => "nfet_g5v0d10v5",
+            Polarity::P => "pfet_g5v0d10v5",
+        };
+        self.name.clone().unwrap_or_else(|| format!("{device}_w{}_l{}_f{}", name_number(self.width), name_number(self.length), self.fingers))
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        let body = match self.polarity {
+            Polarity::N => Use::Ground,
+            Polarity::P => Use::Power,
+        };
+        vec![
+            Port::signal("D", Direction::Inout),
+            Port::signal("G", Direction::Input),
+            Port::signal("S", Direction::Inout),
+            Port::new("B", Direction::Inout, body),
+        ]
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        Subcircuit::new(&self.name(), &self.ports())
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        Err("the MOS cell is not drawn yet".into())
     }
 }

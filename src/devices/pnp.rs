@@ -1,7 +1,12 @@
+use serde::Deserialize;
+
 use crate::drawing::Drawing;
-use crate::geometry::{Nm, Rect};
+use crate::geometry::{Nm, Point, Rect};
 use crate::primitives::guard_ring::GuardRing;
+use crate::netlist::Subcircuit;
+use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
+use crate::{name_number, Generator};
 
 /// The kit's fill-block layers for metal 1 to metal 5.
 pub const METAL_FILL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, Layer::FillObsM3, Layer::FillObsM4, Layer::FillObsM5];
@@ -23,6 +28,19 @@ pub struct PnpLayout {
     pub base_metal: Rect,
     /// The light window: the whole well, under the fill blocks.
     pub window: Rect,
+}
+
+impl PnpLayout {
+    pub fn moved(&self, by: Point) -> PnpLayout {
+        PnpLayout {
+            drawing: self.drawing.moved(by),
+            emitter: self.emitter.moved(by),
+            well: self.well.moved(by),
+            emitter_metal: self.emitter_metal.moved(by),
+            base_metal: self.base_metal.moved(by),
+            window: self.window.moved(by),
+        }
+    }
 }
 
 impl Pnp {
@@ -73,10 +91,10 @@ impl Pnp {
         drawing.add(Layer::Nsdm, Rect::new(split, reach.y0, reach.x1, reach.y1));
 
         // contacts
-        let emitter_cuts = crate::devices::cuts_in(emitter.grow(-DIFF_ENCLOSES_LICON_ONE_WAY.value), LICON.value, LICON_SPACE.value);
+        let emitter_cuts = crate::contacts::cuts_in(emitter.grow(-DIFF_ENCLOSES_LICON_ONE_WAY.value), LICON.value, LICON_SPACE.value);
         drawing.add_all(Layer::Licon, emitter_cuts);
         drawing.add(Layer::Li, emitter);
-        let emitter_metal = crate::devices::strap(&mut drawing, emitter).expect("the emitter holds an mcon");
+        let emitter_metal = crate::contacts::strap(&mut drawing, emitter).expect("the emitter holds an mcon");
         // The emitter strap is repeated on metal 2 so that a via landing on it is enclosed on every
         // side. Magic fails a via whose metal 2 side meets the metal 2 block at zero enclosure.
         drawing.add(Layer::Met2, emitter_metal);
@@ -84,8 +102,50 @@ impl Pnp {
         drawing.add(Layer::Licon, base_cut);
         let base_li = Rect::new(base_cut.x0, base.y0, base_cut.x1, base.y1);
         drawing.add(Layer::Li, base_li);
-        let base_metal = crate::devices::strap(&mut drawing, base_li).expect("the base holds an mcon");
+        let base_metal = crate::contacts::strap(&mut drawing, base_li).expect("the base holds an mcon");
 
         PnpLayout { drawing, emitter, well, emitter_metal, base_metal, window: well }
+    }
+}
+
+/// A pnp table of a description, in microns.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PnpDescription {
+    pub name: Option<String>,
+    /// Extra exposed well on each side.
+    #[serde(default)]
+    pub window: f64,
+}
+
+/// The pnp as a library cell: its well, base tap and collector ring, outside the thick-oxide marker.
+#[derive(Clone, Debug)]
+pub struct PnpCell {
+    pub name: Option<String>,
+    pub pnp: Pnp,
+}
+
+impl PnpCell {
+    pub fn from_description(description: &PnpDescription) -> Result<PnpCell, String> {
+        let _ = description;
+        Err("the pnp cell is not built yet".into())
+    }
+}
+
+impl Generator for PnpCell {
+    fn name(&self) -> String {
+        self.name.clone().unwrap_or_else(|| format!("pnp_05v5_w0p68_window{}", name_number(self.pnp.window)))
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        vec![Port::new("C", Direction::Inout, Use::Ground), Port::signal("B", Direction::Input), Port::signal("E", Direction::Inout)]
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        Subcircuit::new(&self.name(), &self.ports())
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        Err("the pnp cell is not drawn yet".into())
     }
 }

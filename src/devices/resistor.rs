@@ -1,7 +1,12 @@
+use serde::Deserialize;
+
 use crate::drawing::Drawing;
-use crate::geometry::{centred_run, Nm, Rect};
-use crate::netlist::microns;
+use crate::geometry::{centred_run, Nm, Point, Rect};
+use crate::geometry::microns;
+use crate::netlist::Subcircuit;
+use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
+use crate::{name_number, Generator};
 
 /// A straight res_high_po strip along x of several bodies in series, with a contact head at each end and between bodies.
 #[derive(Clone, Debug)]
@@ -21,6 +26,13 @@ pub struct StripLayout {
     pub head_metal: Vec<Rect>,
     /// Everything of the strip: poly, marker, implant and cut layers.
     pub extent: Rect,
+}
+
+impl StripLayout {
+    pub fn moved(&self, by: Point) -> StripLayout {
+        let each = |rects: &[Rect]| rects.iter().map(|rect| rect.moved(by)).collect::<Vec<Rect>>();
+        StripLayout { drawing: self.drawing.moved(by), poly: self.poly.moved(by), heads: each(&self.heads), head_metal: each(&self.head_metal), extent: self.extent.moved(by) }
+    }
 }
 
 impl ResistorStrip {
@@ -90,11 +102,65 @@ impl ResistorStrip {
             let li = Rect::new(*from, 0, *to, width);
             drawing.add(Layer::Li, li);
             heads.push(li);
-            let metal = crate::devices::strap(&mut drawing, Rect::new(cut_from, 0, cut_to, width).grow_xy(0, -DIFF_ENCLOSES_LICON_ONE_WAY.value)).expect("a head holds an mcon");
+            let metal = crate::contacts::strap(&mut drawing, Rect::new(cut_from, 0, cut_to, width).grow_xy(0, -DIFF_ENCLOSES_LICON_ONE_WAY.value)).expect("a head holds an mcon");
             head_metal.push(metal);
         }
 
         let extent = marked;
         StripLayout { drawing, poly, heads, head_metal, extent }
+    }
+}
+
+fn one() -> usize {
+    1
+}
+
+/// A res_high_po table of a description, in microns.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ResistorDescription {
+    pub name: Option<String>,
+    /// A width that the model offers.
+    pub w: f64,
+    /// Length of each segment.
+    pub l: f64,
+    #[serde(default = "one")]
+    pub segments: usize,
+}
+
+/// A res_high_po strip of equal segments in series as a library cell, with its body ring.
+#[derive(Clone, Debug)]
+pub struct ResistorCell {
+    pub name: Option<String>,
+    pub width: Nm,
+    pub length: Nm,
+    pub segments: usize,
+}
+
+impl ResistorCell {
+    pub fn from_description(description: &ResistorDescription) -> Result<ResistorCell, String> {
+        let _ = description;
+        Err("the resistor cell is not built yet".into())
+    }
+}
+
+impl Generator for ResistorCell {
+    fn name(&self) -> String {
+        self.name.clone().unwrap_or_else(|| format!("res_high_po_w{}_l{}_s{}", name_number(self.width), name_number(self.length), self.segments))
+    }
+
+    /// R0 to RN along the strip, then the body.
+    fn ports(&self) -> Vec<Port> {
+        let mut ports: Vec<Port> = (0..=self.segments).map(|index| Port::signal(&format!("R{index}"), Direction::Inout)).collect();
+        ports.push(Port::new("B", Direction::Inout, Use::Ground));
+        ports
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        Subcircuit::new(&self.name(), &self.ports())
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        Err("the resistor cell is not drawn yet".into())
     }
 }

@@ -1,6 +1,6 @@
 use crate::devices::mos::{MosLayout, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
-use crate::geometry::{Nm, Rect};
+use crate::geometry::{Nm, Point, Rect};
 use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
 use crate::tech::*;
 
@@ -17,6 +17,12 @@ pub struct PairLayout {
     pub ring: RingLayout,
 }
 
+impl PairLayout {
+    pub fn moved(&self, by: Point) -> PairLayout {
+        PairLayout { drawing: self.drawing.moved(by), row: self.row.moved(by), ring: self.ring.moved(by) }
+    }
+}
+
 impl DiffPair {
     pub fn row(&self) -> MosRow {
         MosRow { polarity: Polarity::N, width: self.width, length: self.length, heads: vec![Side::Bottom, Side::Top], joined_heads: false }
@@ -27,7 +33,7 @@ impl DiffPair {
     }
 
     /// Draws the pair with its diffusion's lower left corner at the origin. `ring` false leaves the ring out.
-    pub fn draw(&self, name: &str) -> PairLayout {
+    pub fn draw(&self, name: &str) -> Result<PairLayout, String> {
         let row = self.row().draw(name);
         let mut drawing = row.drawing.clone();
         let poly = drawing.flat(Layer::Poly).into_iter().reduce(|total, rect| total.union(&rect)).unwrap();
@@ -43,7 +49,7 @@ impl DiffPair {
         hole = Rect::new(crate::geometry::snap_down(hole.x0), crate::geometry::snap_down(hole.y0), crate::geometry::snap_up(hole.x1), crate::geometry::snap_up(hole.y1));
 
         let ring = GuardRing { kind: RingKind::P, hole, gap: false }.draw(name);
-        drawing.merge(&ring.drawing, crate::geometry::Point::new(0, 0));
-        PairLayout { drawing, row, ring }
+        drawing.merge(&ring.drawing, crate::geometry::Point::new(0, 0))?;
+        Ok(PairLayout { drawing, row, ring })
     }
 }

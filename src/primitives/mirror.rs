@@ -18,6 +18,12 @@ pub struct MirrorLayout {
     pub well: Rect,
 }
 
+impl MirrorLayout {
+    pub fn moved(&self, by: Point) -> MirrorLayout {
+        MirrorLayout { drawing: self.drawing.moved(by), row: self.row.moved(by), ring: self.ring.moved(by), well: self.well.moved(by) }
+    }
+}
+
 impl Mirror {
     pub fn row(&self) -> MosRow {
         MosRow { polarity: Polarity::P, width: self.width, length: self.length, heads: vec![Side::Bottom, Side::Bottom], joined_heads: true }
@@ -27,7 +33,7 @@ impl Mirror {
         self.row().check("mirror")
     }
 
-    pub fn draw(&self, name: &str) -> MirrorLayout {
+    pub fn draw(&self, name: &str) -> Result<MirrorLayout, String> {
         let row = self.row().draw(name);
         let mut drawing = row.drawing.clone();
         let poly = drawing.flat(Layer::Poly).into_iter().reduce(|total, rect| total.union(&rect)).unwrap();
@@ -37,8 +43,8 @@ impl Mirror {
         }
         let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
         let ring = GuardRing { kind: RingKind::N, hole, gap: false }.draw(name);
-        drawing.merge(&ring.drawing, Point::new(0, 0));
+        drawing.merge(&ring.drawing, Point::new(0, 0))?;
         let well = ring.outer.grow(NWELL_ENCLOSES_MV_NTAP.value);
-        MirrorLayout { drawing, row, ring, well }
+        Ok(MirrorLayout { drawing, row, ring, well })
     }
 }

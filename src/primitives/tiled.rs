@@ -9,11 +9,11 @@ pub struct TiledArray {
 }
 
 impl TiledArray {
-    pub fn draw(&self, name: &str, tile: &Drawing) -> Drawing {
+    pub fn draw(&self, name: &str, tile: &Drawing) -> Result<Drawing, String> {
         let mut drawing = Drawing::new(name);
         for index in 0..self.count {
-            drawing.place(tile, Point::new(index as Nm * self.pitch, 0));
+            drawing.place(tile, Point::new(index as Nm * self.pitch, 0))?;
         }
-        drawing
+        Ok(drawing)
     }
 }

@@ -1,0 +1,38 @@
+use crate::drawing::Drawing;
+use crate::geometry::{centred_run, Nm, Point, Rect};
+use crate::tech::*;
+
+/// Cuts of `size` spaced by `space`, centred in `region` in both directions.
+pub fn cuts_in(region: Rect, size: Nm, space: Nm) -> Vec<Rect> {
+    let columns = centred_run(region.x0, region.x1, size, space);
+    let rows = centred_run(region.y0, region.y1, size, space);
+    rows.iter().flat_map(|y| columns.iter().map(move |x| Rect::sized(*x, *y, size, size))).collect()
+}
+
+/// Mcon cuts in a local-interconnect rectangle and the metal 1 that encloses them. Returns the metal.
+pub fn strap(drawing: &mut Drawing, li: Rect) -> Option<Rect> {
+    let cuts = cuts_in(li, MCON.value, MCON_SPACE.value);
+    if cuts.is_empty() {
+        return None;
+    }
+    let span = cuts.iter().skip(1).fold(cuts[0], |total, cut| total.union(cut));
+    let metal = if li.width() >= li.height() {
+        span.grow_xy(MET1_ENCLOSES_MCON_ONE_WAY.value, MET1_ENCLOSES_MCON.value)
+    } else {
+        span.grow_xy(MET1_ENCLOSES_MCON.value, MET1_ENCLOSES_MCON_ONE_WAY.value)
+    };
+    drawing.add_all(Layer::Mcon, cuts);
+    drawing.add(Layer::Met1, metal);
+    Some(metal)
+}
+
+/// A via 1 centred on `at` with its landing pads: (metal 1 pad, metal 2 pad).
+pub fn via(drawing: &mut Drawing, at: Point) -> (Rect, Rect) {
+    let cut = Rect::centred(at.x, at.y, VIA.value, VIA.value);
+    let lower = cut.grow_xy(MET1_ENCLOSES_VIA_ONE_WAY.value, MET1_ENCLOSES_VIA.value);
+    let upper = cut.grow_xy(MET2_ENCLOSES_VIA.value, MET2_ENCLOSES_VIA_ONE_WAY.value);
+    drawing.add(Layer::Via, cut);
+    drawing.add(Layer::Met1, lower);
+    drawing.add(Layer::Met2, upper);
+    (lower, upper)
+}
