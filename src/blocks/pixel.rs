@@ -3,8 +3,7 @@ use serde::Deserialize;
 use crate::devices::pnp::Pnp;
 use crate::devices::resistor::StripLayout;
 use crate::drawing::Drawing;
-use crate::geometry::{nanometres, Point, Rect};
-use crate::geometry::microns;
+use crate::geometry::{microns, nanometres, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::DiffPair;
 use crate::primitives::guard_ring::{GuardRing, RingKind};
@@ -125,6 +124,23 @@ impl Pixel {
         // under the tail column where the ladder leaves room, else just clear of the ladder
         let clear_x = (poly.x1 + POLY_RESISTOR_TO_DIFF.value).max(strip.extent.x1 + IMPLANT_SPACE.value + IMPLANT_ENCLOSES_DIFF.value) - pnp_ring_local.x0;
         let pnp_x = crate::geometry::snap_down(tail_x - pnp.emitter.centre().x).max(crate::geometry::snap_up(clear_x));
+        if strip.extent.x1 + RPM_ENCLOSES_POLY.value > width {
+            return Err(format!(
+                "pixel: the ladder segment ({} um with its marker) is longer than the tile ({} um) that the pair and the mirror set, and the floor plan abuts ladders only inside the tile",
+                microns(strip.extent.width()), microns(width)
+            ));
+        }
+        let plus_head = pair.row.heads[0].moved(Point::new(pair_x, 0));
+        let tap_x = heads[1].centre().x;
+        if tap_x - VIA.value / 2 - MET1_ENCLOSES_VIA.value < plus_head.x0 || tap_x + VIA.value / 2 + MET1_ENCLOSES_VIA.value > plus_head.x1 {
+            return Err(format!(
+                "pixel: the ladder's centre head at x = {} um is not under the plus gate's head ({} to {} um), where the floor plan drops the tap to the gate (via.4a)",
+                microns(tap_x), microns(plus_head.x0), microns(plus_head.x1)
+            ));
+        }
+        if pnp_x + pnp_ring_local.x1 + IMPLANT_ENCLOSES_DIFF.value > width {
+            return Err(format!("pixel: the pnp's ring ends at x = {} um, past the tile ({} um)", microns(pnp_x + pnp_ring_local.x1), microns(width)));
+        }
         let pnp = pnp.moved(Point::new(pnp_x, -pnp_ring_local.y0));
         top.merge(&pnp.drawing, Point::new(0, 0))?;
         let pnp_ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(pnp_hole_offset), gap: false }.draw("pnp_ring");
