@@ -1,6 +1,7 @@
 PYTHON_EXE ?= /opt/eda/bin/python3
 CARGO ?= cargo
 DESCRIPTION ?= designs/column.toml
+LIBRARY ?= designs/library.toml
 GENERATOR = target/release/revealspot
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
@@ -13,6 +14,7 @@ generator:
 
 build: generator
 	$(GENERATOR) build $(DESCRIPTION) --out build
+	$(GENERATOR) build $(LIBRARY) --out build
 
 test: generator
 	$(CARGO) test --release --locked
@@ -40,8 +42,12 @@ lef-check: build
 lef-test:
 	python3 tests/lef_check_test.py
 
+# both runs go ahead whatever the first says, and either failing fails the target
 signoff: build
-	signoff run signoff/column.toml
+	status=0; \
+	signoff run signoff/library.toml || status=1; \
+	signoff run signoff/column.toml || status=1; \
+	exit $$status
 
 check: test ring-check ring-test window-check window-test fit-test lef-check lef-test signoff
 
