@@ -150,18 +150,19 @@ not traced.
 Crossings that miss a row
 -------------------------
 
-Four crossings miss the mean_slope row, all at process fs and 85 °C. Each is a
-corner that the specification lacks:
+Four crossings miss the mean_slope row, all at process fs and 85 °C:
 
 - fs_4v5_85_low (fs, 4.5 V, 85 °C, low passives), mean_slope 0.4423
 - fs_4v5_85_high (fs, 4.5 V, 85 °C, high passives), mean_slope 0.4477
 - fs_5v5_85_low (fs, 5.5 V, 85 °C, low passives), mean_slope 0.4390
 - fs_5v5_85_high (fs, 5.5 V, 85 °C, high passives), mean_slope 0.4444
 
-The operating range of the specification names processes tt, ss and ff, and
-the architecture's Specification section has sf and fs run outside CI as well.
-Whether these four are added as corners or listed is left
-to the specification, and no limit was changed.
+The rated process range of the specification is tt, ss and ff, and every
+crossing inside it meets every row. The fs figures (0.439 to 0.448 at 85 °C)
+are measured results outside the rated range, kept here as such. No limit was
+changed and no corner was added. The row project:study:crossings stays in
+signoff/pending until the datasheet states the rated range together with this
+result.
 
 Not run
 -------

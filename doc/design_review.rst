@@ -9,7 +9,8 @@ the column architecture and are restated here with the fix that was taken. S1
 and S2 came from a second reading of the plan. Figures marked "sign-off run"
 come from ``signoff run signoff/column.toml`` on the extracted layout, as
 ``make check`` runs it.
-The sign-off run quoted is the one at commit 129120b.
+The sign-off run quoted is the one at commit 129120b unless another commit is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -53,8 +54,10 @@ The sign-off run quoted is the one at commit 129120b.
      - medium
      - The pixel is sized for at most 1.6 % on the schematic (pair 4.8/12,
        mirror 7.5/12).
-     - mean_deviation_mc in the sign-off run: 1.36 % at mean + 3σ of 40
-       samples of the extracted column at tt.
+     - mean_deviation_mc in the sign-off run at c5edfd5, held at every
+       corner: 1.25 % (ss_hot) to 1.47 % (ff_cold) at mean + 3σ of 40
+       samples of the extracted column, 1.36 % at tt (Column, section
+       Mismatch).
    * - R4
      - The mean-mode slope follows the light level, and the specification
        named none.
@@ -125,3 +128,35 @@ The sign-off run quoted is the one at commit 129120b.
      - mean_slope_mc in the sign-off run: 0.425 to 0.480 at ss_hot and 0.511
        to 0.576 at ff_cold. The attempts are in Mean-mode slope under
        mismatch.
+
+Design review of the library plan
+---------------------------------
+
+The findings L1 to L5 were raised against the plan's section Library cells in
+the Design review of the library cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L3
+     - The fault pair_width_quarter was caught by a split OUT net, not by the
+       width. Pixel 7 was drawn whole at a quarter of the pair's W, so its
+       rails and OUT moved, and LVS failed on 135 nets against 133 and on OUT
+       losing 25 gates.
+     - medium
+     - Pixel 7 draws M1 and M2 at a quarter of their width inside the ring of
+       the full width, so the pixel's outline, rails, OUT, ladder heads and
+       ports are those of every other pixel.
+     - The fault item pair_width_quarter in the sign-off run at c5edfd5,
+       caught by lvs on the width alone: "x7/xm1 is nfet_g5v0d10v5 W=4.8
+       L=12 in the schematic and W=1.2 L=12 in the layout; x7/xm2 is
+       nfet_g5v0d10v5 W=4.8 L=12 in the schematic and W=1.2 L=12 in the
+       layout". The patched column has 164 nets and 224 devices in the
+       extracted layout, as in the schematic (``signoff run
+       signoff/column.toml --only lvs`` on the patched copy).
