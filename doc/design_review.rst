@@ -144,6 +144,33 @@ the Design review of the library cells.
      - Severity
      - Fix
      - Test or run that covers it
+   * - L1
+     - The ladder's mismatch row was first set at 0.5 % from the column's
+       figure for 64 half segments. The 32-segment ladder varies by 0.15 % of
+       the span at its middle tap (1σ), the greatest of 31 taps has a mean +
+       3σ of 0.46 % to 0.47 %, and an estimate from 40 samples crosses 0.5 %
+       for 15 to 21 % of seed sets. A nominal row at 0.05 % could not fail,
+       because equal segments put every tap at k/32.
+     - high
+     - The limit of ladder_tap_error_mc is 0.6 % at 3σ of 40 samples, and no
+       nominal row is kept.
+     - ladder_tap_error_mc in ``signoff run signoff/library.toml`` with the
+       ladder's bench tb/ladder.sp, and its comparison with the hand
+       calculation. Both come with the primitive cells (step 4), and the row
+       stands in signoff/pending until then.
+   * - L2
+     - A ring cell with both the inner pair's B and the ring's tie as ports,
+       and a pnp array with one collector port a copy, put two ports on the
+       substrate, which Magic extracts as one net, so LVS fails. An array's
+       name that left out the pnp's window let two arrays share a name.
+     - medium
+     - A cell has one port for the substrate however many rings and taps it
+       holds, and one for each well that every copy of an array shares. A cell
+       built on another carries that cell's whole name, and the build refuses
+       two cells of one name.
+     - LVS of the ring and array cells of the grid (step 4). The device cells
+       of the grid each have one body port (B of the MOS and the resistor, C
+       of the pnp) in ``signoff run signoff/library.toml``.
    * - L3
      - The fault pair_width_quarter was caught by a split OUT net, not by the
        width. Pixel 7 was drawn whole at a quarter of the pair's W, so its
@@ -160,3 +187,27 @@ the Design review of the library cells.
        layout". The patched column has 164 nets and 224 devices in the
        extracted layout, as in the schematic (``signoff run
        signoff/column.toml --only lvs`` on the patched copy).
+   * - L4
+     - The Makefile built only designs/column.toml, and the faults rebuilt
+       with the same target, so a library configuration would have found no
+       layouts and, under its pending row, passed CI. The goal cells at W 1 L
+       0.5 were not in the grid, and the plan gave 20 µm as the longest L
+       where the kit's bins run to 100 µm.
+     - medium
+     - ``make`` and so every fault's build make designs/column.toml and
+       designs/library.toml, the grid holds every cell that a goal names, and
+       the generators accept W 0.42 to 100 µm and L 0.5 to 100 µm.
+     - ``signoff run signoff/library.toml`` in ``make check``, and the sweep
+       test (tests/sweep.rs) in ``cargo test``.
+   * - L5
+     - The new measurements (the ladder's greatest tap error and the area
+       study's measure) had no short tests and no hand comparison, no step
+       recorded this review, and no step ran the ladder bench at the
+       crossings.
+     - low
+     - Verification names every own measurement with its tests and hand
+       comparison, this review is recorded here, and the ladder bench runs at
+       the crossings outside CI.
+     - The tests of tb/ladder.sp and of the area measure, and the ladder's
+       crossing run, come with the primitive cells and the area study (step
+       4).
