@@ -32,7 +32,7 @@ impl DiffPair {
         self.row().check("pair")
     }
 
-    /// Draws the pair with its diffusion's lower left corner at the origin. `ring` false leaves the ring out.
+    /// Draws the pair with its diffusion's lower left corner at the origin.
     pub fn draw(&self, name: &str) -> Result<PairLayout, String> {
         let row = self.row().draw(name);
         let mut drawing = row.drawing.clone();
