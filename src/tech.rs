@@ -185,10 +185,14 @@ rules! {
     IMPLANT_SPACE = "nsd.2", 380;
     IMPLANT_ENCLOSES_DIFF = "nsd.5a", 125;
     POLY_RESISTOR_HEAD = "licon.1c+li.5", 2160;
+    RESISTOR_BODY_LENGTH = "rpm.1b+licon.8a", 510;
 }
 
 /// The widths that the res_high_po model offers.
 pub const RES_HIGH_PO_WIDTHS: [Nm; 5] = [350, 690, 1410, 2850, 5730];
+
+/// Licons in each head at those widths (rpm.1g to rpm.1k).
+pub const RES_HIGH_PO_HEAD_CUTS: [usize; 5] = [1, 1, 2, 4, 8];
 
 /// The pnp that Magic extracts as sky130_fd_pr__pnp_05v5_W0p68L0p68.
 pub const PNP_EMITTER: Nm = 680;

@@ -1,8 +1,8 @@
 use serde::Deserialize;
 
 use crate::drawing::Drawing;
-use crate::geometry::{Nm, Point, Rect};
-use crate::primitives::guard_ring::GuardRing;
+use crate::geometry::{microns, nanometres, Nm, Point, Rect};
+use crate::primitives::guard_ring::{GuardRing, RingKind};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
@@ -45,8 +45,11 @@ impl PnpLayout {
 
 impl Pnp {
     pub fn check(&self) -> Result<(), String> {
-        if self.window < 0 || self.window % crate::geometry::GRID != 0 {
-            return Err(format!("pnp: the light window margin must be a positive multiple of 5 nm"));
+        if self.window < 0 {
+            return Err(format!("pnp: the light window margin {} um is negative, and the well cannot be smaller than the least that difftap.8 and difftap.10 allow", microns(self.window)));
+        }
+        if self.window % crate::geometry::GRID != 0 {
+            return Err(format!("pnp: the light window margin {} um is off the 5 nm manufacturing grid", microns(self.window)));
         }
         Ok(())
     }
@@ -127,8 +130,9 @@ pub struct PnpCell {
 
 impl PnpCell {
     pub fn from_description(description: &PnpDescription) -> Result<PnpCell, String> {
-        let _ = description;
-        Err("the pnp cell is not built yet".into())
+        let pnp = Pnp { window: nanometres("pnp window", description.window)? };
+        pnp.check()?;
+        Ok(PnpCell { name: description.name.clone(), pnp })
     }
 }
 
@@ -142,10 +146,26 @@ impl Generator for PnpCell {
     }
 
     fn netlist(&self) -> Subcircuit {
-        Subcircuit::new(&self.name(), &self.ports())
+        let mut cell = Subcircuit::new(&self.name(), &self.ports());
+        cell.add("xq1", &["C", "B", "E"], PNP, &[]);
+        cell
     }
 
     fn drawing(&self) -> Result<Drawing, String> {
-        Err("the pnp cell is not drawn yet".into())
+        self.pnp.check()?;
+        let pnp = self.pnp.draw(&self.name());
+        let mut drawing = pnp.drawing;
+
+        // collector ring, as the pixel draws it
+        let ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(PTAP_TO_NWELL.value), gap: false }.draw("collector");
+        drawing.merge(&ring.drawing, Point::new(0, 0))?;
+        let collector = crate::contacts::strap(&mut drawing, ring.sides[1]).ok_or("pnp: the collector ring holds no mcon")?;
+        // a via ties the emitter's metal 2 to its metal 1, where the pixel lands its tail
+        crate::contacts::via(&mut drawing, pnp.emitter_metal.centre());
+
+        drawing.label("C", Layer::Met1, collector);
+        drawing.label("B", Layer::Met1, pnp.base_metal);
+        drawing.label("E", Layer::Met1, pnp.emitter_metal);
+        Ok(drawing)
     }
 }

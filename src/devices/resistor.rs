@@ -2,7 +2,7 @@ use serde::Deserialize;
 
 use crate::drawing::Drawing;
 use crate::geometry::{centred_run, Nm, Point, Rect};
-use crate::geometry::microns;
+use crate::geometry::{microns, nanometres};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
@@ -41,12 +41,36 @@ impl ResistorStrip {
             let offered: Vec<String> = RES_HIGH_PO_WIDTHS.iter().map(|width| microns(*width)).collect();
             return Err(format!("{name}: w {} um is no width of the {RESISTOR} model ({} um)", microns(self.width), offered.join(", ")));
         }
+        // Magic takes the contact surround at each end out of the body and holds the rest to the least width
         for body in &self.bodies {
-            if *body < POLY_WIDTH.value {
-                return Err(format!("{name}: l {} um is below {} ({} um)", microns(*body), POLY_WIDTH.name, microns(POLY_WIDTH.value)));
+            if *body < RESISTOR_BODY_LENGTH.value {
+                return Err(format!("{name}: l {} um is below {} ({} um)", microns(*body), RESISTOR_BODY_LENGTH.name, microns(RESISTOR_BODY_LENGTH.value)));
             }
         }
         Ok(())
+    }
+
+    /// Where the licon slots of a head lie across the strip, as many as rpm.1g to rpm.1k allow.
+    fn head_slots(&self) -> Vec<Nm> {
+        let (from, to) = (LI_ENCLOSES_LICON_ONE_WAY.value, self.width - LI_ENCLOSES_LICON_ONE_WAY.value);
+        let slots = centred_run(from, to, RESISTOR_LICON_WIDTH.value, RESISTOR_LICON_SPACE.value);
+        let allowed = RES_HIGH_PO_WIDTHS.iter().position(|width| *width == self.width).map_or(slots.len(), |index| RES_HIGH_PO_HEAD_CUTS[index]);
+        if slots.len() <= allowed {
+            return slots;
+        }
+        let used = allowed as Nm * (RESISTOR_LICON_WIDTH.value + RESISTOR_LICON_SPACE.value) - RESISTOR_LICON_SPACE.value;
+        let start = crate::geometry::snap_down(from + (to - from - used) / 2);
+        centred_run(start, start + used, RESISTOR_LICON_WIDTH.value, RESISTOR_LICON_SPACE.value)
+    }
+
+    /// The marker: rpm.3 around the poly, and at least rpm.1a across a narrow strip.
+    fn marker(&self, poly: Rect) -> Rect {
+        let marked = poly.grow(RPM_ENCLOSES_POLY.value);
+        if marked.height() >= RPM_WIDTH.value {
+            return marked;
+        }
+        let low = crate::geometry::snap_down(poly.y0 - (RPM_WIDTH.value - poly.height()) / 2);
+        Rect::new(marked.x0, low, marked.x1, low + RPM_WIDTH.value)
     }
 
     /// Poly head length outside the marker: the marker reaches 80 nm into the head, up to the cut.
@@ -69,7 +93,8 @@ impl ResistorStrip {
         let poly = Rect::new(0, 0, self.length(), width);
         drawing.add(Layer::Poly, poly);
         let marked = poly.grow(RPM_ENCLOSES_POLY.value);
-        drawing.add(Layer::Rpm, marked);
+        let marker = self.marker(poly);
+        drawing.add(Layer::Rpm, marker);
         drawing.add(Layer::Psdm, marked);
         drawing.add(Layer::Npc, marked);
 
@@ -87,7 +112,7 @@ impl ResistorStrip {
 
         let mut heads = Vec::new();
         let mut head_metal = Vec::new();
-        let slots = centred_run(LI_ENCLOSES_LICON_ONE_WAY.value, width - LI_ENCLOSES_LICON_ONE_WAY.value, RESISTOR_LICON_WIDTH.value, RESISTOR_LICON_SPACE.value);
+        let slots = self.head_slots();
         let last = head_spans.len() - 1;
         for (index, (from, to)) in head_spans.iter().enumerate() {
             // the cut runs from the marker's edge, 2 um long
@@ -106,7 +131,7 @@ impl ResistorStrip {
             head_metal.push(metal);
         }
 
-        let extent = marked;
+        let extent = marked.union(&marker);
         StripLayout { drawing, poly, heads, head_metal, extent }
     }
 }
@@ -139,9 +164,45 @@ pub struct ResistorCell {
 
 impl ResistorCell {
     pub fn from_description(description: &ResistorDescription) -> Result<ResistorCell, String> {
-        let _ = description;
-        Err("the resistor cell is not built yet".into())
+        let cell = ResistorCell {
+            name: description.name.clone(),
+            width: nanometres("res_high_po w", description.w)?,
+            length: nanometres("res_high_po l", description.l)?,
+            segments: description.segments,
+        };
+        cell.check()?;
+        Ok(cell)
     }
+
+    pub fn check(&self) -> Result<(), String> {
+        if self.segments == 0 {
+            return Err(format!("{}: segments 0, a {RESISTOR} cell needs at least one segment", self.name()));
+        }
+        self.strip().check(&self.name())
+    }
+
+    pub fn strip(&self) -> ResistorStrip {
+        ResistorStrip { width: self.width, bodies: vec![self.length; self.segments] }
+    }
+}
+
+/// The body ring around a strip, returning its metal 1 strap. The tap stands poly.9 off the strip. Its long
+/// sides are one licon wide and contacted, while the ends carry no licon and are drawn at the least tap width.
+fn body_ring(drawing: &mut Drawing, strip: Rect) -> Result<Rect, String> {
+    let hole = strip.grow(POLY_RESISTOR_TO_DIFF.value);
+    let outer = hole.grow_xy(DIFF_WIDTH.value, LICON.value);
+    let sides = outer.ring_sides(&hole);
+    drawing.add_all(Layer::Tap, sides);
+    drawing.add(Layer::Psdm, outer.grow(IMPLANT_ENCLOSES_DIFF.value));
+
+    // contacts along the long sides
+    let inset = TAP_ENCLOSES_LICON_ONE_WAY.value;
+    for side in &sides[..2] {
+        drawing.add(Layer::Li, *side);
+        let run = centred_run(side.x0 + inset, side.x1 - inset, LICON.value, LICON_SPACE.value);
+        drawing.add_all(Layer::Licon, run.iter().map(|x| Rect::sized(*x, side.y0, LICON.value, LICON.value)));
+    }
+    crate::contacts::strap(drawing, sides[0].grow_xy(-inset, 0)).ok_or_else(|| "the body ring holds no mcon".to_string())
 }
 
 impl Generator for ResistorCell {
@@ -157,10 +218,25 @@ impl Generator for ResistorCell {
     }
 
     fn netlist(&self) -> Subcircuit {
-        Subcircuit::new(&self.name(), &self.ports())
+        let mut cell = Subcircuit::new(&self.name(), &self.ports());
+        let size = [("w", microns(self.width)), ("l", microns(self.length))];
+        for index in 0..self.segments {
+            let (from, to) = (format!("R{index}"), format!("R{}", index + 1));
+            cell.add(&format!("xr{}", index + 1), &[&from, &to, "B"], RESISTOR, &size);
+        }
+        cell
     }
 
     fn drawing(&self) -> Result<Drawing, String> {
-        Err("the resistor cell is not drawn yet".into())
+        self.check()?;
+        let strip = self.strip().draw(&self.name());
+        let mut drawing = strip.drawing;
+        let body = body_ring(&mut drawing, strip.poly)?;
+
+        for (index, head) in strip.head_metal.iter().enumerate() {
+            drawing.label(&format!("R{index}"), Layer::Met1, *head);
+        }
+        drawing.label("B", Layer::Met1, body);
+        Ok(drawing)
     }
 }
