@@ -160,7 +160,7 @@ impl Generator for PnpCell {
         let ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(PTAP_TO_NWELL.value), gap: false }.draw("collector");
         drawing.merge(&ring.drawing, Point::new(0, 0))?;
         let collector = crate::contacts::strap(&mut drawing, ring.sides[1]).ok_or("pnp: the collector ring holds no mcon")?;
-        // a via ties the emitter's metal 2 to its metal 1, where the pixel lands its tail
+        // the via keeps the emitter strap's metal 2 from floating
         crate::contacts::via(&mut drawing, pnp.emitter_metal.centre());
 
         drawing.label("C", Layer::Met1, collector);
