@@ -1,0 +1,113 @@
+use std::panic::{catch_unwind, AssertUnwindSafe};
+
+fn build(text: &str) -> Result<Vec<revealspot::Built>, String> {
+    let description: revealspot::Description = toml::from_str(text).map_err(|error| error.to_string())?;
+    match catch_unwind(AssertUnwindSafe(|| revealspot::build(&description))) {
+        Ok(result) => result,
+        Err(_) => panic!("the generator panicked on\n{text}"),
+    }
+}
+
+// a rule is named as in the rule manual (poly.13, rpm.1a), as the model's bins or widths, or as the manufacturing grid
+fn names_a_rule(message: &str) -> bool {
+    let bytes = message.as_bytes();
+    let ruled = (1..bytes.len().saturating_sub(1)).any(|index| {
+        bytes[index] == b'.' && bytes[index - 1].is_ascii_lowercase() && bytes[index + 1].is_ascii_digit()
+    });
+    ruled || message.contains("model") || message.contains("manufacturing grid")
+}
+
+fn accepted(table: &str, text: &str) {
+    let cells = build(text).unwrap_or_else(|message| panic!("[[{table}]] {text} was refused: {message}"));
+    assert!(!cells.is_empty());
+    for cell in &cells {
+        for (layer, rect) in &cell.drawing.shapes {
+            assert!(rect.on_grid(), "{}: {layer:?} {rect:?} is off the grid", cell.name);
+            assert!(!rect.is_empty(), "{}: an empty {layer:?}", cell.name);
+        }
+        assert!(cell.netlist.as_ref().is_some_and(|netlist| !netlist.elements.is_empty()), "{} has no devices", cell.name);
+        assert!(!cell.netlist.as_ref().unwrap().spice("sweep").contains(" m="), "{} uses m=", cell.name);
+    }
+}
+
+fn refused(table: &str, text: &str) {
+    match build(text) {
+        Ok(_) => panic!("[[{table}]] {text} was built"),
+        Err(message) => assert!(names_a_rule(&message), "[[{table}]] {text} was refused without a rule: {message}"),
+    }
+}
+
+// a count of none is no rule of the manual, so its refusal is held to its own words
+fn refused_saying(table: &str, text: &str, says: &str) {
+    match build(text) {
+        Ok(_) => panic!("[[{table}]] {text} was built"),
+        Err(message) => assert!(message.contains(says), "[[{table}]] {text} was refused with {message}"),
+    }
+}
+
+#[test]
+fn rule_names_are_recognised() {
+    assert!(names_a_rule("pair: L 0.4 um is below poly.13 (0.5 um)"));
+    assert!(names_a_rule("rpm.1a"));
+    assert!(names_a_rule("outside the model bins"));
+    assert!(!names_a_rule("something went wrong at 0.5 um"));
+    assert!(!names_a_rule(""));
+}
+
+#[test]
+fn mos_grid_ends_build() {
+    let widths = [0.42, 0.425, 1.0, 99.995, 100.0];
+    let lengths = [0.5, 0.505, 0.6, 0.7, 0.715, 0.8, 1.0, 99.995, 100.0];
+    for table in ["nfet", "pfet"] {
+        for w in widths {
+            for l in lengths {
+                for fingers in [1, 2, 5] {
+                    accepted(table, &format!("[[{table}]]\nw = {w}\nl = {l}\nfingers = {fingers}\n"));
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn mos_points_past_the_limits_are_refused() {
+    for table in ["nfet", "pfet"] {
+        for (w, l, fingers) in [(1.0, 0.495, 1), (1.0, 100.005, 1), (0.415, 1.0, 1), (100.005, 1.0, 1), (1.0, 0.502, 1), (-1.0, 1.0, 1)] {
+            refused(table, &format!("[[{table}]]\nw = {w}\nl = {l}\nfingers = {fingers}\n"));
+        }
+        refused_saying(table, &format!("[[{table}]]\nw = 1.0\nl = 1.0\nfingers = 0\n"), "at least one");
+    }
+}
+
+#[test]
+fn pnp_grid_ends_build() {
+    for window in [0.0, 0.005, 1.7, 10.0] {
+        accepted("pnp", &format!("[[pnp]]\nwindow = {window}\n"));
+    }
+}
+
+#[test]
+fn pnp_points_past_the_limits_are_refused() {
+    for window in [-0.005, 0.002] {
+        refused("pnp", &format!("[[pnp]]\nwindow = {window}\n"));
+    }
+}
+
+#[test]
+fn resistor_grid_ends_build() {
+    for w in [0.35, 0.69, 1.41, 2.85, 5.73] {
+        for l in [0.51, 0.515, 2.25, 99.995, 100.0] {
+            for segments in [1, 2, 32] {
+                accepted("resistor", &format!("[[resistor]]\nw = {w}\nl = {l}\nsegments = {segments}\n"));
+            }
+        }
+    }
+}
+
+#[test]
+fn resistor_points_past_the_limits_are_refused() {
+    for (w, l) in [(0.36, 2.25), (1.4, 2.25), (0.35, 0.505), (1.41, 2.252), (5.735, 2.25)] {
+        refused("resistor", &format!("[[resistor]]\nw = {w}\nl = {l}\n"));
+    }
+    refused_saying("resistor", "[[resistor]]\nw = 1.41\nl = 2.25\nsegments = 0\n", "at least one");
+}
