@@ -157,6 +157,7 @@ rules! {
     TAP_ENCLOSES_LICON_ONE_WAY = "licon.7", 120;
     POLY_ENCLOSES_LICON = "licon.8", 50;
     POLY_ENCLOSES_LICON_ONE_WAY = "licon.8a", 80;
+    DIFF_LICON_TO_NPC = "licon.4", 90;
     LICON_TO_GATE = "licon.11", 55;
     POLY_LICON_TO_DIFF = "licon.14", 190;
     POLY_LICON_TO_PDIFF = "licon.9+psdm.5a", 235;
@@ -187,6 +188,12 @@ rules! {
     POLY_RESISTOR_HEAD = "licon.1c+li.5", 2160;
 }
 
+// Magic grows the tap contacts by this much in its latch-up checks; the manual gives 15 um
+rules! {
+    PTAP_REACH = "LU.2", 14_915;
+    NTAP_REACH = "LU.3", 14_915;
+}
+
 /// The widths that the res_high_po model offers.
 pub const RES_HIGH_PO_WIDTHS: [Nm; 5] = [350, 690, 1410, 2850, 5730];
 
@@ -194,7 +201,7 @@ pub const RES_HIGH_PO_WIDTHS: [Nm; 5] = [350, 690, 1410, 2850, 5730];
 pub const PNP_EMITTER: Nm = 680;
 
 /// Model bins of the 5 V MOS devices, in nm: (least L, greatest L, least W, greatest W).
-pub const MV_MOS_BINS: (Nm, Nm, Nm, Nm) = (500, 20_000, 420, 100_000);
+pub const MV_MOS_BINS: (Nm, Nm, Nm, Nm) = (500, 100_000, 420, 100_000);
 
 pub const NFET: &str = "sky130_fd_pr__nfet_g5v0d10v5";
 pub const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";

@@ -42,7 +42,7 @@ impl RingCase {
             }
             kind => {
                 let polarity = if kind == "nfet" { Polarity::N } else { Polarity::P };
-                let row = MosRow { polarity, width: 1000, length: 1000, heads: vec![Side::Top], joined_heads: false }.draw("device");
+                let row = MosRow { polarity, width: 1000, length: 1000, heads: vec![Side::Top], joined_heads: false }.draw("device")?;
                 top.merge(&row.drawing, Point::new(0, 0))?;
                 let hole = row.extent.grow(MV_NDIFF_TO_MV_PTAP.value.max(NWELL_ENCLOSES_MV_NTAP.value + DIFFTAP_SPACE.value));
                 if polarity == Polarity::P && self.ring != "n" {

@@ -1,8 +1,9 @@
 use serde::Deserialize;
 
 use crate::drawing::Drawing;
-use crate::geometry::{centred_run, Nm, Point, Rect};
-use crate::geometry::microns;
+use crate::geometry::{centred_run, snap_down, snap_up, Nm, Point, Rect};
+use crate::geometry::{microns, nanometres};
+use crate::primitives::guard_ring::{GuardRing, RingKind};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
@@ -19,6 +20,14 @@ impl Polarity {
         match self {
             Polarity::N => NFET,
             Polarity::P => PFET,
+        }
+    }
+
+    /// The device's part of a library cell's name.
+    pub fn device(self) -> &'static str {
+        match self {
+            Polarity::N => "nfet_g5v0d10v5",
+            Polarity::P => "pfet_g5v0d10v5",
         }
     }
 
@@ -126,7 +135,10 @@ impl MosRow {
     }
 
     /// Draws the row with the diffusion's lower left corner at the origin.
-    pub fn draw(&self, name: &str) -> MosLayout {
+    pub fn draw(&self, name: &str) -> Result<MosLayout, String> {
+        if self.heads.is_empty() {
+            return Err(format!("{name}: a row needs at least one gate"));
+        }
         let mut drawing = Drawing::new(name);
         let width = self.width;
         let diffusion = Rect::new(0, 0, self.diffusion_length(), width);
@@ -148,14 +160,18 @@ impl MosRow {
         let mut columns = Vec::new();
         for x in edges {
             let rows = centred_run(DIFF_ENCLOSES_LICON_ONE_WAY.value, width - DIFF_ENCLOSES_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value);
+            if rows.is_empty() {
+                return Err(format!("{name}: W {} um holds no diffusion contact ({})", microns(width), TRANSISTOR_WIDTH.name));
+            }
             for y in &rows {
                 drawing.add(Layer::Licon, Rect::sized(x, *y, LICON.value, LICON.value));
             }
             let first = rows[0];
             let last = rows[rows.len() - 1] + LICON.value;
             drawing.add(Layer::Li, Rect::new(x, first - LI_ENCLOSES_LICON_ONE_WAY.value, x + LICON.value, last + LI_ENCLOSES_LICON_ONE_WAY.value));
-            let metal = crate::contacts::strap(&mut drawing, Rect::new(x, first, x + LICON.value, last)).expect("a transistor column holds an mcon");
-            columns.push(metal);
+            let metal = crate::contacts::strap(&mut drawing, Rect::new(x, first, x + LICON.value, last))
+                .ok_or_else(|| format!("{name}: a source or drain column holds no mcon"))?;
+            columns.push(widened(&mut drawing, metal));
         }
 
         // gates and their contact heads
@@ -188,7 +204,14 @@ impl MosRow {
                 drawing.add(Layer::Poly, bar);
             }
             let li = Rect::new(from + inset, row.y0, to - inset, row.y1);
-            let cuts = centred_run(li.x0 + LI_ENCLOSES_LICON_ONE_WAY.value, li.x1 - LI_ENCLOSES_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value);
+            let mut cuts = centred_run(li.x0 + LI_ENCLOSES_LICON_ONE_WAY.value, li.x1 - LI_ENCLOSES_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value);
+            // a short gate leaves no room inside the inset, so its head holds one contact on the gate's centre
+            if cuts.is_empty() {
+                if to - from < LICON.value + 2 * POLY_ENCLOSES_LICON.value {
+                    return Err(format!("{name}: a gate of {} um holds no poly contact ({}, {})", microns(to - from), LICON.name, POLY_ENCLOSES_LICON.name));
+                }
+                cuts.push(snap_down((from + to - LICON.value) / 2));
+            }
             for x in &cuts {
                 drawing.add(Layer::Licon, Rect::sized(*x, row.y0, LICON.value, LICON.value));
             }
@@ -197,13 +220,25 @@ impl MosRow {
             let li = cut_span.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.value, 0);
             drawing.add(Layer::Li, li);
             head_cuts.push((cut_span, li));
-            let metal = crate::contacts::strap(&mut drawing, li).expect("a gate head holds an mcon");
-            heads.push(metal);
+            let metal = crate::contacts::strap(&mut drawing, li).ok_or_else(|| format!("{name}: a gate head holds no mcon ({})", MCON.name))?;
+            heads.push(widened(&mut drawing, metal));
         }
 
         let extent = drawing.shapes.iter().fold(implant, |total, (_, rect)| total.union(rect));
-        MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts }
+        Ok(MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts })
     }
+}
+
+/// Metal 1 grown along its length, where it falls short of the least area.
+fn widened(drawing: &mut Drawing, metal: Rect) -> Rect {
+    if metal.area() >= MET1_AREA.value as i128 {
+        return metal;
+    }
+    let (across, along) = (metal.width().min(metal.height()), metal.width().max(metal.height()));
+    let each_end = snap_up(((MET1_AREA.value + across - 1) / across - along + 1) / 2);
+    let grown = if metal.width() >= metal.height() { metal.grow_xy(each_end, 0) } else { metal.grow_xy(0, each_end) };
+    drawing.add(Layer::Met1, grown);
+    grown
 }
 
 fn one() -> usize {
@@ -234,17 +269,69 @@ pub struct MosCell {
 
 impl MosCell {
     pub fn from_description(polarity: Polarity, description: &MosDescription) -> Result<MosCell, String> {
-        let _ = (polarity, description);
-        Err("the MOS cell is not built yet".into())
+        let called = description.name.clone().unwrap_or_else(|| polarity.device().to_string());
+        if description.fingers == 0 {
+            return Err(format!("{called}: fingers is 0, and a transistor needs at least one"));
+        }
+        if let Some(name) = &description.name {
+            let mut letters = name.chars();
+            let leading = letters.next().is_some_and(|letter| letter.is_ascii_alphabetic());
+            if !leading || !letters.all(|letter| letter.is_ascii_alphanumeric() || letter == '_') {
+                return Err(format!("{name:?}: a cell name begins with a letter and holds only letters, digits and underscores"));
+            }
+        }
+        let cell = MosCell {
+            name: description.name.clone(),
+            polarity,
+            width: nanometres(&format!("{called} w"), description.w)?,
+            length: nanometres(&format!("{called} l"), description.l)?,
+            fingers: description.fingers,
+        };
+        cell.check()?;
+        Ok(cell)
     }
+
+    pub fn row(&self) -> MosRow {
+        MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top; self.fingers], joined_heads: true }
+    }
+
+    /// Refuses a point off the model bins or the rules, one too long for a GDS cell, and one that draws unclean.
+    pub fn check(&self) -> Result<(), String> {
+        let name = self.name();
+        let one = self.row_of_one();
+        one.check(&name)?;
+        let gates = self.fingers as i128;
+        let length = 2 * one.end_column() as i128 + gates * self.length as i128 + (gates - 1) * one.middle_column() as i128;
+        // half the GDS coordinate range, which leaves the ring and the well room
+        if length > GDS_REACH as i128 / 2 {
+            return Err(format!("{name}: {} fingers make a diffusion {length} nm long, past what a GDS cell can hold", self.fingers));
+        }
+        self.drawing().map(|_| ())
+    }
+
+    fn row_of_one(&self) -> MosRow {
+        MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true }
+    }
+}
+
+/// The furthest coordinate that a GDS boundary can hold.
+const GDS_REACH: Nm = i32::MAX as Nm;
+
+/// A via 1 for a metal 1 column: its pad runs along the column, its metal 2 pad across.
+fn column_via(drawing: &mut Drawing, column: &Rect) -> (Rect, Rect) {
+    let centre = Point::new(column.centre().x, column.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value);
+    let cut = Rect::centred(centre.x, centre.y, VIA.value, VIA.value);
+    let lower = cut.grow_xy(MET1_ENCLOSES_VIA.value, MET1_ENCLOSES_VIA_ONE_WAY.value);
+    let upper = cut.grow_xy(MET2_ENCLOSES_VIA_ONE_WAY.value, MET2_ENCLOSES_VIA.value);
+    drawing.add(Layer::Via, cut);
+    drawing.add(Layer::Met1, lower);
+    drawing.add(Layer::Met2, upper);
+    (lower, upper)
 }
 
 impl Generator for MosCell {
     fn name(&self) -> String {
-        let device = match self.polarity {
-            Polarity::N => "nfet_g5v0d10v5",
-            Polarity::P => "pfet_g5v0d10v5",
-        };
+        let device = self.polarity.device();
         self.name.clone().unwrap_or_else(|| format!("{device}_w{}_l{}_f{}", name_number(self.width), name_number(self.length), self.fingers))
     }
 
@@ -262,10 +349,98 @@ impl Generator for MosCell {
     }
 
     fn netlist(&self) -> Subcircuit {
-        Subcircuit::new(&self.name(), &self.ports())
+        let mut netlist = Subcircuit::new(&self.name(), &self.ports());
+        let size = [("w", microns(self.width)), ("l", microns(self.length))];
+        for finger in 1..=self.fingers {
+            netlist.add(&format!("xm{finger}"), &["D", "G", "S", "B"], self.polarity.model(), &size);
+        }
+        netlist
     }
 
     fn drawing(&self) -> Result<Drawing, String> {
-        Err("the MOS cell is not drawn yet".into())
+        let name = self.name();
+        let row = self.row().draw(&name)?;
+        let mut drawing = row.drawing.clone();
+
+        // drains joined on metal 2 over the diffusion, sources on a metal 1 bus below it
+        let sources: Vec<Rect> = row.columns.iter().copied().step_by(2).collect();
+        let drains: Vec<Rect> = row.columns.iter().copied().skip(1).step_by(2).collect();
+        let mut drain_metal = drains.clone();
+        let drain_pin = if drains.len() > 1 {
+            let pads: Vec<(Rect, Rect)> = drains.iter().map(|column| column_via(&mut drawing, column)).collect();
+            let (first, last) = (pads[0].1, pads[pads.len() - 1].1);
+            let strap = Rect::new(first.x0, first.y0, last.x1, first.y1);
+            drawing.add(Layer::Met2, strap);
+            drain_metal.extend(pads.iter().map(|(lower, _)| *lower));
+            (Layer::Met2, strap)
+        } else {
+            (Layer::Met1, drains[0])
+        };
+        let source_pin = if sources.len() > 1 {
+            let floor = drain_metal.iter().map(|rect| rect.y0).min().unwrap_or(0) - MET1_SPACE.value;
+            let bus = Rect::new(sources[0].x0, floor - sources[0].width(), sources[sources.len() - 1].x1, floor);
+            drawing.add(Layer::Met1, bus);
+            for column in &sources {
+                drawing.add(Layer::Met1, Rect::new(column.x0, bus.y0, column.x1, column.y1));
+            }
+            (Layer::Met1, bus)
+        } else {
+            (Layer::Met1, sources[0])
+        };
+
+        // ring hole, clear of the device and of the body strap on its left side
+        let (diff_to_tap, contact_to_tap, kind, reach) = match self.polarity {
+            Polarity::N => (MV_NDIFF_TO_MV_PTAP, POLY_LICON_TO_PDIFF, RingKind::P, PTAP_REACH),
+            Polarity::P => (DIFFTAP_SPACE, POLY_LICON_TO_DIFF, RingKind::N, NTAP_REACH),
+        };
+        let mut hole = row.diffusion.grow(diff_to_tap.value);
+        for (layer, rect) in &drawing.shapes {
+            let clearance = match layer {
+                Layer::Poly => POLY_TO_TAP,
+                Layer::Li => LI_SPACE,
+                Layer::Npc => DIFF_LICON_TO_NPC,
+                Layer::Met1 => {
+                    hole.x0 = hole.x0.min(rect.x0 - MET1_SPACE.value - MET1_ENCLOSES_MCON.value);
+                    continue;
+                }
+                _ => continue,
+            };
+            hole = hole.union(&rect.grow(clearance.value));
+        }
+        for (cuts, _) in &row.head_cuts {
+            hole = hole.union(&cuts.grow(contact_to_tap.value));
+        }
+        let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
+
+        // every source and drain within reach of the ring's contacts
+        let far = hole.grow(-reach.value);
+        if !far.is_empty() {
+            let mut edges = vec![row.diffusion.x0];
+            for gate in &row.gates {
+                edges.extend([gate.x0, gate.x1]);
+            }
+            edges.push(row.diffusion.x1);
+            for pair in edges.chunks(2) {
+                if Rect::new(pair[0], row.diffusion.y0, pair[1], row.diffusion.y1).overlaps(&far) {
+                    return Err(format!("{name}: a source or drain lies more than {} um from the body ring's contacts ({})", microns(reach.value), reach.name));
+                }
+            }
+        }
+
+        let ring = GuardRing { kind, hole, gap: false }.draw_narrow(&name);
+        drawing.merge(&ring.drawing, Point::new(0, 0))?;
+        let body = crate::contacts::strap(&mut drawing, ring.sides[2]).ok_or_else(|| format!("{name}: the body ring holds no mcon"))?;
+
+        // thick oxide over the device, its ring and its well
+        let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
+        drawing.add(Layer::Hvi, bounds.union(&ring.outer.grow(HVI_ENCLOSES_DIFF.value)));
+
+        drawing.label("D", drain_pin.0, drain_pin.1);
+        drawing.label("G", Layer::Met1, row.heads[0]);
+        drawing.label("S", source_pin.0, source_pin.1);
+        drawing.label("B", Layer::Met1, body);
+
+        let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
+        Ok(drawing.moved(Point::new(-bounds.x0, -bounds.y0)))
     }
 }

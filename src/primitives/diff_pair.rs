@@ -34,7 +34,7 @@ impl DiffPair {
 
     /// Draws the pair with its diffusion's lower left corner at the origin. `ring` false leaves the ring out.
     pub fn draw(&self, name: &str) -> Result<PairLayout, String> {
-        let row = self.row().draw(name);
+        let row = self.row().draw(name)?;
         let mut drawing = row.drawing.clone();
         let poly = drawing.flat(Layer::Poly).into_iter().reduce(|total, rect| total.union(&rect)).unwrap();
         let mut hole = row.diffusion.grow(MV_NDIFF_TO_MV_PTAP.value).union(&poly.grow(POLY_TO_TAP.value));

@@ -38,9 +38,23 @@ impl GuardRing {
         LICON.value + 2 * DIFF_ENCLOSES_LICON_ONE_WAY.value
     }
 
+    /// The least ring, one contact wide, which the library cells draw.
+    pub fn narrow_width() -> Nm {
+        LICON.value
+    }
+
     pub fn draw(&self, name: &str) -> RingLayout {
+        self.draw_of_width(name, Self::width())
+    }
+
+    pub fn draw_narrow(&self, name: &str) -> RingLayout {
+        self.draw_of_width(name, Self::narrow_width())
+    }
+
+    fn draw_of_width(&self, name: &str, width: Nm) -> RingLayout {
         let mut drawing = Drawing::new(name);
-        let outer = self.hole.grow(Self::width());
+        let outer = self.hole.grow(width);
+        let across = (width - LICON.value) / 2;
         let sides = outer.ring_sides(&self.hole);
         let implant = match self.kind {
             RingKind::P => Layer::Psdm,
@@ -57,14 +71,15 @@ impl GuardRing {
         for tap in &taps {
             drawing.add(Layer::Tap, *tap);
             drawing.add(Layer::Li, *tap);
-            let inset = TAP_ENCLOSES_LICON_ONE_WAY.value;
+            // a narrow ring's side contacts keep the spacing from the contacts in its corners
+            let inset = TAP_ENCLOSES_LICON_ONE_WAY.value.max(LICON_SPACE.value - across);
             let along_x = tap.width() >= tap.height();
             let (from, to) = if along_x { (tap.x0 + inset, tap.x1 - inset) } else { (tap.y0 + inset, tap.y1 - inset) };
             for at in centred_run(from, to, LICON.value, LICON_SPACE.value) {
                 let cut = if along_x {
-                    Rect::sized(at, tap.y0 + DIFF_ENCLOSES_LICON_ONE_WAY.value, LICON.value, LICON.value)
+                    Rect::sized(at, tap.y0 + across, LICON.value, LICON.value)
                 } else {
-                    Rect::sized(tap.x0 + DIFF_ENCLOSES_LICON_ONE_WAY.value, at, LICON.value, LICON.value)
+                    Rect::sized(tap.x0 + across, at, LICON.value, LICON.value)
                 };
                 drawing.add(Layer::Licon, cut);
             }

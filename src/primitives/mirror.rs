@@ -34,7 +34,7 @@ impl Mirror {
     }
 
     pub fn draw(&self, name: &str) -> Result<MirrorLayout, String> {
-        let row = self.row().draw(name);
+        let row = self.row().draw(name)?;
         let mut drawing = row.drawing.clone();
         let poly = drawing.flat(Layer::Poly).into_iter().reduce(|total, rect| total.union(&rect)).unwrap();
         let mut hole = row.diffusion.grow(DIFFTAP_SPACE.value).union(&poly.grow(POLY_TO_TAP.value));
