@@ -118,7 +118,11 @@ impl MosRow {
     }
 
     pub fn end_column(&self) -> Nm {
-        LICON_TO_GATE.value + LICON.value + DIFF_ENCLOSES_LICON_ONE_WAY.value
+        self.end_column_with(DIFF_ENCLOSES_LICON_ONE_WAY.value)
+    }
+
+    fn end_column_with(&self, end: Nm) -> Nm {
+        LICON_TO_GATE.value + LICON.value + end
     }
 
     pub fn middle_column(&self) -> Nm {
@@ -130,18 +134,31 @@ impl MosRow {
     }
 
     pub fn diffusion_length(&self) -> Nm {
+        self.diffusion_length_with(DIFF_ENCLOSES_LICON_ONE_WAY.value)
+    }
+
+    fn diffusion_length_with(&self, end: Nm) -> Nm {
         let gates = self.heads.len() as Nm;
-        2 * self.end_column() + gates * self.length + (gates - 1) * self.middle_column()
+        2 * self.end_column_with(end) + gates * self.length + (gates - 1) * self.middle_column()
     }
 
     /// Draws the row with the diffusion's lower left corner at the origin.
     pub fn draw(&self, name: &str) -> Result<MosLayout, String> {
+        self.draw_with_ends(name, DIFF_ENCLOSES_LICON_ONE_WAY.value)
+    }
+
+    /// Draws the row with the end contacts `end` from the diffusion's ends. The contacts keep licon.5c
+    /// across the row, so `end` may be as little as licon.5a.
+    pub fn draw_with_ends(&self, name: &str, end: Nm) -> Result<MosLayout, String> {
+        if end < DIFF_ENCLOSES_LICON.value {
+            return Err(format!("{name}: the end contacts need {} um of diffusion ({})", microns(DIFF_ENCLOSES_LICON.value), DIFF_ENCLOSES_LICON.name));
+        }
         if self.heads.is_empty() {
             return Err(format!("{name}: a row needs at least one gate"));
         }
         let mut drawing = Drawing::new(name);
         let width = self.width;
-        let diffusion = Rect::new(0, 0, self.diffusion_length(), width);
+        let diffusion = Rect::new(0, 0, self.diffusion_length_with(end), width);
         drawing.add(Layer::Diff, diffusion);
         let implant = diffusion.grow(IMPLANT_ENCLOSES_DIFF.value);
         drawing.add(self.polarity.implant(), implant);
@@ -149,13 +166,13 @@ impl MosRow {
         let head = self.head();
         let gates: Vec<Rect> = (0..self.heads.len() as Nm)
             .map(|index| {
-                let x = self.end_column() + index * (self.length + self.middle_column());
+                let x = self.end_column_with(end) + index * (self.length + self.middle_column());
                 Rect::new(x, 0, x + self.length, width)
             })
             .collect();
 
         // source and drain columns
-        let mut edges = vec![DIFF_ENCLOSES_LICON_ONE_WAY.value];
+        let mut edges = vec![end];
         edges.extend(gates.iter().map(|gate| gate.x1 + LICON_TO_GATE.value));
         let mut columns = Vec::new();
         for x in edges {
@@ -301,7 +318,7 @@ impl MosCell {
         let one = self.row_of_one();
         one.check(&name)?;
         let gates = self.fingers as i128;
-        let length = 2 * one.end_column() as i128 + gates * self.length as i128 + (gates - 1) * one.middle_column() as i128;
+        let length = 2 * one.end_column_with(DIFF_ENCLOSES_LICON.value) as i128 + gates * self.length as i128 + (gates - 1) * one.middle_column() as i128;
         // half the GDS coordinate range, which leaves the ring and the well room
         if length > GDS_REACH as i128 / 2 {
             return Err(format!("{name}: {} fingers make a diffusion {length} nm long, past what a GDS cell can hold", self.fingers));
@@ -359,7 +376,7 @@ impl Generator for MosCell {
 
     fn drawing(&self) -> Result<Drawing, String> {
         let name = self.name();
-        let row = self.row().draw(&name)?;
+        let row = self.row().draw_with_ends(&name, DIFF_ENCLOSES_LICON.value)?;
         let mut drawing = row.drawing.clone();
 
         // drains joined on metal 2 over the diffusion, sources on a metal 1 bus below it
