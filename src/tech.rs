@@ -188,7 +188,7 @@ rules! {
     POLY_RESISTOR_HEAD = "licon.1c+li.5", 2160;
 }
 
-// Magic grows the tap contacts by this much in its latch-up checks; the manual gives 15 um
+// Magic's latch-up checks grow the tap contacts by this much, where the manual gives 15 um
 rules! {
     PTAP_REACH = "LU.2", 14_915;
     NTAP_REACH = "LU.3", 14_915;

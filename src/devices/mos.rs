@@ -274,6 +274,9 @@ pub struct MosDescription {
     pub fingers: usize,
 }
 
+/// The furthest coordinate that a GDS boundary can hold.
+const GDS_REACH: Nm = i32::MAX as Nm;
+
 /// A 5 V transistor as a library cell: fingers in one diffusion, its body ring, well and thick-oxide marker.
 #[derive(Clone, Debug)]
 pub struct MosCell {
@@ -330,9 +333,6 @@ impl MosCell {
         MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true }
     }
 }
-
-/// The furthest coordinate that a GDS boundary can hold.
-const GDS_REACH: Nm = i32::MAX as Nm;
 
 /// A via 1 for a metal 1 column: its pad runs along the column, its metal 2 pad across.
 fn column_via(drawing: &mut Drawing, column: &Rect) -> (Rect, Rect) {
