@@ -12,7 +12,7 @@ fn build(text: &str) -> Result<Vec<revealspot::Built>, String> {
 fn names_a_rule(message: &str) -> bool {
     let bytes = message.as_bytes();
     let ruled = (1..bytes.len().saturating_sub(1)).any(|index| {
-        bytes[index] == b'.' && bytes[index - 1].is_ascii_lowercase() && bytes[index + 1].is_ascii_digit()
+        bytes[index] == b'.' && bytes[index - 1].is_ascii_alphabetic() && bytes[index + 1].is_ascii_digit()
     });
     ruled || message.contains("model") || message.contains("manufacturing grid")
 }
@@ -27,6 +27,14 @@ fn accepted(table: &str, text: &str) {
         }
         assert!(cell.netlist.as_ref().is_some_and(|netlist| !netlist.elements.is_empty()), "{} has no devices", cell.name);
         assert!(!cell.netlist.as_ref().unwrap().spice("sweep").contains(" m="), "{} uses m=", cell.name);
+    }
+}
+
+// either outcome may stand, but a refusal must name its rule
+fn built_or_ruled(table: &str, text: &str) {
+    match build(text) {
+        Ok(_) => accepted(table, text),
+        Err(message) => assert!(names_a_rule(&message), "[[{table}]] {text} was refused without a rule: {message}"),
     }
 }
 
@@ -49,6 +57,7 @@ fn refused_saying(table: &str, text: &str, says: &str) {
 fn rule_names_are_recognised() {
     assert!(names_a_rule("pair: L 0.4 um is below poly.13 (0.5 um)"));
     assert!(names_a_rule("rpm.1a"));
+    assert!(names_a_rule("(LU.2)"));
     assert!(names_a_rule("outside the model bins"));
     assert!(!names_a_rule("something went wrong at 0.5 um"));
     assert!(!names_a_rule(""));
@@ -61,12 +70,20 @@ fn mos_grid_ends_build() {
     for table in ["nfet", "pfet"] {
         for w in widths {
             for l in lengths {
-                for fingers in [1, 2, 5] {
-                    accepted(table, &format!("[[{table}]]\nw = {w}\nl = {l}\nfingers = {fingers}\n"));
+                accepted(table, &format!("[[{table}]]\nw = {w}\nl = {l}\n"));
+                for fingers in [2, 5] {
+                    built_or_ruled(table, &format!("[[{table}]]\nw = {w}\nl = {l}\nfingers = {fingers}\n"));
                 }
             }
         }
     }
+}
+
+#[test]
+fn mos_fingers_far_from_the_ring_are_refused_by_latch_up() {
+    accepted("nfet", "[[nfet]]\nw = 28.85\nl = 20.0\nfingers = 2\n");
+    refused("nfet", "[[nfet]]\nw = 30.0\nl = 20.0\nfingers = 2\n");
+    refused("pfet", "[[pfet]]\nw = 30.0\nl = 20.0\nfingers = 2\n");
 }
 
 #[test]
