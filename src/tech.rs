@@ -111,42 +111,25 @@ macro_rules! rules {
 
 // spacings are edge to edge, enclosures from the inner shape's edge
 rules! {
-    NWELL_WIDTH = "nwell.1", 840;
-    NWELL_SPACE = "nwell.2a", 1270;
-    HVNWELL_TO_LVNWELL = "nwell.8", 2000;
     DIFF_WIDTH = "difftap.1", 150;
     TRANSISTOR_WIDTH = "difftap.2", 420;
     DIFFTAP_SPACE = "difftap.3", 270;
-    MV_DIFF_WIDTH = "difftap.14", 290;
-    MV_DIFF_SPACE = "difftap.15a", 300;
     MV_NDIFF_TO_MV_PTAP = "difftap.15b", 370;
-    LV_TO_MV_DIFF = "difftap.23", 360;
     NWELL_ENCLOSES_PDIFF = "difftap.8", 180;
-    NDIFF_TO_NWELL = "difftap.9", 340;
     NWELL_ENCLOSES_NTAP = "difftap.10", 180;
     PTAP_TO_NWELL = "difftap.11", 130;
     NWELL_ENCLOSES_MV_PDIFF = "difftap.17", 330;
     NWELL_ENCLOSES_MV_NTAP = "difftap.19", 330;
     MV_NWELL_DIFF_TO_PTAP = "difftap.20", 760;
-    HVI_WIDTH = "hvi.1", 600;
-    HVI_SPACE = "hvi.2a", 700;
     HVI_ENCLOSES_DIFF = "hvi.4", 185;
     HVI_TO_LVNWELL = "hvi.5", 700;
     MV_DIFF_TO_LVNWELL = "hvi.5+nsd.5", 825;
-    POLY_WIDTH = "poly.1a", 150;
-    POLY_SPACE = "poly.2", 210;
-    POLY_TO_DIFF = "poly.4", 75;
     POLY_TO_TAP = "poly.5", 55;
-    DIFF_PAST_GATE = "poly.7", 250;
     POLY_PAST_GATE = "poly.8", 130;
     POLY_RESISTOR_TO_DIFF = "poly.9", 480;
     MV_GATE_LENGTH = "poly.13", 500;
     RPM_WIDTH = "rpm.1a", 1270;
-    RPM_SPACE = "rpm.2", 840;
     RPM_ENCLOSES_POLY = "rpm.3", 200;
-    PRECISION_RESISTOR_TO_NDIFF = "rpm.3+rpm.6+nsd.5a", 525;
-    PRECISION_RESISTOR_TO_MV_NDEVICE = "rpm.3+rpm.9+hvntm.3", 585;
-    NPC_ENCLOSES_RESISTOR = "npc.5", 95;
     LICON = "licon.1", 170;
     RESISTOR_LICON_WIDTH = "licon.1b", 190;
     RESISTOR_LICON_LENGTH = "licon.1c", 2000;
@@ -162,7 +145,6 @@ rules! {
     POLY_LICON_TO_DIFF = "licon.14", 190;
     POLY_LICON_TO_PDIFF = "licon.9+psdm.5a", 235;
     NPC_ENCLOSES_POLY_LICON = "licon.6", 100;
-    LI_WIDTH = "li.1", 170;
     LI_SPACE = "li.3", 170;
     LI_ENCLOSES_LICON_ONE_WAY = "li.5", 80;
     LI_AREA = "li.6", 56100;
@@ -174,7 +156,6 @@ rules! {
     MET1_SPACE = "met1.2", 140;
     MET1_AREA = "met1.6", 83000;
     VIA = "via.1a", 150;
-    VIA_SPACE = "via.2", 170;
     MET1_ENCLOSES_VIA = "via.4a", 55;
     MET1_ENCLOSES_VIA_ONE_WAY = "via.5a", 85;
     MET2_WIDTH = "met2.1", 140;
