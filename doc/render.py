@@ -1,0 +1,63 @@
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+LONG_SIDE = 480
+
+# a cell longer than six heights is shown by its left end, four heights long
+MOST_ASPECT = 6.0
+END_ASPECT = 4.0
+
+
+def fail(message):
+    print(f"render: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def render(gds, properties, cell, out):
+    if not os.path.isfile(gds):
+        fail(f"no such GDS: {gds}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    try:
+        index = view.load_layout(gds, True)
+    except RuntimeError as error:
+        fail(f"cannot read {gds}: {error}")
+    layout = view.cellview(index).layout()
+    top = [each for each in layout.top_cells() if each.name == cell]
+    if not top:
+        fail(f"{gds} has no top cell {cell}")
+    view.select_cell(top[0].cell_index(), index)
+    view.load_layer_props(properties)
+    view.max_hier()
+
+    box = top[0].dbbox()
+    shown = ""
+    if box.width() > MOST_ASPECT * box.height():
+        box = db.DBox(box.left, box.bottom, box.left + END_ASPECT * box.height(), box.top)
+        shown = f", left {box.width():.1f} of {top[0].dbbox().width():.1f} um"
+    box = box.enlarged(0.02 * max(box.width(), box.height()))
+    scale = LONG_SIDE / max(box.width(), box.height())
+    width, height = round(box.width() * scale), round(box.height() * scale)
+    view.zoom_box(box)
+    view.save_image_with_options(out, width, height, 0, 1, 0, box, False)
+    print(f"wrote {out} ({width} by {height} px{shown})")
+
+
+def main():
+    if len(sys.argv) < 4:
+        fail("usage: render.py GDS_FOLDER OUT_FOLDER CELL [CELL ...]")
+    folder, out = sys.argv[1], sys.argv[2]
+    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if not os.path.isfile(properties):
+        fail(f"no layer properties at {properties} (is PDK_ROOT set?)")
+    os.makedirs(out, exist_ok=True)
+    for cell in sys.argv[3:]:
+        render(os.path.join(folder, f"{cell}.gds"), properties, cell, os.path.join(out, f"{cell}.png"))
+
+
+if __name__ == "__main__":
+    main()
