@@ -10,6 +10,7 @@ every cell it names, and ``signoff run signoff/column.toml`` signs them off.
 .. toctree::
    :maxdepth: 1
 
+   library
    pixel
    column
    light_area

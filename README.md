@@ -13,6 +13,26 @@ The first block built with it is a 32-pixel centre-of-intensity column after DeW
 
 The LEF views are written through lef21 and then mended, because lef21 ends the MACRO statement with a semicolon that the LEF grammar does not allow and OpenROAD discards the whole file on it. `make lef-check` loads the kit's technology LEF and every LEF view into OpenROAD and fails on any error or warning of its LEF parser.
 
+## Descriptions
+
+A description is a TOML file with one table for each device cell. The tables `[[nfet]]`, `[[pfet]]`, `[[pnp]]` and `[[resistor]]` can each appear any number of times, lengths are in microns, and a cell is named from its parameters unless its table gives a `name`. This one describes an nfet of three fingers and a resistor of two segments in series:
+
+    [[nfet]]
+    w = 4.8
+    l = 12.0
+    fingers = 3
+
+    [[resistor]]
+    w = 1.41
+    l = 2.25
+    segments = 2
+
+It is built with
+
+    target/release/revealspot build DESCRIPTION --out build
+
+which writes nfet_g5v0d10v5_w4p8_l12_f3 and res_high_po_w1p41_l2p25_s2 to build/gds, build/spice and build/lef. A point outside the model bins or the rules is refused with the name of the rule, before anything is written. doc/library.rst gives every table's parameters and ports.
+
 ## Sign-off
 
 The project needs the installed sign-off tool `signoff`, which runs the kit's DRC in Magic and KLayout, LVS in netgen, extraction and the testbenches on the extracted netlists at every corner. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists each open item with its reason.
