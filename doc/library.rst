@@ -190,7 +190,7 @@ Parameters
      - 0
    * - name
      -
-     - any
+     - a letter, then letters, digits and underscores
      -
      - the cell name below
 
@@ -302,7 +302,7 @@ Parameters
      - 1
    * - name
      -
-     - any
+     - a letter, then letters, digits and underscores
      -
      - the cell name below
 
@@ -345,7 +345,8 @@ A description is a TOML file. Device cells are given by the array tables
 ``[[nfet]]``, ``[[pfet]]``, ``[[pnp]]`` and ``[[resistor]]``, any number of
 each, one cell a table, with the keys of the parameter tables above. An
 optional name replaces the made one. A key that is not listed, a length off
-the 5 nm grid and two cells of one name are refused. The same file can also
+the 5 nm grid, a name that does not begin with a letter or holds other than
+letters, digits and underscores, and two cells of one name are refused. The same file can also
 hold the pixel and the column (see Pixel).
 
 .. code-block:: toml

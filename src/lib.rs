@@ -60,9 +60,20 @@ pub trait Generator {
 
     fn built(&self) -> Result<Built, String> {
         let name = self.name();
+        check_cell_name(&name)?;
         let drawing = self.drawing().map_err(|error| format!("{name}: {error}"))?;
         Ok(Built { name, netlist: Some(self.netlist()), drawing, ports: self.ports() })
     }
+}
+
+/// A cell name begins with a letter and holds only letters, digits and underscores, so GDS, SPICE and LEF all take it.
+pub fn check_cell_name(name: &str) -> Result<(), String> {
+    let mut letters = name.chars();
+    let leading = letters.next().is_some_and(|letter| letter.is_ascii_alphabetic());
+    if !leading || !letters.all(|letter| letter.is_ascii_alphanumeric() || letter == '_') {
+        return Err(format!("{name:?}: a cell name begins with a letter and holds only letters, digits and underscores"));
+    }
+    Ok(())
 }
 
 /// A library cell's name from a length, with p for the decimal point (4.8 um is 4p8).

@@ -107,7 +107,8 @@ fn names_come_from_the_parameters_or_the_table() {
     let named = MosDescription { name: Some("pair_half".into()), ..table(4.8, 12.0, 1) };
     assert_eq!(MosCell::from_description(Polarity::N, &named).unwrap().built().unwrap().name, "pair_half");
     let spaced = MosDescription { name: Some("pair half".into()), ..table(4.8, 12.0, 1) };
-    assert!(refusal(Polarity::N, &spaced).contains("cell name"));
+    let built = MosCell::from_description(Polarity::N, &spaced).unwrap().built();
+    assert!(built.err().unwrap().contains("cell name"));
 }
 
 #[test]

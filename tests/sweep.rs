@@ -128,3 +128,11 @@ fn resistor_points_past_the_limits_are_refused() {
     }
     refused_saying("resistor", "[[resistor]]\nw = 1.41\nl = 2.25\nsegments = 0\n", "at least one");
 }
+
+#[test]
+fn every_table_refuses_a_name_that_no_format_takes() {
+    for text in ["[[nfet]]\nname = \"a b\"\nw = 1.0\nl = 1.0\n", "[[pnp]]\nname = \"9pnp\"\n", "[[resistor]]\nname = \"r-1\"\nw = 1.41\nl = 2.25\n"] {
+        refused_saying("named", text, "cell name");
+    }
+    accepted("named", "[[resistor]]\nname = \"ladder_half\"\nw = 1.41\nl = 2.25\n");
+}

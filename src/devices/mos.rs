@@ -293,13 +293,6 @@ impl MosCell {
         if description.fingers == 0 {
             return Err(format!("{called}: fingers is 0, and a transistor needs at least one"));
         }
-        if let Some(name) = &description.name {
-            let mut letters = name.chars();
-            let leading = letters.next().is_some_and(|letter| letter.is_ascii_alphabetic());
-            if !leading || !letters.all(|letter| letter.is_ascii_alphanumeric() || letter == '_') {
-                return Err(format!("{name:?}: a cell name begins with a letter and holds only letters, digits and underscores"));
-            }
-        }
         let cell = MosCell {
             name: description.name.clone(),
             polarity,
