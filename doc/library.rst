@@ -384,7 +384,7 @@ after ``make build`` and reports each cell's area as CELL.area_um2, the GDS
 bounding box over all layers. Each goal is the GDS bounding box of Magic's
 gencell for the same device and size with its guard ring. The areas and
 results below are those of ``signoff run signoff/library.toml`` at commit
-RUNCOMMIT, where every cell of the grid passed DRC in Magic and KLayout, LVS,
+2426bbe, where every cell of the grid passed DRC in Magic and KLayout, LVS,
 extraction and the LEF check.
 
 .. list-table::
