@@ -179,14 +179,14 @@ impl Pixel {
 
         // supplies
         let pair_bottom = pair.ring.sides[0];
-        let vss_strap = crate::contacts::strap(&mut top, pair_bottom).expect("the pair ring holds mcons");
+        let vss_strap = crate::contacts::strap(&mut top, pair_bottom).ok_or("pixel: the pair ring holds no mcon")?;
         let vss = Rect::new(0, vss_strap.y0, width, vss_strap.y1);
         top.add(Layer::Met1, vss);
         let pnp_top = pnp_ring.sides[1];
-        let pnp_strap = crate::contacts::strap(&mut top, pnp_top).expect("the pnp ring holds mcons");
+        let pnp_strap = crate::contacts::strap(&mut top, pnp_top).ok_or("pixel: the pnp ring holds no mcon")?;
         top.add(Layer::Met1, Rect::new(pnp_strap.x0, pnp_strap.y0, pnp_strap.x1, vss.y1));
         let mirror_top = mirror.ring.sides[1];
-        let vdd_strap = crate::contacts::strap(&mut top, mirror_top).expect("the mirror ring holds mcons");
+        let vdd_strap = crate::contacts::strap(&mut top, mirror_top).ok_or("pixel: the mirror ring holds no mcon")?;
         let vdd = Rect::new(0, vdd_strap.y0, width, vdd_strap.y1);
         top.add(Layer::Met1, vdd);
         let source = mirror_columns[1];
