@@ -16,6 +16,11 @@ use blocks::column::{Column, ColumnDescription};
 use devices::mos::{MosCell, MosDescription, Polarity};
 use devices::pnp::{PnpCell, PnpDescription};
 use devices::resistor::{ResistorCell, ResistorDescription};
+use primitives::diff_pair::{PairCell, PairDescription};
+use primitives::guard_ring::{RingCell, RingDescription};
+use primitives::ladder::{LadderCell, LadderDescription};
+use primitives::mirror::{MirrorCell, MirrorDescription};
+use primitives::tiled::{ArrayCell, ArrayDescription};
 use blocks::pixel::{Pixel, PixelDescription};
 use blocks::ring_case::RingCase;
 use drawing::Drawing;
@@ -36,6 +41,16 @@ pub struct Description {
     pub pnp: Vec<PnpDescription>,
     #[serde(default)]
     pub resistor: Vec<ResistorDescription>,
+    #[serde(default)]
+    pub pair: Vec<PairDescription>,
+    #[serde(default)]
+    pub mirror: Vec<MirrorDescription>,
+    #[serde(default)]
+    pub ladder: Vec<LadderDescription>,
+    #[serde(default)]
+    pub ring: Vec<RingDescription>,
+    #[serde(default)]
+    pub array: Vec<ArrayDescription>,
     pub pixel: Option<PixelDescription>,
     pub column: Option<ColumnDescription>,
     pub ring_case: Option<RingCase>,
@@ -44,6 +59,7 @@ pub struct Description {
 }
 
 /// A cell ready to be written: its netlist (none for a test structure), drawing and ports.
+#[derive(Clone, Debug)]
 pub struct Built {
     pub name: String,
     pub netlist: Option<Subcircuit>,
@@ -99,6 +115,46 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
     }
     for table in &description.resistor {
         built.push(ResistorCell::from_description(table)?.built()?);
+    }
+    for table in &description.pair {
+        built.push(PairCell::from_description(table)?.built()?);
+    }
+    for table in &description.mirror {
+        built.push(MirrorCell::from_description(table)?.built()?);
+    }
+    for table in &description.ladder {
+        built.push(LadderCell::from_description(table)?.built()?);
+    }
+
+    // rings and arrays are built on cells of the description, in whatever order their cells allow
+    let mut waiting: Vec<Result<&RingDescription, &ArrayDescription>> = description.ring.iter().map(Ok).chain(description.array.iter().map(Err)).collect();
+    while !waiting.is_empty() {
+        let before = waiting.len();
+        let mut still = Vec::new();
+        for table in waiting {
+            let inner = match table {
+                Ok(ring) => &ring.cell,
+                Err(array) => &array.cell,
+            };
+            match built.iter().find(|cell| &cell.name == inner) {
+                Some(cell) => {
+                    let cell = match table {
+                        Ok(ring) => RingCell::from_description(ring, cell)?.built()?,
+                        Err(array) => ArrayCell::from_description(array, cell)?.built()?,
+                    };
+                    built.push(cell);
+                }
+                None => still.push(table),
+            }
+        }
+        if still.len() == before {
+            let names: Vec<&str> = still.iter().map(|table| match table {
+                Ok(ring) => ring.cell.as_str(),
+                Err(array) => array.cell.as_str(),
+            }).collect();
+            return Err(format!("no cell of the description is named {}, or the rings and arrays name each other in a loop", names.join(", ")));
+        }
+        waiting = still;
     }
     if let Some(case) = &description.ring_case {
         case.check()?;

@@ -1,3 +1,8 @@
+use serde::Deserialize;
+
+use crate::netlist::Subcircuit;
+use crate::r#abstract::{Direction, Port, Use};
+use crate::{name_number, Generator};
 use crate::devices::mos::{MosLayout, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
 use crate::geometry::{Nm, Point, Rect};
@@ -51,5 +56,73 @@ impl DiffPair {
         let ring = GuardRing { kind: RingKind::P, hole, gap: false }.draw(name);
         drawing.merge(&ring.drawing, crate::geometry::Point::new(0, 0))?;
         Ok(PairLayout { drawing, row, ring })
+    }
+}
+
+fn one() -> usize {
+    1
+}
+
+/// A pair table of a description, in microns.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairDescription {
+    pub name: Option<String>,
+    /// nfet or pfet
+    pub device: String,
+    /// Width of each finger.
+    pub w: f64,
+    pub l: f64,
+    #[serde(default = "one")]
+    pub fingers: usize,
+}
+
+/// Two matched transistors with their sources joined, gates and drains apart, in one shared ring.
+#[derive(Clone, Debug)]
+pub struct PairCell {
+    pub name: Option<String>,
+    pub polarity: Polarity,
+    pub width: Nm,
+    pub length: Nm,
+    pub fingers: usize,
+}
+
+impl PairCell {
+    pub fn from_description(description: &PairDescription) -> Result<PairCell, String> {
+        let _ = description;
+        Err("the pair cell is not built yet".into())
+    }
+}
+
+impl Generator for PairCell {
+    fn name(&self) -> String {
+        let device = match self.polarity {
+            Polarity::N => "nfet",
+            Polarity::P => "pfet",
+        };
+        self.name.clone().unwrap_or_else(|| format!("pair_{device}_w{}_l{}_f{}", name_number(self.width), name_number(self.length), self.fingers))
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        let body = match self.polarity {
+            Polarity::N => Use::Ground,
+            Polarity::P => Use::Power,
+        };
+        vec![
+            Port::signal("D1", Direction::Inout),
+            Port::signal("D2", Direction::Inout),
+            Port::signal("G1", Direction::Input),
+            Port::signal("G2", Direction::Input),
+            Port::signal("S", Direction::Inout),
+            Port::new("B", Direction::Inout, body),
+        ]
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        Subcircuit::new(&self.name(), &self.ports())
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        Err("the pair cell is not drawn yet".into())
     }
 }

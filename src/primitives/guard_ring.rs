@@ -1,3 +1,8 @@
+use serde::Deserialize;
+
+use crate::netlist::Subcircuit;
+use crate::r#abstract::Port;
+use crate::{Built, Generator};
 use crate::drawing::Drawing;
 use crate::geometry::{centred_run, Nm, Point, Rect};
 use crate::tech::*;
@@ -89,5 +94,53 @@ impl GuardRing {
             drawing.add(Layer::Nwell, outer.grow(NWELL_ENCLOSES_MV_NTAP.value));
         }
         RingLayout { drawing, outer, sides }
+    }
+}
+
+/// A ring table of a description: a ring around another cell of the description.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct RingDescription {
+    pub name: Option<String>,
+    /// p (a p+ substrate ring) or n (an n+ ring in an nwell)
+    pub kind: String,
+    /// The cell it surrounds, by name.
+    pub cell: String,
+}
+
+/// A closed, contacted ring around a library cell, spaced from the cell's layers by the rules.
+#[derive(Clone, Debug)]
+pub struct RingCell {
+    pub name: Option<String>,
+    pub kind: RingKind,
+    pub inner: Built,
+}
+
+impl RingCell {
+    pub fn from_description(description: &RingDescription, inner: &Built) -> Result<RingCell, String> {
+        let _ = (description, inner);
+        Err("the ring cell is not built yet".into())
+    }
+}
+
+impl Generator for RingCell {
+    fn name(&self) -> String {
+        let kind = match self.kind {
+            RingKind::P => "p",
+            RingKind::N => "n",
+        };
+        self.name.clone().unwrap_or_else(|| format!("ring_{kind}_{}", self.inner.name))
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        self.inner.ports.clone()
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        Subcircuit::new(&self.name(), &self.ports())
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        Err("the ring cell is not drawn yet".into())
     }
 }
