@@ -136,3 +136,27 @@ fn every_table_refuses_a_name_that_no_format_takes() {
     }
     accepted("named", "[[resistor]]\nname = \"ladder_half\"\nw = 1.41\nl = 2.25\n");
 }
+
+#[test]
+fn ladder_grid_ends_build_with_its_taps() {
+    for w in [0.35, 5.73] {
+        for segments in [1, 2, 32] {
+            accepted("ladder", &format!("[[ladder]]\nw = {w}\nl = 0.51\nsegments = {segments}\n"));
+        }
+    }
+    let ladder = build("[[ladder]]\nw = 1.41\nl = 2.25\nsegments = 8\n").unwrap().remove(0);
+    assert_eq!(ladder.name, "ladder_w1p41_l2p25_s8");
+    let netlist = ladder.netlist.unwrap();
+    assert_eq!(netlist.ports.first().map(String::as_str), Some("T0"));
+    assert_eq!(netlist.ports[8], "T8");
+    assert_eq!(netlist.elements[7].nets, ["T7", "T8", "B"]);
+    let labels: Vec<&str> = ladder.drawing.labels.iter().map(|label| label.text.as_str()).collect();
+    assert!(labels.contains(&"T0") && labels.contains(&"T8") && labels.contains(&"B") && !labels.iter().any(|text| text.starts_with('R')));
+}
+
+#[test]
+fn ladder_points_past_the_limits_are_refused() {
+    refused("ladder", "[[ladder]]\nw = 1.4\nl = 2.25\nsegments = 4\n");
+    refused("ladder", "[[ladder]]\nw = 1.41\nl = 0.505\nsegments = 4\n");
+    refused_saying("ladder", "[[ladder]]\nw = 1.41\nl = 2.25\nsegments = 0\n", "at least one");
+}

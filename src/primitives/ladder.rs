@@ -3,8 +3,8 @@ use serde::Deserialize;
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::{name_number, Generator};
-use crate::devices::resistor::{ResistorStrip, StripLayout};
-use crate::geometry::Nm;
+use crate::devices::resistor::{ResistorCell, ResistorStrip, StripLayout};
+use crate::geometry::{nanometres, Nm};
 
 /// One ladder segment of a pixel: two res_high_po halves sharing their centre head, which is the tap.
 #[derive(Clone, Debug)]
@@ -50,8 +50,19 @@ pub struct LadderCell {
 
 impl LadderCell {
     pub fn from_description(description: &LadderDescription) -> Result<LadderCell, String> {
-        let _ = description;
-        Err("the ladder cell is not built yet".into())
+        let cell = LadderCell {
+            name: description.name.clone(),
+            width: nanometres("ladder w", description.w)?,
+            length: nanometres("ladder l", description.l)?,
+            segments: description.segments,
+        };
+        cell.resistor().check()?;
+        Ok(cell)
+    }
+
+    /// The same strip as a resistor cell, whose R ports become the taps.
+    fn resistor(&self) -> ResistorCell {
+        ResistorCell { name: Some(self.name()), width: self.width, length: self.length, segments: self.segments }
     }
 }
 
@@ -68,10 +79,28 @@ impl Generator for LadderCell {
     }
 
     fn netlist(&self) -> Subcircuit {
-        Subcircuit::new(&self.name(), &self.ports())
+        let mut ladder = Subcircuit::new(&self.name(), &self.ports());
+        for element in self.resistor().netlist().elements {
+            let nets: Vec<String> = element.nets.iter().map(|net| tap_name(net)).collect();
+            let nets: Vec<&str> = nets.iter().map(String::as_str).collect();
+            let parameters: Vec<(&str, String)> = element.parameters.iter().map(|(key, value)| (key.as_str(), value.clone())).collect();
+            ladder.add(&element.name, &nets, &element.model, &parameters);
+        }
+        ladder
     }
 
     fn drawing(&self) -> Result<crate::drawing::Drawing, String> {
-        Err("the ladder cell is not drawn yet".into())
+        let mut drawing = self.resistor().drawing()?;
+        for label in &mut drawing.labels {
+            label.text = tap_name(&label.text);
+        }
+        Ok(drawing)
+    }
+}
+
+fn tap_name(net: &str) -> String {
+    match net.strip_prefix('R') {
+        Some(index) if index.chars().all(|digit| digit.is_ascii_digit()) => format!("T{index}"),
+        _ => net.to_string(),
     }
 }
