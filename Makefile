@@ -5,7 +5,7 @@ LIBRARY ?= designs/library.toml
 GENERATOR = target/release/revealspot
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all build generator test ring-check ring-test window-check window-test fit-test lef-check lef-test signoff check clean
+.PHONY: all build generator test ring-check ring-test window-check window-test fit-test ladder-test lef-check lef-test signoff check clean
 
 all: build
 
@@ -36,6 +36,9 @@ window-test: generator
 fit-test:
 	python3 tests/track_fit_test.py
 
+ladder-test:
+	python3 tests/ladder_fit_test.py
+
 lef-check: build
 	python3 checks/lef_check.py $(TECH_LEF) build/lef/*.lef lef/*.lef
 
@@ -49,7 +52,7 @@ signoff: build
 	signoff run signoff/column.toml || status=1; \
 	exit $$status
 
-check: test ring-check ring-test window-check window-test fit-test lef-check lef-test signoff
+check: test ring-check ring-test window-check window-test fit-test ladder-test lef-check lef-test signoff
 
 clean:
 	rm -rf build
