@@ -38,6 +38,31 @@ impl Polarity {
         }
     }
 
+    /// The polarity that a description's device names (nfet or pfet).
+    pub fn from_device(called: &str, device: &str) -> Result<Polarity, String> {
+        match device {
+            "nfet" => Ok(Polarity::N),
+            "pfet" => Ok(Polarity::P),
+            _ => Err(format!("{called}: device {device:?} is neither nfet nor pfet")),
+        }
+    }
+
+    /// The short name in a primitive's cell name.
+    pub fn short(self) -> &'static str {
+        match self {
+            Polarity::N => "nfet",
+            Polarity::P => "pfet",
+        }
+    }
+
+    /// The use of the body port: the substrate is ground, the nwell power.
+    pub fn body(self) -> Use {
+        match self {
+            Polarity::N => Use::Ground,
+            Polarity::P => Use::Power,
+        }
+    }
+
     fn licon_to_diff(self) -> Rule {
         match self {
             Polarity::N => POLY_LICON_TO_DIFF,
@@ -117,6 +142,16 @@ impl MosRow {
         Ok(())
     }
 
+    /// Refuses `count` gates of this size in one diffusion where the diffusion would pass half the GDS
+    /// coordinate range, which leaves the ring and the well room. `what` names the gates in the message.
+    pub fn check_reach(&self, name: &str, count: i128, what: &str) -> Result<(), String> {
+        let length = 2 * self.end_column_with(DIFF_ENCLOSES_LICON.value) as i128 + count * self.length as i128 + (count - 1) * self.middle_column() as i128;
+        if length > GDS_REACH as i128 / 2 {
+            return Err(format!("{name}: {count} {what} make a diffusion {length} nm long, past what a GDS cell can hold"));
+        }
+        Ok(())
+    }
+
     pub fn end_column(&self) -> Nm {
         self.end_column_with(DIFF_ENCLOSES_LICON_ONE_WAY.value)
     }
@@ -150,6 +185,15 @@ impl MosRow {
     /// Draws the row with the end contacts `end` from the diffusion's ends. The contacts keep licon.5c
     /// across the row, so `end` may be as little as licon.5a.
     pub fn draw_with_ends(&self, name: &str, end: Nm) -> Result<MosLayout, String> {
+        let groups = if self.joined_heads { vec![self.heads.len()] } else { vec![1; self.heads.len()] };
+        self.draw_in_groups(name, end, &groups)
+    }
+
+    /// Draws the row with each run of `groups` gates, left to right, joined by a poly bar of its own.
+    pub fn draw_in_groups(&self, name: &str, end: Nm, groups: &[usize]) -> Result<MosLayout, String> {
+        if groups.contains(&0) || groups.iter().sum::<usize>() != self.heads.len() {
+            return Err(format!("{name}: the gate groups {groups:?} do not cover the row's {} gates", self.heads.len()));
+        }
         if end < DIFF_ENCLOSES_LICON.value {
             return Err(format!("{name}: the end contacts need {} um of diffusion ({})", microns(DIFF_ENCLOSES_LICON.value), DIFF_ENCLOSES_LICON.name));
         }
@@ -206,14 +250,20 @@ impl MosRow {
             };
             drawing.add(Layer::Poly, Rect::new(gate.x0, low, gate.x1, high));
         }
-        let spans: Vec<(Nm, Nm, Side)> = if self.joined_heads {
-            vec![(gates[0].x0, gates[gates.len() - 1].x1, self.heads[0])]
-        } else {
-            gates.iter().zip(&self.heads).map(|(gate, side)| (gate.x0, gate.x1, *side)).collect()
-        };
-        for (from, to, side) in spans {
+        let mut spans: Vec<(Nm, Nm, Side, bool)> = Vec::new();
+        let mut first = 0;
+        for count in groups {
+            let last = first + count - 1;
+            let side = self.heads[first];
+            if self.heads[first..=last].iter().any(|each| *each != side) {
+                return Err(format!("{name}: joined gates need their contacts on one side"));
+            }
+            spans.push((gates[first].x0, gates[last].x1, side, self.joined_heads || *count > 1));
+            first = last + 1;
+        }
+        for (from, to, side, bar) in spans {
             let row = contact_row(side);
-            if self.joined_heads {
+            if bar {
                 let bar = match side {
                     Side::Top => Rect::new(from, row.y0 - POLY_ENCLOSES_LICON.value, to, width + head),
                     Side::Bottom => Rect::new(from, -head, to, row.y1 + POLY_ENCLOSES_LICON.value),
@@ -313,12 +363,7 @@ impl MosCell {
         let name = self.name();
         let one = self.row_of_one();
         one.check(&name)?;
-        let gates = self.fingers as i128;
-        let length = 2 * one.end_column_with(DIFF_ENCLOSES_LICON.value) as i128 + gates * self.length as i128 + (gates - 1) * one.middle_column() as i128;
-        // half the GDS coordinate range, which leaves the ring and the well room
-        if length > GDS_REACH as i128 / 2 {
-            return Err(format!("{name}: {} fingers make a diffusion {length} nm long, past what a GDS cell can hold", self.fingers));
-        }
+        one.check_reach(&name, self.fingers as i128, "fingers")?;
         self.drawing().map(|_| ())
     }
 
@@ -339,6 +384,105 @@ fn column_via(drawing: &mut Drawing, column: &Rect) -> (Rect, Rect) {
     (lower, upper)
 }
 
+/// A pin: the layer and the shape that is labelled.
+pub type Pin = (Layer, Rect);
+
+/// Drain columns of one net joined on metal 2 over the diffusion, or the one column. Returns the pin
+/// and every metal 1 of the net, which the source bus must clear.
+pub fn join_drains(drawing: &mut Drawing, drains: &[Rect]) -> Result<(Pin, Vec<Rect>), String> {
+    let mut metal = drains.to_vec();
+    match drains {
+        [] => Err(format!("{}: a drain net holds no column", drawing.name)),
+        [only] => Ok(((Layer::Met1, *only), metal)),
+        _ => {
+            let pads: Vec<(Rect, Rect)> = drains.iter().map(|column| column_via(drawing, column)).collect();
+            let (first, last) = (pads[0].1, pads[pads.len() - 1].1);
+            let strap = Rect::new(first.x0, first.y0, last.x1, first.y1);
+            drawing.add(Layer::Met2, strap);
+            metal.extend(pads.iter().map(|(lower, _)| *lower));
+            Ok(((Layer::Met2, strap), metal))
+        }
+    }
+}
+
+/// Source columns joined on a metal 1 bus below the drains' metal, or the one column.
+pub fn join_sources(drawing: &mut Drawing, sources: &[Rect], drain_metal: &[Rect]) -> Result<Pin, String> {
+    match sources {
+        [] => Err(format!("{}: the source net holds no column", drawing.name)),
+        [only] => Ok((Layer::Met1, *only)),
+        _ => {
+            let floor = drain_metal.iter().map(|rect| rect.y0).min().unwrap_or(0) - MET1_SPACE.value;
+            let bus = Rect::new(sources[0].x0, floor - sources[0].width(), sources[sources.len() - 1].x1, floor);
+            drawing.add(Layer::Met1, bus);
+            for column in sources {
+                drawing.add(Layer::Met1, Rect::new(column.x0, bus.y0, column.x1, column.y1));
+            }
+            Ok((Layer::Met1, bus))
+        }
+    }
+}
+
+/// Draws the body ring around a wired row, its well for a pfet and the thick oxide over everything.
+/// Returns the body's metal 1 strap on the ring's left side, which every other metal 1 of the drawing
+/// clears, so no metal may lie left of the row's first column.
+pub fn enclose(drawing: &mut Drawing, row: &MosLayout, polarity: Polarity) -> Result<Rect, String> {
+    let name = drawing.name.clone();
+
+    // ring hole, clear of the device and of the body strap on its left side
+    let (diff_to_tap, contact_to_tap, kind, reach) = match polarity {
+        Polarity::N => (MV_NDIFF_TO_MV_PTAP, POLY_LICON_TO_PDIFF, RingKind::P, PTAP_REACH),
+        Polarity::P => (DIFFTAP_SPACE, POLY_LICON_TO_DIFF, RingKind::N, NTAP_REACH),
+    };
+    let mut hole = row.diffusion.grow(diff_to_tap.value);
+    for (layer, rect) in &drawing.shapes {
+        let clearance = match layer {
+            Layer::Poly => POLY_TO_TAP,
+            Layer::Li => LI_SPACE,
+            Layer::Npc => DIFF_LICON_TO_NPC,
+            Layer::Met1 => {
+                hole.x0 = hole.x0.min(rect.x0 - MET1_SPACE.value - MET1_ENCLOSES_MCON.value);
+                continue;
+            }
+            _ => continue,
+        };
+        hole = hole.union(&rect.grow(clearance.value));
+    }
+    for (cuts, _) in &row.head_cuts {
+        hole = hole.union(&cuts.grow(contact_to_tap.value));
+    }
+    let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
+
+    // every source and drain within reach of the ring's contacts
+    let far = hole.grow(-reach.value);
+    if !far.is_empty() {
+        let mut edges = vec![row.diffusion.x0];
+        for gate in &row.gates {
+            edges.extend([gate.x0, gate.x1]);
+        }
+        edges.push(row.diffusion.x1);
+        for pair in edges.chunks(2) {
+            if Rect::new(pair[0], row.diffusion.y0, pair[1], row.diffusion.y1).overlaps(&far) {
+                return Err(format!("{name}: a source or drain lies more than {} um from the body ring's contacts ({})", microns(reach.value), reach.name));
+            }
+        }
+    }
+
+    let ring = GuardRing { kind, hole, gap: false }.draw_narrow(&name);
+    drawing.merge(&ring.drawing, Point::new(0, 0))?;
+    let body = crate::contacts::strap(drawing, ring.sides[2]).ok_or_else(|| format!("{name}: the body ring holds no mcon"))?;
+
+    // thick oxide over the device, its ring and its well
+    let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
+    drawing.add(Layer::Hvi, bounds.union(&ring.outer.grow(HVI_ENCLOSES_DIFF.value)));
+    Ok(body)
+}
+
+/// The drawing moved so its box starts at the origin.
+pub fn at_origin(drawing: Drawing) -> Result<Drawing, String> {
+    let bounds = drawing.bounds().ok_or_else(|| format!("{}: nothing is drawn", drawing.name))?;
+    Ok(drawing.moved(Point::new(-bounds.x0, -bounds.y0)))
+}
+
 impl Generator for MosCell {
     fn name(&self) -> String {
         let device = self.polarity.device();
@@ -346,15 +490,11 @@ impl Generator for MosCell {
     }
 
     fn ports(&self) -> Vec<Port> {
-        let body = match self.polarity {
-            Polarity::N => Use::Ground,
-            Polarity::P => Use::Power,
-        };
         vec![
             Port::signal("D", Direction::Inout),
             Port::signal("G", Direction::Input),
             Port::signal("S", Direction::Inout),
-            Port::new("B", Direction::Inout, body),
+            Port::new("B", Direction::Inout, self.polarity.body()),
         ]
     }
 
@@ -375,82 +515,14 @@ impl Generator for MosCell {
         // drains joined on metal 2 over the diffusion, sources on a metal 1 bus below it
         let sources: Vec<Rect> = row.columns.iter().copied().step_by(2).collect();
         let drains: Vec<Rect> = row.columns.iter().copied().skip(1).step_by(2).collect();
-        let mut drain_metal = drains.clone();
-        let drain_pin = if drains.len() > 1 {
-            let pads: Vec<(Rect, Rect)> = drains.iter().map(|column| column_via(&mut drawing, column)).collect();
-            let (first, last) = (pads[0].1, pads[pads.len() - 1].1);
-            let strap = Rect::new(first.x0, first.y0, last.x1, first.y1);
-            drawing.add(Layer::Met2, strap);
-            drain_metal.extend(pads.iter().map(|(lower, _)| *lower));
-            (Layer::Met2, strap)
-        } else {
-            (Layer::Met1, drains[0])
-        };
-        let source_pin = if sources.len() > 1 {
-            let floor = drain_metal.iter().map(|rect| rect.y0).min().unwrap_or(0) - MET1_SPACE.value;
-            let bus = Rect::new(sources[0].x0, floor - sources[0].width(), sources[sources.len() - 1].x1, floor);
-            drawing.add(Layer::Met1, bus);
-            for column in &sources {
-                drawing.add(Layer::Met1, Rect::new(column.x0, bus.y0, column.x1, column.y1));
-            }
-            (Layer::Met1, bus)
-        } else {
-            (Layer::Met1, sources[0])
-        };
-
-        // ring hole, clear of the device and of the body strap on its left side
-        let (diff_to_tap, contact_to_tap, kind, reach) = match self.polarity {
-            Polarity::N => (MV_NDIFF_TO_MV_PTAP, POLY_LICON_TO_PDIFF, RingKind::P, PTAP_REACH),
-            Polarity::P => (DIFFTAP_SPACE, POLY_LICON_TO_DIFF, RingKind::N, NTAP_REACH),
-        };
-        let mut hole = row.diffusion.grow(diff_to_tap.value);
-        for (layer, rect) in &drawing.shapes {
-            let clearance = match layer {
-                Layer::Poly => POLY_TO_TAP,
-                Layer::Li => LI_SPACE,
-                Layer::Npc => DIFF_LICON_TO_NPC,
-                Layer::Met1 => {
-                    hole.x0 = hole.x0.min(rect.x0 - MET1_SPACE.value - MET1_ENCLOSES_MCON.value);
-                    continue;
-                }
-                _ => continue,
-            };
-            hole = hole.union(&rect.grow(clearance.value));
-        }
-        for (cuts, _) in &row.head_cuts {
-            hole = hole.union(&cuts.grow(contact_to_tap.value));
-        }
-        let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
-
-        // every source and drain within reach of the ring's contacts
-        let far = hole.grow(-reach.value);
-        if !far.is_empty() {
-            let mut edges = vec![row.diffusion.x0];
-            for gate in &row.gates {
-                edges.extend([gate.x0, gate.x1]);
-            }
-            edges.push(row.diffusion.x1);
-            for pair in edges.chunks(2) {
-                if Rect::new(pair[0], row.diffusion.y0, pair[1], row.diffusion.y1).overlaps(&far) {
-                    return Err(format!("{name}: a source or drain lies more than {} um from the body ring's contacts ({})", microns(reach.value), reach.name));
-                }
-            }
-        }
-
-        let ring = GuardRing { kind, hole, gap: false }.draw_narrow(&name);
-        drawing.merge(&ring.drawing, Point::new(0, 0))?;
-        let body = crate::contacts::strap(&mut drawing, ring.sides[2]).ok_or_else(|| format!("{name}: the body ring holds no mcon"))?;
-
-        // thick oxide over the device, its ring and its well
-        let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
-        drawing.add(Layer::Hvi, bounds.union(&ring.outer.grow(HVI_ENCLOSES_DIFF.value)));
+        let (drain_pin, drain_metal) = join_drains(&mut drawing, &drains)?;
+        let source_pin = join_sources(&mut drawing, &sources, &drain_metal)?;
+        let body = enclose(&mut drawing, &row, self.polarity)?;
 
         drawing.label("D", drain_pin.0, drain_pin.1);
         drawing.label("G", Layer::Met1, row.heads[0]);
         drawing.label("S", source_pin.0, source_pin.1);
         drawing.label("B", Layer::Met1, body);
-
-        let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
-        Ok(drawing.moved(Point::new(-bounds.x0, -bounds.y0)))
+        at_origin(drawing)
     }
 }
