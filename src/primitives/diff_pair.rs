@@ -1,11 +1,11 @@
 use serde::Deserialize;
 
 use crate::netlist::Subcircuit;
-use crate::r#abstract::{Direction, Port, Use};
+use crate::r#abstract::{Direction, Port};
 use crate::{name_number, Generator};
-use crate::devices::mos::{MosLayout, MosRow, Polarity, Side};
+use crate::devices::mos::{at_origin, enclose, join_drains, join_sources, MosLayout, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
-use crate::geometry::{Nm, Point, Rect};
+use crate::geometry::{microns, nanometres, Nm, Point, Rect};
 use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
 use crate::tech::*;
 
@@ -78,6 +78,11 @@ pub struct PairDescription {
 }
 
 /// Two matched transistors with their sources joined, gates and drains apart, in one shared ring.
+///
+/// Device 1's fingers lie left of the middle source column and device 2's right of it, each the mirror
+/// image of the other (D1 S D2 for one finger, S D1 S D2 S for two, D1 S D1 S D2 S D2 for three). Each
+/// device's gates are joined by a poly bar of its own above the diffusion, drains of a device that has
+/// more than one drain column are joined on metal 2, and the sources on a metal 1 bus below.
 #[derive(Clone, Debug)]
 pub struct PairCell {
     pub name: Option<String>,
@@ -89,40 +94,95 @@ pub struct PairCell {
 
 impl PairCell {
     pub fn from_description(description: &PairDescription) -> Result<PairCell, String> {
-        let _ = description;
-        Err("the pair cell is not built yet".into())
+        let called = description.name.clone().unwrap_or_else(|| "pair".to_string());
+        let polarity = Polarity::from_device(&called, &description.device)?;
+        if description.fingers == 0 {
+            return Err(format!("{called}: fingers is 0, and each device of a pair needs at least one"));
+        }
+        let cell = PairCell {
+            name: description.name.clone(),
+            polarity,
+            width: nanometres(&format!("{called} w"), description.w)?,
+            length: nanometres(&format!("{called} l"), description.l)?,
+            fingers: description.fingers,
+        };
+        cell.check()?;
+        Ok(cell)
+    }
+
+    pub fn row(&self) -> MosRow {
+        MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top; 2 * self.fingers], joined_heads: false }
+    }
+
+    /// Refuses a point off the model bins or the rules, one too long for a GDS cell, and one that draws unclean.
+    pub fn check(&self) -> Result<(), String> {
+        let name = self.name();
+        let one = MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true };
+        one.check(&name)?;
+        one.check_reach(&name, 2 * self.fingers as i128, "gates")?;
+        self.drawing().map(|_| ())
     }
 }
 
 impl Generator for PairCell {
     fn name(&self) -> String {
-        let device = match self.polarity {
-            Polarity::N => "nfet",
-            Polarity::P => "pfet",
-        };
+        let device = self.polarity.short();
         self.name.clone().unwrap_or_else(|| format!("pair_{device}_w{}_l{}_f{}", name_number(self.width), name_number(self.length), self.fingers))
     }
 
     fn ports(&self) -> Vec<Port> {
-        let body = match self.polarity {
-            Polarity::N => Use::Ground,
-            Polarity::P => Use::Power,
-        };
         vec![
             Port::signal("D1", Direction::Inout),
             Port::signal("D2", Direction::Inout),
             Port::signal("G1", Direction::Input),
             Port::signal("G2", Direction::Input),
             Port::signal("S", Direction::Inout),
-            Port::new("B", Direction::Inout, body),
+            Port::new("B", Direction::Inout, self.polarity.body()),
         ]
     }
 
     fn netlist(&self) -> Subcircuit {
-        Subcircuit::new(&self.name(), &self.ports())
+        let mut netlist = Subcircuit::new(&self.name(), &self.ports());
+        let size = [("w", microns(self.width)), ("l", microns(self.length))];
+        for (index, nets) in [["D1", "G1", "S", "B"], ["D2", "G2", "S", "B"]].iter().enumerate() {
+            for finger in 1..=self.fingers {
+                netlist.add(&format!("xm{}", index * self.fingers + finger), nets, self.polarity.model(), &size);
+            }
+        }
+        netlist
     }
 
     fn drawing(&self) -> Result<Drawing, String> {
-        Err("the pair cell is not drawn yet".into())
+        let name = self.name();
+        let fingers = self.fingers;
+        let row = self.row().draw_in_groups(&name, DIFF_ENCLOSES_LICON.value, &[fingers, fingers])?;
+        let mut drawing = row.drawing.clone();
+
+        // the middle column is a source, and sources and drains alternate from it
+        let mut sources = Vec::new();
+        let mut first = Vec::new();
+        let mut second = Vec::new();
+        for (index, column) in row.columns.iter().enumerate() {
+            if (index + fingers) % 2 == 0 {
+                sources.push(*column);
+            } else if index < fingers {
+                first.push(*column);
+            } else {
+                second.push(*column);
+            }
+        }
+        let (first_pin, mut drain_metal) = join_drains(&mut drawing, &first)?;
+        let (second_pin, second_metal) = join_drains(&mut drawing, &second)?;
+        drain_metal.extend(second_metal);
+        let source_pin = join_sources(&mut drawing, &sources, &drain_metal)?;
+        let body = enclose(&mut drawing, &row, self.polarity)?;
+
+        drawing.label("D1", first_pin.0, first_pin.1);
+        drawing.label("D2", second_pin.0, second_pin.1);
+        drawing.label("G1", Layer::Met1, row.heads[0]);
+        drawing.label("G2", Layer::Met1, row.heads[1]);
+        drawing.label("S", source_pin.0, source_pin.1);
+        drawing.label("B", Layer::Met1, body);
+        at_origin(drawing)
     }
 }
