@@ -1,10 +1,15 @@
+use std::collections::BTreeMap;
+
 use serde::Deserialize;
 
 use crate::netlist::Subcircuit;
-use crate::r#abstract::Port;
+use crate::r#abstract::{Port, Use};
 use crate::{Built, Generator};
-use crate::drawing::Drawing;
-use crate::geometry::{Nm, Point};
+use crate::drawing::{Drawing, Label};
+use crate::geometry::{microns, Nm, Point, Rect};
+use crate::primitives::guard_ring::adopt;
+use crate::spacing::{copy_rule, gaps, intersection, spaced, surroundings, Copies, Surroundings, LAYERS, MV_NDIFF_SPACE};
+use crate::tech::*;
 
 /// Copies of one tile abutted along x at a fixed pitch.
 #[derive(Clone, Debug)]
@@ -34,19 +39,337 @@ pub struct ArrayDescription {
     pub rows: usize,
 }
 
+/// How neighbouring copies meet.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Meeting {
+    /// They overlap by one side of their outer ring, which they share.
+    Shared,
+    /// Their outer rings are joined by tap across the gap.
+    Merged,
+    /// Every layer that keeps a spacing keeps it between them.
+    Apart,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Axis {
+    pub pitch: Nm,
+    pub meeting: Meeting,
+}
+
 /// Copies of a library cell at the least pitch that the rules allow, with implants, wells and markers merged across the tile edges.
+///
+/// The pitch along each axis comes from the array table (`spacing::copy_rule`). Copies that stand
+/// apart keep, layer by layer, the layer's extent in the tile plus its spacing (and 1.07 um between
+/// MV n diffusions, for hvntm), and the largest of these is the pitch. The layers that merge (the
+/// outer implant, hvi, a power well and the metal fill blocks) are bridged across the gap that is
+/// left. Where the outer rings of the copies are on one net (the substrate, or a power well) two
+/// closer pitches are tried. Merged rings drop the tap spacing, because the gap between the rings
+/// is filled with tap. Shared rings overlap by one side of the ring, which is taken where the two
+/// facing sides hold the same taps, li and licons, every other layer keeps its spacing, and the
+/// mcons and strap metal of the two copies keep theirs or are joined.
 #[derive(Clone, Debug)]
 pub struct ArrayCell {
     pub name: Option<String>,
     pub inner: Built,
     pub columns: usize,
     pub rows: usize,
+    pub tile: Surroundings,
+    pub x: Axis,
+    pub y: Axis,
+    /// Shapes of the top cell that join neighbouring copies, with copy (0, 0) at the origin.
+    pub joins: Vec<(Layer, Rect)>,
+    /// Inner ports that every copy shares: the substrate, and a well merged across the array.
+    pub common: Vec<String>,
+}
+
+/// The outermost tap ring of a tile: its box, the width of its left and right sides and its taps.
+#[derive(Clone, Debug)]
+struct OuterRing {
+    bounds: Rect,
+    left: Nm,
+    right: Nm,
+    taps: Vec<Rect>,
+}
+
+/// Flattened shapes of a tile, the extent of each layer and that of its MV n diffusion.
+#[derive(Clone, Debug)]
+struct Tile {
+    shapes: BTreeMap<Layer, Vec<Rect>>,
+    extents: BTreeMap<Layer, Rect>,
+    mv_ndiff: Option<Rect>,
+}
+
+// the layers of a ring that neighbours may share
+const RING_LAYERS: [(Layer, Rule); 5] = [(Layer::Tap, DIFFTAP_SPACE), (Layer::Licon, LICON_SPACE), (Layer::Li, LI_SPACE), (Layer::Mcon, MCON_SPACE), (Layer::Met1, MET1_SPACE)];
+
+fn transposed(rect: &Rect) -> Rect {
+    Rect { x0: rect.y0, y0: rect.x0, x1: rect.y1, y1: rect.x1 }
+}
+
+fn sorted(mut rects: Vec<Rect>) -> Vec<Rect> {
+    rects.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
+    rects
+}
+
+fn bounding(rects: impl IntoIterator<Item = Rect>) -> Option<Rect> {
+    rects.into_iter().reduce(|total, rect| total.union(&rect))
+}
+
+impl Tile {
+    fn of(drawing: &Drawing, thick: bool) -> Tile {
+        let mut shapes = BTreeMap::new();
+        let mut extents = BTreeMap::new();
+        for layer in LAYERS {
+            let flat = drawing.flat(layer);
+            if let Some(extent) = bounding(flat.iter().copied()) {
+                extents.insert(layer, extent);
+                shapes.insert(layer, flat);
+            }
+        }
+        let nsdm = drawing.flat(Layer::Nsdm);
+        let mv_ndiff = if thick { bounding(drawing.flat(Layer::Diff).into_iter().filter(|diff| nsdm.iter().any(|implant| implant.overlaps(diff)))) } else { None };
+        Tile { shapes, extents, mv_ndiff }
+    }
+
+    fn transposed(&self) -> Tile {
+        Tile {
+            shapes: self.shapes.iter().map(|(layer, rects)| (*layer, rects.iter().map(transposed).collect())).collect(),
+            extents: self.extents.iter().map(|(layer, rect)| (*layer, transposed(rect))).collect(),
+            mv_ndiff: self.mv_ndiff.as_ref().map(transposed),
+        }
+    }
+
+    fn layer(&self, layer: Layer) -> &[Rect] {
+        self.shapes.get(&layer).map_or(&[], |rects| rects.as_slice())
+    }
+
+    /// The tap ring whose left and right sides run the whole height of the tap box.
+    fn outer_ring(&self) -> Option<OuterRing> {
+        let bounds = *self.extents.get(&Layer::Tap)?;
+        let taps = self.layer(Layer::Tap);
+        let side = |on_edge: &dyn Fn(&Rect) -> bool| -> Option<Nm> {
+            let mut edge: Vec<&Rect> = taps.iter().filter(|rect| on_edge(rect)).collect();
+            edge.sort_by_key(|rect| rect.y0);
+            let mut reach = bounds.y0;
+            for rect in &edge {
+                if rect.y0 > reach {
+                    return None;
+                }
+                reach = reach.max(rect.y1);
+            }
+            (reach >= bounds.y1).then(|| edge.iter().map(|rect| rect.width()).min()).flatten()
+        };
+        let left = side(&|rect| rect.x0 == bounds.x0)?;
+        let right = side(&|rect| rect.x1 == bounds.x1)?;
+        let ring = taps.iter().filter(|rect| rect.x0 == bounds.x0 || rect.x1 == bounds.x1 || rect.y0 == bounds.y0 || rect.y1 == bounds.y1).copied().collect();
+        Some(OuterRing { bounds, left, right, taps: ring })
+    }
+
+    /// The pitch at which copies stand apart: each layer's extent plus the spacing the array table gives it.
+    fn apart(&self, surroundings: &Surroundings, skip: &[Layer]) -> Nm {
+        let layers = self.extents.iter().filter(|(layer, _)| !skip.contains(layer)).filter_map(|(layer, extent)| match copy_rule(*layer, surroundings) {
+            Copies::Space(rule) => Some(extent.width() + rule.value),
+            _ => None,
+        });
+        let hvntm = self.mv_ndiff.map(|extent| extent.width() + MV_NDIFF_SPACE.value);
+        layers.chain(hvntm).max().unwrap_or(0)
+    }
+
+    /// Whether a copy moved by `offset` keeps the spacings of the ring layers from this one, and the metal that joins their straps.
+    fn beside(&self, ring: &[Rect], offset: Point) -> Option<Vec<(Layer, Rect)>> {
+        let on_ring = |rect: &Rect, by: Point| ring.iter().any(|tap| gaps(&tap.moved(by), rect) == (0, 0));
+        let mut joins = Vec::new();
+        for (layer, rule) in RING_LAYERS {
+            let space = rule.value;
+            let shapes = self.layer(layer);
+            for first in shapes {
+                for second in shapes.iter().map(|rect| rect.moved(offset)) {
+                    let (dx, dy) = gaps(first, &second);
+                    if dx >= space || dy >= space || *first == second || spaced(first, &second, space) {
+                        continue;
+                    }
+                    let shared = matches!(layer, Layer::Tap | Layer::Li | Layer::Met1) && on_ring(first, Point::new(0, 0)) && on_ring(&second, offset);
+                    if !shared {
+                        return None;
+                    }
+                    // the two rings' taps and li make one frame, so only strap metal can end short
+                    if layer != Layer::Met1 || (dx == 0 && dy == 0) {
+                        continue;
+                    }
+                    let across = intersection(first, &second);
+                    let bridge = if dy == 0 && across.height() >= MET1_WIDTH.value {
+                        Rect::new(first.x1.min(second.x1), across.y0, first.x0.max(second.x0), across.y1)
+                    } else if dx == 0 && across.width() >= MET1_WIDTH.value {
+                        Rect::new(across.x0, first.y1.min(second.y1), across.x1, first.y0.max(second.y0))
+                    } else {
+                        return None;
+                    };
+                    joins.push((layer, bridge));
+                }
+            }
+        }
+        Some(joins)
+    }
+
+    /// The least pitch along x for `count` copies, and the joins between a copy and the next.
+    fn axis(&self, surroundings: &Surroundings, count: usize, common: &dyn Fn(&OuterRing) -> bool) -> (Axis, Vec<(Layer, Rect)>) {
+        let apart = Axis { pitch: self.apart(surroundings, &[]), meeting: Meeting::Apart };
+        let Some(ring) = self.outer_ring().filter(|ring| common(ring) && surroundings.outer_implant.is_some()) else {
+            return (apart, Vec::new());
+        };
+        let merged = Axis { pitch: self.apart(surroundings, &[Layer::Tap]).max(ring.bounds.width()), meeting: Meeting::Merged };
+        if count < 2 || ring.left != ring.right {
+            return (merged, Vec::new());
+        }
+
+        let pitch = ring.bounds.width() - ring.left;
+        let left = Rect::new(ring.bounds.x0, ring.bounds.y0, ring.bounds.x0 + ring.left, ring.bounds.y1);
+        let right = Rect::new(ring.bounds.x1 - ring.right, ring.bounds.y0, ring.bounds.x1, ring.bounds.y1);
+        let by = Point::new(pitch, 0);
+        let clipped = |layer: Layer, strip: &Rect| sorted(self.layer(layer).iter().filter(|rect| rect.overlaps(strip)).map(|rect| intersection(rect, strip)).collect());
+        let touching = |layer: Layer, strip: &Rect| sorted(self.layer(layer).iter().filter(|rect| rect.overlaps(strip)).copied().collect());
+        let moved = |rects: Vec<Rect>| rects.iter().map(|rect| rect.moved(by)).collect::<Vec<Rect>>();
+        let same_sides = moved(clipped(Layer::Tap, &left)) == clipped(Layer::Tap, &right)
+            && moved(clipped(Layer::Li, &left)) == clipped(Layer::Li, &right)
+            && moved(touching(Layer::Licon, &left)) == touching(Layer::Licon, &right);
+        let ring_layers: Vec<Layer> = RING_LAYERS.iter().map(|(layer, _)| *layer).collect();
+        if !same_sides || self.apart(surroundings, &ring_layers) > pitch {
+            return (merged, Vec::new());
+        }
+        match self.beside(&ring.taps, by) {
+            Some(joins) => (Axis { pitch, meeting: Meeting::Shared }, joins),
+            None => (merged, Vec::new()),
+        }
+    }
+}
+
+/// Strips across the gaps between the copies' extents of one layer, each the length of the array where the other axis is joined too.
+fn strips(extent: Rect, x: Axis, y: Axis, columns: usize, rows: usize, bridge: (bool, bool), joined: (bool, bool)) -> Vec<Rect> {
+    let mut found = Vec::new();
+    let (last_column, last_row) = (columns as Nm - 1, rows as Nm - 1);
+    if bridge.0 {
+        for column in 0..last_column {
+            let (from, to) = (extent.x1 + column * x.pitch, extent.x0 + (column + 1) * x.pitch);
+            if joined.1 {
+                found.push(Rect::new(from, extent.y0, to, extent.y1 + last_row * y.pitch));
+            } else {
+                found.extend((0..=last_row).map(|row| Rect::new(from, extent.y0 + row * y.pitch, to, extent.y1 + row * y.pitch)));
+            }
+        }
+    }
+    if bridge.1 {
+        for row in 0..last_row {
+            let (from, to) = (extent.y1 + row * y.pitch, extent.y0 + (row + 1) * y.pitch);
+            if joined.0 {
+                found.push(Rect::new(extent.x0, from, extent.x1 + last_column * x.pitch, to));
+            } else {
+                found.extend((0..=last_column).map(|column| Rect::new(extent.x0 + column * x.pitch, from, extent.x1 + column * x.pitch, to)));
+            }
+        }
+    }
+    found
 }
 
 impl ArrayCell {
     pub fn from_description(description: &ArrayDescription, inner: &Built) -> Result<ArrayCell, String> {
-        let _ = (description, inner);
-        Err("the array cell is not built yet".into())
+        let called = description.name.clone().unwrap_or_else(|| format!("array_{}x{}_{}", description.columns, description.rows, inner.name));
+        let (columns, rows) = (description.columns, description.rows);
+        if columns == 0 || rows == 0 {
+            return Err(format!("{called}: {columns} columns and {rows} rows, and an array needs at least one of each"));
+        }
+        if inner.netlist.is_none() {
+            return Err(format!("{called}: {} is a test structure, and an array repeats only a library cell", inner.name));
+        }
+        let bounds = inner.drawing.bounds().ok_or_else(|| format!("{called}: {} has no shapes", inner.name))?;
+        let power = inner.ports.iter().any(|port| port.usage == Use::Power);
+        let tile = surroundings(&inner.drawing, power);
+        let along = Tile::of(&inner.drawing, tile.thick);
+        let across = along.transposed();
+
+        // the outer ring is one net across the copies where it is the substrate or the power well
+        let common = |shapes: &Tile| {
+            let psdm = shapes.layer(Layer::Psdm).to_vec();
+            move |ring: &OuterRing| tile.power_well || ring.taps.iter().any(|tap| psdm.iter().any(|implant| implant.overlaps(tap)))
+        };
+        let (x, joins_x) = along.axis(&tile, columns, &common(&along));
+        let (mut y, joins_y) = across.axis(&tile, rows, &common(&across));
+        let mut joins_y: Vec<(Layer, Rect)> = joins_y.iter().map(|(layer, rect)| (*layer, transposed(rect))).collect();
+
+        // copies that share both ways meet their diagonal neighbours at the corners
+        let mut diagonal = Vec::new();
+        if x.meeting == Meeting::Shared && y.meeting == Meeting::Shared && columns > 1 && rows > 1 {
+            let ring = along.outer_ring().map(|ring| ring.taps).unwrap_or_default();
+            let rising = along.beside(&ring, Point::new(x.pitch, y.pitch));
+            let falling = along.beside(&ring, Point::new(-x.pitch, y.pitch));
+            if let (Some(rising), Some(falling)) = (rising, falling) {
+                diagonal.extend(rising);
+                diagonal.extend(falling.into_iter().map(|(layer, rect)| (layer, rect.moved(Point::new(x.pitch, 0)))));
+            } else {
+                y = across.axis(&tile, 1, &common(&across)).0;
+                joins_y.clear();
+            }
+        }
+
+        let reach = |length: Nm, pitch: Nm, count: usize| length as i128 + pitch as i128 * (count as i128 - 1);
+        if reach(bounds.width(), x.pitch, columns) > i32::MAX as i128 / 2 || reach(bounds.height(), y.pitch, rows) > i32::MAX as i128 / 2 {
+            return Err(format!("{called}: {columns} by {rows} copies reach past what a GDS cell can hold"));
+        }
+
+        // every neighbouring pair gets the joins found for one
+        let mut joins = Vec::new();
+        for row in 0..rows as Nm {
+            for column in 0..columns as Nm {
+                let at = Point::new(column * x.pitch, row * y.pitch);
+                let (right, up) = (column + 1 < columns as Nm, row + 1 < rows as Nm);
+                for (wanted, found) in [(right, &joins_x), (up, &joins_y), (right && up, &diagonal)] {
+                    if wanted {
+                        joins.extend(found.iter().map(|(layer, rect)| (*layer, rect.moved(at))));
+                    }
+                }
+            }
+        }
+
+        // bridges of the layers that merge
+        let gap = |extent: &Rect| (x.pitch - extent.width(), y.pitch - extent.height());
+        let mut well_joined = tile.power_well;
+        for (layer, extent) in &along.extents {
+            let Copies::Merge(limit) = copy_rule(*layer, &tile) else { continue };
+            let (gap_x, gap_y) = gap(extent);
+            let bridge = |gap: Nm, count: usize| count > 1 && gap > 0 && limit.map_or(true, |rule| gap < rule.value);
+            let bridge = (bridge(gap_x, columns), bridge(gap_y, rows));
+            let joined = (columns == 1 || gap_x <= 0 || bridge.0, rows == 1 || gap_y <= 0 || bridge.1);
+            if *layer == Layer::Nwell {
+                well_joined = joined.0 && joined.1;
+            }
+            joins.extend(strips(*extent, x, y, columns, rows, bridge, joined).into_iter().map(|rect| (*layer, rect)));
+        }
+
+        // merged rings are joined by tap, under the implant bridged above
+        if let (Some(ring), Some(implant)) = (along.outer_ring(), tile.outer_implant) {
+            let (gap_x, gap_y) = gap(&ring.bounds);
+            let (implant_x, implant_y) = gap(&along.extents[&implant]);
+            let bridge = |axis: Axis, gap: Nm, implant_gap: Nm, count: usize| count > 1 && axis.meeting == Meeting::Merged && gap > 0 && implant_gap < IMPLANT_SPACE.value;
+            let bridge = (bridge(x, gap_x, implant_x, columns), bridge(y, gap_y, implant_y, rows));
+            let joined = (columns == 1 || x.meeting == Meeting::Shared || bridge.0, rows == 1 || y.meeting == Meeting::Shared || bridge.1);
+            for (axis, gap, bridged) in [(x, gap_x, bridge.0), (y, gap_y, bridge.1)] {
+                if axis.meeting == Meeting::Merged && gap < DIFFTAP_SPACE.value && !bridged {
+                    return Err(format!("{called}: the rings of neighbouring copies stand {} um apart and cannot be joined ({})", microns(gap), DIFFTAP_SPACE.name));
+                }
+            }
+            joins.extend(strips(ring.bounds, x, y, columns, rows, bridge, joined).into_iter().map(|rect| (Layer::Tap, rect)));
+        }
+
+        let common = inner.ports.iter().filter(|port| port.usage == Use::Ground || (port.usage == Use::Power && well_joined)).map(|port| port.name.clone()).collect();
+        Ok(ArrayCell { name: description.name.clone(), inner: inner.clone(), columns, rows, tile, x, y, joins, common })
+    }
+
+    /// The net of an inner port on one copy.
+    pub fn net(&self, port: &str, column: usize, row: usize) -> String {
+        if self.common.iter().any(|name| name == port) {
+            port.to_string()
+        } else {
+            format!("{port}_{column}_{row}")
+        }
     }
 }
 
@@ -55,15 +378,56 @@ impl Generator for ArrayCell {
         self.name.clone().unwrap_or_else(|| format!("array_{}x{}_{}", self.columns, self.rows, self.inner.name))
     }
 
+    /// Each inner port in turn, once if every copy shares it, else once for each copy.
     fn ports(&self) -> Vec<Port> {
-        self.inner.ports.clone()
+        let mut ports = Vec::new();
+        for port in &self.inner.ports {
+            if self.common.contains(&port.name) {
+                ports.push(port.clone());
+                continue;
+            }
+            for row in 0..self.rows {
+                for column in 0..self.columns {
+                    ports.push(Port { name: self.net(&port.name, column, row), ..port.clone() });
+                }
+            }
+        }
+        ports
     }
 
     fn netlist(&self) -> Subcircuit {
-        Subcircuit::new(&self.name(), &self.ports())
+        let mut netlist = Subcircuit::new(&self.name(), &self.ports());
+        if let Some(inner) = &self.inner.netlist {
+            adopt(&mut netlist, inner);
+            for row in 0..self.rows {
+                for column in 0..self.columns {
+                    let nets: Vec<String> = inner.ports.iter().map(|port| self.net(port, column, row)).collect();
+                    let nets: Vec<&str> = nets.iter().map(String::as_str).collect();
+                    netlist.add(&format!("x{column}_{row}"), &nets, &inner.name, &[]);
+                }
+            }
+        }
+        netlist
     }
 
     fn drawing(&self) -> Result<Drawing, String> {
-        Err("the array cell is not drawn yet".into())
+        let name = self.name();
+        let tile = &self.inner.drawing;
+        let mut drawing = Drawing::new(&name);
+        for row in 0..self.rows {
+            for column in 0..self.columns {
+                let at = Point::new(column as Nm * self.x.pitch, row as Nm * self.y.pitch);
+                drawing.place(tile, at)?;
+                for label in &tile.labels {
+                    let text = self.net(&label.text, column, row);
+                    drawing.labels.push(Label { text, at: label.at + at, shape: label.shape.moved(at), ..label.clone() });
+                }
+            }
+        }
+        for (layer, rect) in &self.joins {
+            drawing.add(*layer, *rect);
+        }
+        let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
+        Ok(drawing.moved(Point::new(-bounds.x0, -bounds.y0)))
     }
 }
