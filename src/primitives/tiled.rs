@@ -211,6 +211,16 @@ impl Tile {
         Some(joins)
     }
 
+    /// Whether a copy moved by `offset` and this one add no shape to each other's `hole`, beyond what
+    /// each holds there already. The ring layers are left to `beside`.
+    fn adds_nothing(&self, hole: &Rect, offset: Point) -> bool {
+        let theirs = hole.moved(offset);
+        self.shapes.iter().filter(|(layer, _)| !RING_LAYERS.iter().any(|(ring, _)| ring == *layer)).all(|(_, shapes)| {
+            let covered = |piece: &Rect, by: Point| piece.is_empty() || shapes.iter().any(|rect| rect.moved(by).contains(piece));
+            shapes.iter().all(|rect| covered(&intersection(&rect.moved(offset), hole), Point::new(0, 0)) && covered(&intersection(rect, &theirs), offset))
+        })
+    }
+
     /// The least pitch along x for `count` copies, and the joins between a copy and the next.
     fn axis(&self, surroundings: &Surroundings, count: usize, common: &dyn Fn(&OuterRing) -> bool) -> (Axis, Vec<(Layer, Rect)>) {
         let apart = Axis { pitch: self.apart(surroundings, &[]), meeting: Meeting::Apart };
@@ -233,7 +243,9 @@ impl Tile {
             && moved(clipped(Layer::Li, &left)) == clipped(Layer::Li, &right)
             && moved(touching(Layer::Licon, &left)) == touching(Layer::Licon, &right);
         let ring_layers: Vec<Layer> = RING_LAYERS.iter().map(|(layer, _)| *layer).collect();
-        if !same_sides || self.apart(surroundings, &ring_layers) > pitch {
+        let everything = self.extents.values().copied().reduce(|total, rect| total.union(&rect)).unwrap_or(ring.bounds);
+        let hole = Rect::new(left.x1, everything.y0, right.x0, everything.y1);
+        if !same_sides || self.apart(surroundings, &ring_layers) > pitch || !self.adds_nothing(&hole, by) {
             return (merged, Vec::new());
         }
         match self.beside(&ring.taps, by) {
@@ -297,10 +309,12 @@ impl ArrayCell {
 
         // copies that share both ways meet their diagonal neighbours at the corners
         let mut diagonal = Vec::new();
-        if x.meeting == Meeting::Shared && y.meeting == Meeting::Shared && columns > 1 && rows > 1 {
-            let ring = along.outer_ring().map(|ring| ring.taps).unwrap_or_default();
-            let rising = along.beside(&ring, Point::new(x.pitch, y.pitch));
-            let falling = along.beside(&ring, Point::new(-x.pitch, y.pitch));
+        if let (Meeting::Shared, Meeting::Shared, true, Some(ring), Some(ends)) = (x.meeting, y.meeting, columns > 1 && rows > 1, along.outer_ring(), across.outer_ring()) {
+            let hole = Rect::new(ring.bounds.x0 + ring.left, ring.bounds.y0 + ends.left, ring.bounds.x1 - ring.right, ring.bounds.y1 - ends.right);
+            let (up, back) = (Point::new(x.pitch, y.pitch), Point::new(-x.pitch, y.pitch));
+            let clear = along.adds_nothing(&hole, up) && along.adds_nothing(&hole, back);
+            let rising = along.beside(&ring.taps, up).filter(|_| clear);
+            let falling = along.beside(&ring.taps, back);
             if let (Some(rising), Some(falling)) = (rising, falling) {
                 diagonal.extend(rising);
                 diagonal.extend(falling.into_iter().map(|(layer, rect)| (layer, rect.moved(Point::new(x.pitch, 0)))));
@@ -351,8 +365,8 @@ impl ArrayCell {
             let bridge = |axis: Axis, gap: Nm, implant_gap: Nm, count: usize| count > 1 && axis.meeting == Meeting::Merged && gap > 0 && implant_gap < IMPLANT_SPACE.value;
             let bridge = (bridge(x, gap_x, implant_x, columns), bridge(y, gap_y, implant_y, rows));
             let joined = (columns == 1 || x.meeting == Meeting::Shared || bridge.0, rows == 1 || y.meeting == Meeting::Shared || bridge.1);
-            for (axis, gap, bridged) in [(x, gap_x, bridge.0), (y, gap_y, bridge.1)] {
-                if axis.meeting == Meeting::Merged && gap < DIFFTAP_SPACE.value && !bridged {
+            for (axis, count, gap, bridged) in [(x, columns, gap_x, bridge.0), (y, rows, gap_y, bridge.1)] {
+                if count > 1 && axis.meeting == Meeting::Merged && gap < DIFFTAP_SPACE.value && !bridged {
                     return Err(format!("{called}: the rings of neighbouring copies stand {} um apart and cannot be joined ({})", microns(gap), DIFFTAP_SPACE.name));
                 }
             }
