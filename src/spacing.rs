@@ -150,22 +150,18 @@ pub fn ring_clearances(kind: RingKind, inside: &Surroundings, feature: Feature) 
     }
 }
 
-/// The distance from the ring tap's inner edge that a feature needs, and the rule that sets it.
-pub fn ring_clearance(kind: RingKind, inside: &Surroundings, feature: Feature) -> Option<(Nm, Rule)> {
+/// The distance from the ring tap's inner edge that a feature needs, the largest of its clearances.
+pub fn ring_clearance(kind: RingKind, inside: &Surroundings, feature: Feature) -> Option<Nm> {
     ring_clearances(kind, inside, feature)
         .into_iter()
         .filter_map(|clearance| match clearance {
-            Clearance::Space(layer, rule) => {
-                // a shared well leaves the ring's nwell to the inner cell
-                if layer == RingLayer::Nwell && (kind == RingKind::P || inside.power_well) {
-                    return None;
-                }
-                Some((ring_reach(layer, inside.thick) + rule.value, rule))
-            }
-            Clearance::Apart => Some((0, Rule::new("fill block", 0))),
+            // a shared well leaves the ring's nwell to the inner cell
+            Clearance::Space(RingLayer::Nwell, _) if kind == RingKind::P || inside.power_well => None,
+            Clearance::Space(layer, rule) => Some(ring_reach(layer, inside.thick) + rule.value),
+            Clearance::Apart => Some(0),
             Clearance::Merge => None,
         })
-        .max_by_key(|(distance, _)| *distance)
+        .max()
 }
 
 /// What two copies of a cell side by side keep between their shapes of one layer.

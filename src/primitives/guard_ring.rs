@@ -98,7 +98,6 @@ impl GuardRing {
     }
 }
 
-
 /// A ring table of a description: a ring around another cell of the description.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -165,7 +164,7 @@ impl RingCell {
     pub fn hole(&self) -> Result<Rect, String> {
         let hole = features(&self.inner.drawing)
             .into_iter()
-            .filter_map(|(feature, rect)| ring_clearance(self.kind, &self.inside, feature).map(|(distance, _)| rect.grow(distance)))
+            .filter_map(|(feature, rect)| ring_clearance(self.kind, &self.inside, feature).map(|distance| rect.grow(distance)))
             .reduce(|total, rect| total.union(&rect))
             .ok_or_else(|| format!("{}: {} holds nothing to ring", self.name(), self.inner.name))?;
         Ok(Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1)))
@@ -261,7 +260,7 @@ impl Generator for RingCell {
         }
         drawing.add_all(implant, outer.grow(IMPLANT_ENCLOSES_DIFF.value).ring_sides(&implant_hole));
 
-        // the n ring's well, joined to the inner well of the same net or else a frame of its own
+        // the n ring's well, joined to the inner well of the same net or else a frame of its own at least nwell.1 wide
         let mut well = None;
         if self.kind == RingKind::N {
             let enclosure = ring_well_enclosure(thick).value;
