@@ -1,5 +1,5 @@
-Device cells
-============
+Library cells
+=============
 
 Every device of the kit that the project uses has a generator that draws it as
 a library cell of its own, from one table of a description. A cell is
@@ -10,6 +10,13 @@ cell is written as a SPICE subcircuit, a GDS layout and a LEF abstract. A point
 outside the model bins or the rules is refused before anything is written, and
 the message names the rule it breaks (for example poly.13, rpm.1a or
 difftap.2). All lengths are in µm and lie on the 5 nm grid.
+
+The primitives are library cells of the same kind, drawn from the same parts.
+The differential pair and the current mirror are rows of gates in one
+diffusion, enclosed as the MOS cells are. The ladder is the resistor cell's
+strip with its heads named as taps. The guard ring and the tiled array are
+built on another cell of the same description, which their GDS holds as a
+child cell and their SPICE file as a subcircuit of its own.
 
 nfet and pfet
 -------------
@@ -338,16 +345,662 @@ The name is ``res_high_po_wW_lL_sS`` with W and L in µm written with p for the
 decimal point and S the number of segments. w 1.41 µm, l 2.25 µm and two
 segments make res_high_po_w1p41_l2p25_s2.
 
+Differential pair
+-----------------
+
+The pair cell draws two matched transistors of one polarity with their sources
+joined and their gates and drains apart, in one diffusion inside one ring. The
+middle column of the row is the shared source, and sources and drains
+alternate from it. Device 1's fingers lie left of the middle column and device
+2's right of it, each the mirror image of the other, so the columns run D1 S D2
+for one finger, S D1 S D2 S for two and D1 S D1 S D2 S D2 for three.
+
+Every gate contact lies on top, at the same distance above the diffusion as in
+the MOS cells. Each device's gates are joined by a poly bar of its own, which
+carries that device's gate contact strip (G1 on the left, G2 on the right).
+With one finger the bar is the gate's own head. A device with more than one
+drain column has its drains joined on a metal 2 strap through a via on each
+column, which happens from three fingers on. With two or more fingers the
+source columns are joined on a metal 1 bus below the diffusion and below the
+drains' metal.
+
+The end columns, the body ring, the well of a pfet and hvi are drawn as for the
+nfet and pfet cells, with B along the ring's left side, and so are the two
+small cases (a head contact centred on a short gate, metal 1 lengthened to
+met1.6).
+
+.. image:: pictures/pair_nfet_w4p8_l12_f1.png
+   :alt: pair_nfet_w4p8_l12_f1
+
+The column's pair, two nfets of W 4.8 µm and L 12 µm with one finger each, is
+26.26 by 6.475 µm (170.03 µm²) against the 211.20 µm² of two gencells.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - device
+     -
+     - nfet or pfet
+     -
+     - required
+   * - w
+     - µm
+     - 0.42 to 100
+     - difftap.2, model bins
+     - required
+   * - l
+     - µm
+     - 0.5 to 100
+     - poly.13, model bins
+     - required
+   * - fingers
+     -
+     - 1 or more
+     - LU.2 (nfet), LU.3 (pfet)
+     - 1
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+w is the width of each finger and fingers the number of fingers of each
+device. The latch-up bound of the MOS cells applies to the whole row of 2F
+gates. Because the pair always has a middle column, W is bound to about 28.9
+µm once the gates are long enough to hold that column more than 14.915 µm from
+the ring's left and right sides. For an nfet pair of L 20 µm and one finger,
+W 28.85 µm is drawn and W 30 µm is refused.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - D1
+     - inout
+     - signal
+     - device 1's drain, metal 1 over its drain column, or its metal 2 strap
+       with three or more fingers
+   * - D2
+     - inout
+     - signal
+     - device 2's drain, as D1
+   * - G1
+     - input
+     - signal
+     - device 1's gate, metal 1 over its gate contact strip
+   * - G2
+     - input
+     - signal
+     - device 2's gate, metal 1 over its gate contact strip
+   * - S
+     - inout
+     - signal
+     - shared source, metal 1 over the middle column, or the metal 1 bus with
+       two or more fingers
+   * - B
+     - inout
+     - ground (nfet), power (pfet)
+     - body, metal 1 along the ring's left side
+
+The SPICE subcircuit holds xm1 to xmF for device 1 (D1 G1 S B) and xmF+1 to
+xm2F for device 2 (D2 G2 S B), each with the cell's w and l, where F is the
+number of fingers. The subcircuit's ports are in the order D1 D2 G1 G2 S B.
+
+Cell name
+~~~~~~~~~
+
+The name is ``pair_DEVICE_wW_lL_fF`` with DEVICE nfet or pfet, W and L in µm
+written with p for the decimal point and F the fingers of each device. Two
+nfets of W 4.8 µm and L 12 µm with one finger make pair_nfet_w4p8_l12_f1.
+
+Current mirror
+--------------
+
+The mirror cell draws one diode-connected input device and ratio equal output
+devices of one polarity, with every gate on one net, in one diffusion inside
+one ring. The input device is the row's first gate, with its drain in the left
+end column, and sources and output drains alternate after it: IN S OUT for a
+ratio of one, IN S OUT S for two and IN S OUT S OUT for three. An output
+drain column that lies between two output gates serves both.
+
+Every gate is joined by one poly bar on top, which carries one gate contact
+strip. The diode connection is drawn in metal 1, by running IN's column up into
+the bar's metal and along it. Output drain columns are joined on a metal 2
+strap where there are two or more (a ratio of three or more), and source
+columns on a metal 1 bus below the diffusion where there are two or more (a
+ratio of two or more). The end columns, ring, well, hvi and small cases are
+those of the nfet and pfet cells, with B along the ring's left side.
+
+.. image:: pictures/mirror_pfet_w7p5_l12_r1.png
+   :alt: mirror_pfet_w7p5_l12_r1
+
+The column's mirror, two pfets of W 7.5 µm and L 12 µm, is 26.35 by 9.365 µm
+(246.77 µm²) against the 305.30 µm² of two gencells.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - device
+     -
+     - nfet or pfet
+     -
+     - required
+   * - w
+     - µm
+     - 0.42 to 100
+     - difftap.2, model bins
+     - required
+   * - l
+     - µm
+     - 0.5 to 100
+     - poly.13, model bins
+     - required
+   * - ratio
+     -
+     - 1 or more
+     - LU.2 (nfet), LU.3 (pfet)
+     - 1
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+ratio is the number of output devices for the one input device. The latch-up
+bound applies as in the pair. For a pfet mirror of L 20 µm and a ratio of one,
+W 28.85 µm is drawn and W 30 µm is refused.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - IN
+     - inout
+     - signal
+     - input drain and every gate, metal 1 over the left end column, which
+       joins the gate contact strip
+   * - OUT
+     - inout
+     - signal
+     - output drains, metal 1 over the output column, or the metal 2 strap
+       with a ratio of three or more
+   * - S
+     - inout
+     - signal
+     - sources, metal 1 over the source column, or the metal 1 bus with a
+       ratio of two or more
+   * - B
+     - inout
+     - ground (nfet), power (pfet)
+     - body, metal 1 along the ring's left side
+
+The SPICE subcircuit holds the input device xm1 (IN IN S B) and the output
+devices xm2 to xmR+1 (OUT IN S B), each with the cell's w and l, where R is the
+ratio. The subcircuit's ports are in the order IN OUT S B.
+
+Cell name
+~~~~~~~~~
+
+The name is ``mirror_DEVICE_wW_lL_rR`` with DEVICE nfet or pfet, W and L in µm
+written with p for the decimal point and R the ratio. Two pfets of W 7.5 µm and
+L 12 µm make mirror_pfet_w7p5_l12_r1.
+
+Ladder
+------
+
+The ladder cell draws a res_high_po ladder of equal segments in series. Its
+layout is that of the res_high_po cell of the same w, l and segments: one
+straight strip with a contact head at each end and between each pair of
+segments, the rpm marker, psdm and npc over the strip and the closed p+ body
+ring with B along its bottom side. The heads are the taps T0 to TN, from left
+to right, each labelled on the metal 1 over it. A ladder and a resistor cell of
+the same size therefore have the same area.
+
+.. image:: pictures/ladder_w1p41_l2p25_s8.png
+   :alt: left end of ladder_w1p41_l2p25_s8
+
+The left end of ladder_w1p41_l2p25_s8, 11.8 µm of its 37.7 µm, with the
+heads of T0, T1 and T2. The segments are the column's, 1.41 by 2.25 µm.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - w
+     - µm
+     - 0.35, 0.69, 1.41, 2.85 or 5.73
+     - the model's widths
+     - required
+   * - l
+     - µm
+     - 0.51 or more
+     - rpm.1b+licon.8a
+     - required
+   * - segments
+     -
+     - 1 or more
+     -
+     - required
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+l is the length of each segment. Unlike the resistor cell, the ladder has no
+default number of segments.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - T0 to TN
+     - inout
+     - signal
+     - taps from left to right, metal 1 over each head (N is the number of
+       segments)
+   * - B
+     - inout
+     - ground
+     - body, metal 1 along the ring's bottom side
+
+The SPICE subcircuit holds xr1 to xrN, where xrk runs from Tk−1 to Tk with its
+body on B, each with the cell's w and l. The subcircuit's ports are in the
+order T0 to TN, then B.
+
+Cell name
+~~~~~~~~~
+
+The name is ``ladder_wW_lL_sS`` with W and L in µm written with p for the
+decimal point and S the number of segments. w 1.41 µm, l 2.25 µm and eight
+segments make ladder_w1p41_l2p25_s8.
+
+Guard ring
+----------
+
+The ring cell draws a closed, contacted tap ring around another library cell of
+the description, which it places once as a child cell. A p ring is p+ tap in
+the substrate and an n ring is n+ tap in an nwell. The tap is one contact wide
+(0.17 µm, licon.1), carries contacts and local interconnect along every side
+and is strapped in metal 1 all round, enclosing the mcons by met1.4 (0.03 µm).
+The runs of mcons stop mcon.2 (0.19 µm) short of the corners, so that copies of
+the cell that share a side keep that spacing. The ring's implant meets the
+inner cell's where the inner cell's outermost implant is of the ring's type. An
+n ring's well joins the inner cell's well where that is the well of a power
+port, and is otherwise a frame of its own at least nwell.1 (0.84 µm) wide.
+Where the inner cell carries hvi, hvi is extended over the ring and its well,
+and metal fill blocks of the inner cell are extended over the ring's metal.
+
+Every layer of the ring keeps its distance from every shape of the inner cell,
+which the ring table gives by the kind of shape. The hole of the ring is every
+inner shape grown by the largest distance it needs, counted from the tap's
+inner edge, and snapped out to the 5 nm grid. Each ring layer reaches in past
+that edge by a fixed amount, which the distance includes: nothing for tap,
+contacts, li and mcon, nsd.5a (0.125 µm) for the implant, difftap.19 (0.33 µm)
+under hvi or difftap.10 (0.18 µm) without for the nwell, and met1.4 for
+metal 1. "Under hvi" means that hvi covers every diffusion and tap of the inner
+cell. A diffusion or tap with neither implant counts as both kinds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inner shape
+     - p ring keeps
+     - n ring keeps
+   * - n diffusion
+     - tap at difftap.15b (0.37 µm) under hvi, difftap.3 (0.27 µm) without
+     - tap at difftap.3, nwell at difftap.9 (0.34 µm)
+   * - p diffusion, n tap
+     - tap at difftap.20 (0.76 µm) under hvi, difftap.3 without
+     - tap at difftap.3
+   * - p tap
+     - tap at difftap.3
+     - tap at difftap.20 under hvi, difftap.3 without, nwell at difftap.11
+       (0.13 µm)
+   * - poly
+     - tap at poly.5 (0.055 µm)
+     - tap at poly.5
+   * - resistor poly, heads included
+     - tap at poly.9 (0.48 µm)
+     - tap at poly.9
+   * - rpm
+     - nothing
+     - tap at rpm.6+nsd.5a (0.325 µm)
+   * - nwell, pnp marker
+     - tap at difftap.11
+     - joined where it is a power well, else nwell at nwell.8 (2.0 µm) under
+       hvi, nwell.2a (1.27 µm) without
+   * - contact on diffusion or tap
+     - contacts at licon.2 (0.17 µm)
+     - contacts at licon.2
+   * - contact on poly
+     - tap at licon.9+psdm.5a (0.235 µm)
+     - tap at licon.14 (0.19 µm)
+   * - npc
+     - contacts at licon.4 (0.09 µm)
+     - contacts at licon.4
+   * - li
+     - li at li.3 (0.17 µm)
+     - li at li.3
+   * - mcon
+     - mcon at mcon.2 (0.19 µm)
+     - mcon at mcon.2
+   * - metal 1
+     - metal 1 at met1.2 (0.14 µm)
+     - metal 1 at met1.2
+   * - psdm
+     - joined where it is the outermost implant, else implant at nsd.2
+       (0.38 µm)
+     - tap at nsd.5a
+   * - nsdm
+     - tap at nsd.5a
+     - joined where it is the outermost implant, else implant at nsd.2
+   * - hvi, metal fill blocks
+     - joined
+     - joined
+   * - FILLOBSFOM, FILLOBSPOLY
+     - tap outside the block
+     - tap outside the block
+
+An n ring's nwell distances are dropped where the inner cell's well is a power
+well, because the two wells are then one. Around the column's pair, the p ring
+stands difftap.3 off the pair's own tap ring and adds 0.44 µm to each side of
+the cell (199.61 µm² against 170.03 µm²).
+
+The ring is tied by the rule that a library cell's ground port is the
+substrate. A p ring is joined to the inner cell where that has a ground port,
+and an n ring where the inner cell's outermost nwell holds every diffusion and
+tap and is the net of a power port. Otherwise the ring gets a port of its own,
+TIE (or TIE1, TIE2 and so on where the inner cell has a port of that name),
+of use ground for a p ring and power for an n ring. A p ring around a pair or a
+resistor therefore adds no port, and an n ring around either adds TIE.
+
+.. image:: pictures/ring_p_pair_nfet_w4p8_l12_f1.png
+   :alt: ring_p_pair_nfet_w4p8_l12_f1
+
+The p ring around the column's pair, 27.14 by 7.355 µm.
+
+A ring is refused where the kind is neither p nor n, where the named cell is
+not a library cell of the description, and where hvi covers only part of the
+inner cell, because the ring's tap would then cross the hvi edge (hvi.4).
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - kind
+     -
+     - p or n
+     -
+     - required
+   * - cell
+     -
+     - the name of a library cell of the description
+     - hvi.4
+     - required
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - the inner cell's ports
+     - as in the inner cell
+     - as in the inner cell
+     - the inner cell's labels, repeated in the top cell
+   * - TIE
+     - inout
+     - ground (p ring), power (n ring)
+     - the ring's own net, metal 1 along the ring's bottom side, only where no
+       inner port is on it
+
+The SPICE subcircuit holds one instance x1 of the inner cell's subcircuit on
+the inner cell's ports, and the file holds that subcircuit ahead of it. The
+subcircuit's ports are the inner cell's in its order, then TIE if there is one.
+
+Cell name
+~~~~~~~~~
+
+The name is ``ring_KIND_CELL`` with KIND p or n and CELL the inner cell's
+name. A p ring around pair_nfet_w4p8_l12_f1 makes
+ring_p_pair_nfet_w4p8_l12_f1.
+
+Tiled array
+-----------
+
+The array cell places copies of another library cell of the description in
+columns and rows, at the least pitch that the rules allow along each axis, and
+joins the layers that merge across the gaps between the copies. Neighbouring
+copies meet in one of three ways.
+
+Shared
+   The copies overlap by one side of their outer tap ring, which they share.
+   This is taken where the two facing sides hold the same taps, li and
+   contacts, every other layer keeps its spacing, neither copy adds a shape
+   inside the other's ring, and the mcons and strap metal of the two copies
+   keep their spacing or are joined by metal 1.
+
+Merged
+   The outer rings stand side by side at a pitch of at least the ring's width,
+   and the gap between them is filled with tap under the bridged implant. The
+   tap spacing is dropped, and every other layer keeps its spacing.
+
+Apart
+   Every layer that keeps a spacing keeps it between the copies, and MV n
+   diffusions keep 1.07 µm (hvntm.2+hvntm.3, because Magic grows hvntm 0.185
+   µm round each and holds 0.7 µm between the grown shapes). The pitch is the
+   largest of each layer's extent in the cell plus its spacing.
+
+Shared and merged are tried only where the outer ring is one net across the
+copies, which is the substrate under a p+ ring or the cell's power well, and
+where one implant holds the other and every diffusion and tap. Shared is tried
+first, with two or more copies along the axis and outer ring sides of equal
+width, and merged is the fallback. Copies that share both ways must also meet
+cleanly at the corners, or they are merged from row to row instead. The array
+table gives what neighbouring copies keep between their shapes of each layer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Between copies
+   * - diffusion and tap
+     - difftap.3 (0.27 µm)
+   * - poly
+     - poly.2 (0.21 µm)
+   * - licon
+     - licon.2 (0.17 µm)
+   * - npc
+     - npc.2 (0.27 µm)
+   * - li
+     - li.3 (0.17 µm)
+   * - mcon
+     - mcon.2 (0.19 µm)
+   * - metal 1, metal 2
+     - met1.2, met2.2 (0.14 µm)
+   * - via
+     - via.2 (0.17 µm)
+   * - rpm
+     - rpm.2 (0.84 µm)
+   * - nsdm, psdm
+     - nsd.2 (0.38 µm), and the outermost implant is bridged across a gap
+       below that
+   * - hvi
+     - hvi.2a (0.7 µm), and hvi that covers every diffusion and tap is
+       bridged across a gap below that
+   * - nwell
+     - nwell.8 (2.0 µm) under hvi, nwell.2a (1.27 µm) without, and a power
+       well is bridged across a gap below that
+   * - pnp marker
+     - nwell.8 under hvi, nwell.2a without
+   * - metal fill blocks
+     - bridged across any gap where they cover all li and metal, else free
+   * - poly resistor marker, FILLOBSFOM, FILLOBSPOLY
+     - free
+
+The grid's pnp arrays are merged both ways. The pnp wells are the bases, one
+net a copy, so the pitch is the well plus nwell.2a (6.27 by 5.71 µm), and the
+collector rings are joined by tap under bridged psdm and metal fill blocks. The
+pfet array shares its rings both ways, at a pitch of 1.74 by 2.035 µm for a
+cell of 2.57 by 2.865 µm.
+
+.. image:: pictures/array_4x4_pnp_05v5_w0p68_window1p7.png
+   :alt: array_4x4_pnp_05v5_w0p68_window1p7
+
+Four by four of the column's photoreceptor, 24.9 by 22.66 µm.
+
+An array is refused with no column or no row, where the named cell is not a
+library cell of the description, where it would reach past what a GDS cell can
+hold, and where merged rings stand closer than difftap.3 and cannot be joined.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - cell
+     -
+     - the name of a library cell of the description
+     -
+     - required
+   * - columns
+     -
+     - 1 or more
+     - GDS coordinate range
+     - required
+   * - rows
+     -
+     - 1 or more
+     - GDS coordinate range
+     - required
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+Ports
+~~~~~
+
+Each port of the inner cell becomes one port where every copy shares its net,
+and one port for each copy otherwise, named ``NAME_COLUMN_ROW`` from copy 0_0
+at the lower left. A ground port is always shared, because it is the
+substrate, and a power port is shared where its well is merged across the
+whole array. The labels of each copy are repeated in the top cell under the
+copy's port names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - NAME
+     - as in the inner cell
+     - ground, or power on a merged well
+     - a net that every copy shares, on every copy's label
+   * - NAME_COLUMN_ROW
+     - as in the inner cell
+     - as in the inner cell
+     - the inner port NAME of the copy in that column and row
+
+The SPICE subcircuit holds one instance of the inner cell's subcircuit for
+each copy, x0_0, x1_0 and so on, row by row from the bottom with the column
+counting fastest, and the file holds the inner subcircuit ahead of it. The
+subcircuit's ports follow the inner cell's order, each shared port once and
+each other port for every copy in the order of the instances. The pnp array of
+four by four has the ports C, B_0_0 to B_3_3 and E_0_0 to E_3_3, and the pfet
+array of two by two the ports D_0_0 to D_1_1, G_0_0 to G_1_1, S_0_0 to S_1_1
+and B.
+
+Cell name
+~~~~~~~~~
+
+The name is ``array_CxR_CELL`` with C the columns, R the rows and CELL the
+inner cell's name. Four columns and four rows of pnp_05v5_w0p68_window1p7 make
+array_4x4_pnp_05v5_w0p68_window1p7, and one column of four rows makes
+array_1x4_pnp_05v5_w0p68_window1p7.
+
 Description file
 ----------------
 
-A description is a TOML file. Device cells are given by the array tables
-``[[nfet]]``, ``[[pfet]]``, ``[[pnp]]`` and ``[[resistor]]``, any number of
+A description is a TOML file. Cells are given by the array tables
+``[[nfet]]``, ``[[pfet]]``, ``[[pnp]]``, ``[[resistor]]``, ``[[pair]]``,
+``[[mirror]]``, ``[[ladder]]``, ``[[ring]]`` and ``[[array]]``, any number of
 each, one cell a table, with the keys of the parameter tables above. An
-optional name replaces the made one. A key that is not listed, a length off
+optional name replaces the made one. A ring or an array names the cell it is
+built on by ``cell``, which must be another cell of the same description, by
+its made name or its given one. That cell may be given anywhere in the file
+and may itself be a ring or an array. A key that is not listed, a length off
 the 5 nm grid, a name that does not begin with a letter or holds other than
-letters, digits and underscores, and two cells of one name are refused. The same file can also
-hold the pixel and the column (see Pixel).
+letters, digits and underscores, two cells of one name, a ``cell`` that names
+no cell of the description and rings or arrays that name each other in a loop
+are refused. The same file can also hold the pixel and the column (see Pixel).
 
 .. code-block:: toml
 
@@ -360,6 +1013,15 @@ hold the pixel and the column (see Pixel).
    l = 2.25
    segments = 2
    name = "ladder_half_pair"
+
+   [[pair]]
+   device = "nfet"
+   w = 4.8
+   l = 12.0
+
+   [[ring]]
+   kind = "n"
+   cell = "pair_nfet_w4p8_l12_f1"
 
 The build draws every cell of the file and refuses the whole description on
 the first point that breaks a bin or a rule, before anything is written.
@@ -377,15 +1039,24 @@ cell longer than six times its height is shown by its left end::
 Size grid
 ---------
 
-designs/library.toml holds the size grid of the device cells: each table at
-its least legal point, every point that an area goal names, the column's sizes
-and one large point. ``signoff run signoff/library.toml`` signs the grid off
-after ``make build`` and reports each cell's area as CELL.area_um2, the GDS
-bounding box over all layers. Each goal is the GDS bounding box of Magic's
-gencell for the same device and size with its guard ring. The areas and
-results below are those of ``signoff run signoff/library.toml`` at commit
-2426bbe, where every cell of the grid passed DRC in Magic and KLayout, LVS,
-extraction and the LEF check.
+designs/library.toml holds the size grid of the library. The device tables
+are given at their least legal point, at every point that an area goal names,
+at the column's sizes and at one large point. The ladder is given at the
+column's segment with 2, 8 and 32 segments. The pairs and mirrors are given at
+their least point, at the column's sizes and at one large point, with a mirror
+of ratio three besides. The rings are p and n rings around the column's pair
+and around a resistor, and the arrays are one by four and four by four of the
+column's photoreceptor and two by two of a pfet whose wells merge.
+
+``signoff run signoff/library.toml`` signs the grid off after ``make build``
+and reports each cell's area as CELL.area_um2, the GDS bounding box over all
+layers. Each goal is the GDS bounding box of Magic's gencell for the same
+device and size with its guard ring, and that of a pair or a mirror of ratio
+one is twice the gencell's. The areas and results below are those of
+``signoff run signoff/library.toml`` at commit e0d67ff, which ended SIGNOFF
+PASS. Every one of the 38 cells of the grid passed DRC in Magic and KLayout,
+LVS, extraction and the LEF check, and every goal was met. signoff prints
+areas to five significant figures, so the four largest are given as printed.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +1082,7 @@ extraction and the LEF check.
      - 631.18
      - DRC and LVS clean, goal met
    * - nfet_g5v0d10v5_w25_l100_f4
-     - 10745.00
+     - 10745
      - none
      - DRC and LVS clean
    * - pfet_g5v0d10v5_w0p42_l0p5_f1
@@ -431,7 +1102,7 @@ extraction and the LEF check.
      - 665.10
      - DRC and LVS clean, goal met
    * - pfet_g5v0d10v5_w25_l100_f4
-     - 10824.00
+     - 10824
      - none
      - DRC and LVS clean
    * - pnp_05v5_w0p68_window0
@@ -466,3 +1137,295 @@ extraction and the LEF check.
      - 77.68
      - none
      - DRC and LVS clean
+   * - ladder_w1p41_l2p25_s2
+     - 36.02
+     - none
+     - DRC and LVS clean
+   * - ladder_w1p41_l2p25_s8
+     - 111.50
+     - none
+     - DRC and LVS clean
+   * - ladder_w1p41_l2p25_s32
+     - 413.42
+     - none
+     - DRC and LVS clean
+   * - pair_nfet_w0p42_l0p5_f1
+     - 6.83
+     - none
+     - DRC and LVS clean
+   * - pair_nfet_w4p8_l12_f1
+     - 170.03
+     - 211.20
+     - DRC and LVS clean, goal met
+   * - pair_pfet_w0p42_l0p5_f1
+     - 7.65
+     - none
+     - DRC and LVS clean
+   * - pair_pfet_w7p5_l12_f1
+     - 246.77
+     - none
+     - DRC and LVS clean
+   * - pair_nfet_w25_l100_f2
+     - 10745
+     - none
+     - DRC and LVS clean
+   * - mirror_pfet_w0p42_l0p5_r1
+     - 7.65
+     - none
+     - DRC and LVS clean
+   * - mirror_nfet_w0p42_l0p5_r1
+     - 6.83
+     - none
+     - DRC and LVS clean
+   * - mirror_pfet_w7p5_l12_r1
+     - 246.77
+     - 305.30
+     - DRC and LVS clean, goal met
+   * - mirror_pfet_w5_l20_r3
+     - 569.18
+     - none
+     - DRC and LVS clean
+   * - mirror_pfet_w25_l100_r2
+     - 8130.2
+     - none
+     - DRC and LVS clean
+   * - ring_p_pair_nfet_w4p8_l12_f1
+     - 199.61
+     - none
+     - DRC and LVS clean
+   * - ring_n_pair_nfet_w4p8_l12_f1
+     - 245.78
+     - none
+     - DRC and LVS clean
+   * - ring_p_res_high_po_w1p41_l2p25_s1
+     - 33.79
+     - none
+     - DRC and LVS clean
+   * - ring_n_res_high_po_w1p41_l2p25_s1
+     - 44.69
+     - none
+     - DRC and LVS clean
+   * - array_1x4_pnp_05v5_w0p68_window1p7
+     - 138.00
+     - none
+     - DRC and LVS clean
+   * - array_4x4_pnp_05v5_w0p68_window1p7
+     - 564.23
+     - none
+     - DRC and LVS clean
+   * - array_2x2_pfet_g5v0d10v5_w1_l0p5_f1
+     - 21.12
+     - none
+     - DRC and LVS clean
+
+Ladder tap error
+----------------
+
+The ladder of the column is signed off by one row of
+signoff/library.limits.toml, on the extracted ladder_w1p41_l2p25_s32 with its
+ends at 2.2 V and 3.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cell
+     - Limit
+     - Statistic
+     - Corner
+   * - ladder_tap_error_mc
+     - ladder_w1p41_l2p25_s32
+     - at most 0.6 % of the span
+     - mean + 3σ of 40 mismatch samples
+     - tt
+
+The testbench tb/ladder.sp holds T0 at 2.2 V and T32 at 3.8 V with ideal
+sources and B at ground, solves the operating point and prints tap_error_pct,
+the greatest difference of taps T1 to T31 from k/32 of the span, in percent of
+the span. It holds no models and no cell, which signoff supplies, and it stops
+with an error when the operating point lacks either end or any tap. The taps
+carry no load, so only the ratios of the segments move them. A shift of sheet
+resistance or temperature that every segment shares does not.
+
+tests/ladder_fit_test.py (``make ladder-test``) runs the testbench with ngspice
+on stand-in ladders of 32 ideal resistors. Equal segments give 0. With segment
+12 made 1 % long, tap k lies at (k + 0.01)/32.01 of the span from tap 12 on, so
+tap 12 is the furthest off, by 20 × 0.01/(32 × 32.01), which is 0.01952515 %
+of the span, and the testbench must print that figure. Further cases move the
+first or the last tap alone by 0.25 %, set the figure just over and just under
+the row's 0.6 % and check that the row is judged each way, and leave a tap
+open, short the ends or omit the cell, each of which must stop the testbench
+with its message.
+
+The hand calculation of the study *Ladder tap error under mismatch* gives each
+segment a relative σ of 1.693 % (a head of 221.0 Ω at 5.31 % in series with a
+body of 575.1 Ω at 1.157 %) and takes the greatest of the 31 taps over 200 000
+ladders of independent segments. The same testbench on a schematic ladder of
+32 kit devices gives the figures of seeds 1 to 40, the samples that signoff
+draws for the row, and of seeds 41 to 240. signoff prints two values for the
+row, mean − 3σ (−0.027 %) and mean + 3σ, and judges the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - Samples
+     - Mean + 3σ (% of the span)
+   * - hand, independent segments
+     - 200 000 ladders
+     - 0.4628
+   * - schematic
+     - seeds 1 to 40
+     - 0.3996
+   * - schematic
+     - seeds 41 to 240
+     - 0.4478
+   * - extracted, ``signoff run signoff/library.toml`` at commit e0d67ff
+     - seeds 1 to 40
+     - 0.506
+
+The row holds with a margin of 0.094 % of the span.
+
+The study *Corner crossings of the ladder testbench* runs the row away from tt,
+on the extracted ladder with seeds 1 to 40. It takes every combination of
+process (tt, ss, ff, sf and fs), supply (4.5 and 5.5 V), temperature (−40, 27
+and 85 °C) and passives (res and cap both low or both high) that the five
+corners of signoff/library.limits.toml leave out, which is 56 crossings. Every
+one of them meets the row, with mean + 3σ from 0.498 % (85 °C, high passives)
+to 0.518 % (−40 °C, low passives), so the least margin is 0.082 %. The run was
+made in a clean export of commit 5d60481, from its root::
+
+   make build
+   python3 studies/ladder_crossings/ladder_crossings.py --write-config
+   python3 studies/ladder_crossings/ladder_crossings.py
+
+Area against Magic's generator
+------------------------------
+
+The area study compares every cell of the grid with the device generator that
+the PDK ships with Magic. Both areas are the GDS bounding box over all layers
+of the top cell, through its instances, as signoff reports it. Magic's figure
+is that of ``magic::gencell`` for the same device and size with its guard ring
+(``guard 1``). A pair is compared with two MOS gencells and a mirror of ratio
+r with 1 + r of them, summed, because a layout drawn with the gencell alone
+would place that many. The study runs outside CI, with ``PDK_ROOT`` set and
+Magic on the path::
+
+   $PYTHON_EXE studies/area_versus_magic/area_study.py
+
+The table below is its output at commit e0d67ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ours (µm²)
+     - Magic (µm²)
+     - Ratio
+   * - mirror_nfet_w0p42_l0p5_r1
+     - 6.83
+     - 16.80
+     - 0.407
+   * - mirror_pfet_w0p42_l0p5_r1
+     - 7.65
+     - 20.88
+     - 0.367
+   * - mirror_pfet_w25_l100_r2
+     - 8130.15
+     - 8607.49
+     - 0.945
+   * - mirror_pfet_w5_l20_r3
+     - 569.18
+     - 719.85
+     - 0.791
+   * - mirror_pfet_w7p5_l12_r1
+     - 246.77
+     - 305.31
+     - 0.808
+   * - nfet_g5v0d10v5_w0p42_l0p5_f1
+     - 5.20
+     - 8.40
+     - 0.619
+   * - nfet_g5v0d10v5_w1_l0p5_f1
+     - 6.63
+     - 10.02
+     - 0.662
+   * - nfet_g5v0d10v5_w25_l100_f4
+     - 10745.22
+     - 11123.18
+     - 0.966
+   * - nfet_g5v0d10v5_w4p8_l12_f1
+     - 90.52
+     - 105.60
+     - 0.857
+   * - nfet_g5v0d10v5_w5_l20_f4
+     - 552.82
+     - 631.18
+     - 0.876
+   * - pair_nfet_w0p42_l0p5_f1
+     - 6.83
+     - 16.80
+     - 0.407
+   * - pair_nfet_w25_l100_f2
+     - 10745.22
+     - 11178.36
+     - 0.961
+   * - pair_nfet_w4p8_l12_f1
+     - 170.03
+     - 211.21
+     - 0.805
+   * - pair_pfet_w0p42_l0p5_f1
+     - 7.65
+     - 20.88
+     - 0.367
+   * - pair_pfet_w7p5_l12_f1
+     - 246.77
+     - 305.31
+     - 0.808
+   * - pfet_g5v0d10v5_w0p42_l0p5_f1
+     - 5.87
+     - 10.44
+     - 0.562
+   * - pfet_g5v0d10v5_w1_l0p5_f1
+     - 7.36
+     - 12.23
+     - 0.602
+   * - pfet_g5v0d10v5_w25_l100_f4
+     - 10824.18
+     - 11284.50
+     - 0.959
+   * - pfet_g5v0d10v5_w5_l20_f4
+     - 569.18
+     - 665.10
+     - 0.856
+   * - pfet_g5v0d10v5_w7p5_l12_f1
+     - 131.77
+     - 152.65
+     - 0.863
+   * - res_high_po_w0p35_l2_s1
+     - 14.57
+     - 14.65
+     - 0.995
+   * - res_high_po_w0p69_l10_s1
+     - 35.10
+     - 35.19
+     - 0.997
+   * - res_high_po_w1p41_l2p25_s1
+     - 23.44
+     - 23.56
+     - 0.995
+   * - res_high_po_w2p85_l5_s1
+     - 46.95
+     - 47.12
+     - 0.996
+   * - res_high_po_w5p73_l5_s1
+     - 77.68
+     - 77.97
+     - 0.996
+
+Every one of the 25 cells is smaller than Magic's, at 0.367 to 0.997 of its
+area. The pairs and mirrors of the least size save most, and the resistors
+save under 1 %. The other 13 cells of the grid have no Magic counterpart (the
+two pnp cells, the resistor of two segments, the three ladders, the four rings
+and the three arrays). The study prints them with their own area and leaves
+them out of the count.
