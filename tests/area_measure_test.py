@@ -9,7 +9,7 @@ import klayout.db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "studies" / "area_versus_magic"))
 
-from area_study import AreaError, counterpart, measure, table_line  # noqa: E402
+from area_study import AreaError, counterpart, measure, pixel_parts, table_line, windowed  # noqa: E402
 
 MET1 = (68, 20)
 DIFF = (65, 20)
@@ -116,6 +116,55 @@ class MeasureTest(unittest.TestCase):
         gds = write_gds(self.path / "empty.gds", "empty", [])
         with self.assertRaisesRegex(AreaError, "empty bounding box"):
             measure(gds, "empty")
+
+
+class WindowedTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory(prefix="area_measure_test_")
+        self.addCleanup(self.folder.cleanup)
+        self.gds = write_gds(Path(self.folder.name) / "plate.gds", "plate", [(MET1, 0.0, 0.0, 3.0, 2.5)])
+
+    def test_grown_on_each_side(self):
+        self.assertAlmostEqual(windowed(self.gds, "plate", 1.0, 0.5), 5.0 * 3.5, places=9)
+        self.assertAlmostEqual(windowed(self.gds, "plate", 0.5, 1.0), 4.0 * 4.5, places=9)
+        self.assertAlmostEqual(windowed(self.gds, "plate", 0.0, 0.0), measure(self.gds, "plate"), places=9)
+
+    def test_missing_gds_fails(self):
+        with self.assertRaisesRegex(AreaError, "no such GDS"):
+            windowed(self.gds.with_name("absent.gds"), "absent", 1.0, 1.0)
+
+    def test_negative_window_fails(self):
+        with self.assertRaisesRegex(AreaError, "negative"):
+            windowed(self.gds, "plate", -0.1, 1.0)
+
+
+PIXEL = {"pair": {"w": 4.8, "l": 12.0}, "mirror": {"w": 7.5, "l": 12.0}, "ladder": {"w": 1.41, "l": 2.25},
+         "light_window": 1.7}
+
+
+class PixelPartsTest(unittest.TestCase):
+    def test_parts(self):
+        parts = {top: (drawings, window) for _, top, drawings, window in pixel_parts(PIXEL)}
+        self.assertEqual(parts["pixel_pair"], ([("sky130_fd_pr__nfet_g5v0d10v5", "w 4.8 l 12 nf 1 guard 1")] * 2, None))
+        self.assertEqual(parts["pixel_mirror"], ([("sky130_fd_pr__pfet_g5v0d10v5", "w 7.5 l 12 nf 1 guard 1")] * 2, None))
+        self.assertEqual(parts["pixel_ladder"], ([("sky130_fd_pr__res_high_po_1p41", "w 1.41 l 2.25 guard 1")] * 2, None))
+        self.assertEqual(parts["pixel_pnp"], ([("sky130_fd_pr__pnp_05v5_W0p68L0p68", "")], (1.7, 1.7)))
+
+    def test_window_along_x(self):
+        parts = pixel_parts(dict(PIXEL, light_window_x=2.5))
+        self.assertEqual(parts[-1][3], (2.5, 1.7))
+        self.assertIn("x 2.5 y 1.7", parts[-1][0])
+
+    def test_missing_size_fails(self):
+        for key in ["pair", "mirror", "ladder", "light_window"]:
+            with self.subTest(key=key):
+                pixel = {name: value for name, value in PIXEL.items() if name != key}
+                with self.assertRaisesRegex(AreaError, f"no {key}"):
+                    pixel_parts(pixel)
+
+    def test_ladder_without_gencell_fails(self):
+        with self.assertRaisesRegex(AreaError, "no res_high_po gencell 1 um wide"):
+            pixel_parts(dict(PIXEL, ladder={"w": 1.0, "l": 2.25}))
 
 
 class CounterpartTest(unittest.TestCase):

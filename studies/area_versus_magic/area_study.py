@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
-"""Cell areas of the library grid beside those of Magic's sky130 gencell for the same device and size."""
+"""Cell areas of the library grid beside those of Magic's sky130 gencell for the same device and size, and the pixel
+beside Magic's gencells of its devices."""
 import argparse
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = ROOT / "designs" / "library.toml"
+COLUMN = ROOT / "designs" / "column.toml"
 GENERATOR = ROOT / "target" / "release" / "revealspot"
 WORK = ROOT / "build" / "area_study"
 MAGICRC = Path("sky130A") / "libs.tech" / "magic" / "sky130A.magicrc"
@@ -29,6 +32,7 @@ PAIR = re.compile(rf"pair_(nfet|pfet)_w({NUMBER})_l({NUMBER})_f({COUNT})")
 MIRROR = re.compile(rf"mirror_(nfet|pfet)_w({NUMBER})_l({NUMBER})_r({COUNT})")
 RESISTOR = re.compile(rf"res_high_po_w({NUMBER})_l({NUMBER})_s1")
 RESISTOR_WIDTHS = ("0p35", "0p69", "1p41", "2p85", "5p73")
+PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 
 # a new cell in Magic has no box in batch mode, and the gencell then leaves the first cell empty
 DRAW_PROC = """\
@@ -42,9 +46,12 @@ proc draw {top device parameters path} {
     magic::gencell sky130::$device inst {*}$parameters
     set children [cellname list children $top]
     if {[llength $children] != 1} {error "$device drew [llength $children] cells, not one"}
-    set drawn [cellname property [lindex $children 0] parameters]
-    dict for {key value} $parameters {
-        if {[dict get $drawn $key] != $value} {error "$device drew $key [dict get $drawn $key], not $value"}
+    # a fixed cell such as the pnp takes no parameters and keeps none
+    if {[dict size $parameters]} {
+        set drawn [cellname property [lindex $children 0] parameters]
+        dict for {key value} $parameters {
+            if {[dict get $drawn $key] != $value} {error "$device drew $key [dict get $drawn $key], not $value"}
+        }
     }
     gds write $path
 }
@@ -60,15 +67,17 @@ proc draw_or_quit {top device parameters path} {
 # the only lines that Magic prints on stderr for a clean run
 MAGIC_QUIET = (re.compile(r"Cell \S+ couldn't be read"), re.compile(r"No such file or directory"))
 
-HEADER = f"{'cell':32} {'ours (um2)':>12} {'Magic (um2)':>12} {'ours/Magic':>10}"
+FIGURES = f"{'ours (um2)':>12} {'Magic (um2)':>12} {'ours/Magic':>10}"
+HEADER = f"{'cell':32} {FIGURES}"
+PIXEL_HEADER = f"{'pixel part':32} {FIGURES}"
 
 
 class AreaError(Exception):
     pass
 
 
-def measure(path, top):
-    """Bounding box over every layer of the top cell named top, through its instances, in um2."""
+def outline(path, top):
+    """Width and height in um of the bounding box over every layer of the top cell named top, through its instances."""
     path = Path(path)
     if not path.is_file():
         raise AreaError(f"{path}: no such GDS")
@@ -89,7 +98,22 @@ def measure(path, top):
     box = tops[0].bbox()
     if box.empty() or box.width() == 0 or box.height() == 0:
         raise AreaError(f"{path}: {top} has an empty bounding box")
-    return box.width() * box.height() * layout.dbu ** 2
+    return box.width() * layout.dbu, box.height() * layout.dbu
+
+
+def measure(path, top):
+    """Bounding-box area of the top cell named top in um2."""
+    width, height = outline(path, top)
+    return width * height
+
+
+def windowed(path, top, window_x, window_y):
+    """Bounding-box area in um2 of the top cell named top grown by window_x on the left and right and window_y
+    at the bottom and top."""
+    if window_x < 0 or window_y < 0:
+        raise AreaError(f"{top}: the window {window_x} x {window_y} um is negative")
+    width, height = outline(path, top)
+    return (width + 2 * window_x) * (height + 2 * window_y)
 
 
 def table_line(cell, ours, magic):
@@ -122,6 +146,47 @@ def mos_parameters(width, length, fingers):
     return f"w {decimal(width)} l {decimal(length)} nf {fingers} guard 1"
 
 
+def pixel_number(pixel, *keys):
+    value = pixel
+    try:
+        for key in keys:
+            value = value[key]
+    except (KeyError, TypeError):
+        raise AreaError(f"the pixel description has no {'.'.join(keys)}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise AreaError(f"the pixel description's {'.'.join(keys)} is {value!r}, not a number")
+    return float(value)
+
+
+def pixel_parts(pixel):
+    """Magic's counterparts of the pixel's devices, from its [pixel] table, as (part, top, drawings, window) rows.
+    The window is the margin that grows the drawing on each side along x and y, or none."""
+    pair = pixel_number(pixel, "pair", "w"), pixel_number(pixel, "pair", "l")
+    mirror = pixel_number(pixel, "mirror", "w"), pixel_number(pixel, "mirror", "l")
+    ladder = pixel_number(pixel, "ladder", "w"), pixel_number(pixel, "ladder", "l")
+    window_y = pixel_number(pixel, "light_window")
+    window_x = pixel_number(pixel, "light_window_x") if "light_window_x" in pixel else window_y
+
+    resistor = f"{ladder[0]:g}".replace(".", "p")
+    if resistor not in RESISTOR_WIDTHS:
+        widths = ", ".join(decimal(width) for width in RESISTOR_WIDTHS)
+        raise AreaError(f"Magic has no res_high_po gencell {ladder[0]:g} um wide (only {widths})")
+    if window_x == window_y:
+        window = f"window {window_x:g}"
+    else:
+        window = f"window x {window_x:g} y {window_y:g}"
+
+    nfet = ("sky130_fd_pr__nfet_g5v0d10v5", mos_parameters(f"{pair[0]:g}", f"{pair[1]:g}", "1"))
+    pfet = ("sky130_fd_pr__pfet_g5v0d10v5", mos_parameters(f"{mirror[0]:g}", f"{mirror[1]:g}", "1"))
+    strip = (f"sky130_fd_pr__res_high_po_{resistor}", f"w {ladder[0]:g} l {ladder[1]:g} guard 1")
+    return [
+        (f"pair (2 nfet w {pair[0]:g} l {pair[1]:g})", "pixel_pair", [nfet] * 2, None),
+        (f"mirror (2 pfet w {mirror[0]:g} l {mirror[1]:g})", "pixel_mirror", [pfet] * 2, None),
+        (f"ladder (2 res {resistor} l {ladder[1]:g})", "pixel_ladder", [strip] * 2, None),
+        (f"pnp W0p68L0p68 ({window})", "pixel_pnp", [(PNP, "")], (window_x, window_y)),
+    ]
+
+
 def run(command, timeout, what, folder=ROOT):
     try:
         return subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
@@ -132,13 +197,16 @@ def run(command, timeout, what, folder=ROOT):
         raise AreaError(f"{what}: no answer within {timeout} s")
 
 
-def build_ours(folder):
+def build_generator():
     result = run(["cargo", "build", "--release", "--offline"], BUILD_TIMEOUT, "cargo build")
     if result.returncode:
         raise AreaError(f"cargo build failed:\n{result.stderr}")
-    result = run([str(GENERATOR), "build", str(LIBRARY), "--out", str(folder)], BUILD_TIMEOUT, "revealspot build")
+
+
+def generate(description, folder):
+    result = run([str(GENERATOR), "build", str(description), "--out", str(folder)], BUILD_TIMEOUT, "revealspot build")
     if result.returncode:
-        raise AreaError(f"revealspot build failed:\n{result.stdout}{result.stderr}")
+        raise AreaError(f"revealspot build of {description.name} failed:\n{result.stdout}{result.stderr}")
     cells = sorted(path.stem for path in (folder / "gds").glob("*.gds"))
     if not cells:
         raise AreaError(f"revealspot build wrote no GDS under {folder / 'gds'}")
@@ -151,8 +219,9 @@ def magic_tops(cell, drawings):
     return [f"{cell}_{index}" for index in range(1, len(drawings) + 1)]
 
 
-def draw_magic(plans, folder):
-    """Draws every gencell of plans ({cell: [(device, parameters)]}) into folder and returns {cell: um2}."""
+def draw_magic(plans, folder, windows=None):
+    """Draws every gencell of plans ({cell: [(device, parameters)]}) into folder and returns {cell: um2}.
+    A cell of windows ({cell: (x, y)}) has each drawing grown by that margin on each side."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise AreaError("PDK_ROOT is not set, so Magic has no technology")
@@ -179,16 +248,22 @@ def draw_magic(plans, folder):
     if noise:
         raise AreaError("magic complained:\n" + "\n".join(noise))
 
+    windows = windows or {}
     areas = {}
     for cell, drawings in plans.items():
-        areas[cell] = sum(measure(folder / f"{top}.gds", top) for top in magic_tops(cell, drawings))
+        tops = magic_tops(cell, drawings)
+        if cell in windows:
+            areas[cell] = sum(windowed(folder / f"{top}.gds", top, *windows[cell]) for top in tops)
+        else:
+            areas[cell] = sum(measure(folder / f"{top}.gds", top) for top in tops)
     return areas
 
 
 def study():
     if WORK.exists():
         shutil.rmtree(WORK)
-    cells = build_ours(WORK / "ours")
+    build_generator()
+    cells = generate(LIBRARY, WORK / "ours")
     plans = {cell: counterpart(cell) for cell in cells}
     alone = [cell for cell, drawings in plans.items() if not drawings]
     plans = {cell: drawings for cell, drawings in plans.items() if drawings}
@@ -205,6 +280,33 @@ def study():
         print(f"no Magic counterpart: {cell} ({ours[cell]:.2f} um2)")
     smaller = sum(ours[cell] < magic[cell] for cell in plans)
     print(f"{smaller} of {len(plans)} cells are smaller than Magic's")
+
+    print()
+    pixel_study()
+
+
+def pixel_study():
+    """The pixel of the column description beside Magic's gencells of its devices, placed side by side."""
+    try:
+        description = tomllib.loads(COLUMN.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise AreaError(f"{COLUMN}: {error}")
+    if not isinstance(description.get("pixel"), dict):
+        raise AreaError(f"{COLUMN}: no [pixel] table")
+    parts = pixel_parts(description["pixel"])
+
+    # the same folder as the build target of the Makefile, so the figure is signoff's pixel.area_um2
+    generate(COLUMN, ROOT / "build")
+    ours = measure(ROOT / "build" / "gds" / "pixel.gds", "pixel")
+
+    plans = {top: drawings for _, top, drawings, _ in parts}
+    windows = {top: window for _, top, _, window in parts if window}
+    magic = draw_magic(plans, WORK / "magic_pixel", windows)
+
+    print(PIXEL_HEADER)
+    for part, top, _, _ in parts:
+        print(f"{part:32} {'':12} {magic[top]:12.2f}")
+    print(table_line("pixel", ours, sum(magic.values())))
 
 
 def magic_only(cells):
