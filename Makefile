@@ -5,7 +5,7 @@ LIBRARY ?= designs/library.toml
 GENERATOR = target/release/revealspot
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all build generator test ring-check ring-test window-check window-test fit-test ladder-test lef-check lef-test signoff check clean
+.PHONY: all build generator test ring-check ring-test window-check window-test fit-test ladder-test study-test lef-check lef-test signoff check clean
 
 all: build
 
@@ -39,6 +39,11 @@ fit-test:
 ladder-test:
 	python3 tests/ladder_fit_test.py
 
+# the measures of the area study and of the pixel's area breakdown, which run outside CI
+study-test:
+	$(PYTHON_EXE) tests/area_measure_test.py
+	$(PYTHON_EXE) tests/breakdown_test.py
+
 lef-check: build
 	python3 checks/lef_check.py $(TECH_LEF) build/lef/*.lef lef/*.lef
 
@@ -52,7 +57,7 @@ signoff: build
 	signoff run signoff/column.toml || status=1; \
 	exit $$status
 
-check: test ring-check ring-test window-check window-test fit-test ladder-test lef-check lef-test signoff
+check: test ring-check ring-test window-check window-test fit-test ladder-test study-test lef-check lef-test signoff
 
 clean:
 	rm -rf build
