@@ -6,7 +6,7 @@ use revealspot::tech::*;
 use revealspot::{Built, Generator};
 
 fn pnp(window: f64) -> Result<PnpCell, String> {
-    PnpCell::from_description(&PnpDescription { name: None, window })
+    PnpCell::from_description(&PnpDescription { name: None, window, window_x: None })
 }
 
 fn resistor(w: f64, l: f64, segments: usize) -> Result<ResistorCell, String> {
@@ -175,7 +175,7 @@ fn no_thick_oxide_in_the_pnp_cell() {
 
 #[test]
 fn the_pnp_cell_holds_the_pixel_pnp() {
-    let pixel_pnp = Pnp { window: 1700 }.draw("pnp").drawing;
+    let pixel_pnp = Pnp::square(1700).draw("pnp").drawing;
     let cell = pnp(1.7).unwrap().drawing().unwrap();
     for (layer, rect) in &pixel_pnp.shapes {
         assert!(cell.shapes.contains(&(*layer, *rect)), "{layer:?} {rect:?} is missing");

@@ -1,16 +1,19 @@
+use std::collections::BTreeMap;
+
 use serde::Deserialize;
 
-use crate::devices::pnp::Pnp;
-use crate::devices::resistor::StripLayout;
+use crate::devices::pnp::{PnpCell, PnpDescription};
 use crate::drawing::Drawing;
-use crate::geometry::{microns, nanometres, Point, Rect};
+use crate::geometry::{microns, nanometres, snap_down, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
-use crate::primitives::diff_pair::DiffPair;
-use crate::primitives::guard_ring::{GuardRing, RingKind};
-use crate::primitives::ladder::LadderSegment;
-use crate::primitives::mirror::Mirror;
+use crate::primitives::diff_pair::{PairCell, PairDescription};
+use crate::primitives::guard_ring::GuardRing;
+use crate::primitives::ladder::{LadderCell, LadderDescription};
+use crate::primitives::mirror::{MirrorCell, MirrorDescription};
 use crate::r#abstract::{Direction, Port, Use};
+use crate::spacing::extent;
 use crate::tech::*;
+use crate::Generator;
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -32,31 +35,97 @@ pub struct PixelDescription {
     /// Extra base-well margin around the pnp, kept free of metal.
     #[serde(default)]
     pub light_window: f64,
+    /// The margin on the left and right of the pnp, where it differs from light_window.
+    pub light_window_x: Option<f64>,
     /// The least well area that no metal covers, in square microns, which the window check holds the layout to.
     pub light_area: Option<f64>,
 }
 
+/// The pixel: a pair, a mirror, a two-segment ladder and a pnp, each a library cell of the description's sizes.
 #[derive(Clone, Debug)]
 pub struct Pixel {
-    pub pair: DiffPair,
-    pub mirror: Mirror,
-    pub ladder: LadderSegment,
-    pub pnp: Pnp,
+    pub pair: PairCell,
+    pub mirror: MirrorCell,
+    pub ladder: LadderCell,
+    pub pnp: PnpCell,
+}
+
+/// A library cell's shapes in the tile, with the shape of each port that its labels mark.
+#[derive(Clone, Debug)]
+pub struct Placed {
+    pub drawing: Drawing,
+    pub ports: BTreeMap<String, Rect>,
+}
+
+impl Placed {
+    /// The cell's shapes without its labels, its box at the origin.
+    pub fn of(cell: Drawing) -> Result<Placed, String> {
+        if !cell.instances.is_empty() {
+            return Err(format!("pixel: {} places other cells, and the pixel merges only flat cells", cell.name));
+        }
+        let bounds = cell.bounds().ok_or_else(|| format!("pixel: {} has no shapes", cell.name))?;
+        let ports = cell.labels.iter().map(|label| (label.text.clone(), label.shape)).collect();
+        let drawing = Drawing { labels: Vec::new(), ..cell };
+        Ok(Placed { drawing, ports }.moved(Point::new(-bounds.x0, -bounds.y0)))
+    }
+
+    pub fn moved(&self, by: Point) -> Placed {
+        Placed { drawing: self.drawing.moved(by), ports: self.ports.iter().map(|(name, rect)| (name.clone(), rect.moved(by))).collect() }
+    }
+
+    /// Mirrored top to bottom inside its own box.
+    pub fn flipped(&self) -> Placed {
+        let bounds = self.bounds();
+        let flip = |rect: &Rect| Rect::new(rect.x0, bounds.y0 + bounds.y1 - rect.y0, rect.x1, bounds.y0 + bounds.y1 - rect.y1);
+        let mut drawing = self.drawing.clone();
+        drawing.shapes = drawing.shapes.iter().map(|(layer, rect)| (*layer, flip(rect))).collect();
+        Placed { drawing, ports: self.ports.iter().map(|(name, rect)| (name.clone(), flip(rect))).collect() }
+    }
+
+    pub fn bounds(&self) -> Rect {
+        self.drawing.bounds().expect("a placed cell has shapes")
+    }
+
+    pub fn port(&self, name: &str) -> Result<Rect, String> {
+        self.ports.get(name).copied().ok_or_else(|| format!("pixel: {} labels no port {name}", self.drawing.name))
+    }
+
+    pub fn extent(&self, layer: Layer) -> Result<Rect, String> {
+        extent(&self.drawing, layer).ok_or_else(|| format!("pixel: {} has no {layer:?}", self.drawing.name))
+    }
+}
+
+/// The library cells where the tile holds them. The tile is [0, width] along the column axis (x).
+#[derive(Clone, Debug)]
+pub struct Parts {
+    pub width: Nm,
+    pub pair: Placed,
+    pub mirror: Placed,
+    /// Mirrored top to bottom, so that its body strap faces the pair.
+    pub ladder: Placed,
+    pub pnp: Placed,
+}
+
+/// The metal 2 landing of a via 1 centred on `at`, as `contacts::via` draws it.
+fn upper_pad(at: Point) -> Rect {
+    Rect::centred(at.x, at.y, VIA.value, VIA.value).grow_xy(MET2_ENCLOSES_VIA.value, MET2_ENCLOSES_VIA_ONE_WAY.value)
+}
+
+fn snapped(at: Point) -> Point {
+    Point::new(snap_down(at.x), snap_down(at.y))
 }
 
 impl Pixel {
     pub fn from_description(description: &PixelDescription) -> Result<Pixel, String> {
-        let pixel = Pixel {
-            pair: DiffPair { width: nanometres("pair w", description.pair.w)?, length: nanometres("pair l", description.pair.l)? },
-            mirror: Mirror { width: nanometres("mirror w", description.mirror.w)?, length: nanometres("mirror l", description.mirror.l)? },
-            ladder: LadderSegment { width: nanometres("ladder w", description.ladder.w)?, half: nanometres("ladder l", description.ladder.l)? },
-            pnp: Pnp { window: nanometres("light_window", description.light_window)? },
-        };
-        pixel.pair.check()?;
-        pixel.mirror.check()?;
-        pixel.ladder.check()?;
-        pixel.pnp.check()?;
-        Ok(pixel)
+        let pair = PairCell::from_description(&PairDescription { name: None, device: "nfet".into(), w: description.pair.w, l: description.pair.l, fingers: 1 })?;
+        let mirror = MirrorCell::from_description(&MirrorDescription { name: None, device: "pfet".into(), w: description.mirror.w, l: description.mirror.l, ratio: 1 })?;
+        let ladder = LadderCell::from_description(&LadderDescription { name: None, w: description.ladder.w, l: description.ladder.l, segments: 2 })?;
+        nanometres("light_window", description.light_window)?;
+        if let Some(along) = description.light_window_x {
+            nanometres("light_window_x", along)?;
+        }
+        let pnp = PnpCell::from_description(&PnpDescription { name: None, window: description.light_window, window_x: description.light_window_x })?;
+        Ok(Pixel { pair, mirror, ladder, pnp })
     }
 
     /// The netlist half, from the description alone.
@@ -64,7 +133,7 @@ impl Pixel {
         let mut pixel = Subcircuit::new("pixel", &Self::ports());
         let pair = [("w", microns(self.pair.width)), ("l", microns(self.pair.length))];
         let mirror = [("w", microns(self.mirror.width)), ("l", microns(self.mirror.length))];
-        let ladder = [("w", microns(self.ladder.width)), ("l", microns(self.ladder.half))];
+        let ladder = [("w", microns(self.ladder.width)), ("l", microns(self.ladder.length))];
         pixel.add("xm1", &["mirror", "tap", "tail", "VSS"], NFET, &pair);
         pixel.add("xm2", &["OUT", "OUT", "tail", "VSS"], NFET, &pair);
         pixel.add("xm3", &["mirror", "mirror", "VDD", "VDD"], PFET, &mirror);
@@ -86,156 +155,178 @@ impl Pixel {
         ]
     }
 
-    /// Where the ladder strip's origin lies in the tile: its centre head's metal clears the ladder-end line below.
-    pub fn ladder_at(strip: &StripLayout) -> Point {
-        let line = GuardRing::width();
-        let head_floor = strip.head_metal.iter().map(|rect| rect.y0).min().unwrap();
-        let strip_y = crate::geometry::snap_up((line + MET1_SPACE.value - head_floor).max(RPM_ENCLOSES_POLY.value));
-        Point::new(RPM_ENCLOSES_POLY.value, strip_y)
+    /// The floor plan: the ladder and the pnp side by side in a thin-oxide band along the bottom edge,
+    /// the pair above the band and the mirror above the pair, with the pair's D1 under the mirror's IN.
+    pub fn parts(&self) -> Result<Parts, String> {
+        let pair = Placed::of(self.pair.drawing()?)?;
+        let mirror = Placed::of(self.mirror.drawing()?)?;
+        let ladder = Placed::of(self.ladder.drawing()?)?.flipped();
+        let pnp = Placed::of(self.pnp.drawing()?)?;
+
+        // tile width: the pair and the mirror
+        let shift = mirror.port("IN")?.x0 - pair.port("D1")?.x0;
+        let (pair_x, mirror_x) = (shift.max(0), (-shift).max(0));
+        let width = (pair_x + pair.bounds().width()).max(mirror_x + mirror.bounds().width());
+
+        // band: the ladder from the left edge, then the pnp with its ring bottom in line with the ladder's
+        let ladder_ring = ladder.extent(Layer::Tap)?;
+        let pnp_ring = pnp.extent(Layer::Tap)?;
+        let pnp_at = Point::new(ladder_ring.x1 + DIFFTAP_SPACE.value - pnp_ring.x0, ladder_ring.y0 - pnp_ring.y0);
+        let pnp = pnp.moved(pnp_at);
+        let pnp_ring = pnp.extent(Layer::Tap)?;
+        // the next pixel's ladder ring keeps difftap.3 from this pnp's ring
+        let band = (pnp_ring.x1 + DIFFTAP_SPACE.value - ladder_ring.x0).max(pnp.bounds().x1);
+        if band > width {
+            return Err(format!(
+                "pixel: the ladder and the pnp need {} um along the column with their spacing, which is longer than the tile ({} um) that the pair and the mirror set; narrow the light window along x",
+                microns(band), microns(width)
+            ));
+        }
+        if pnp.bounds().y0 < 0 {
+            return Err("pixel: the pnp's ring bottom in line with the ladder's would put its implant below the tile".into());
+        }
+
+        // pair above the band: difftap.3 to both rings, poly.9 to the ladder, hvi.5 to the pnp's well
+        let well = pnp.extent(Layer::PnpId)?;
+        let pair_ring = pair.extent(Layer::Tap)?;
+        let pair_margin = pair_ring.y0 - pair.extent(Layer::Hvi)?.y0;
+        let ring_low = (ladder_ring.y1 + DIFFTAP_SPACE.value)
+            .max(pnp_ring.y1 + DIFFTAP_SPACE.value)
+            .max(ladder.extent(Layer::Poly)?.y1 + POLY_RESISTOR_TO_DIFF.value)
+            .max(well.y1 + MV_DIFF_TO_LVNWELL.value)
+            .max(well.y1 + HVI_TO_LVNWELL.value + pair_margin);
+        let pair = pair.moved(Point::new(pair_x, snap_up(ring_low - pair_ring.y0)));
+        let pair_ring = pair.extent(Layer::Tap)?;
+
+        // mirror above the pair: difftap.20 between the rings, difftap.11 to its well
+        let mirror_ring = mirror.extent(Layer::Tap)?;
+        let mirror_well = mirror.extent(Layer::Nwell)?;
+        let mirror_y = (pair_ring.y1 + MV_NWELL_DIFF_TO_PTAP.value - mirror_ring.y0).max(pair_ring.y1 + PTAP_TO_NWELL.value - mirror_well.y0);
+        let mirror = mirror.moved(Point::new(mirror_x, snap_up(mirror_y)));
+
+        Ok(Parts { width, pair, mirror, ladder, pnp })
     }
 
-    /// The drawing half. The tile is [0, width] along the column axis (x).
+    /// The drawing half: the library cells merged flat, the shapes that bridge them and the wiring.
     pub fn drawing(&self, name: &str) -> Result<Drawing, String> {
+        let Parts { width, pair, mirror, ladder, pnp } = self.parts()?;
         let mut top = Drawing::new(name);
-        let pair = self.pair.draw("pair")?;
-        let mirror = self.mirror.draw("mirror")?;
-        let strip = self.ladder.draw("ladder");
-        let pnp = self.pnp.draw("pnp");
-
-        // tile width: the wider of the pair in its thick-oxide margin and the mirror's well
-        let pair_span = pair.ring.outer.width() + 2 * HVI_ENCLOSES_DIFF.value;
-        let width = pair_span.max(mirror.well.width());
-        let centre = width / 2;
-        let pair_x = centre - (pair.ring.outer.x0 + pair.ring.outer.x1) / 2;
-        let mirror_x = centre - (mirror.well.x0 + mirror.well.x1) / 2;
-        let pair_x = crate::geometry::snap_down(pair_x);
-        let mirror_x = crate::geometry::snap_down(mirror_x);
-
-        // ladder and pnp band, below the thick oxide
-        let line = Rect::new(0, 0, width, GuardRing::width());
-        let strip = strip.moved(Self::ladder_at(&strip));
-        top.merge(&strip.drawing, Point::new(0, 0))?;
-        let poly = strip.poly;
-        let heads = &strip.head_metal;
-
-        let tail_x = pair_x + pair.row.columns[1].centre().x;
-        let pnp_hole_offset = PTAP_TO_NWELL.value;
-        let pnp_ring_local = pnp.well.grow(pnp_hole_offset + GuardRing::width());
-        // under the tail column where the ladder leaves room, else just clear of the ladder
-        let clear_x = (poly.x1 + POLY_RESISTOR_TO_DIFF.value).max(strip.extent.x1 + IMPLANT_SPACE.value + IMPLANT_ENCLOSES_DIFF.value) - pnp_ring_local.x0;
-        let pnp_x = crate::geometry::snap_down(tail_x - pnp.emitter.centre().x).max(crate::geometry::snap_up(clear_x));
-        if strip.extent.x1 + RPM_ENCLOSES_POLY.value > width {
-            return Err(format!(
-                "pixel: the ladder segment ({} um with its marker) is longer than the tile ({} um) that the pair and the mirror set, and the floor plan abuts ladders only inside the tile",
-                microns(strip.extent.width()), microns(width)
-            ));
+        for part in [&pair, &mirror, &ladder, &pnp] {
+            top.merge(&part.drawing, Point::new(0, 0))?;
         }
-        let plus_head = pair.row.heads[0].moved(Point::new(pair_x, 0));
-        let tap_x = heads[1].centre().x;
-        if tap_x - VIA.value / 2 - MET1_ENCLOSES_VIA.value < plus_head.x0 || tap_x + VIA.value / 2 + MET1_ENCLOSES_VIA.value > plus_head.x1 {
-            return Err(format!(
-                "pixel: the ladder's centre head at x = {} um is not under the plus gate's head ({} to {} um), where the floor plan drops the tap to the gate (via.4a)",
-                microns(tap_x), microns(plus_head.x0), microns(plus_head.x1)
-            ));
+
+        // thick oxide from the pair's ring to the mirror's top, and the mirror's well, across the tile
+        let thick = pair.extent(Layer::Hvi)?.union(&mirror.extent(Layer::Hvi)?);
+        top.add(Layer::Hvi, Rect::new(0, thick.y0, width, thick.y1));
+        let well = mirror.extent(Layer::Nwell)?;
+        top.add(Layer::Nwell, Rect::new(0, well.y0, width, well.y1));
+
+        // One p implant fills every gap between the band's cells, the pair's ring and the tile edges,
+        // because a gap below nsd.2 between two p implants is an error.
+        let pair_implant = pair.extent(Layer::Psdm)?;
+        top.add(Layer::Psdm, Rect::new(0, pair_implant.y0, pair_implant.x0, pair_implant.y1));
+        top.add(Layer::Psdm, Rect::new(pair_implant.x1, pair_implant.y0, width, pair_implant.y1));
+        let (ladder_implant, pnp_implant) = (ladder.extent(Layer::Psdm)?, pnp.extent(Layer::Psdm)?);
+        let floor = ladder_implant.y0.min(pnp_implant.y0);
+        for (low, high) in [(0, ladder_implant.x0), (ladder_implant.x1, pnp_implant.x0), (pnp_implant.x1, width)] {
+            top.add(Layer::Psdm, Rect::new(low, floor, high, pair_implant.y0));
         }
-        if pnp_x + pnp_ring_local.x1 + IMPLANT_ENCLOSES_DIFF.value > width {
-            return Err(format!("pixel: the pnp's ring ends at x = {} um, past the tile ({} um)", microns(pnp_x + pnp_ring_local.x1), microns(width)));
+        for (implant, ring) in [(ladder_implant, ladder.extent(Layer::Tap)?), (pnp_implant, pnp.extent(Layer::Tap)?)] {
+            top.add(Layer::Psdm, Rect::new(implant.x0, ring.y1, implant.x1, pair_implant.y0));
         }
-        let pnp = pnp.moved(Point::new(pnp_x, -pnp_ring_local.y0));
-        top.merge(&pnp.drawing, Point::new(0, 0))?;
-        let pnp_ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(pnp_hole_offset), gap: false }.draw("pnp_ring");
-        top.merge(&pnp_ring.drawing, Point::new(0, 0))?;
-        let well = pnp.well;
 
-        // pair above the band
-        let low_y = (well.y1 + MV_DIFF_TO_LVNWELL.value).max(well.y1 + HVI_TO_LVNWELL.value + HVI_ENCLOSES_DIFF.value)
-            .max(poly.y1 + POLY_RESISTOR_TO_DIFF.value)
-            .max(pnp_ring.outer.y1 + DIFFTAP_SPACE.value);
-        let pair = pair.moved(Point::new(pair_x, crate::geometry::snap_up(low_y - pair.ring.outer.y0)));
-        top.merge(&pair.drawing, Point::new(0, 0))?;
-        let pair_ring = pair.ring.outer;
-        let pair_columns = &pair.row.columns;
-        let pair_heads = &pair.row.heads;
-
-        // mirror above the pair
-        let mirror_y = pair_ring.y1 + MV_NWELL_DIFF_TO_PTAP.value - mirror.ring.outer.y0;
-        let mirror = mirror.moved(Point::new(mirror_x, crate::geometry::snap_up(mirror_y)));
-        top.merge(&mirror.drawing, Point::new(0, 0))?;
-        let mirror_well = mirror.well;
-        let mirror_columns = &mirror.row.columns;
-        let mirror_bar = mirror.row.heads[0];
-        let mirror_ring = mirror.ring.outer;
-
-        // the pair ring's implant runs to the tile edges, where it joins the next pixel's
-        let implant_span = pair_ring.grow(IMPLANT_ENCLOSES_DIFF.value);
-        top.add(Layer::Psdm, Rect::new(0, implant_span.y0, pair_ring.x0, implant_span.y1));
-        top.add(Layer::Psdm, Rect::new(pair_ring.x1, implant_span.y0, width, implant_span.y1));
-
-        // one p implant from the band to the pair's ring, so no narrow implant gap is left between them
-        let band_top = strip.extent.y1.max(pnp_ring.outer.y1 + IMPLANT_ENCLOSES_DIFF.value);
-        let band_high = pair_ring.y0 - IMPLANT_ENCLOSES_DIFF.value;
-        top.add(Layer::Psdm, Rect::new(0, band_top.min(band_high - IMPLANT_WIDTH.value), width, band_high));
-        top.add(Layer::Hvi, Rect::new(0, pair_ring.y0 - HVI_ENCLOSES_DIFF.value, width, mirror_well.y1));
-
-        // supplies
-        let pair_bottom = pair.ring.sides[0];
-        let vss_strap = crate::contacts::strap(&mut top, pair_bottom).ok_or("pixel: the pair ring holds no mcon")?;
-        let vss = Rect::new(0, vss_strap.y0, width, vss_strap.y1);
+        // ground: a rail on the pair ring's bottom side, joined to the pair's body strap, the ladder's body and the pnp's collector
+        let pair_ring = pair.extent(Layer::Tap)?;
+        let corner = GuardRing::narrow_width() + MCON_SPACE.value;
+        let bottom = Rect::new(pair_ring.x0 + corner, pair_ring.y0, pair_ring.x1 - corner, pair_ring.y0 + GuardRing::narrow_width());
+        let strap = crate::contacts::strap(&mut top, bottom).ok_or("pixel: the pair ring's bottom side holds no mcon")?;
+        let vss = Rect::new(0, strap.y0, width, strap.y1);
         top.add(Layer::Met1, vss);
-        let pnp_top = pnp_ring.sides[1];
-        let pnp_strap = crate::contacts::strap(&mut top, pnp_top).ok_or("pixel: the pnp ring holds no mcon")?;
-        top.add(Layer::Met1, Rect::new(pnp_strap.x0, pnp_strap.y0, pnp_strap.x1, vss.y1));
-        let mirror_top = mirror.ring.sides[1];
-        let vdd_strap = crate::contacts::strap(&mut top, mirror_top).ok_or("pixel: the mirror ring holds no mcon")?;
-        let vdd = Rect::new(0, vdd_strap.y0, width, vdd_strap.y1);
-        top.add(Layer::Met1, vdd);
-        let source = mirror_columns[1];
-        top.add(Layer::Met1, Rect::new(source.x0, source.y0, source.x1, vdd.y1));
-
-        // drains: D1 to D3 (mirror node), D2 to D4 (OUT)
-        let middle = (pair_ring.y1 + mirror_ring.y0) / 2;
-        for (low, high) in [(pair_columns[0], mirror_columns[0]), (pair_columns[2], mirror_columns[2])] {
-            top.add(Layer::Met1, Rect::new(low.x0, low.y0, low.x1, middle + low.width() / 2));
-            top.add(Layer::Met1, Rect::new(low.x0.min(high.x0), middle - low.width() / 2, low.x1.max(high.x1), middle + low.width() / 2));
-            top.add(Layer::Met1, Rect::new(high.x0, middle - high.width() / 2, high.x1, high.y1));
+        let body = pair.port("B")?;
+        top.add(Layer::Met1, Rect::new(body.x0, vss.y0, body.x1, body.y1));
+        for below in [ladder.port("B")?, pnp.port("C")?] {
+            top.add(Layer::Met1, Rect::new(below.x0, below.y0, below.x1, vss.y0));
         }
-        let minus_head = pair_heads[1];
-        top.add(Layer::Met1, Rect::new(minus_head.x0, minus_head.y0, pair_columns[2].x1, minus_head.y1));
-        top.add(Layer::Met1, Rect::new(mirror_columns[0].x0, mirror_bar.y0, mirror_bar.x1, mirror_bar.y1));
+        let columns = ["D1", "S", "D2"].iter().map(|column| pair.port(column)).collect::<Result<Vec<Rect>, String>>()?;
+        if columns.iter().any(|column| column.y0 - MET1_SPACE.value < vss.y1) {
+            return Err("pixel: the ground rail on the pair ring's bottom side comes within met1.2 of the pair's columns".into());
+        }
+
+        // supply: a rail above the mirror's gate metal, joined to the mirror's body strap and, on metal 2, its source
+        let body = mirror.port("B")?;
+        let gate_top = mirror.drawing.flat(Layer::Met1).iter().filter(|rect| !rect.overlaps(&body)).map(|rect| rect.y1).max().ok_or("pixel: the mirror has no metal 1")?;
+        let vdd = Rect::new(0, gate_top + MET1_SPACE.value, width, mirror.bounds().y1);
+        if vdd.height() < VIA.value + 2 * MET1_ENCLOSES_VIA.value {
+            return Err(format!("pixel: the supply rail above the mirror's gate is {} um high and holds no via (via.4a)", microns(vdd.height())));
+        }
+        top.add(Layer::Met1, vdd);
+        top.add(Layer::Met1, Rect::new(body.x0, body.y0, body.x1, vdd.y0));
+        let source = mirror.port("S")?;
+        let (_, low) = crate::contacts::via(&mut top, snapped(Point::new(source.centre().x, source.y1 - VIA.value / 2 - MET1_ENCLOSES_VIA.value)));
+        let (_, high) = crate::contacts::via(&mut top, snapped(Point::new(source.centre().x, vdd.centre().y)));
+        top.add(Layer::Met2, Rect::new(low.x0, low.y0, high.x1, high.y1));
+
+        // drains: D1 up to IN (the mirror node), D2 up to OUT, jogging between the rings where they are not in line
+        let middle = snap_down((pair_ring.y1 + mirror.extent(Layer::Tap)?.y0) / 2);
+        let (d1, d2) = (pair.port("D1")?, pair.port("D2")?);
+        for (low, high) in [(d1, mirror.port("IN")?), (d2, mirror.port("OUT")?)] {
+            let jog = snap_down(middle - low.width() / 2);
+            top.add(Layer::Met1, Rect::new(low.x0, low.y0, low.x1, jog + low.width()));
+            top.add(Layer::Met1, Rect::new(low.x0.min(high.x0), jog, low.x1.max(high.x1), jog + low.width()));
+            top.add(Layer::Met1, Rect::new(high.x0, jog, high.x1, high.y1));
+        }
+        let minus = pair.port("G2")?;
+        top.add(Layer::Met1, Rect::new(minus.x0.min(d2.x0), minus.y0, minus.x1.max(d2.x1), minus.y1));
 
         // output on metal 2 along the column
-        let (_, out_pad) = crate::contacts::via(&mut top, Point::new(pair_columns[2].centre().x, middle));
-        let out = Rect::new(0, out_pad.y0, width, out_pad.y1);
+        let (_, pad) = crate::contacts::via(&mut top, snapped(Point::new(d2.centre().x, middle)));
+        let out = Rect::new(0, pad.y0, width, pad.y1);
         top.add(Layer::Met2, out);
 
-        // tap to the plus gate, tail to the emitter, both on metal 2 across the ground rail
-        let tap = heads[1];
-        let tap_x = tap.centre().x;
-        let (_, tap_low) = crate::contacts::via(&mut top, Point::new(tap_x, tap.centre().y));
-        let (_, tap_high) = crate::contacts::via(&mut top, Point::new(tap_x, pair_heads[0].centre().y));
-        top.add(Layer::Met2, Rect::new(tap_low.x0, tap_low.y0, tap_low.x1, tap_high.y1));
-        let emitter = pnp.emitter_metal;
-        let tail_column = pair_columns[1];
-        let (_, tail_low) = crate::contacts::via(&mut top, emitter.centre());
-        let tail_via_y = tail_column.y0 + (VIA.value + 2 * MET1_ENCLOSES_VIA_ONE_WAY.value) / 2;
-        let (_, tail_high) = crate::contacts::via(&mut top, Point::new(tail_column.centre().x, crate::geometry::snap_up(tail_via_y)));
-        top.add(Layer::Met2, Rect::new(tail_low.x0, tail_low.y0, tail_low.x1, tail_high.y1));
-        top.add(Layer::Met2, Rect::new(tail_low.x0.min(tail_high.x0), tail_high.y0, tail_low.x1.max(tail_high.x1), tail_high.y1));
+        // tail: the emitter's metal 2 up to a via at the foot of the source column
+        let source = pair.port("S")?;
+        let emitter = pnp.port("E")?;
+        let from = upper_pad(snapped(emitter.centre()));
+        let (_, foot) = crate::contacts::via(&mut top, snapped(Point::new(source.centre().x, source.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA.value)));
+        top.add(Layer::Met2, Rect::new(from.x0, from.y0, from.x1, foot.y1));
+        let tail = Rect::new(from.x0.min(foot.x0), foot.y0, from.x1.max(foot.x1), foot.y1);
+        top.add(Layer::Met2, tail);
 
-        // ladder ends to the tile edges
-        let lo = Rect::new(0, line.y0, heads[0].x1, line.y1);
-        let hi = Rect::new(heads[2].x0, line.y0, width, line.y1);
+        // tap: the ladder's centre head to the plus gate on metal 2, across the ground rail
+        let tap = ladder.port("T1")?;
+        let plus = pair.port("G1")?;
+        let reach = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
+        if plus.width() < 2 * reach {
+            return Err(format!("pixel: the plus gate's head is {} um long and holds no via (via.5a)", microns(plus.width())));
+        }
+        let up_x = snap_down(tap.centre().x.clamp(plus.x0 + reach, plus.x1 - reach));
+        let (_, low) = crate::contacts::via(&mut top, snapped(tap.centre()));
+        let (_, high) = crate::contacts::via(&mut top, snapped(Point::new(up_x, plus.centre().y)));
+        let along = Rect::new(low.x0.min(high.x0), low.y0, low.x1.max(high.x1), low.y1);
+        let up = Rect::new(high.x0, low.y0, high.x1, high.y1);
+        top.add(Layer::Met2, along);
+        top.add(Layer::Met2, up);
+        if [along, up].iter().any(|wire| wire.grow(MET2_SPACE.value).overlaps(&tail)) {
+            return Err("pixel: the tap's metal 2 to the plus gate crosses the tail's from the emitter (met2.2)".into());
+        }
+
+        // ladder ends to the tile edges, along the bottom sides of the ladder's and the pnp's rings
+        let ring = ladder.extent(Layer::Tap)?;
+        let (line_low, line_high) = (ring.y0 - MET1_ENCLOSES_MCON.value, ring.y0 + GuardRing::narrow_width() + MET1_ENCLOSES_MCON.value);
+        let (first, last) = (ladder.port("T0")?, ladder.port("T2")?);
+        let lo = Rect::new(0, line_low, first.x1, line_high);
+        let hi = Rect::new(last.x0, line_low, width, line_high);
         top.add(Layer::Met1, lo);
         top.add(Layer::Met1, hi);
-        top.add(Layer::Met1, Rect::new(heads[0].x0, line.y0, heads[0].x1, heads[0].y1));
-        top.add(Layer::Met1, Rect::new(heads[2].x0, line.y0, heads[2].x1, heads[2].y1));
+        top.add(Layer::Met1, Rect::new(first.x0, line_low, first.x1, first.y1));
+        top.add(Layer::Met1, Rect::new(last.x0, line_low, last.x1, last.y1));
 
         // ports
         let edge = GuardRing::width();
         top.label("LO", Layer::Met1, Rect::new(0, lo.y0, edge, lo.y1));
         top.label("HI", Layer::Met1, Rect::new(width - edge, hi.y0, width, hi.y1));
         top.label("OUT", Layer::Met2, Rect::new(0, out.y0, edge, out.y1));
-        top.label("PH", Layer::Met1, pnp.base_metal);
+        top.label("PH", Layer::Met1, pnp.port("B")?);
         top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
         top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
         Ok(top)

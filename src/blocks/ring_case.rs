@@ -35,7 +35,7 @@ impl RingCase {
         let mut top = Drawing::new(&self.name);
         let (device, hole, thick) = match self.device.as_str() {
             "pnp" => {
-                let pnp = Pnp { window: 0 }.draw("pnp");
+                let pnp = Pnp::square(0).draw("pnp");
                 let hole = pnp.well.grow(PTAP_TO_NWELL.value);
                 top.merge(&pnp.drawing, Point::new(0, 0))?;
                 (pnp.well, hole, false)

@@ -16,6 +16,8 @@ pub const METAL_FILL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, L
 pub struct Pnp {
     /// Extra nwell beyond the least, on every side, kept free of metal as the light window.
     pub window: Nm,
+    /// The extra nwell on the left and right sides, which may differ from `window` to make a flat window.
+    pub window_x: Nm,
 }
 
 #[derive(Clone, Debug)]
@@ -44,12 +46,19 @@ impl PnpLayout {
 }
 
 impl Pnp {
+    /// The same window on every side.
+    pub fn square(window: Nm) -> Pnp {
+        Pnp { window, window_x: window }
+    }
+
     pub fn check(&self) -> Result<(), String> {
-        if self.window < 0 {
-            return Err(format!("pnp: the light window margin {} um is negative, and the well cannot be smaller than the least that difftap.8 and difftap.10 allow", microns(self.window)));
-        }
-        if self.window % crate::geometry::GRID != 0 {
-            return Err(format!("pnp: the light window margin {} um is off the 5 nm manufacturing grid", microns(self.window)));
+        for (margin, along) in [(self.window, ""), (self.window_x, " along x")] {
+            if margin < 0 {
+                return Err(format!("pnp: the light window margin{along} {} um is negative, and the well cannot be smaller than the least that difftap.8 and difftap.10 allow", microns(margin)));
+            }
+            if margin % crate::geometry::GRID != 0 {
+                return Err(format!("pnp: the light window margin{along} {} um is off the 5 nm manufacturing grid", microns(margin)));
+            }
         }
         Ok(())
     }
@@ -62,7 +71,7 @@ impl Pnp {
         drawing.add(Layer::Diff, emitter);
         drawing.add(Layer::Tap, base);
 
-        let well = emitter.union(&base).grow(NWELL_ENCLOSES_PDIFF.value.max(NWELL_ENCLOSES_NTAP.value)).grow(self.window);
+        let well = emitter.union(&base).grow(NWELL_ENCLOSES_PDIFF.value.max(NWELL_ENCLOSES_NTAP.value)).grow_xy(self.window_x, self.window);
         drawing.add(Layer::Nwell, well);
         drawing.add(Layer::PnpId, well);
 
@@ -119,6 +128,8 @@ pub struct PnpDescription {
     /// Extra exposed well on each side.
     #[serde(default)]
     pub window: f64,
+    /// Extra exposed well on the left and right sides, where it differs from `window`.
+    pub window_x: Option<f64>,
 }
 
 /// The pnp as a library cell: its well, base tap and collector ring, outside the thick-oxide marker.
@@ -130,7 +141,12 @@ pub struct PnpCell {
 
 impl PnpCell {
     pub fn from_description(description: &PnpDescription) -> Result<PnpCell, String> {
-        let pnp = Pnp { window: nanometres("pnp window", description.window)? };
+        let window = nanometres("pnp window", description.window)?;
+        let window_x = match description.window_x {
+            Some(along) => nanometres("pnp window_x", along)?,
+            None => window,
+        };
+        let pnp = Pnp { window, window_x };
         pnp.check()?;
         Ok(PnpCell { name: description.name.clone(), pnp })
     }
@@ -138,7 +154,13 @@ impl PnpCell {
 
 impl Generator for PnpCell {
     fn name(&self) -> String {
-        self.name.clone().unwrap_or_else(|| format!("pnp_05v5_w0p68_window{}", name_number(self.pnp.window)))
+        let window = name_number(self.pnp.window);
+        let name = if self.pnp.window_x == self.pnp.window {
+            format!("pnp_05v5_w0p68_window{window}")
+        } else {
+            format!("pnp_05v5_w0p68_window{window}_x{}", name_number(self.pnp.window_x))
+        };
+        self.name.clone().unwrap_or(name)
     }
 
     fn ports(&self) -> Vec<Port> {
