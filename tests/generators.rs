@@ -125,3 +125,85 @@ fn column_chains_the_ladder() {
     assert!(netlist.elements.iter().all(|element| element.model == "pixel" && element.parameters.is_empty()));
     assert_eq!(netlist.ports.len(), 37);
 }
+
+fn shape_set(drawing: &revealspot::drawing::Drawing) -> std::collections::HashSet<(Layer, Rect)> {
+    drawing.shapes.iter().copied().collect()
+}
+
+/// Whether every shape of `cell`, mirrored top to bottom inside its box where `flipped`, lies in `pixel` at one offset.
+fn holds(pixel: &revealspot::drawing::Drawing, cell: &revealspot::drawing::Drawing, flipped: bool) -> bool {
+    let bounds = cell.bounds().unwrap();
+    let turn = |rect: &Rect| if flipped { Rect::new(rect.x0, bounds.y0 + bounds.y1 - rect.y0, rect.x1, bounds.y0 + bounds.y1 - rect.y1) } else { *rect };
+    let shapes: Vec<(Layer, Rect)> = cell.shapes.iter().map(|(layer, rect)| (*layer, turn(rect))).collect();
+    let drawn = shape_set(pixel);
+    let (layer, first) = shapes.iter().find(|(layer, _)| *layer == Layer::Tap).copied().unwrap();
+    drawn.iter().filter(|(each, rect)| *each == layer && rect.width() == first.width() && rect.height() == first.height()).any(|(_, rect)| {
+        let by = revealspot::geometry::Point::new(rect.x0 - first.x0, rect.y0 - first.y0);
+        shapes.iter().all(|(layer, shape)| drawn.contains(&(*layer, shape.moved(by))))
+    })
+}
+
+#[test]
+fn the_pixel_is_drawn_from_the_library_cells() {
+    use revealspot::Generator;
+    let pixel = pixel().drawing;
+    let pair = revealspot::primitives::diff_pair::PairCell::from_description(&toml::from_str("device = \"nfet\"\nw = 4.8\nl = 12.0").unwrap()).unwrap();
+    let mirror = revealspot::primitives::mirror::MirrorCell::from_description(&toml::from_str("device = \"pfet\"\nw = 7.5\nl = 12.0").unwrap()).unwrap();
+    let ladder = revealspot::primitives::ladder::LadderCell::from_description(&toml::from_str("w = 1.41\nl = 2.25\nsegments = 2").unwrap()).unwrap();
+    let pnp = revealspot::devices::pnp::PnpCell::from_description(&toml::from_str("window = 0.3\nwindow_x = 5.7").unwrap()).unwrap();
+    assert!(holds(&pixel, &pair.drawing().unwrap(), false), "the pair cell");
+    assert!(holds(&pixel, &mirror.drawing().unwrap(), false), "the mirror cell");
+    assert!(holds(&pixel, &ladder.drawing().unwrap(), true), "the ladder cell, mirrored top to bottom");
+    assert!(holds(&pixel, &pnp.drawing().unwrap(), false), "the pnp cell");
+
+    // a different size is not found, so the test can fail
+    let other = revealspot::primitives::diff_pair::PairCell::from_description(&toml::from_str("device = \"nfet\"\nw = 4.4\nl = 12.0").unwrap()).unwrap();
+    assert!(!holds(&pixel, &other.drawing().unwrap(), false));
+}
+
+#[test]
+fn the_tile_is_as_wide_as_the_mirror_and_its_lines_cross_it() {
+    use revealspot::Generator;
+    let built = pixel();
+    let drawing = built.drawing;
+    let bounds = drawing.bounds().unwrap();
+    let mirror = revealspot::primitives::mirror::MirrorCell::from_description(&toml::from_str("device = \"pfet\"\nw = 7.5\nl = 12.0").unwrap()).unwrap();
+    assert_eq!((bounds.x0, bounds.y0), (0, 0));
+    assert_eq!(bounds.width(), mirror.drawing().unwrap().bounds().unwrap().width());
+
+    let label = |name: &str| drawing.labels.iter().find(|label| label.text == name).unwrap().clone();
+    for (name, layer) in [("OUT", Layer::Met2), ("VDD", Layer::Met1), ("VSS", Layer::Met1)] {
+        let pin = label(name).shape;
+        assert_eq!(pin.x0, 0, "{name} starts at the left edge");
+        assert!(drawing.flat(layer).iter().any(|rect| rect.x0 == 0 && rect.x1 == bounds.x1 && rect.contains(&pin)), "{name} runs the full width");
+    }
+    let (lo, hi) = (label("LO").shape, label("HI").shape);
+    assert_eq!((lo.x0, hi.x1), (0, bounds.x1));
+    assert_eq!((lo.y0, lo.y1), (hi.y0, hi.y1), "LO meets the HI of the pixel to its left");
+}
+
+#[test]
+fn a_band_longer_than_the_tile_is_refused() {
+    let text = "[pixel]\nsizing = \"test\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nlight_window = 0.3\nlight_window_x = 6.0\n";
+    let error = revealspot::build(&toml::from_str(text).unwrap()).unwrap_err();
+    assert!(error.contains("longer than the tile"), "{error}");
+    let fits = text.replace("light_window_x = 6.0", "light_window_x = 5.7");
+    assert!(revealspot::build(&toml::from_str(&fits).unwrap()).is_ok());
+}
+
+#[test]
+fn a_flat_window_is_named_for_both_margins() {
+    use revealspot::Generator;
+    use revealspot::devices::pnp::PnpCell;
+    let cell = |text: &str| PnpCell::from_description(&toml::from_str(text).unwrap());
+    assert_eq!(cell("window = 1.7").unwrap().name(), "pnp_05v5_w0p68_window1p7");
+    assert_eq!(cell("window = 1.7\nwindow_x = 1.7").unwrap().name(), "pnp_05v5_w0p68_window1p7");
+    let flat = cell("window = 0.3\nwindow_x = 5.7").unwrap();
+    assert_eq!(flat.name(), "pnp_05v5_w0p68_window0p3_x5p7");
+
+    // the emitter and base span 1.24 by 0.68 um, and difftap.8 and difftap.10 add 0.18 um on every side
+    let well = flat.drawing().unwrap().flat(Layer::PnpId)[0];
+    assert_eq!((well.width(), well.height()), (1600 + 2 * 5700, 1040 + 2 * 300));
+    assert!(cell("window = 0.3\nwindow_x = -0.1").unwrap_err().contains("negative"));
+    assert!(cell("window = 0.3\nwindow_x = 5.702").unwrap_err().contains("off the 5 nm"));
+}
