@@ -201,14 +201,18 @@ poly, and the window check counts the li and metal fill layers as cover.
 Chosen window
 -------------
 
-The pixel takes ``light_window = 1.7`` µm and ``light_area = 20`` µm² in
-designs/column.toml, which is 2 nA at 250 W/m² and 0.4 A/W. The well grows to
-5.00 by 4.44 µm (22.20 µm²), and the window check measures 21.09 µm² of it free
-of li and metal, so the window collects 2 nA at 237 W/m². By hand, the well
-less the emitter's li (0.462 µm²), the base's li (0.116 µm²), the base's
-metal 1 beyond its li (0.039 µm²) and the tail on metal 2 beyond the emitter
-(0.489 µm²) leaves 21.094 µm², which agrees with the check. The pixel grows from
-508 µm² to 598.5 µm², inside the 900 µm² row.
+The pixel takes ``light_area = 20`` µm² in designs/column.toml, which is 2 nA
+at 250 W/m² and 0.4 A/W. The window was first drawn square (``light_window =
+1.7`` µm on every side, a well of 5.00 by 4.44 µm exposing 21.09 µm², commit
+129120b). The pixel assembled from the library cells flattens it so that the
+pnp fits beside the ladder segment in a band no higher than the ladder cell:
+``light_window = 0.3`` µm across the column axis and ``light_window_x = 5.7``
+µm along it. The well is then 13.00 by 1.64 µm (21.32 µm²), and the window
+check measures 20.58 µm² of it free of li and metal, so the window collects
+2 nA at 243 W/m². By hand, the well less the emitter's li (0.462 µm²), the
+base's li (0.116 µm²), the base's metal 1 beyond its li (0.039 µm²) and the
+tail on metal 2 beyond the emitter (0.125 µm²) leaves 20.578 µm², which agrees
+with the check (commit 66ef20c).
 
 The generator covers the well with FILLOBSFOM and with FILLOBSPOLY less the
 emitter and the base tap, because Magic folds the poly block into its active
