@@ -5,14 +5,20 @@ LIBRARY ?= designs/library.toml
 GENERATOR = target/release/revealspot
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all build generator test ring-check ring-test window-check window-test fit-test ladder-test lef-check lef-test signoff check clean
+.PHONY: all build generator model test ring-check ring-test window-check window-test fit-test ladder-test lef-check lef-test signoff check clean
 
 all: build
 
 generator:
 	$(CARGO) build --release --locked
 
-build: generator
+model: build/pixel.osdi
+
+build/pixel.osdi: models/pixel.va
+	mkdir -p build
+	openvaf models/pixel.va -o build/pixel.osdi
+
+build: generator model
 	$(GENERATOR) build $(DESCRIPTION) --out build
 	$(GENERATOR) build $(LIBRARY) --out build
 

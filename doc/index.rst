@@ -13,6 +13,7 @@ every cell it names, and ``signoff run signoff/column.toml`` signs them off.
    library
    pixel
    column
+   model
    light_area
    slope_mismatch
    crossings
