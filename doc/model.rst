@@ -1,8 +1,8 @@
 Verilog-A model of the pixel
 ============================
 
-models/pixel.va is a behavioural view of the pixel for simulations of many
-columns, where the extracted netlist is too slow. It keeps the pixel's ports in
+models/pixel.va is a behavioural view of the pixel for system simulations. It
+keeps the pixel's ports in
 the same order and models the follower as a tanh transconductor whose tail
 current is the pnp's emitter current. Its parameters are fitted to the
 extracted column at tt with a background of 2 nA a pixel, and within that
@@ -21,9 +21,9 @@ tail current and the pair's effective κ are::
    IC     = I_tail / (2 · ispec)
    κ_eff  = 2κ / (1 + √(1 + 4 · IC))
 
-κ_eff is κ in weak inversion and falls toward a square-root law as the tail
-current approaches ispec, so bright pixels weigh less in mean mode, as the
-pair's transconductance does on the extracted column. The pair splits the tail
+κ_eff is κ in weak inversion, and the transconductance I_tail·κ_eff/(2UT) goes
+over to a square-root law as the tail current passes ispec, so bright pixels
+weigh less in mean mode, as they do on the extracted column. The pair splits the tail
 current, and the mirror copies the tap side to OUT with a gain that rises with
 its own source-drain voltage::
 
@@ -33,12 +33,13 @@ its own source-drain voltage::
    I_OUT      = I_tap · (1 + V(VDD, OUT) / vearly) − I_feedback
 
 I_OUT flows from VDD into OUT, so a tap above OUT pulls OUT up. Without the
-mirror term I_OUT is I_tail·tanh(κ_eff(V(tap) − V(OUT) − voffset)/(2UT)). The
-mirror term is the systematic offset of the follower. It makes OUT settle above
-the weighted taps. The shift is larger in median mode than in mean mode,
-because there only the few pixels near OUT are in their linear range to take
-up the extra current, and it grows with the supply. The tail current flows from VDD to VSS, so the supply current
-is (β + 1) times the sum of the stand-in currents. The ladder halves are two
+mirror term I_OUT is I_tail·tanh(κ_eff(V(tap) − V(OUT) − voffset)/(2UT)).
+The mirror term and voffset make up the follower's systematic offset, which
+puts OUT above the weighted taps. The mirror's share is larger in median mode
+than in mean mode, because there only the few pixels near OUT are in their
+linear range to take up the extra current, and it grows with the supply. The
+tail current flows from VDD to VSS, so the supply current is (β + 1) times the
+sum of the stand-in currents. The ladder halves are two
 resistors of rsegment/2, from LO to the tap and from the tap to HI.
 
 Ports
@@ -100,7 +101,7 @@ currents. vbase and rsense keep their defaults in models/pixel.va.
    * - ispec
      - 1.008 µA
      - fit
-     - tail current scale of moderate inversion
+     - specific current of a pair transistor
    * - vearly
      - 38.49 V
      - fit
@@ -127,7 +128,7 @@ V0 to VN as the column's pixels are. It includes models/pixel_params.spice
 from its own folder and passes the parameters to the model card pixel_fitted.
 
 ngspice must load build/pixel.osdi before it reads the netlist. ``make model``
-compiles it with OpenVAF, and ``make build`` does so first. signoff loads it
+compiles it with OpenVAF, and ``make build`` depends on it. signoff loads it
 for every simulation from ``osdi`` under ``[spice]`` in signoff/column.toml.
 For runs by hand, put ``osdi build/pixel.osdi`` in the .spiceinit of the run's
 folder, with the path made absolute.
