@@ -5,14 +5,20 @@ LIBRARY ?= designs/library.toml
 GENERATOR = target/release/revealspot
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all build generator test ring-check ring-test window-check window-test fit-test ladder-test study-test lef-check lef-test signoff check clean
+.PHONY: all build generator model test ring-check ring-test window-check window-test fit-test ladder-test study-test model-test lef-check lef-test signoff check clean
 
 all: build
 
 generator:
 	$(CARGO) build --release --locked
 
-build: generator
+model: build/pixel.osdi
+
+build/pixel.osdi: models/pixel.va
+	mkdir -p build
+	openvaf models/pixel.va -o build/pixel.osdi
+
+build: generator model
 	$(GENERATOR) build $(DESCRIPTION) --out build
 	$(GENERATOR) build $(LIBRARY) --out build
 
@@ -39,6 +45,9 @@ fit-test:
 ladder-test:
 	python3 tests/ladder_fit_test.py
 
+model-test:
+	python3 tests/model_error_test.py
+
 # the measures of the area study and of the pixel's area breakdown, which run outside CI
 study-test:
 	$(PYTHON_EXE) tests/area_measure_test.py
@@ -57,7 +66,7 @@ signoff: build
 	signoff run signoff/column.toml || status=1; \
 	exit $$status
 
-check: test ring-check ring-test window-check window-test fit-test ladder-test study-test lef-check lef-test signoff
+check: test ring-check ring-test window-check window-test fit-test ladder-test study-test model-test lef-check lef-test signoff
 
 clean:
 	rm -rf build
