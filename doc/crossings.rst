@@ -35,35 +35,35 @@ column configuration at tt, and it is not counted as a crossing. The crossings
 were run with signoff sim on this configuration, and no --at route was needed.
 
 The configuration is written and the runs are driven by
-studies/crossings/crossings.py. The figures below come from a clean export of
-commit 8789638 with the script and configuration added, run from its root::
+studies/crossings/crossings.py. The figures below are those of the pixel
+assembled from the library cells, from a clean export of commit 66ef20c run
+from its root::
 
    make build
    signoff extract signoff/column.toml column
    python3 studies/crossings/crossings.py --write-config
-   python3 studies/crossings/crossings.py
+   python3 studies/crossings/crossings.py --jobs 6
 
-The last command runs ``signoff sim signoff/crossings.toml track --samples 0 -j 4``
+The last command runs ``signoff sim signoff/crossings.toml track --samples 0 -j 6``
 on the extracted column, keeps its output in build/crossings/sim.log and
-prints the table. No mismatch samples were drawn. The same figures were
-obtained at commit fc9ed4f, whose extracted column has the same devices and
-connections.
+prints the table. No mismatch samples were drawn. The pixel drawn before the
+library cells gave figures within 0.0003 in slope and 0.002 % in deviation of
+these (commit 8789638), and the same crossings missed the same row.
 
 Specification corners
 ---------------------
 
 For comparison, the five corners of the column configuration on the same
-extracted column, from ``signoff sim signoff/column.toml track --samples 0 -j 4``
-at commit 8789638:
+extracted column, from ``signoff run signoff/column.toml`` at commit 66ef20c:
 
 =========  ==========  ============  ==================
 Corner     mean_slope  median_slope  mean_deviation_pct
 =========  ==========  ============  ==================
-tt         0.5025      0.8192        0.084
-ss_cold    0.5458      0.8387        0.050
-ss_hot     0.4550      0.7963        0.128
-ff_cold    0.5467      0.8343        0.051
-ff_hot     0.4771      0.8023        0.087
+tt         0.5026      0.8194        0.083
+ss_cold    0.5459      0.8389        0.050
+ss_hot     0.4551      0.7965        0.127
+ff_cold    0.5468      0.8344        0.050
+ff_hot     0.4772      0.8024        0.087
 =========  ==========  ============  ==================
 
 Results
@@ -75,69 +75,69 @@ mean_deviation_pct at most 2.
 =======  ==========  ==========  ========  ==========  ============  ==================  ==============
 Process  Supply (V)  Temp. (°C)  Passives  mean_slope  median_slope  mean_deviation_pct  Meets the rows
 =======  ==========  ==========  ========  ==========  ============  ==================  ==============
-tt       4.5         -40         low       0.5410      0.8335        0.050               yes
-tt       4.5         -40         high      0.5465      0.8363        0.050               yes
-tt       4.5         27          low       0.5024      0.8194        0.070               yes
-tt       4.5         27          high      0.5072      0.8219        0.067               yes
-tt       4.5         85          low       0.4691      0.8011        0.097               yes
-tt       4.5         85          high      0.4729      0.8033        0.095               yes
-tt       5.5         -40         low       0.5346      0.8301        0.120               yes
-tt       5.5         -40         high      0.5401      0.8330        0.120               yes
-tt       5.5         27          low       0.4977      0.8163        0.101               yes
-tt       5.5         27          high      0.5024      0.8188        0.098               yes
-tt       5.5         85          low       0.4654      0.7982        0.117               yes
-tt       5.5         85          high      0.4692      0.8004        0.115               yes
-ss       4.5         -40         low       0.5393      0.8356        0.050               yes
-ss       4.5         27          low       0.4956      0.8198        0.079               yes
-ss       4.5         27          high      0.5011      0.8227        0.075               yes
-ss       4.5         85          low       0.4585      0.7991        0.109               yes
-ss       4.5         85          high      0.4629      0.8017        0.106               yes
-ss       5.5         -40         low       0.5331      0.8322        0.115               yes
-ss       5.5         -40         high      0.5395      0.8354        0.115               yes
-ss       5.5         27          low       0.4910      0.8168        0.108               yes
-ss       5.5         27          high      0.4965      0.8197        0.104               yes
-ss       5.5         85          high      0.4594      0.7989        0.125               yes
-ff       4.5         -40         low       0.5418      0.8318        0.051               yes
-ff       4.5         27          low       0.5073      0.8189        0.064               yes
-ff       4.5         27          high      0.5115      0.8211        0.061               yes
-ff       4.5         85          high      0.4806      0.8042        0.085               yes
-ff       5.5         -40         low       0.5353      0.8283        0.125               yes
-ff       5.5         -40         high      0.5402      0.8309        0.126               yes
-ff       5.5         27          low       0.5024      0.8157        0.098               yes
-ff       5.5         27          high      0.5066      0.8179        0.099               yes
-ff       5.5         85          low       0.4733      0.7993        0.108               yes
-ff       5.5         85          high      0.4767      0.8013        0.106               yes
-sf       4.5         -40         low       0.5428      0.8283        0.040               yes
-sf       4.5         -40         high      0.5461      0.8300        0.040               yes
-sf       4.5         27          low       0.5171      0.8176        0.043               yes
-sf       4.5         27          high      0.5200      0.8192        0.043               yes
-sf       4.5         85          low       0.4943      0.8044        0.060               yes
-sf       4.5         85          high      0.4967      0.8057        0.059               yes
-sf       5.5         -40         low       0.5365      0.8250        0.130               yes
-sf       5.5         -40         high      0.5398      0.8268        0.129               yes
-sf       5.5         27          low       0.5121      0.8145        0.094               yes
-sf       5.5         27          high      0.5149      0.8161        0.094               yes
-sf       5.5         85          low       0.4902      0.8014        0.083               yes
-sf       5.5         85          high      0.4925      0.8028        0.083               yes
-fs       4.5         -40         low       0.5354      0.8379        0.063               yes
-fs       4.5         -40         high      0.5434      0.8417        0.063               yes
-fs       4.5         27          low       0.4845      0.8196        0.096               yes
-fs       4.5         27          high      0.4913      0.8230        0.092               yes
-fs       4.5         85          low       0.4423      0.7949        0.129               no, mean_slope
-fs       4.5         85          high      0.4477      0.7982        0.126               no, mean_slope
-fs       5.5         -40         low       0.5292      0.8345        0.121               yes
-fs       5.5         -40         high      0.5371      0.8383        0.122               yes
-fs       5.5         27          low       0.4801      0.8165        0.124               yes
-fs       5.5         27          high      0.4868      0.8200        0.120               yes
-fs       5.5         85          low       0.4390      0.7921        0.147               no, mean_slope
-fs       5.5         85          high      0.4444      0.7953        0.144               no, mean_slope
+tt       4.5         -40         low       0.5411      0.8337        0.049               yes
+tt       4.5         -40         high      0.5466      0.8365        0.049               yes
+tt       4.5         27          low       0.5025      0.8196        0.070               yes
+tt       4.5         27          high      0.5072      0.8221        0.066               yes
+tt       4.5         85          low       0.4692      0.8012        0.097               yes
+tt       4.5         85          high      0.4730      0.8035        0.094               yes
+tt       5.5         -40         low       0.5347      0.8303        0.118               yes
+tt       5.5         -40         high      0.5402      0.8331        0.119               yes
+tt       5.5         27          low       0.4978      0.8165        0.100               yes
+tt       5.5         27          high      0.5025      0.8190        0.096               yes
+tt       5.5         85          low       0.4655      0.7984        0.116               yes
+tt       5.5         85          high      0.4693      0.8006        0.114               yes
+ss       4.5         -40         low       0.5394      0.8357        0.050               yes
+ss       4.5         27          low       0.4957      0.8200        0.078               yes
+ss       4.5         27          high      0.5012      0.8229        0.074               yes
+ss       4.5         85          low       0.4586      0.7993        0.108               yes
+ss       4.5         85          high      0.4630      0.8019        0.106               yes
+ss       5.5         -40         low       0.5332      0.8324        0.113               yes
+ss       5.5         -40         high      0.5396      0.8356        0.114               yes
+ss       5.5         27          low       0.4912      0.8170        0.107               yes
+ss       5.5         27          high      0.4967      0.8199        0.103               yes
+ss       5.5         85          high      0.4596      0.7991        0.125               yes
+ff       4.5         -40         low       0.5419      0.8319        0.050               yes
+ff       4.5         27          low       0.5074      0.8190        0.063               yes
+ff       4.5         27          high      0.5116      0.8213        0.060               yes
+ff       4.5         85          high      0.4807      0.8044        0.085               yes
+ff       5.5         -40         low       0.5354      0.8285        0.123               yes
+ff       5.5         -40         high      0.5403      0.8311        0.124               yes
+ff       5.5         27          low       0.5026      0.8158        0.097               yes
+ff       5.5         27          high      0.5067      0.8181        0.097               yes
+ff       5.5         85          low       0.4734      0.7995        0.107               yes
+ff       5.5         85          high      0.4768      0.8014        0.105               yes
+sf       4.5         -40         low       0.5429      0.8284        0.040               yes
+sf       4.5         -40         high      0.5462      0.8302        0.039               yes
+sf       4.5         27          low       0.5172      0.8178        0.043               yes
+sf       4.5         27          high      0.5200      0.8194        0.043               yes
+sf       4.5         85          low       0.4944      0.8045        0.060               yes
+sf       4.5         85          high      0.4968      0.8059        0.058               yes
+sf       5.5         -40         low       0.5365      0.8251        0.128               yes
+sf       5.5         -40         high      0.5398      0.8270        0.127               yes
+sf       5.5         27          low       0.5122      0.8146        0.093               yes
+sf       5.5         27          high      0.5150      0.8163        0.093               yes
+sf       5.5         85          low       0.4903      0.8015        0.082               yes
+sf       5.5         85          high      0.4926      0.8029        0.082               yes
+fs       4.5         -40         low       0.5355      0.8381        0.062               yes
+fs       4.5         -40         high      0.5435      0.8418        0.062               yes
+fs       4.5         27          low       0.4846      0.8197        0.096               yes
+fs       4.5         27          high      0.4914      0.8232        0.092               yes
+fs       4.5         85          low       0.4424      0.7951        0.128               no, mean_slope
+fs       4.5         85          high      0.4478      0.7983        0.126               no, mean_slope
+fs       5.5         -40         low       0.5294      0.8347        0.119               yes
+fs       5.5         -40         high      0.5373      0.8385        0.120               yes
+fs       5.5         27          low       0.4803      0.8167        0.123               yes
+fs       5.5         27          high      0.4870      0.8202        0.119               yes
+fs       5.5         85          low       0.4392      0.7923        0.146               no, mean_slope
+fs       5.5         85          high      0.4445      0.7955        0.143               no, mean_slope
 =======  ==========  ==========  ========  ==========  ============  ==================  ==============
 
 Every crossing of tt, ss and ff meets every row, and the five corners hold the
-ends of that range. The lowest mean-mode slope among these crossings is 0.4585
-(ss, 4.5 V, 85 °C, low), above ss_hot at 0.4550, and the highest is 0.5465
-(tt, 4.5 V, −40 °C, high), just below ff_cold at 0.5467. The median-mode slope
-is at least 0.792 and the mean-mode deviation at most 0.147 % at every
+ends of that range. The lowest mean-mode slope among these crossings is 0.4586
+(ss, 4.5 V, 85 °C, low), above ss_hot at 0.4551, and the highest is 0.5466
+(tt, 4.5 V, −40 °C, high), just below ff_cold at 0.5468. The median-mode slope
+is at least 0.792 and the mean-mode deviation at most 0.146 % at every
 crossing, so those two rows keep a wide margin everywhere.
 
 The fs crossings at 85 °C give the lowest mean-mode slopes of the grid. Note
@@ -152,10 +152,10 @@ Crossings that miss a row
 
 Four crossings miss the mean_slope row, all at process fs and 85 °C:
 
-- fs_4v5_85_low (fs, 4.5 V, 85 °C, low passives), mean_slope 0.4423
-- fs_4v5_85_high (fs, 4.5 V, 85 °C, high passives), mean_slope 0.4477
-- fs_5v5_85_low (fs, 5.5 V, 85 °C, low passives), mean_slope 0.4390
-- fs_5v5_85_high (fs, 5.5 V, 85 °C, high passives), mean_slope 0.4444
+- fs_4v5_85_low (fs, 4.5 V, 85 °C, low passives), mean_slope 0.4424
+- fs_4v5_85_high (fs, 4.5 V, 85 °C, high passives), mean_slope 0.4478
+- fs_5v5_85_low (fs, 5.5 V, 85 °C, low passives), mean_slope 0.4392
+- fs_5v5_85_high (fs, 5.5 V, 85 °C, high passives), mean_slope 0.4445
 
 The rated process range of the specification is tt, ss and ff, and every
 crossing inside it meets every row. The fs figures (0.439 to 0.448 at 85 °C)

@@ -40,24 +40,27 @@ named.
      - high
      - ss_hot and ff_cold are corners of the specification, and the pair's
        W/L centres the spread.
-     - The track testbench at all five corners in the sign-off run gives
-       0.4550 (ss_hot) to 0.5467 (ff_cold) on the extracted column (Column,
-       section Track figures). The crossing runs outside CI (Crossing runs)
-       keep every tt, ss and ff crossing inside these ends (0.4585 to
-       0.5465). fs at 85 °C gives 0.439 to 0.448 at both supplies and both
-       passive corners, which misses the row. fs lies outside the
-       specification's process range, so these are named as corners that
-       the specification lacks, in signoff/pending.
+     - The track testbench at all five corners in the sign-off run at
+       66ef20c gives 0.4551 (ss_hot) to 0.5468 (ff_cold) on the extracted
+       column of the pixel assembled from the library cells (Column, section
+       Track figures). The crossing runs outside CI on the same column (Corner
+       crossings of the track testbench) keep every tt, ss and ff crossing
+       inside these ends (0.4586 to 0.5466). fs at 85 °C gives 0.439 to 0.448
+       at both supplies and both passive corners, which misses the row. fs
+       lies outside the rated process range (tt, ss and ff), so these stand as
+       measured results outside it, in signoff/pending until the datasheet
+       states the range.
    * - R3
      - At the first, smaller sizing the mismatch row had 0.14 % of margin,
        less than two standard errors of a 40-sample estimate.
      - medium
      - The pixel is sized for at most 1.6 % on the schematic (pair 4.8/12,
        mirror 7.5/12).
-     - mean_deviation_mc in the sign-off run at c5edfd5, held at every
-       corner: 1.25 % (ss_hot) to 1.47 % (ff_cold) at mean + 3σ of 40
-       samples of the extracted column, 1.36 % at tt (Column, section
-       Mismatch).
+     - mean_deviation_mc in the sign-off run at 66ef20c, held at every
+       corner: 1.17 % (ss_hot) to 1.33 % (ff_cold) at mean + 3σ of 40
+       samples of the extracted column of the assembled pixel, 1.25 % at tt
+       (Column, section Mismatch). The pixel drawn before the library cells
+       gave 1.25 % to 1.47 % (c5edfd5).
    * - R4
      - The mean-mode slope follows the light level, and the specification
        named none.
