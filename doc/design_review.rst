@@ -107,18 +107,20 @@ named.
        pixel left 1.0 µm² of its well free of metal, which needs 5000 W/m²
        for 2 nA at 0.4 A/W, and nothing kept metal or fill off the well.
      - high
-     - The pixel description names a light window (light_window = 1.7 µm of
-       extra well on every side) and the least exposed area (light_area =
-       20 µm², 2 nA at 250 W/m²). The well is covered with the kit's
-       fill-block layers, and the window check (checks/window_check.py) fails
-       when the exposed well is smaller than light_area or a fill block is
-       missing. The window is counted in the pixel area (598.5 µm²).
+     - The pixel description names a light window (extra well around the
+       emitter and base tap, first 1.7 µm on every side, now 0.3 µm across
+       and 5.7 µm along the column axis) and the least exposed area
+       (light_area = 20 µm², 2 nA at 250 W/m²). The well is covered with the
+       kit's fill-block layers, and the window check (checks/window_check.py)
+       fails when the exposed well is smaller than light_area or a fill block
+       is missing. The window is counted in the pixel area (487.6 µm² at
+       66ef20c).
      - ``make window-check`` on the pixel and the column and the window
-       check's tests in ``make check``. The drawn pixel exposes 21.09 µm²,
-       against a hand figure of 22.200 − 0.462 − 0.116 − 0.039 − 0.489 =
-       21.094 µm² (well, emitter li, base li, base metal 1 beyond its li, and
-       the tail on metal 2 beyond the emitter), see Light window of the
-       photoreceptor.
+       check's tests in ``make check``. The drawn pixel exposes 20.58 µm² at
+       66ef20c, against a hand figure of 21.320 − 0.462 − 0.116 − 0.039 −
+       0.125 = 20.578 µm² (well, emitter li, base li, base metal 1 beyond its
+       li, and the tail on metal 2 beyond the emitter), see Light window of
+       the photoreceptor.
    * - S2
      - Random offsets of the pair and mirror give the mean-mode slope a
        spread that no row saw.
