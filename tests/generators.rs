@@ -143,14 +143,27 @@ fn holds(pixel: &revealspot::drawing::Drawing, cell: &revealspot::drawing::Drawi
     })
 }
 
+// a table of the pixel's description in designs/column.toml, as the library cell's table
+fn pixel_table(key: &str, extra: &str) -> String {
+    let description: toml::Table = toml::from_str(&std::fs::read_to_string(root().join("designs/column.toml")).unwrap()).unwrap();
+    let size = description["pixel"][key].as_table().unwrap();
+    format!("{extra}w = {}\nl = {}", size["w"], size["l"])
+}
+
+fn column_mirror() -> revealspot::primitives::mirror::MirrorCell {
+    revealspot::primitives::mirror::MirrorCell::from_description(&toml::from_str(&pixel_table("mirror", "device = \"pfet\"\n")).unwrap()).unwrap()
+}
+
 #[test]
 fn the_pixel_is_drawn_from_the_library_cells() {
     use revealspot::Generator;
     let pixel = pixel().drawing;
-    let pair = revealspot::primitives::diff_pair::PairCell::from_description(&toml::from_str("device = \"nfet\"\nw = 4.8\nl = 12.0").unwrap()).unwrap();
-    let mirror = revealspot::primitives::mirror::MirrorCell::from_description(&toml::from_str("device = \"pfet\"\nw = 7.5\nl = 12.0").unwrap()).unwrap();
-    let ladder = revealspot::primitives::ladder::LadderCell::from_description(&toml::from_str("w = 1.41\nl = 2.25\nsegments = 2").unwrap()).unwrap();
-    let pnp = revealspot::devices::pnp::PnpCell::from_description(&toml::from_str("window = 0.3\nwindow_x = 5.7").unwrap()).unwrap();
+    let description: toml::Table = toml::from_str(&std::fs::read_to_string(root().join("designs/column.toml")).unwrap()).unwrap();
+    let window = format!("window = {}\nwindow_x = {}", description["pixel"]["light_window"], description["pixel"]["light_window_x"]);
+    let pair = revealspot::primitives::diff_pair::PairCell::from_description(&toml::from_str(&pixel_table("pair", "device = \"nfet\"\n")).unwrap()).unwrap();
+    let mirror = column_mirror();
+    let ladder = revealspot::primitives::ladder::LadderCell::from_description(&toml::from_str(&format!("{}\nsegments = 2", pixel_table("ladder", ""))).unwrap()).unwrap();
+    let pnp = revealspot::devices::pnp::PnpCell::from_description(&toml::from_str(&window).unwrap()).unwrap();
     assert!(holds(&pixel, &pair.drawing().unwrap(), false), "the pair cell");
     assert!(holds(&pixel, &mirror.drawing().unwrap(), false), "the mirror cell");
     assert!(holds(&pixel, &ladder.drawing().unwrap(), true), "the ladder cell, mirrored top to bottom");
@@ -167,7 +180,7 @@ fn the_tile_is_as_wide_as_the_mirror_and_its_lines_cross_it() {
     let built = pixel();
     let drawing = built.drawing;
     let bounds = drawing.bounds().unwrap();
-    let mirror = revealspot::primitives::mirror::MirrorCell::from_description(&toml::from_str("device = \"pfet\"\nw = 7.5\nl = 12.0").unwrap()).unwrap();
+    let mirror = column_mirror();
     assert_eq!((bounds.x0, bounds.y0), (0, 0));
     assert_eq!(bounds.width(), mirror.drawing().unwrap().bounds().unwrap().width());
 
