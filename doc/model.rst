@@ -87,7 +87,7 @@ currents. vbase and rsense keep their defaults in models/pixel.va.
      - From
      - Meaning
    * - kappa
-     - 0.5748
+     - 0.5752
      - fit
      - κ of the pair in weak inversion
    * - beta
@@ -95,15 +95,15 @@ currents. vbase and rsense keep their defaults in models/pixel.va.
      - supply current
      - current gain of the pnp
    * - voffset
-     - −0.827 mV
+     - −0.807 mV
      - fit
      - input offset of the pair
    * - ispec
-     - 1.008 µA
+     - 1.027 µA
      - fit
      - specific current of a pair transistor
    * - vearly
-     - 38.49 V
+     - 39.33 V
      - fit
      - Early voltage of the mirror's gain error
    * - rsegment
@@ -172,10 +172,11 @@ Where the model holds
 
 The table gives the greatest error of OUT in percent of the span at every
 corner of the specification and at three background photocurrents. It was
-printed on the column of commit bb30f08 with the fitted parameters above by::
+printed on the column of the pixel assembled from the library cells (commit
+45d0852) with the fitted parameters above by::
 
    signoff sim signoff/column.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
-       --at photocurrent=1e-9,2e-9,4e-9 --samples 0 -j 3 --out build/model_corners
+       --at photocurrent=1e-9,2e-9,4e-9 --samples 0 -j 6 --out build/model_corners
 
 .. list-table::
    :header-rows: 1
@@ -188,44 +189,45 @@ printed on the column of commit bb30f08 with the fitted parameters above by::
      - Median mode, 2 nA
      - Median mode, 4 nA
    * - tt
-     - 1.38
+     - 1.39
      - 0.04
      - 1.74
      - 0.26
      - 0.04
      - 0.27
    * - ss_cold
-     - 2.42
-     - 2.24
-     - 1.71
+     - 2.39
+     - 2.20
+     - 1.66
      - 0.52
-     - 0.48
+     - 0.47
      - 0.43
    * - ss_hot
      - 1.41
-     - 1.72
-     - 3.50
+     - 1.73
+     - 3.51
      - 0.34
      - 0.48
-     - 1.13
+     - 1.14
    * - ff_cold
-     - 1.67
-     - 1.82
-     - 1.70
-     - 0.26
+     - 1.64
+     - 1.79
+     - 1.66
+     - 0.27
      - 0.24
-     - 0.28
+     - 0.27
    * - ff_hot
-     - 0.64
-     - 1.72
-     - 3.37
+     - 0.62
+     - 1.70
+     - 3.36
      - 0.11
      - 0.33
      - 0.74
 
 The model meets 1 % in mean mode only at its own fitting point (tt, 2 nA) and
-at ff_hot with 1 nA. In median mode it stays within 0.53 % except at 4 nA at
-ss_hot (1.13 %) and ff_hot (0.74 %).
+at ff_hot with 1 nA. In median mode it stays within 0.52 % except at 4 nA at
+ss_hot (1.14 %) and ff_hot (0.74 %). The pixel drawn before the library cells,
+fitted the same way, gave the same table within 0.05 % of the span.
 
 Limits of the model
 -------------------
@@ -253,6 +255,6 @@ The ladder halves are plain resistors without a temperature coefficient or a
 corner. The taps depend only on their ratios, so OUT is unaffected, but the
 ladder current is right at tt only.
 
-The parameters belong to the column of commit bb30f08. The pixel's layout is
-being rebuilt, and after every change of the extracted column the fit must be
-rerun as studies/model_fit/README.rst describes.
+The parameters belong to the column of the pixel assembled from the library
+cells (layout of commit 66ef20c). After every change of the extracted column
+the fit must be rerun as the Model fit study describes.
