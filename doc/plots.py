@@ -18,12 +18,13 @@ CENTRAL = 11.2
 COLUMN_END = 16
 SPECIFIED_PHOTOCURRENT = 2.0
 
-COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:cyan",
+COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green",
            "ff_hot": "tab:orange", "ss_27": "tab:red", "ff_27": "tab:blue"}
-SPAN_COLOURS = {100: "tab:blue", 200: "tab:cyan", 400: "tab:green", 800: "tab:orange", 1600: "tab:red"}
+MARKERS = {"tt": "o", "ss_cold": "v", "ss_hot": "^", "ff_cold": "s", "ff_hot": "D", "ss_27": "^", "ff_27": "s"}
+SPAN_COLOURS = {100: "#440154", 200: "#3b528b", 400: "#21918c", 800: "#5ec962", 1600: "#e0b000"}
 
 plt.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7, "lines.linewidth": 1.2,
-                     "axes.grid": True, "grid.alpha": 0.3, "savefig.dpi": 150})
+                     "axes.grid": True, "grid.alpha": 0.3, "savefig.dpi": 120})
 
 
 class DataError(Exception):
@@ -38,17 +39,17 @@ def read(folder, name, numeric):
     rows = list(csv.DictReader(lines))
     if not rows:
         raise DataError(f"{path} holds no rows")
-    for number, row in enumerate(rows, start=2):
+    for number, row in enumerate(rows, start=1):
         if None in row or None in row.values():
-            raise DataError(f"{path}: data line {number} has the wrong number of fields")
+            raise DataError(f"{path}: data row {number} has the wrong number of fields")
         for key in row:
             if key in numeric or (numeric == "all" and key != "corner"):
                 try:
                     row[key] = float(row[key])
                 except ValueError:
-                    raise DataError(f"{path}: data line {number}, {key} is not a number: {row[key]!r}") from None
+                    raise DataError(f"{path}: data row {number}, {key} is not a number: {row[key]!r}") from None
                 if not math.isfinite(row[key]):
-                    raise DataError(f"{path}: data line {number}, {key} is not finite")
+                    raise DataError(f"{path}: data row {number}, {key} is not finite")
     return rows
 
 
@@ -86,8 +87,8 @@ def span_family(data, out):
 
     for corner in corners:
         picked = [row for row in rows if row["corner"] == corner]
-        slopes.plot([row["span_mv"] for row in picked], [row["slope"] for row in picked], "o-",
-                    color=COLOURS.get(corner), markersize=3, label=corner)
+        slopes.plot([row["span_mv"] for row in picked], [row["slope"] for row in picked], "-",
+                    marker=MARKERS.get(corner, "o"), color=COLOURS.get(corner), markersize=3, label=corner)
     slopes.axhline(MEAN_SLOPE, linestyle=":", color="grey", label="mean, 0.5")
     slopes.axhline(MEDIAN_SLOPE, linestyle="--", color="grey", label="median, 32/38")
     spans = sorted({row["span_mv"] for row in rows})
@@ -126,7 +127,7 @@ def error_curves(data, out):
                                         and not key.startswith("residual_pct_seed_")]),
                 ("samples", "Mismatch samples", [key for key in keys if key.startswith("residual_pct_seed_")])]
     families = [family for family in families if family[2]]
-    figure, axes = plt.subplots(1, len(families), figsize=(3.6 * len(families), 3.0), sharey=True,
+    figure, axes = plt.subplots(1, len(families), figsize=(3.6 * len(families), 3.4),
                                 constrained_layout=True, squeeze=False)
     for axis, (name, title, curves) in zip(axes[0], families):
         for number, key in enumerate(curves):
@@ -141,8 +142,8 @@ def error_curves(data, out):
                       label="greatest difference")
         axis.set_title(title)
         axis.set_xlabel("Stimulus centre (pixels)")
-        axis.legend(loc="upper left", ncol=2)
-    axes[0][0].set_ylabel("Residual from the fitted line (% of span)")
+        axis.legend(loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=3)
+        axis.set_ylabel("Residual from the fitted line (% of span)")
     figure.savefig(out / "error_curves.png")
     plt.close(figure)
 
@@ -155,8 +156,8 @@ def light_band(data, out):
                                     (axes[1], "median_slope", MEDIAN_SLOPE, "median, 32/38")):
         for corner in corners_of(rows):
             picked = [row for row in rows if row["corner"] == corner]
-            axis.plot([row["photocurrent_na"] for row in picked], [row[key] for row in picked], "o-",
-                      markersize=3, color=COLOURS.get(corner), label=corner)
+            axis.plot([row["photocurrent_na"] for row in picked], [row[key] for row in picked], "-",
+                      marker=MARKERS.get(corner, "o"), markersize=3, color=COLOURS.get(corner), label=corner)
         axis.axhline(ideal, linestyle=":", color="grey", label=label)
         axis.axvline(SPECIFIED_PHOTOCURRENT, linestyle="--", color="grey", linewidth=0.8, label="specified, 2 nA")
         axis.set_xscale("log", base=2)
@@ -178,8 +179,8 @@ def offset_supply(data, out):
     figure, axis = plt.subplots(figsize=(4.0, 3.0), constrained_layout=True)
     for corner in corners_of(rows):
         picked = [row for row in rows if row["corner"] == corner]
-        axis.plot([row["vdd_v"] for row in picked], [row["mean_offset_px"] for row in picked], "o-",
-                  markersize=3, color=COLOURS.get(corner), label=f"{picked[0]['process']}, 27 °C")
+        axis.plot([row["vdd_v"] for row in picked], [row["mean_offset_px"] for row in picked], "-",
+                  marker=MARKERS.get(corner, "o"), markersize=3, color=COLOURS.get(corner), label=f"{picked[0]['process']}, 27 °C")
     axis.axhspan(-0.5, 0.5, color="tab:green", alpha=0.08, label="−0.5 to 0.5 pixel")
     axis.set_xticks(sorted({row["vdd_v"] for row in rows}))
     axis.set_xlabel("VDD (V)")
