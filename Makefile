@@ -48,10 +48,12 @@ ladder-test:
 model-test:
 	python3 tests/model_error_test.py
 
-# the measures of the area study and of the pixel's area breakdown, which run outside CI
+# the measures of the studies and characterisation runs outside CI, and of the datasheet's table
 study-test:
 	$(PYTHON_EXE) tests/area_measure_test.py
 	$(PYTHON_EXE) tests/breakdown_test.py
+	python3 tests/characterisation_test.py
+	python3 tests/characteristics_test.py
 
 lef-check: build
 	python3 checks/lef_check.py $(TECH_LEF) build/lef/*.lef lef/*.lef

@@ -307,13 +307,20 @@ ITEMS = {
 
 # provenance
 
+# the commit is taken once, before the first data file is written, so the later files are not marked dirty
 def commit():
+    if COMMIT:
+        return COMMIT[0]
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode:
         raise MeasureError("no git commit to name: " + head.stderr.strip())
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + ("-dirty" if dirty else "")
+    COMMIT.append(head.stdout.strip() + ("-dirty" if dirty else ""))
+    return COMMIT[0]
+
+
+COMMIT = []
 
 
 def write_csv(path, command, header, rows, notes):
