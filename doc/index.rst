@@ -5,7 +5,8 @@ revealspot-cells draws the SKY130 5 V devices and the primitives built from
 them, and the first block built with them, a 32-pixel centre-of-intensity
 column after DeWeerth and Mead (A Two-Dimensional Visual Tracking Array). Each
 description in designs/ gives the SPICE subcircuit, the GDS and the LEF of
-every cell it names, and ``signoff run signoff/column.toml`` signs them off.
+every cell it names, and ``signoff run signoff/library.toml`` and ``signoff
+run signoff/column.toml`` sign them off.
 
 .. toctree::
    :maxdepth: 1
@@ -13,6 +14,7 @@ every cell it names, and ``signoff run signoff/column.toml`` signs them off.
    library
    pixel
    column
+   datasheet
    model
    light_area
    slope_mismatch
