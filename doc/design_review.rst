@@ -216,3 +216,67 @@ the Design review of the library cells.
      - The tests of tb/ladder.sp and of the area measure, and the ladder's
        crossing run, come with the primitive cells and the area study (step
        4).
+
+Design review of the tile
+-------------------------
+
+The findings T1 to T4 were raised against the plan's section Tile in the
+Design review of the tile, by short ngspice runs of a schematic tile built
+from the column's followers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - T1
+     - At 125 pA a receptor the pnp's gain is 6.7 at ss_cold against 9.6 at
+       the spot's 3.68 nA, so the spot is weighted up and even an ideal
+       follower's mean slope is 0.59. The schematic tile gave x_mean_slope
+       0.611 at ss_cold and 0.596 at ff_cold, and no pair W/L centres a band
+       from 0.497 to 0.611 in a window of 0.10.
+     - high
+     - The tile runs at the column's light level, 2 nA a receptor, where the
+       gain ratio between the background and the spot is 1.12 at ss_cold. The
+       edge followers are sized for 16 times a pixel's current, at about 16
+       times the column pair's W/L and the same gate area.
+     - The edge followers' sizing runs and the schematic tile's figures at the
+       five corners (Tile). x_mean_slope and y_mean_slope at five corners in
+       ``signoff run signoff/tile.toml`` come with the tile's layout.
+   * - T2
+     - With followers at the column's pitch of 26.6 µm each edge array is
+       852 µm long against a receptor array of about 200 µm, so the tile is
+       about 852 µm square, 709 µm² a receptor against the goal of 150 µm².
+     - high
+     - The edge arrays are folded into several rows of followers to the
+       receptor pitch, with the ladder chained through the rows in tap order,
+       and the floor plan is checked against the goal before the layout is
+       drawn.
+     - The floor plan in Tile. The goal tile_area_per_receptor in ``signoff
+       run signoff/tile.toml`` comes with the tile's layout.
+   * - T3
+     - With no mismatch the five sweeps at integer perpendicular positions see
+       the same line currents, so they differed by 0.56 µV (0.0006 %) and a
+       nominal spread row could not fail. It was also to run outside CI,
+       where signoff could not judge it.
+     - medium
+     - The nominal row was dropped. The stretch row tile_sweep_spread_mc takes
+       the spread at 3σ of 40 samples at tt, with half-receptor positions
+       among the five sweeps, run in CI at tt.
+     - tb/track2d.sp prints sweep_spread_pct from the five sweeps, and its
+       tests (tests/track2d_test.py) check the spread against a hand figure.
+       The row is judged in ``signoff run signoff/tile.toml`` with the tile's
+       layout.
+   * - T4
+     - The stand-in current was not tied to the receptor's exposed well. The
+       column's 21.1 µm² gives 2 nA at 237 W/m², so at the column's light a
+       receptor would carry 16 times the planned 125 pA.
+     - low
+     - The tile's light level is the column's, 2 nA a receptor, with at least
+       20 µm² exposed, held by the window check.
+     - ``make window-check`` on the receptor arrays of the library grid, and
+       on the tile with its layout.
