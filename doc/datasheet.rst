@@ -87,12 +87,14 @@ Electrical characteristics
 Every row of the specification, with the least, typical (tt) and greatest
 value over the corners on the extracted column. For the rows taken under
 mismatch the value is mean + 3σ of 40 samples at each corner. The table is
-written by doc/characteristics.py from spec/values.csv of
-``signoff run signoff/column.toml``, whose run is named in the table's file.
+written by doc/characteristics.py from the spec/values.csv that ``signoff run
+signoff/column.toml`` left in CI at commit de92aab, kept as
+doc/data/column_values_de92aab.csv::
 
-.. csv-table::
-   :file: data/characteristics.csv
-   :header-rows: 1
+   python3 doc/characteristics.py doc/data/column_values_de92aab.csv \
+       --run "spec/values.csv of signoff run signoff/column.toml at commit de92aab (CI on 2 cores)"
+
+.. include:: data/characteristics.rst
 
 The stretch rows (pixel_area_stretch, mean_slope_light and mean_offset) are
 printed but gate nothing. The pixel meets pixel_area_stretch. mean_slope_light
