@@ -137,7 +137,7 @@ signoff sim driving tb/span.sp, by::
    python3 studies/characterisation/characterisation.py --jobs 3
    python3 doc/plots.py
 
-which write doc/data/*.csv and the plots. The runs take about 6 minutes on
+which write the data files of doc/data and the plots. The runs take about 6 minutes on
 three cores and are not part of CI. The sweep is the track testbench's, six
 pixels wide and totalling the background, over the central 70 % of the array.
 
