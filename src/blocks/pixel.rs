@@ -103,23 +103,22 @@ pub struct Parts {
     pub mirror: Placed,
     /// Mirrored top to bottom, so that its body strap faces the pair.
     pub ladder: Placed,
-    pub pnp: Placed,
+    /// The pixel's photoreceptor, beside the ladder; the edge follower has none.
+    pub pnp: Option<Placed>,
 }
 
 /// The metal 2 landing of a via 1 centred on `at`, as `contacts::via` draws it.
-fn upper_pad(at: Point) -> Rect {
+pub fn upper_pad(at: Point) -> Rect {
     Rect::centred(at.x, at.y, VIA.value, VIA.value).grow_xy(MET2_ENCLOSES_VIA.value, MET2_ENCLOSES_VIA_ONE_WAY.value)
 }
 
-fn snapped(at: Point) -> Point {
+pub fn snapped(at: Point) -> Point {
     Point::new(snap_down(at.x), snap_down(at.y))
 }
 
 impl Pixel {
     pub fn from_description(description: &PixelDescription) -> Result<Pixel, String> {
-        let pair = PairCell::from_description(&PairDescription { name: None, device: "nfet".into(), w: description.pair.w, l: description.pair.l, fingers: 1 })?;
-        let mirror = MirrorCell::from_description(&MirrorDescription { name: None, device: "pfet".into(), w: description.mirror.w, l: description.mirror.l, ratio: 1 })?;
-        let ladder = LadderCell::from_description(&LadderDescription { name: None, w: description.ladder.w, l: description.ladder.l, segments: 2 })?;
+        let (pair, mirror, ladder) = library_cells(&description.pair, &description.mirror, &description.ladder)?;
         nanometres("light_window", description.light_window)?;
         if let Some(along) = description.light_window_x {
             nanometres("light_window_x", along)?;
@@ -131,16 +130,9 @@ impl Pixel {
     /// The netlist half, from the description alone.
     pub fn netlist(&self) -> Subcircuit {
         let mut pixel = Subcircuit::new("pixel", &Self::ports());
-        let pair = [("w", microns(self.pair.width)), ("l", microns(self.pair.length))];
-        let mirror = [("w", microns(self.mirror.width)), ("l", microns(self.mirror.length))];
-        let ladder = [("w", microns(self.ladder.width)), ("l", microns(self.ladder.length))];
-        pixel.add("xm1", &["mirror", "tap", "tail", "VSS"], NFET, &pair);
-        pixel.add("xm2", &["OUT", "OUT", "tail", "VSS"], NFET, &pair);
-        pixel.add("xm3", &["mirror", "mirror", "VDD", "VDD"], PFET, &mirror);
-        pixel.add("xm4", &["OUT", "mirror", "VDD", "VDD"], PFET, &mirror);
+        amplifier_devices(&mut pixel, &self.pair, &self.mirror, "tail");
         pixel.add("xq1", &["VSS", "PH", "tail"], PNP, &[]);
-        pixel.add("xra", &["LO", "tap", "VSS"], RESISTOR, &ladder);
-        pixel.add("xrb", &["tap", "HI", "VSS"], RESISTOR, &ladder);
+        ladder_devices(&mut pixel, &self.ladder);
         pixel
     }
 
@@ -164,9 +156,7 @@ impl Pixel {
         let pnp = Placed::of(self.pnp.drawing()?)?;
 
         // tile width: the pair and the mirror
-        let shift = mirror.port("IN")?.x0 - pair.port("D1")?.x0;
-        let (pair_x, mirror_x) = (shift.max(0), (-shift).max(0));
-        let width = (pair_x + pair.bounds().width()).max(mirror_x + mirror.bounds().width());
+        let (pair_x, mirror_x, width) = in_line(&pair, &mirror)?;
 
         // band: the ladder from the left edge, then the pnp with its ring bottom in line with the ladder's
         let ladder_ring = ladder.extent(Layer::Tap)?;
@@ -186,97 +176,24 @@ impl Pixel {
             return Err("pixel: the pnp's ring bottom in line with the ladder's would put its implant below the tile".into());
         }
 
-        // pair above the band: difftap.3 to both rings, poly.9 to the ladder, hvi.5 to the pnp's well
-        let well = pnp.extent(Layer::PnpId)?;
-        let pair_ring = pair.extent(Layer::Tap)?;
-        let pair_margin = pair_ring.y0 - pair.extent(Layer::Hvi)?.y0;
-        let ring_low = (ladder_ring.y1 + DIFFTAP_SPACE.value)
-            .max(pnp_ring.y1 + DIFFTAP_SPACE.value)
-            .max(ladder.extent(Layer::Poly)?.y1 + POLY_RESISTOR_TO_DIFF.value)
-            .max(well.y1 + MV_DIFF_TO_LVNWELL.value)
-            .max(well.y1 + HVI_TO_LVNWELL.value + pair_margin);
-        let pair = pair.moved(Point::new(pair_x, snap_up(ring_low - pair_ring.y0)));
-        let pair_ring = pair.extent(Layer::Tap)?;
-
-        // mirror above the pair: difftap.20 between the rings, difftap.11 to its well
-        let mirror_ring = mirror.extent(Layer::Tap)?;
-        let mirror_well = mirror.extent(Layer::Nwell)?;
-        let mirror_y = (pair_ring.y1 + MV_NWELL_DIFF_TO_PTAP.value - mirror_ring.y0).max(pair_ring.y1 + PTAP_TO_NWELL.value - mirror_well.y0);
-        let mirror = mirror.moved(Point::new(mirror_x, snap_up(mirror_y)));
-
-        Ok(Parts { width, pair, mirror, ladder, pnp })
+        let (pair, mirror) = stacked(pair, mirror, &ladder, Some(&pnp), pair_x, mirror_x)?;
+        Ok(Parts { width, pair, mirror, ladder, pnp: Some(pnp) })
     }
 
     /// The drawing half: the library cells merged flat, the shapes that bridge them and the wiring.
     pub fn drawing(&self, name: &str) -> Result<Drawing, String> {
-        let Parts { width, pair, mirror, ladder, pnp } = self.parts()?;
+        let parts = self.parts()?;
+        let Parts { width, pair, mirror, ladder, .. } = &parts;
+        let width = *width;
+        let pnp = parts.pnp.as_ref().ok_or("pixel: the floor plan holds no pnp")?;
         let mut top = Drawing::new(name);
-        for part in [&pair, &mirror, &ladder, &pnp] {
+        for part in [pair, mirror, ladder, pnp] {
             top.merge(&part.drawing, Point::new(0, 0))?;
         }
-
-        // thick oxide from the pair's ring to the mirror's top, and the mirror's well, across the tile
-        let thick = pair.extent(Layer::Hvi)?.union(&mirror.extent(Layer::Hvi)?);
-        top.add(Layer::Hvi, Rect::new(0, thick.y0, width, thick.y1));
-        let well = mirror.extent(Layer::Nwell)?;
-        top.add(Layer::Nwell, Rect::new(0, well.y0, width, well.y1));
-
-        // One p implant fills every gap between the band's cells, the pair's ring and the tile edges,
-        // because a gap below nsd.2 between two p implants is an error.
-        let pair_implant = pair.extent(Layer::Psdm)?;
-        top.add(Layer::Psdm, Rect::new(0, pair_implant.y0, pair_implant.x0, pair_implant.y1));
-        top.add(Layer::Psdm, Rect::new(pair_implant.x1, pair_implant.y0, width, pair_implant.y1));
-        let (ladder_implant, pnp_implant) = (ladder.extent(Layer::Psdm)?, pnp.extent(Layer::Psdm)?);
-        let floor = ladder_implant.y0.min(pnp_implant.y0);
-        for (low, high) in [(0, ladder_implant.x0), (ladder_implant.x1, pnp_implant.x0), (pnp_implant.x1, width)] {
-            top.add(Layer::Psdm, Rect::new(low, floor, high, pair_implant.y0));
-        }
-        for (implant, ring) in [(ladder_implant, ladder.extent(Layer::Tap)?), (pnp_implant, pnp.extent(Layer::Tap)?)] {
-            top.add(Layer::Psdm, Rect::new(implant.x0, ring.y1, implant.x1, pair_implant.y0));
-        }
-
-        // ground: a rail on the pair ring's bottom side, joined to the pair's body strap, the ladder's body and the pnp's collector
-        let pair_ring = pair.extent(Layer::Tap)?;
-        let corner = GuardRing::narrow_width() + MCON_SPACE.value;
-        let bottom = Rect::new(pair_ring.x0 + corner, pair_ring.y0, pair_ring.x1 - corner, pair_ring.y0 + GuardRing::narrow_width());
-        let strap = crate::contacts::strap(&mut top, bottom).ok_or("pixel: the pair ring's bottom side holds no mcon")?;
-        let vss = Rect::new(0, strap.y0, width, strap.y1);
-        top.add(Layer::Met1, vss);
-        let body = pair.port("B")?;
-        top.add(Layer::Met1, Rect::new(body.x0, vss.y0, body.x1, body.y1));
-        for below in [ladder.port("B")?, pnp.port("C")?] {
-            top.add(Layer::Met1, Rect::new(below.x0, below.y0, below.x1, vss.y0));
-        }
-        let columns = ["D1", "S", "D2"].iter().map(|column| pair.port(column)).collect::<Result<Vec<Rect>, String>>()?;
-        if columns.iter().any(|column| column.y0 - MET1_SPACE.value < vss.y1) {
-            return Err("pixel: the ground rail on the pair ring's bottom side comes within met1.2 of the pair's columns".into());
-        }
-
-        // supply: a rail above the mirror's gate metal, joined to the mirror's body strap and, on metal 2, its source
-        let body = mirror.port("B")?;
-        let gate_top = mirror.drawing.flat(Layer::Met1).iter().filter(|rect| !rect.overlaps(&body)).map(|rect| rect.y1).max().ok_or("pixel: the mirror has no metal 1")?;
-        let vdd = Rect::new(0, gate_top + MET1_SPACE.value, width, mirror.bounds().y1);
-        if vdd.height() < VIA.value + 2 * MET1_ENCLOSES_VIA.value {
-            return Err(format!("pixel: the supply rail above the mirror's gate is {} um high and holds no via (via.4a)", microns(vdd.height())));
-        }
-        top.add(Layer::Met1, vdd);
-        top.add(Layer::Met1, Rect::new(body.x0, body.y0, body.x1, vdd.y0));
-        let source = mirror.port("S")?;
-        let (_, low) = crate::contacts::via(&mut top, snapped(Point::new(source.centre().x, source.y1 - VIA.value / 2 - MET1_ENCLOSES_VIA.value)));
-        let (_, high) = crate::contacts::via(&mut top, snapped(Point::new(source.centre().x, vdd.centre().y)));
-        top.add(Layer::Met2, Rect::new(low.x0, low.y0, high.x1, high.y1));
-
-        // drains: D1 up to IN (the mirror node), D2 up to OUT, jogging between the rings where they are not in line
-        let middle = snap_down((pair_ring.y1 + mirror.extent(Layer::Tap)?.y0) / 2);
-        let (d1, d2) = (pair.port("D1")?, pair.port("D2")?);
-        for (low, high) in [(d1, mirror.port("IN")?), (d2, mirror.port("OUT")?)] {
-            let jog = snap_down(middle - low.width() / 2);
-            top.add(Layer::Met1, Rect::new(low.x0, low.y0, low.x1, jog + low.width()));
-            top.add(Layer::Met1, Rect::new(low.x0.min(high.x0), jog, low.x1.max(high.x1), jog + low.width()));
-            top.add(Layer::Met1, Rect::new(high.x0, jog, high.x1, high.y1));
-        }
-        let minus = pair.port("G2")?;
-        top.add(Layer::Met1, Rect::new(minus.x0.min(d2.x0), minus.y0, minus.x1.max(d2.x1), minus.y1));
+        bridges(&mut top, &parts, &[ladder, pnp])?;
+        let vss = ground(&mut top, &parts, &[ladder.port("B")?, pnp.port("C")?])?;
+        let vdd = supply(&mut top, &parts)?;
+        let (middle, d2) = drains(&mut top, &parts)?;
 
         // output on metal 2 along the column
         let (_, pad) = crate::contacts::via(&mut top, snapped(Point::new(d2.centre().x, middle)));
@@ -284,31 +201,14 @@ impl Pixel {
         top.add(Layer::Met2, out);
 
         // tail: the emitter's metal 2 up to a via at the foot of the source column
-        let source = pair.port("S")?;
         let emitter = pnp.port("E")?;
         let from = upper_pad(snapped(emitter.centre()));
-        let (_, foot) = crate::contacts::via(&mut top, snapped(Point::new(source.centre().x, source.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA.value)));
+        let foot = source_foot(&mut top, pair)?;
         top.add(Layer::Met2, Rect::new(from.x0, from.y0, from.x1, foot.y1));
         let tail = Rect::new(from.x0.min(foot.x0), foot.y0, from.x1.max(foot.x1), foot.y1);
         top.add(Layer::Met2, tail);
 
-        // tap: the ladder's centre head to the plus gate on metal 2, across the ground rail
-        let tap = ladder.port("T1")?;
-        let plus = pair.port("G1")?;
-        let reach = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
-        if plus.width() < 2 * reach {
-            return Err(format!("pixel: the plus gate's head is {} um long and holds no via (via.5a)", microns(plus.width())));
-        }
-        let up_x = snap_down(tap.centre().x.clamp(plus.x0 + reach, plus.x1 - reach));
-        let (_, low) = crate::contacts::via(&mut top, snapped(tap.centre()));
-        let (_, high) = crate::contacts::via(&mut top, snapped(Point::new(up_x, plus.centre().y)));
-        let along = Rect::new(low.x0.min(high.x0), low.y0, low.x1.max(high.x1), low.y1);
-        let up = Rect::new(high.x0, low.y0, high.x1, high.y1);
-        top.add(Layer::Met2, along);
-        top.add(Layer::Met2, up);
-        if [along, up].iter().any(|wire| wire.grow(MET2_SPACE.value).overlaps(&tail)) {
-            return Err("pixel: the tap's metal 2 to the plus gate crosses the tail's from the emitter (met2.2)".into());
-        }
+        tap(&mut top, &parts, &[tail])?;
 
         // ladder ends to the tile edges, along the bottom sides of the ladder's and the pnp's rings
         let ring = ladder.extent(Layer::Tap)?;
@@ -331,4 +231,178 @@ impl Pixel {
         top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
         Ok(top)
     }
+}
+
+/// The pair, the mirror and the two-segment ladder of a follower, each a library cell of the given sizes.
+pub fn library_cells(pair: &Size, mirror: &Size, ladder: &Size) -> Result<(PairCell, MirrorCell, LadderCell), String> {
+    let pair = PairCell::from_description(&PairDescription { name: None, device: "nfet".into(), w: pair.w, l: pair.l, fingers: 1 })?;
+    let mirror = MirrorCell::from_description(&MirrorDescription { name: None, device: "pfet".into(), w: mirror.w, l: mirror.l, ratio: 1 })?;
+    let ladder = LadderCell::from_description(&LadderDescription { name: None, w: ladder.w, l: ladder.l, segments: 2 })?;
+    Ok((pair, mirror, ladder))
+}
+
+/// The follower's amplifier: the pair on `tail` with the mirror as its load.
+pub fn amplifier_devices(netlist: &mut Subcircuit, pair: &PairCell, mirror: &MirrorCell, tail: &str) {
+    let pair = [("w", microns(pair.width)), ("l", microns(pair.length))];
+    let mirror = [("w", microns(mirror.width)), ("l", microns(mirror.length))];
+    netlist.add("xm1", &["mirror", "tap", tail, "VSS"], NFET, &pair);
+    netlist.add("xm2", &["OUT", "OUT", tail, "VSS"], NFET, &pair);
+    netlist.add("xm3", &["mirror", "mirror", "VDD", "VDD"], PFET, &mirror);
+    netlist.add("xm4", &["OUT", "mirror", "VDD", "VDD"], PFET, &mirror);
+}
+
+/// The two ladder halves from LO to HI, with the tap between them.
+pub fn ladder_devices(netlist: &mut Subcircuit, ladder: &LadderCell) {
+    let ladder = [("w", microns(ladder.width)), ("l", microns(ladder.length))];
+    netlist.add("xra", &["LO", "tap", "VSS"], RESISTOR, &ladder);
+    netlist.add("xrb", &["tap", "HI", "VSS"], RESISTOR, &ladder);
+}
+
+/// Where the pair and the mirror sit across the column axis, with D1 under IN, and the width they take.
+pub fn in_line(pair: &Placed, mirror: &Placed) -> Result<(Nm, Nm, Nm), String> {
+    let shift = mirror.port("IN")?.x0 - pair.port("D1")?.x0;
+    let (pair_x, mirror_x) = (shift.max(0), (-shift).max(0));
+    let width = (pair_x + pair.bounds().width()).max(mirror_x + mirror.bounds().width());
+    Ok((pair_x, mirror_x, width))
+}
+
+/// The pair above the band and the mirror above the pair, at the given offsets along the column axis.
+pub fn stacked(pair: Placed, mirror: Placed, ladder: &Placed, pnp: Option<&Placed>, pair_x: Nm, mirror_x: Nm) -> Result<(Placed, Placed), String> {
+    // pair above the band: difftap.3 to the band's rings, poly.9 to the ladder, hvi.5 to the pnp's well
+    let ladder_ring = ladder.extent(Layer::Tap)?;
+    let pair_ring = pair.extent(Layer::Tap)?;
+    let pair_margin = pair_ring.y0 - pair.extent(Layer::Hvi)?.y0;
+    let mut ring_low = (ladder_ring.y1 + DIFFTAP_SPACE.value).max(ladder.extent(Layer::Poly)?.y1 + POLY_RESISTOR_TO_DIFF.value);
+    if let Some(pnp) = pnp {
+        let well = pnp.extent(Layer::PnpId)?;
+        ring_low = ring_low
+            .max(pnp.extent(Layer::Tap)?.y1 + DIFFTAP_SPACE.value)
+            .max(well.y1 + MV_DIFF_TO_LVNWELL.value)
+            .max(well.y1 + HVI_TO_LVNWELL.value + pair_margin);
+    }
+    let pair = pair.moved(Point::new(pair_x, snap_up(ring_low - pair_ring.y0)));
+    let pair_ring = pair.extent(Layer::Tap)?;
+
+    // mirror above the pair: difftap.20 between the rings, difftap.11 to its well
+    let mirror_ring = mirror.extent(Layer::Tap)?;
+    let mirror_well = mirror.extent(Layer::Nwell)?;
+    let mirror_y = (pair_ring.y1 + MV_NWELL_DIFF_TO_PTAP.value - mirror_ring.y0).max(pair_ring.y1 + PTAP_TO_NWELL.value - mirror_well.y0);
+    let mirror = mirror.moved(Point::new(mirror_x, snap_up(mirror_y)));
+    Ok((pair, mirror))
+}
+
+/// Thick oxide and the mirror's well across the tile, and one p implant over every gap between the
+/// band's cells, the pair's ring and the tile edges, because a gap below nsd.2 between two p implants is an error.
+pub fn bridges(top: &mut Drawing, parts: &Parts, band: &[&Placed]) -> Result<(), String> {
+    let Parts { width, pair, mirror, .. } = parts;
+    let width = *width;
+    let thick = pair.extent(Layer::Hvi)?.union(&mirror.extent(Layer::Hvi)?);
+    top.add(Layer::Hvi, Rect::new(0, thick.y0, width, thick.y1));
+    let well = mirror.extent(Layer::Nwell)?;
+    top.add(Layer::Nwell, Rect::new(0, well.y0, width, well.y1));
+
+    let pair_implant = pair.extent(Layer::Psdm)?;
+    top.add(Layer::Psdm, Rect::new(0, pair_implant.y0, pair_implant.x0, pair_implant.y1));
+    top.add(Layer::Psdm, Rect::new(pair_implant.x1, pair_implant.y0, width, pair_implant.y1));
+    let implants = band.iter().map(|cell| cell.extent(Layer::Psdm)).collect::<Result<Vec<Rect>, String>>()?;
+    let floor = implants.iter().map(|implant| implant.y0).min().ok_or("pixel: the band holds no cell")?;
+    let mut edges = vec![0];
+    for implant in &implants {
+        edges.extend([implant.x0, implant.x1]);
+    }
+    edges.push(width);
+    for pair_of_edges in edges.chunks(2) {
+        top.add(Layer::Psdm, Rect::new(pair_of_edges[0], floor, pair_of_edges[1], pair_implant.y0));
+    }
+    for (implant, cell) in implants.iter().zip(band) {
+        let ring = cell.extent(Layer::Tap)?;
+        top.add(Layer::Psdm, Rect::new(implant.x0, ring.y1, implant.x1, pair_implant.y0));
+    }
+    Ok(())
+}
+
+/// Ground: a rail on the pair ring's bottom side, joined to the pair's body strap and to each port of the band below it.
+pub fn ground(top: &mut Drawing, parts: &Parts, below: &[Rect]) -> Result<Rect, String> {
+    let Parts { width, pair, .. } = parts;
+    let pair_ring = pair.extent(Layer::Tap)?;
+    let corner = GuardRing::narrow_width() + MCON_SPACE.value;
+    let bottom = Rect::new(pair_ring.x0 + corner, pair_ring.y0, pair_ring.x1 - corner, pair_ring.y0 + GuardRing::narrow_width());
+    let strap = crate::contacts::strap(top, bottom).ok_or("pixel: the pair ring's bottom side holds no mcon")?;
+    let vss = Rect::new(0, strap.y0, *width, strap.y1);
+    top.add(Layer::Met1, vss);
+    let body = pair.port("B")?;
+    top.add(Layer::Met1, Rect::new(body.x0, vss.y0, body.x1, body.y1));
+    for below in below {
+        top.add(Layer::Met1, Rect::new(below.x0, below.y0, below.x1, vss.y0));
+    }
+    let columns = ["D1", "S", "D2"].iter().map(|column| pair.port(column)).collect::<Result<Vec<Rect>, String>>()?;
+    if columns.iter().any(|column| column.y0 - MET1_SPACE.value < vss.y1) {
+        return Err("pixel: the ground rail on the pair ring's bottom side comes within met1.2 of the pair's columns".into());
+    }
+    Ok(vss)
+}
+
+/// Supply: a rail above the mirror's gate metal, joined to the mirror's body strap and, on metal 2, its source.
+pub fn supply(top: &mut Drawing, parts: &Parts) -> Result<Rect, String> {
+    let Parts { width, mirror, .. } = parts;
+    let body = mirror.port("B")?;
+    let gate_top = mirror.drawing.flat(Layer::Met1).iter().filter(|rect| !rect.overlaps(&body)).map(|rect| rect.y1).max().ok_or("pixel: the mirror has no metal 1")?;
+    let vdd = Rect::new(0, gate_top + MET1_SPACE.value, *width, mirror.bounds().y1);
+    if vdd.height() < VIA.value + 2 * MET1_ENCLOSES_VIA.value {
+        return Err(format!("pixel: the supply rail above the mirror's gate is {} um high and holds no via (via.4a)", microns(vdd.height())));
+    }
+    top.add(Layer::Met1, vdd);
+    top.add(Layer::Met1, Rect::new(body.x0, body.y0, body.x1, vdd.y0));
+    let source = mirror.port("S")?;
+    let (_, low) = crate::contacts::via(top, snapped(Point::new(source.centre().x, source.y1 - VIA.value / 2 - MET1_ENCLOSES_VIA.value)));
+    let (_, high) = crate::contacts::via(top, snapped(Point::new(source.centre().x, vdd.centre().y)));
+    top.add(Layer::Met2, Rect::new(low.x0, low.y0, high.x1, high.y1));
+    Ok(vdd)
+}
+
+/// Drains: D1 up to IN (the mirror node), D2 up to OUT, jogging between the rings where they are not in
+/// line, and the minus gate joined to D2. Returns the height of the jogs and D2's column.
+pub fn drains(top: &mut Drawing, parts: &Parts) -> Result<(Nm, Rect), String> {
+    let Parts { pair, mirror, .. } = parts;
+    let pair_ring = pair.extent(Layer::Tap)?;
+    let middle = snap_down((pair_ring.y1 + mirror.extent(Layer::Tap)?.y0) / 2);
+    let (d1, d2) = (pair.port("D1")?, pair.port("D2")?);
+    for (low, high) in [(d1, mirror.port("IN")?), (d2, mirror.port("OUT")?)] {
+        let jog = snap_down(middle - low.width() / 2);
+        top.add(Layer::Met1, Rect::new(low.x0, low.y0, low.x1, jog + low.width()));
+        top.add(Layer::Met1, Rect::new(low.x0.min(high.x0), jog, low.x1.max(high.x1), jog + low.width()));
+        top.add(Layer::Met1, Rect::new(high.x0, jog, high.x1, high.y1));
+    }
+    let minus = pair.port("G2")?;
+    top.add(Layer::Met1, Rect::new(minus.x0.min(d2.x0), minus.y0, minus.x1.max(d2.x1), minus.y1));
+    Ok((middle, d2))
+}
+
+/// A via at the foot of the pair's source column. Returns its metal 2 landing.
+pub fn source_foot(top: &mut Drawing, pair: &Placed) -> Result<Rect, String> {
+    let source = pair.port("S")?;
+    let (_, foot) = crate::contacts::via(top, snapped(Point::new(source.centre().x, source.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA.value)));
+    Ok(foot)
+}
+
+/// Tap: the ladder's centre head to the plus gate on metal 2, across the ground rail, clear of `others` on metal 2.
+pub fn tap(top: &mut Drawing, parts: &Parts, others: &[Rect]) -> Result<(), String> {
+    let Parts { pair, ladder, .. } = parts;
+    let tap = ladder.port("T1")?;
+    let plus = pair.port("G1")?;
+    let reach = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
+    if plus.width() < 2 * reach {
+        return Err(format!("pixel: the plus gate's head is {} um long and holds no via (via.5a)", microns(plus.width())));
+    }
+    let up_x = snap_down(tap.centre().x.clamp(plus.x0 + reach, plus.x1 - reach));
+    let (_, low) = crate::contacts::via(top, snapped(tap.centre()));
+    let (_, high) = crate::contacts::via(top, snapped(Point::new(up_x, plus.centre().y)));
+    let along = Rect::new(low.x0.min(high.x0), low.y0, low.x1.max(high.x1), low.y1);
+    let up = Rect::new(high.x0, low.y0, high.x1, high.y1);
+    top.add(Layer::Met2, along);
+    top.add(Layer::Met2, up);
+    if [along, up].iter().any(|wire| others.iter().any(|other| wire.grow(MET2_SPACE.value).overlaps(other))) {
+        return Err("pixel: the tap's metal 2 to the plus gate crosses the tail's from the emitter (met2.2)".into());
+    }
+    Ok(())
 }
