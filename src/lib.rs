@@ -14,6 +14,8 @@ use std::path::{Path, PathBuf};
 use serde::Deserialize;
 
 use blocks::column::{Column, ColumnDescription};
+use blocks::edge_array::{EdgeArray, EdgeArrayDescription};
+use blocks::follower::{Follower, FollowerDescription};
 use devices::mos::{MosCell, MosDescription, Polarity};
 use devices::pnp::{PnpCell, PnpDescription};
 use devices::resistor::{ResistorCell, ResistorDescription};
@@ -30,7 +32,7 @@ use r#abstract::Port;
 
 pub const GENERATOR: &str = "revealspot-cells";
 
-/// One description file: library cells of the devices, the pixel and the column built from it, or a ring-check test structure.
+/// One description file: library cells of the devices, the followers and edge arrays of the tile, the pixel and the column built from it, or a ring-check test structure.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Description {
@@ -52,6 +54,10 @@ pub struct Description {
     pub ring: Vec<RingDescription>,
     #[serde(default)]
     pub array: Vec<ArrayDescription>,
+    #[serde(default)]
+    pub follower: Vec<FollowerDescription>,
+    #[serde(default)]
+    pub edge_array: Vec<EdgeArrayDescription>,
     pub pixel: Option<PixelDescription>,
     pub column: Option<ColumnDescription>,
     pub ring_case: Option<RingCase>,
@@ -125,6 +131,12 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
     }
     for table in &description.ladder {
         built.push(LadderCell::from_description(table)?.built()?);
+    }
+    for table in &description.follower {
+        built.push(Follower::from_description(table)?.built()?);
+    }
+    for table in &description.edge_array {
+        built.push(EdgeArray::from_description(table)?.built()?);
     }
 
     // rings and arrays are built on cells of the description, in whatever order their cells allow

@@ -1,3 +1,5 @@
 pub mod column;
+pub mod edge_array;
+pub mod follower;
 pub mod pixel;
 pub mod ring_case;

@@ -1,0 +1,332 @@
+use serde::Deserialize;
+
+use crate::blocks::follower::{via_landing, Follower, FollowerLayout};
+use crate::blocks::pixel::Size;
+use crate::drawing::Drawing;
+use crate::geometry::{microns, snap_up, Nm, Point, Rect};
+use crate::netlist::Subcircuit;
+use crate::primitives::guard_ring::GuardRing;
+use crate::r#abstract::{Direction, Port};
+use crate::tech::*;
+use crate::Generator;
+
+/// An edge_array table of a description, in microns.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct EdgeArrayDescription {
+    pub name: Option<String>,
+    pub pair: Size,
+    pub mirror: Size,
+    pub ladder: Size,
+    pub followers: usize,
+    pub rows: usize,
+}
+
+/// Which outer head of a follower the ladder enters by.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Side {
+    Left,
+    Right,
+}
+
+impl Side {
+    pub fn other(self) -> Side {
+        match self {
+            Side::Left => Side::Right,
+            Side::Right => Side::Left,
+        }
+    }
+
+    fn index(self) -> usize {
+        match self {
+            Side::Left => 0,
+            Side::Right => 1,
+        }
+    }
+}
+
+/// One follower of the array: its place in the ladder, where it sits and the head the ladder enters by.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Slot {
+    pub index: usize,
+    pub column: usize,
+    pub row: usize,
+    pub enters: Side,
+}
+
+impl Slot {
+    pub fn leaves(&self) -> Side {
+        self.enters.other()
+    }
+}
+
+/// Followers folded into rows along x, one column of `rows` followers for every `rows` lines.
+///
+/// Follower i sits in column i / rows. The ladder runs up the even columns and down the odd ones, and
+/// each follower is entered by the head on the side where the one before it left, so the link between
+/// two followers of a column is a straight metal 2 wire at that side and the link between columns is
+/// the abutment of two heads, or a metal 1 hop under the bottom row where the count of rows is even.
+/// The last column, where it holds fewer followers, fills from the row where its ladder comes in.
+/// Every tail leaves by the bottom edge: a follower's own tail drops to the row below, jogs to a lane
+/// that no other wire of its column takes and runs down to the edge, right of the tails in the even
+/// columns and left of them in the odd ones, so the pins lie in the order of the lines.
+#[derive(Clone, Debug)]
+pub struct EdgeArray {
+    pub name: Option<String>,
+    pub follower: Follower,
+    pub followers: usize,
+    pub rows: usize,
+}
+
+impl EdgeArray {
+    pub fn from_description(description: &EdgeArrayDescription) -> Result<EdgeArray, String> {
+        let follower = Follower::from_description(&crate::blocks::follower::FollowerDescription {
+            name: None,
+            pair: description.pair.clone(),
+            mirror: description.mirror.clone(),
+            ladder: description.ladder.clone(),
+        })?;
+        let array = EdgeArray { name: description.name.clone(), follower, followers: description.followers, rows: description.rows };
+        let called = array.name();
+        if array.followers < 2 {
+            return Err(format!("{called}: {} followers, and a ladder needs at least 2", array.followers));
+        }
+        if array.rows == 0 || array.rows > array.followers {
+            return Err(format!("{called}: {} rows for {} followers, and there must be between 1 and as many rows as followers", array.rows, array.followers));
+        }
+        array.drawing().map_err(|error| format!("{called}: {error}"))?;
+        Ok(array)
+    }
+
+    pub fn columns(&self) -> usize {
+        self.followers.div_ceil(self.rows)
+    }
+
+    /// The followers in ladder order.
+    pub fn slots(&self) -> Vec<Slot> {
+        let rows = self.rows;
+        let mut slots = Vec::new();
+        for column in 0..self.columns() {
+            let count = rows.min(self.followers - column * rows);
+            let (order, enters): (Vec<usize>, Side) = if column % 2 == 0 {
+                // up, leaving the last one by its right head
+                ((0..count).collect(), if count % 2 == 1 { Side::Left } else { Side::Right })
+            } else {
+                // down from the top row, which the column before leaves by its right head
+                ((rows - count..rows).rev().collect(), Side::Left)
+            };
+            let mut side = enters;
+            for (place, row) in order.into_iter().enumerate() {
+                slots.push(Slot { index: column * rows + place, column, row, enters: side });
+                side = side.other();
+            }
+        }
+        slots
+    }
+
+    pub fn ports(&self) -> Vec<Port> {
+        let follower = Follower::ports();
+        let of_follower = |name: &str| follower.iter().find(|port| port.name == name).expect("the follower declares it").clone();
+        let mut ports = vec![Port::signal("L0", Direction::Input), Port::signal("LN", Direction::Input), of_follower("OUT")];
+        ports.extend((0..self.followers).map(|index| Port { name: format!("TAIL{index}"), ..of_follower("TAIL") }));
+        ports.extend([of_follower("VDD"), of_follower("VSS")]);
+        ports
+    }
+
+    /// The row pitch: the mirror's n+ ring keeps difftap.20 from the ladder ring of the row above.
+    fn row_pitch(layout: &FollowerLayout) -> Nm {
+        snap_up(layout.mirror_ring.y1 + MV_NWELL_DIFF_TO_PTAP.value - layout.ladder_ring.y0).max(layout.height)
+    }
+
+    /// Lanes for the tails that pass a follower, nearest the follower's own tail first, on the side that the column's pins take.
+    fn lanes(&self, layout: &FollowerLayout, side: Side) -> Result<Vec<Nm>, String> {
+        let pitch = MET2_WIDTH.value + MET2_SPACE.value;
+        let half = MET2_WIDTH.value / 2;
+        let (low, high) = match side {
+            Side::Right => (layout.tail.x1, via_landing(layout.links[1]).x0),
+            Side::Left => (via_landing(layout.links[0]).x1, layout.tail.x0),
+        };
+        let mut places = Vec::new();
+        for (from, to) in layout.lanes.iter().map(|(from, to)| ((*from).max(low), (*to).min(high))).filter(|(from, to)| to - from >= MET2_WIDTH.value) {
+            let mut at = from + half;
+            while at + half <= to {
+                places.push(at);
+                at += pitch;
+            }
+        }
+        if side == Side::Left {
+            places.reverse();
+        }
+        let wanted = self.rows - 1;
+        if places.len() < wanted {
+            return Err(format!(
+                "the follower leaves {} lanes on metal 2 {} of its tail, and {} rows need {wanted} (met2.2)",
+                places.len(),
+                if side == Side::Left { "left" } else { "right" },
+                self.rows
+            ));
+        }
+        if wanted == 0 {
+            return Ok(Vec::new());
+        }
+        // spread the pins over the room that there is, but no wider than the lines' share of a column
+        let share = layout.width / self.rows as Nm / pitch;
+        let stride = (places.len() / wanted).min(share.max(1) as usize).max(1);
+        Ok((1..=wanted).map(|lane| places[lane * stride - 1]).collect())
+    }
+}
+
+impl Generator for EdgeArray {
+    fn name(&self) -> String {
+        self.name.clone().unwrap_or_else(|| format!("edge_array_{}_r{}_{}", self.followers, self.rows, self.follower.name()))
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        EdgeArray::ports(self)
+    }
+
+    /// The followers chained from L0 to LN in tap order, from the description alone.
+    fn netlist(&self) -> Subcircuit {
+        let follower = self.follower.netlist();
+        let mut netlist = Subcircuit::new(&self.name(), &self.ports());
+        netlist.uses(&follower);
+        for index in 0..self.followers {
+            let low = if index == 0 { "L0".to_string() } else { format!("ladder{index}") };
+            let high = if index + 1 == self.followers { "LN".to_string() } else { format!("ladder{}", index + 1) };
+            let tail = format!("TAIL{index}");
+            netlist.add(&format!("x{index}"), &[&low, &high, "OUT", &tail, "VDD", "VSS"], &follower.name, &[]);
+        }
+        netlist
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        let layout = self.follower.layout()?;
+        let (width, pitch) = (layout.width, Self::row_pitch(&layout));
+        let slots = self.slots();
+        let columns = self.columns() as Nm;
+        let at = |slot: &Slot| Point::new(slot.column as Nm * width, slot.row as Nm * pitch);
+        let head = |slot: &Slot, side: Side| layout.heads[side.index()].moved(at(slot));
+        let mut top = Drawing::new(&self.name());
+        for slot in &slots {
+            top.place(&layout.drawing, at(slot))?;
+        }
+
+        // the strip under the bottom row's heads, where the ladder hops between heads on metal 1
+        let strip_top = layout.heads[0].y0.min(layout.heads[1].y0) - MET1_SPACE.value;
+        let strip = (strip_top - 2 * MET1_WIDTH.value, strip_top);
+        let drop = |top: &mut Drawing, head: Rect| top.add(Layer::Met1, Rect::new(head.x0, strip.0, head.x1, head.y0));
+        let hop = |top: &mut Drawing, from: Rect, to: Rect| {
+            drop(top, from);
+            drop(top, to);
+            top.add(Layer::Met1, Rect::new(from.x0.min(to.x0), strip.0, from.x1.max(to.x1), strip.1));
+        };
+
+        // ladder links in tap order
+        for pair in slots.windows(2) {
+            let (before, after) = (&pair[0], &pair[1]);
+            let side = before.leaves();
+            if before.column == after.column {
+                let (low, high) = (layout.links[side.index()] + at(before), layout.links[side.index()] + at(after));
+                for end in [low, high] {
+                    crate::contacts::via(&mut top, end);
+                }
+                top.add(Layer::Met2, via_landing(low).union(&via_landing(high)));
+            } else if before.row == after.row && side == Side::Right && after.enters == Side::Left {
+                let (from, to) = (head(before, Side::Right), head(after, Side::Left));
+                top.add(Layer::Met1, Rect::new(from.x1, from.y0.max(to.y0), to.x0, from.y1.min(to.y1)));
+            } else if before.row == 0 && after.row == 0 {
+                hop(&mut top, head(before, side), head(after, after.enters));
+            } else {
+                return Err(format!("followers {} and {} meet neither at a column's end nor along the bottom row", before.index, after.index));
+            }
+        }
+
+        // joins of the rows at the left end: output, ground and supply each on a metal 2 strap
+        let strap_width = VIA.value + 2 * MET2_ENCLOSES_VIA.value;
+        let rows_used = slots.iter().filter(|slot| slot.column == 0).map(|slot| slot.row).max().unwrap_or(0) as Nm;
+        let mut straps = Vec::new();
+        for (place, rail) in [layout.out, layout.vss, layout.vdd].iter().enumerate() {
+            let x1 = -(place as Nm) * (strap_width + MET2_SPACE.value) - MET2_SPACE.value;
+            let x = x1 - strap_width / 2;
+            let level = rail.centre().y;
+            let mut ends = Vec::new();
+            for row in 0..=rows_used {
+                let y = crate::geometry::snap_down(level + row * pitch);
+                top.add(Layer::Met1, Rect::new(x, rail.y0 + row * pitch, 0, rail.y1 + row * pitch));
+                crate::contacts::via(&mut top, Point::new(x, y));
+                ends.push(via_landing(Point::new(x, y)));
+            }
+            let strap = ends.iter().skip(1).fold(ends[0], |total, end| total.union(end));
+            top.add(Layer::Met2, strap);
+            straps.push(strap);
+        }
+        let left_edge = straps.iter().map(|strap| strap.x0).min().unwrap_or(0);
+        let right_edge = columns * width;
+
+        // ladder ends: L0 to the left edge and LN to the right edge, on metal 1
+        let (first, last) = (slots[0], slots[slots.len() - 1]);
+        let l0 = match first.enters {
+            Side::Left => {
+                let entry = head(&first, Side::Left);
+                Rect::new(left_edge, entry.y0, entry.x0, entry.y1)
+            }
+            Side::Right => {
+                let entry = head(&first, Side::Right);
+                drop(&mut top, entry);
+                Rect::new(left_edge, strip.0, entry.x1, strip.1)
+            }
+        };
+        top.add(Layer::Met1, l0);
+        let exit = head(&last, last.leaves());
+        let ln = if last.leaves() == Side::Right {
+            Rect::new(exit.x1, exit.y0, right_edge, exit.y1)
+        } else if last.row == 0 {
+            drop(&mut top, exit);
+            Rect::new(exit.x0, strip.0, right_edge, strip.1)
+        } else {
+            // a short odd column ends above empty places: down into them and out on metal 1
+            let below = strip.0 + (last.row as Nm - 1) * pitch;
+            top.add(Layer::Met1, Rect::new(exit.x0, below, exit.x1, exit.y0));
+            Rect::new(exit.x0, below, right_edge, below + 2 * MET1_WIDTH.value)
+        };
+        top.add(Layer::Met1, ln);
+
+        // tails: each row's tail jogs below its band to its lane and runs down to the bottom edge
+        let jog_top = layout.band_metal - MET2_SPACE.value;
+        let jog = (jog_top - MET2_WIDTH.value, jog_top);
+        let mut pins = vec![Rect::new(0, 0, 0, 0); self.followers];
+        let sides = [self.lanes(&layout, Side::Right)?, self.lanes(&layout, Side::Left)?];
+        let pin_height = GuardRing::width();
+        for slot in &slots {
+            let origin = at(slot);
+            let tail = layout.tail.moved(origin);
+            if slot.row == 0 {
+                pins[slot.index] = Rect::new(tail.x0, 0, tail.x1, pin_height);
+                continue;
+            }
+            let lanes = &sides[slot.column % 2];
+            let lane = origin.x + lanes[slot.row - 1];
+            let half = MET2_WIDTH.value / 2;
+            let level = (origin.y + jog.0, origin.y + jog.1);
+            top.add(Layer::Met2, Rect::new(tail.x0.min(lane - half), level.0, tail.x1.max(lane + half), level.1));
+            top.add(Layer::Met2, Rect::new(lane - half, 0, lane + half, level.1));
+            pins[slot.index] = Rect::new(lane - half, 0, lane + half, pin_height);
+        }
+        for (index, pin) in pins.iter().enumerate() {
+            top.label(&format!("TAIL{index}"), Layer::Met2, *pin);
+        }
+
+        // ports
+        let edge = GuardRing::width();
+        top.label("L0", Layer::Met1, Rect::new(left_edge, l0.y0, left_edge + edge, l0.y1));
+        top.label("LN", Layer::Met1, Rect::new(right_edge - edge, ln.y0, right_edge, ln.y1));
+        for (name, strap) in ["OUT", "VSS", "VDD"].iter().zip(&straps) {
+            top.label(name, Layer::Met2, Rect::new(strap.x0, strap.y0, strap.x1, strap.y0 + via_landing(Point::new(0, 0)).height()));
+        }
+        let bounds = top.bounds().ok_or("nothing is drawn")?;
+        if pins.windows(2).any(|pair| pair[0].x1 + MET2_SPACE.value > pair[1].x0) {
+            return Err(format!("the tail pins along the bottom edge fall out of the lines' order ({} um pitch of columns)", microns(width)));
+        }
+        Ok(top.moved(Point::new(-bounds.x0, -bounds.y0)))
+    }
+}

@@ -1,0 +1,220 @@
+use serde::Deserialize;
+
+use crate::blocks::pixel::{amplifier_devices, bridges, drains, ground, in_line, ladder_devices, library_cells, snapped, source_foot, stacked, supply, tap, Parts, Placed, Size};
+use crate::drawing::Drawing;
+use crate::geometry::{microns, snap_up, Nm, Point, Rect};
+use crate::netlist::Subcircuit;
+use crate::primitives::diff_pair::PairCell;
+use crate::primitives::guard_ring::GuardRing;
+use crate::primitives::ladder::LadderCell;
+use crate::primitives::mirror::MirrorCell;
+use crate::r#abstract::{Direction, Port, Use};
+use crate::spacing::RPM_SPACE;
+use crate::tech::*;
+use crate::{name_number, Generator};
+
+/// A follower table of a description, in microns.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct FollowerDescription {
+    pub name: Option<String>,
+    pub pair: Size,
+    pub mirror: Size,
+    /// Width and the length of each half of the ladder segment.
+    pub ladder: Size,
+}
+
+/// The pixel's follower without its pnp: the pair, the mirror and the ladder segment, with the tail a port.
+///
+/// The floor plan is the pixel's, with the ladder alone in the band. The pair and the mirror are moved
+/// along x until the source column lies right of the tap's via, so the tail drops straight down on
+/// metal 2 to a pin at the bottom edge. The output runs on metal 1 between the rings and hops the
+/// mirror node on metal 2, and the ladder's ends stop at its outer heads, so that copies in an array
+/// are chained by the array and the rest of metal 2 is left free for wires running through the cell.
+#[derive(Clone, Debug)]
+pub struct Follower {
+    pub name: Option<String>,
+    pub pair: PairCell,
+    pub mirror: MirrorCell,
+    pub ladder: LadderCell,
+}
+
+/// The follower's drawing and the places that an array of copies wires to.
+#[derive(Clone, Debug)]
+pub struct FollowerLayout {
+    pub drawing: Drawing,
+    /// The pitch at which copies abut along x.
+    pub width: Nm,
+    pub height: Nm,
+    /// The tail on metal 2, from the source's foot to the bottom edge.
+    pub tail: Rect,
+    /// The ladder's outer heads on metal 1, LO then HI.
+    pub heads: [Rect; 2],
+    /// Via centres on the outer heads, where the array lands the ladder's links on metal 2.
+    pub links: [Point; 2],
+    /// Spans of x where metal 2 may run the full height of the cell, with its spacing kept.
+    pub lanes: Vec<(Nm, Nm)>,
+    /// The lowest metal 2 of the band other than the tail; below it a jog on metal 2 crosses the cell freely.
+    pub band_metal: Nm,
+    pub out: Rect,
+    pub vdd: Rect,
+    pub vss: Rect,
+    pub ladder_ring: Rect,
+    pub mirror_ring: Rect,
+}
+
+/// The metal 2 landing of a via centred on `at`.
+pub fn via_landing(at: Point) -> Rect {
+    Rect::centred(at.x, at.y, VIA.value, VIA.value).grow_xy(MET2_ENCLOSES_VIA.value, MET2_ENCLOSES_VIA_ONE_WAY.value)
+}
+
+impl Follower {
+    pub fn from_description(description: &FollowerDescription) -> Result<Follower, String> {
+        let (pair, mirror, ladder) = library_cells(&description.pair, &description.mirror, &description.ladder)?;
+        let follower = Follower { name: description.name.clone(), pair, mirror, ladder };
+        follower.layout().map_err(|error| format!("{}: {error}", follower.name()))?;
+        Ok(follower)
+    }
+
+    /// The floor plan and the wiring.
+    pub fn layout(&self) -> Result<FollowerLayout, String> {
+        let pair = Placed::of(self.pair.drawing()?)?;
+        let mirror = Placed::of(self.mirror.drawing()?)?;
+        let ladder = Placed::of(self.ladder.drawing()?)?.flipped();
+        let (pair_x, mirror_x, block) = in_line(&pair, &mirror)?;
+
+        // along x: the source column clear of the tap's via, and copies' ladders keeping difftap.3 and rpm.2
+        let tap_via = via_landing(snapped(ladder.port("T1")?.centre()));
+        let source = pair.port("S")?.centre().x + pair_x;
+        let shift = snap_up(tap_via.x1 + MET2_SPACE.value + MET2_WIDTH.value / 2 - source).max(0);
+        let ring = ladder.extent(Layer::Tap)?;
+        let band = (ring.width() + DIFFTAP_SPACE.value).max(ladder.extent(Layer::Rpm)?.width() + RPM_SPACE.value).max(ladder.bounds().width());
+        let width = snap_up((shift + block).max(band));
+        let (pair, mirror) = stacked(pair, mirror, &ladder, None, pair_x + shift, mirror_x + shift)?;
+        let parts = Parts { width, pair, mirror, ladder, pnp: None };
+        let Parts { pair, mirror, ladder, .. } = &parts;
+
+        let mut top = Drawing::new(&self.name());
+        for part in [pair, mirror, ladder] {
+            top.merge(&part.drawing, Point::new(0, 0))?;
+        }
+        bridges(&mut top, &parts, &[ladder])?;
+        let vss = ground(&mut top, &parts, &[ladder.port("B")?])?;
+        let vdd = supply(&mut top, &parts)?;
+        let (middle, d2) = drains(&mut top, &parts)?;
+
+        // output on metal 1 between the rings, over the mirror node's jog on metal 2
+        let thickness = d2.width();
+        let jog = crate::geometry::snap_down(middle - thickness / 2);
+        let node = pair.port("D1")?.union(&mirror.port("IN")?);
+        let pad_half = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
+        let level = jog + thickness / 2;
+        let (east, west) = (snap_up(node.x1 + MET1_SPACE.value + pad_half), crate::geometry::snap_down(node.x0 - MET1_SPACE.value - pad_half));
+        if west - pad_half < 0 {
+            return Err("the output's hop over the mirror node has no room left of it (met1.2)".into());
+        }
+        let (_, east_pad) = crate::contacts::via(&mut top, Point::new(east, level));
+        let (_, west_pad) = crate::contacts::via(&mut top, Point::new(west, level));
+        top.add(Layer::Met2, west_pad.union(&east_pad));
+        top.add(Layer::Met1, Rect::new(east, jog, d2.x1.max(width), jog + thickness));
+        let out = Rect::new(0, jog, west, jog + thickness);
+        top.add(Layer::Met1, out);
+
+        // tail: straight down from the source's foot to the bottom edge
+        let foot = source_foot(&mut top, pair)?;
+        let centre = foot.centre().x;
+        let tail = Rect::new(centre - MET2_WIDTH.value / 2, 0, centre + MET2_WIDTH.value / 2, foot.y1);
+        top.add(Layer::Met2, tail);
+        tap(&mut top, &parts, &[tail])?;
+
+        // link landings at the outer ends of the outer heads
+        let heads = [ladder.port("T0")?, ladder.port("T2")?];
+        let half = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
+        let links = [snapped(Point::new(heads[0].x0 + half, heads[0].centre().y)), snapped(Point::new(heads[1].x1 - half, heads[1].centre().y))];
+        if heads.iter().any(|head| head.width() < 2 * half) {
+            return Err(format!("the ladder's outer heads are {} um long and hold no via (via.5a)", microns(heads[0].width())));
+        }
+
+        // lanes: what metal 2 leaves free from the bottom edge to the top
+        let mut taken: Vec<(Nm, Nm)> = top.flat(Layer::Met2).iter().chain(links.map(via_landing).iter()).map(|rect| (rect.x0 - MET2_SPACE.value, rect.x1 + MET2_SPACE.value)).collect();
+        taken.sort();
+        let mut lanes = Vec::new();
+        let mut reach = 0;
+        for (low, high) in taken {
+            if low - reach >= MET2_WIDTH.value {
+                lanes.push((reach, low));
+            }
+            reach = reach.max(high);
+        }
+        if width - reach >= MET2_WIDTH.value {
+            lanes.push((reach, width));
+        }
+        let band_metal = top.flat(Layer::Met2).iter().filter(|rect| **rect != tail && **rect != foot).map(|rect| rect.y0).chain(links.map(|at| via_landing(at).y0)).min().unwrap_or(0);
+        let height = top.bounds().ok_or("nothing is drawn")?.y1;
+
+        // ports
+        let edge = GuardRing::width();
+        top.label("LO", Layer::Met1, heads[0]);
+        top.label("HI", Layer::Met1, heads[1]);
+        top.label("OUT", Layer::Met1, Rect::new(0, out.y0, edge, out.y1));
+        top.label("TAIL", Layer::Met2, Rect::new(tail.x0, 0, tail.x1, edge));
+        top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
+        top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
+
+        Ok(FollowerLayout {
+            drawing: top,
+            width,
+            height,
+            tail,
+            heads,
+            links,
+            lanes,
+            band_metal,
+            out,
+            vdd,
+            vss,
+            ladder_ring: ladder.extent(Layer::Tap)?,
+            mirror_ring: mirror.extent(Layer::Tap)?,
+        })
+    }
+
+    pub fn ports() -> Vec<Port> {
+        vec![
+            Port::signal("LO", Direction::Inout),
+            Port::signal("HI", Direction::Inout),
+            Port::signal("OUT", Direction::Output),
+            Port::signal("TAIL", Direction::Inout),
+            Port::new("VDD", Direction::Inout, Use::Power),
+            Port::new("VSS", Direction::Inout, Use::Ground),
+        ]
+    }
+}
+
+impl Generator for Follower {
+    fn name(&self) -> String {
+        let size = |width: Nm, length: Nm| format!("w{}_l{}", name_number(width), name_number(length));
+        self.name.clone().unwrap_or_else(|| {
+            format!(
+                "follower_pair_{}_mirror_{}_ladder_{}",
+                size(self.pair.width, self.pair.length),
+                size(self.mirror.width, self.mirror.length),
+                size(self.ladder.width, self.ladder.length)
+            )
+        })
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        Self::ports()
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        let mut netlist = Subcircuit::new(&self.name(), &self.ports());
+        amplifier_devices(&mut netlist, &self.pair, &self.mirror, "TAIL");
+        ladder_devices(&mut netlist, &self.ladder);
+        netlist
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        Ok(self.layout()?.drawing)
+    }
+}
