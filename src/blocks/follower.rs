@@ -83,10 +83,16 @@ impl Follower {
         let ladder = Placed::of(self.ladder.drawing()?)?.flipped();
         let (pair_x, mirror_x, block) = in_line(&pair, &mirror)?;
 
-        // along x: the source column clear of the tap's via, and copies' ladders keeping difftap.3 and rpm.2
+        // along x: the source column clear of the tap's via, the output's hop clear of the left link, and
+        // copies' ladders keeping difftap.3 and rpm.2
+        let half = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
+        let first = ladder.port("T0")?;
+        let left_link = via_landing(snapped(Point::new(first.x0 + half, first.centre().y)));
         let tap_via = via_landing(snapped(ladder.port("T1")?.centre()));
         let source = pair.port("S")?.centre().x + pair_x;
-        let shift = snap_up(tap_via.x1 + MET2_SPACE.value + MET2_WIDTH.value / 2 - source).max(0);
+        let node = (pair.port("D1")?.x0 + pair_x).min(mirror.port("IN")?.x0 + mirror_x);
+        let hop_reach = MET1_SPACE.value + half + VIA.value / 2 + MET2_ENCLOSES_VIA.value;
+        let shift = snap_up((tap_via.x1 + MET2_SPACE.value + MET2_WIDTH.value / 2 - source).max(left_link.x1 + MET2_SPACE.value + hop_reach - node)).max(0);
         let ring = ladder.extent(Layer::Tap)?;
         let band = (ring.width() + DIFFTAP_SPACE.value).max(ladder.extent(Layer::Rpm)?.width() + RPM_SPACE.value).max(ladder.bounds().width());
         let width = snap_up((shift + block).max(band));
@@ -127,12 +133,20 @@ impl Follower {
         top.add(Layer::Met2, tail);
         tap(&mut top, &parts, &[tail])?;
 
-        // link landings at the outer ends of the outer heads
-        let heads = [ladder.port("T0")?, ladder.port("T2")?];
-        let half = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
+        // link landings at the outer ends of the outer heads, the right head drawn out as far from the
+        // right edge as the left head lies from the left one, where the pair and the mirror are the wider
+        let last = ladder.port("T2")?;
+        let heads = [first, Rect::new(last.x0, last.y0, last.x1.max(width - first.x0), last.y1)];
+        top.add(Layer::Met1, heads[1]);
         let links = [snapped(Point::new(heads[0].x0 + half, heads[0].centre().y)), snapped(Point::new(heads[1].x1 - half, heads[1].centre().y))];
         if heads.iter().any(|head| head.width() < 2 * half) {
             return Err(format!("the ladder's outer heads are {} um long and hold no via (via.5a)", microns(heads[0].width())));
+        }
+        for link in links.map(via_landing) {
+            let lane = link.grow(MET2_SPACE.value);
+            if top.flat(Layer::Met2).iter().any(|rect| rect.x0 < lane.x1 && lane.x0 < rect.x1) {
+                return Err("the ladder's link on metal 2 runs into the follower's own metal 2 (met2.2)".into());
+            }
         }
 
         // lanes: what metal 2 leaves free from the bottom edge to the top
