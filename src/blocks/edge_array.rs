@@ -245,6 +245,7 @@ impl Generator for EdgeArray {
         let strap_width = VIA.value + 2 * MET2_ENCLOSES_VIA.value;
         let rows_used = slots.iter().filter(|slot| slot.column == 0).map(|slot| slot.row).max().unwrap_or(0) as Nm;
         let mut straps = Vec::new();
+        let mut left_edge = 0;
         for (place, rail) in [layout.out, layout.vss, layout.vdd].iter().enumerate() {
             let x1 = -(place as Nm) * (strap_width + MET2_SPACE.value) - MET2_SPACE.value;
             let x = x1 - strap_width / 2;
@@ -253,14 +254,15 @@ impl Generator for EdgeArray {
             for row in 0..=rows_used {
                 let y = crate::geometry::snap_down(level + row * pitch);
                 top.add(Layer::Met1, Rect::new(x, rail.y0 + row * pitch, 0, rail.y1 + row * pitch));
-                crate::contacts::via(&mut top, Point::new(x, y));
+                let (lower, _) = crate::contacts::via(&mut top, Point::new(x, y));
+                left_edge = left_edge.min(lower.x0);
                 ends.push(via_landing(Point::new(x, y)));
             }
             let strap = ends.iter().skip(1).fold(ends[0], |total, end| total.union(end));
             top.add(Layer::Met2, strap);
             straps.push(strap);
         }
-        let left_edge = straps.iter().map(|strap| strap.x0).min().unwrap_or(0);
+        let left_edge = straps.iter().map(|strap| strap.x0).fold(left_edge, Nm::min);
         let right_edge = columns * width;
 
         // ladder ends: L0 to the left edge and LN to the right edge, on metal 1
