@@ -32,9 +32,13 @@ ring-check: build
 ring-test: generator
 	PYTHON_EXE=$(PYTHON_EXE) python3 tests/ring_check_test.py
 
+# the tile's receptors keep the column's light area
+RECEPTOR_ARRAYS = array_4x4_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635 array_32x32_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635
+
 window-check: build
 	$(PYTHON_EXE) checks/window_check.py build/gds/pixel.gds pixel $(DESCRIPTION)
 	$(PYTHON_EXE) checks/window_check.py build/gds/column.gds column $(DESCRIPTION)
+	for cell in $(RECEPTOR_ARRAYS); do $(PYTHON_EXE) checks/window_check.py build/gds/$$cell.gds $$cell $(DESCRIPTION) || exit 1; done
 
 window-test: generator
 	PYTHON_EXE=$(PYTHON_EXE) python3 tests/window_check_test.py

@@ -26,11 +26,18 @@ pub struct Port {
     pub name: String,
     pub direction: Direction,
     pub usage: Use,
+    /// The name that an array gives this port's copies in place of its own, so that copy i, j of
+    /// a receptor's base B becomes PH_i_j.
+    pub array_name: Option<String>,
 }
 
 impl Port {
     pub fn new(name: &str, direction: Direction, usage: Use) -> Port {
-        Port { name: name.to_string(), direction, usage }
+        Port { name: name.to_string(), direction, usage, array_name: None }
+    }
+
+    pub fn arrayed_as(self, name: &str) -> Port {
+        Port { array_name: Some(name.to_string()), ..self }
     }
 
     pub fn signal(name: &str, direction: Direction) -> Port {
@@ -88,7 +95,7 @@ pub fn abstract_of(drawing: &Drawing, ports: &[Port]) -> Result<LefLibrary, Stri
     }
 
     let mut obstructions: Vec<LefLayerGeometries> = Vec::new();
-    for layer in [Layer::Li, Layer::Met1, Layer::Met2] {
+    for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3] {
         let shapes: Vec<LefGeometry> = drawing
             .flat(layer)
             .iter()

@@ -36,3 +36,16 @@ pub fn via(drawing: &mut Drawing, at: Point) -> (Rect, Rect) {
     drawing.add(Layer::Met2, upper);
     (lower, upper)
 }
+
+/// A via 2 centred on `at` with its landing pads: (metal 2 pad, metal 3 pad).
+pub fn via2(drawing: &mut Drawing, at: Point) -> (Rect, Rect) {
+    let cut = Rect::centred(at.x, at.y, VIA2.value, VIA2.value);
+    // Magic refuses a pad with via2.5 on one pair of sides and via2.4 on the other, so the pad
+    // takes via2.5 all round
+    let lower = cut.grow(MET2_ENCLOSES_VIA2_ONE_WAY.value);
+    let upper = cut.grow(MET3_ENCLOSES_VIA2.value);
+    drawing.add(Layer::Via2, cut);
+    drawing.add(Layer::Met2, lower);
+    drawing.add(Layer::Met3, upper);
+    (lower, upper)
+}

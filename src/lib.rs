@@ -16,12 +16,13 @@ use serde::Deserialize;
 use blocks::column::{Column, ColumnDescription};
 use devices::mos::{MosCell, MosDescription, Polarity};
 use devices::pnp::{PnpCell, PnpDescription};
+use devices::receptor::{ReceptorCell, ReceptorDescription};
 use devices::resistor::{ResistorCell, ResistorDescription};
 use primitives::diff_pair::{PairCell, PairDescription};
 use primitives::guard_ring::{RingCell, RingDescription};
 use primitives::ladder::{LadderCell, LadderDescription};
 use primitives::mirror::{MirrorCell, MirrorDescription};
-use primitives::tiled::{ArrayCell, ArrayDescription};
+use primitives::tiled::{ArrayCell, ArrayTable};
 use blocks::pixel::{Pixel, PixelDescription};
 use blocks::ring_case::RingCase;
 use drawing::Drawing;
@@ -41,6 +42,8 @@ pub struct Description {
     #[serde(default)]
     pub pnp: Vec<PnpDescription>,
     #[serde(default)]
+    pub receptor: Vec<ReceptorDescription>,
+    #[serde(default)]
     pub resistor: Vec<ResistorDescription>,
     #[serde(default)]
     pub pair: Vec<PairDescription>,
@@ -51,7 +54,7 @@ pub struct Description {
     #[serde(default)]
     pub ring: Vec<RingDescription>,
     #[serde(default)]
-    pub array: Vec<ArrayDescription>,
+    pub array: Vec<ArrayTable>,
     pub pixel: Option<PixelDescription>,
     pub column: Option<ColumnDescription>,
     pub ring_case: Option<RingCase>,
@@ -114,6 +117,9 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
     for table in &description.pnp {
         built.push(PnpCell::from_description(table)?.built()?);
     }
+    for table in &description.receptor {
+        built.push(ReceptorCell::from_description(table)?.built()?);
+    }
     for table in &description.resistor {
         built.push(ResistorCell::from_description(table)?.built()?);
     }
@@ -128,31 +134,30 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
     }
 
     // rings and arrays are built on cells of the description, in whatever order their cells allow
-    let mut waiting: Vec<Result<&RingDescription, &ArrayDescription>> = description.ring.iter().map(Ok).chain(description.array.iter().map(Err)).collect();
+    let mut waiting: Vec<(Result<&RingDescription, &ArrayTable>, Vec<String>)> = Vec::new();
+    for ring in &description.ring {
+        waiting.push((Ok(ring), vec![ring.cell.clone()]));
+    }
+    for array in &description.array {
+        waiting.push((Err(array), array.inner_names()?));
+    }
     while !waiting.is_empty() {
         let before = waiting.len();
         let mut still = Vec::new();
-        for table in waiting {
-            let inner = match table {
-                Ok(ring) => &ring.cell,
-                Err(array) => &array.cell,
-            };
-            match built.iter().find(|cell| &cell.name == inner) {
-                Some(cell) => {
-                    let cell = match table {
-                        Ok(ring) => RingCell::from_description(ring, cell)?.built()?,
-                        Err(array) => ArrayCell::from_description(array, cell)?.built()?,
-                    };
-                    built.push(cell);
-                }
-                None => still.push(table),
+        for (table, inner) in waiting {
+            let found: Vec<&Built> = inner.iter().filter_map(|name| built.iter().find(|cell| &cell.name == name)).collect();
+            if found.len() < inner.len() {
+                still.push((table, inner));
+                continue;
             }
+            let cell = match table {
+                Ok(ring) => RingCell::from_description(ring, found[0])?.built()?,
+                Err(array) => ArrayCell::from_table(array, &found)?.built()?,
+            };
+            built.push(cell);
         }
         if still.len() == before {
-            let names: Vec<&str> = still.iter().map(|table| match table {
-                Ok(ring) => ring.cell.as_str(),
-                Err(array) => array.cell.as_str(),
-            }).collect();
+            let names: Vec<&str> = still.iter().flat_map(|(_, inner)| inner.iter()).filter(|name| !built.iter().any(|cell| &cell.name == *name)).map(String::as_str).collect();
             return Err(format!("no cell of the description is named {}, or the rings and arrays name each other in a loop", names.join(", ")));
         }
         waiting = still;

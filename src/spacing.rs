@@ -187,6 +187,8 @@ pub fn copy_rule(layer: Layer, tile: &Surroundings) -> Copies {
         Layer::Met1 => Space(MET1_SPACE),
         Layer::Via => Space(VIA_SPACE),
         Layer::Met2 => Space(MET2_SPACE),
+        Layer::Via2 => Space(VIA2_SPACE),
+        Layer::Met3 => Space(MET3_SPACE),
         Layer::Rpm => Space(RPM_SPACE),
         Layer::Nsdm | Layer::Psdm if tile.outer_implant == Some(layer) => Merge(Some(IMPLANT_SPACE)),
         Layer::Nsdm | Layer::Psdm => Space(IMPLANT_SPACE),
@@ -200,7 +202,7 @@ pub fn copy_rule(layer: Layer, tile: &Surroundings) -> Copies {
     }
 }
 
-pub const LAYERS: [Layer; 24] = [
+pub const LAYERS: [Layer; 26] = [
     Layer::Nwell,
     Layer::Diff,
     Layer::Tap,
@@ -213,6 +215,8 @@ pub const LAYERS: [Layer; 24] = [
     Layer::Met1,
     Layer::Via,
     Layer::Met2,
+    Layer::Via2,
+    Layer::Met3,
     Layer::Nsdm,
     Layer::Psdm,
     Layer::Hvi,
@@ -267,7 +271,7 @@ pub fn surroundings(drawing: &Drawing, power_port: bool) -> Surroundings {
         (None, Some(p)) if holds_active(Some(p)) => Some(Layer::Psdm),
         _ => None,
     };
-    let metal = [Layer::Li, Layer::Met1, Layer::Met2].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect));
+    let metal = [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect));
     let metal_blocks_outside = METAL_BLOCKS.iter().all(|layer| match (extent(drawing, *layer), metal) {
         (Some(block), Some(metal)) => block.contains(&metal),
         (None, _) => true,

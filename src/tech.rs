@@ -14,6 +14,8 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
     Nsdm,
     Psdm,
     Hvi,
@@ -44,6 +46,8 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Hvi => (75, 20),
@@ -65,6 +69,7 @@ impl Layer {
             Layer::Li => Some((67, 5)),
             Layer::Met1 => Some((68, 5)),
             Layer::Met2 => Some((69, 5)),
+            Layer::Met3 => Some((70, 5)),
             _ => None,
         }
     }
@@ -75,6 +80,7 @@ impl Layer {
             Layer::Li => Some((67, 16)),
             Layer::Met1 => Some((68, 16)),
             Layer::Met2 => Some((69, 16)),
+            Layer::Met3 => Some((70, 16)),
             _ => None,
         }
     }
@@ -85,6 +91,7 @@ impl Layer {
             Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
             _ => None,
         }
     }
@@ -163,6 +170,13 @@ rules! {
     MET2_AREA = "met2.6", 67600;
     MET2_ENCLOSES_VIA = "met2.4", 55;
     MET2_ENCLOSES_VIA_ONE_WAY = "met2.5", 85;
+    VIA2 = "via2.1a", 200;
+    VIA2_SPACE = "via2.2", 200;
+    MET2_ENCLOSES_VIA2_ONE_WAY = "via2.5", 85;
+    MET3_WIDTH = "met3.1", 300;
+    MET3_SPACE = "met3.2", 300;
+    MET3_ENCLOSES_VIA2 = "met3.4", 65;
+    MET3_AREA = "met3.6", 240000;
     IMPLANT_WIDTH = "nsd.1", 380;
     IMPLANT_SPACE = "nsd.2", 380;
     IMPLANT_ENCLOSES_DIFF = "nsd.5a", 125;

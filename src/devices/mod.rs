@@ -1,3 +1,4 @@
 pub mod mos;
 pub mod pnp;
+pub mod receptor;
 pub mod resistor;

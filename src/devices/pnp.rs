@@ -2,7 +2,7 @@ use serde::Deserialize;
 
 use crate::drawing::Drawing;
 use crate::geometry::{microns, nanometres, Nm, Point, Rect};
-use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
@@ -120,6 +120,21 @@ impl Pnp {
     }
 }
 
+impl Pnp {
+    /// The pnp inside its own collector ring, as the library cells draw it, with the collector's metal 1 along the ring's top side.
+    pub fn draw_collected(&self, name: &str) -> Result<(PnpLayout, RingLayout, Rect), String> {
+        let mut pnp = self.draw(name);
+
+        // collector ring, as the pixel draws it
+        let ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(PTAP_TO_NWELL.value), gap: false }.draw("collector");
+        pnp.drawing.merge(&ring.drawing, Point::new(0, 0))?;
+        let collector = crate::contacts::strap(&mut pnp.drawing, ring.sides[1]).ok_or("pnp: the collector ring holds no mcon")?;
+        // the via keeps the emitter strap's metal 2 from floating
+        crate::contacts::via(&mut pnp.drawing, pnp.emitter_metal.centre());
+        Ok((pnp, ring, collector))
+    }
+}
+
 /// A pnp table of a description, in microns.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -175,16 +190,8 @@ impl Generator for PnpCell {
 
     fn drawing(&self) -> Result<Drawing, String> {
         self.pnp.check()?;
-        let pnp = self.pnp.draw(&self.name());
+        let (pnp, _, collector) = self.pnp.draw_collected(&self.name())?;
         let mut drawing = pnp.drawing;
-
-        // collector ring, as the pixel draws it
-        let ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(PTAP_TO_NWELL.value), gap: false }.draw("collector");
-        drawing.merge(&ring.drawing, Point::new(0, 0))?;
-        let collector = crate::contacts::strap(&mut drawing, ring.sides[1]).ok_or("pnp: the collector ring holds no mcon")?;
-        // the via keeps the emitter strap's metal 2 from floating
-        crate::contacts::via(&mut drawing, pnp.emitter_metal.centre());
-
         drawing.label("C", Layer::Met1, collector);
         drawing.label("B", Layer::Met1, pnp.base_metal);
         drawing.label("E", Layer::Met1, pnp.emitter_metal);

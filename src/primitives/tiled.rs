@@ -28,7 +28,7 @@ impl TiledArray {
     }
 }
 
-/// An array table of a description: copies of another cell of the description in columns and rows.
+/// Copies of one other cell of the description in columns and rows.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct ArrayDescription {
@@ -37,6 +37,53 @@ pub struct ArrayDescription {
     pub cell: String,
     pub columns: usize,
     pub rows: usize,
+}
+
+/// How the copies of a table with two cells are laid out.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Pattern {
+    /// Copy i, j is the first cell where i + j is even, else the second.
+    Checkerboard,
+}
+
+/// An array table as a description file gives it: one cell by `cell`, or two by `cells` and a `pattern`.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArrayTable {
+    pub name: Option<String>,
+    pub cell: Option<String>,
+    pub cells: Option<Vec<String>>,
+    pub pattern: Option<Pattern>,
+    pub columns: usize,
+    pub rows: usize,
+}
+
+impl ArrayTable {
+    /// The cells it is built on, in the order the pattern takes them.
+    pub fn inner_names(&self) -> Result<Vec<String>, String> {
+        let called = self.name.clone().unwrap_or_else(|| "array".into());
+        match (&self.cell, &self.cells, self.pattern) {
+            (Some(cell), None, None) => Ok(vec![cell.clone()]),
+            (None, Some(cells), Some(Pattern::Checkerboard)) if cells.len() == 2 => Ok(cells.clone()),
+            (None, Some(cells), Some(Pattern::Checkerboard)) => Err(format!("{called}: a checkerboard takes two cells, and {} are given", cells.len())),
+            (Some(_), Some(_), _) => Err(format!("{called}: an array takes either cell or cells, not both")),
+            (Some(_), None, Some(_)) => Err(format!("{called}: a pattern places the cells given by cells, not cell")),
+            (None, Some(_), None) => Err(format!("{called}: cells needs a pattern (checkerboard)")),
+            (None, None, _) => Err(format!("{called}: an array names its cell by cell, or its cells by cells and a pattern")),
+        }
+    }
+}
+
+/// An inner port whose labelled metal runs from one edge of the cell to the other, so that the
+/// copies of one column (a vertical line) or of one row join it by abutment.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Line {
+    pub port: String,
+    pub layer: Layer,
+    /// The whole run, edge to edge.
+    pub shape: Rect,
+    pub vertical: bool,
 }
 
 /// How neighbouring copies meet.
@@ -67,10 +114,18 @@ pub struct Axis {
 /// is filled with tap. Shared rings overlap by one side of the ring, which is taken where the two
 /// facing sides hold the same taps, li and licons, every other layer keeps its spacing, and the
 /// mcons and strap metal of the two copies keep theirs or are joined.
+///
+/// A port labelled on metal that runs from one edge of the cell to the other is a line, which the
+/// copies join by abutment, so it keeps no spacing along its run and becomes one port for each
+/// column (NAME0, NAME1 and so on) or each row. A checkerboard places two cells of one outline, the
+/// same ports, lines and outer ring at one pitch taken over the shapes of both, and never shares
+/// their rings.
 #[derive(Clone, Debug)]
 pub struct ArrayCell {
     pub name: Option<String>,
     pub inner: Built,
+    /// A checkerboard's second cell, placed where i + j is odd.
+    pub other: Option<Built>,
     pub columns: usize,
     pub rows: usize,
     pub tile: Surroundings,
@@ -80,10 +135,12 @@ pub struct ArrayCell {
     pub joins: Vec<(Layer, Rect)>,
     /// Inner ports that every copy shares: the substrate, and a well merged across the array.
     pub common: Vec<String>,
+    /// Inner ports that the copies of a column or a row share.
+    pub lines: Vec<Line>,
 }
 
 /// The outermost tap ring of a tile: its box, the width of its left and right sides and its taps.
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, PartialEq)]
 struct OuterRing {
     bounds: Rect,
     left: Nm,
@@ -116,18 +173,24 @@ fn bounding(rects: impl IntoIterator<Item = Rect>) -> Option<Rect> {
 }
 
 impl Tile {
-    fn of(drawing: &Drawing, thick: bool) -> Tile {
+    /// The shapes of every drawing, each layer's extent leaving out the lines that run along this axis.
+    fn of(drawings: &[&Drawing], thick: bool, along: &[&Line]) -> Tile {
+        let flat = |layer: Layer| -> Vec<Rect> { drawings.iter().flat_map(|drawing| drawing.flat(layer)).collect() };
         let mut shapes = BTreeMap::new();
         let mut extents = BTreeMap::new();
         for layer in LAYERS {
-            let flat = drawing.flat(layer);
-            if let Some(extent) = bounding(flat.iter().copied()) {
+            let found = flat(layer);
+            // copies join a line by abutment, so it keeps no spacing along its run
+            let spaced = found.iter().filter(|rect| !along.iter().any(|line| line.layer == layer && line.shape.contains(rect)));
+            if let Some(extent) = bounding(spaced.copied()) {
                 extents.insert(layer, extent);
-                shapes.insert(layer, flat);
+            }
+            if !found.is_empty() {
+                shapes.insert(layer, found);
             }
         }
-        let nsdm = drawing.flat(Layer::Nsdm);
-        let mv_ndiff = if thick { bounding(drawing.flat(Layer::Diff).into_iter().filter(|diff| nsdm.iter().any(|implant| implant.overlaps(diff)))) } else { None };
+        let nsdm = flat(Layer::Nsdm);
+        let mv_ndiff = if thick { bounding(flat(Layer::Diff).into_iter().filter(|diff| nsdm.iter().any(|implant| implant.overlaps(diff)))) } else { None };
         Tile { shapes, extents, mv_ndiff }
     }
 
@@ -221,14 +284,15 @@ impl Tile {
         })
     }
 
-    /// The least pitch along x for `count` copies, and the joins between a copy and the next.
-    fn axis(&self, surroundings: &Surroundings, count: usize, common: &dyn Fn(&OuterRing) -> bool) -> (Axis, Vec<(Layer, Rect)>) {
+    /// The least pitch along x for `count` copies, and the joins between a copy and the next. Rings
+    /// are shared only where `share` allows it.
+    fn axis(&self, surroundings: &Surroundings, count: usize, common: &dyn Fn(&OuterRing) -> bool, share: bool) -> (Axis, Vec<(Layer, Rect)>) {
         let apart = Axis { pitch: self.apart(surroundings, &[]), meeting: Meeting::Apart };
         let Some(ring) = self.outer_ring().filter(|ring| common(ring) && surroundings.outer_implant.is_some()) else {
             return (apart, Vec::new());
         };
         let merged = Axis { pitch: self.apart(surroundings, &[Layer::Tap]).max(ring.bounds.width()), meeting: Meeting::Merged };
-        if count < 2 || ring.left != ring.right {
+        if !share || count < 2 || ring.left != ring.right {
             return (merged, Vec::new());
         }
 
@@ -282,29 +346,105 @@ fn strips(extent: Rect, x: Axis, y: Axis, columns: usize, rows: usize, bridge: (
     found
 }
 
+/// The ports of a cell whose labelled metal runs from edge to edge, pieced together from every
+/// label of the port on one layer and of one breadth.
+fn lines_of(cell: &Built, bounds: &Rect) -> Vec<Line> {
+    let mut lines: Vec<Line> = Vec::new();
+    for port in &cell.ports {
+        let labels: Vec<&Label> = cell.drawing.labels.iter().filter(|label| label.text == port.name).collect();
+        for vertical in [true, false] {
+            let turn = |rect: &Rect| if vertical { *rect } else { transposed(rect) };
+            let edges = turn(bounds);
+            for label in &labels {
+                let breadth = turn(&label.shape);
+                let mut pieces: Vec<Rect> = labels.iter().filter(|other| other.layer == label.layer).map(|other| turn(&other.shape)).filter(|piece| piece.x0 == breadth.x0 && piece.x1 == breadth.x1).collect();
+                pieces.sort_by_key(|piece| piece.y0);
+                let mut reach = edges.y0;
+                for piece in &pieces {
+                    if piece.y0 > reach {
+                        break;
+                    }
+                    reach = reach.max(piece.y1);
+                }
+                let line = Line { port: port.name.clone(), layer: label.layer, shape: turn(&Rect::new(breadth.x0, edges.y0, breadth.x1, edges.y1)), vertical };
+                if reach >= edges.y1 && !lines.contains(&line) {
+                    lines.push(line);
+                }
+            }
+        }
+    }
+    lines
+}
+
+fn made_name(columns: usize, rows: usize, inner: &str, other: Option<&str>) -> String {
+    match other {
+        Some(other) => format!("array_{columns}x{rows}_checker_{inner}_{other}"),
+        None => format!("array_{columns}x{rows}_{inner}"),
+    }
+}
+
 impl ArrayCell {
     pub fn from_description(description: &ArrayDescription, inner: &Built) -> Result<ArrayCell, String> {
-        let called = description.name.clone().unwrap_or_else(|| format!("array_{}x{}_{}", description.columns, description.rows, inner.name));
-        let (columns, rows) = (description.columns, description.rows);
+        Self::new(description.name.clone(), inner, None, description.columns, description.rows)
+    }
+
+    /// An array from a description's table, on the cells that its `inner_names` give.
+    pub fn from_table(table: &ArrayTable, cells: &[&Built]) -> Result<ArrayCell, String> {
+        match cells {
+            [inner] => Self::new(table.name.clone(), inner, None, table.columns, table.rows),
+            [inner, other] => Self::new(table.name.clone(), inner, Some(other), table.columns, table.rows),
+            _ => Err(format!("{}: an array is built on one cell or on two", table.name.as_deref().unwrap_or("array"))),
+        }
+    }
+
+    /// Copies of `inner`, or a checkerboard of `inner` (where i + j is even) and `other`.
+    pub fn new(name: Option<String>, inner: &Built, other: Option<&Built>, columns: usize, rows: usize) -> Result<ArrayCell, String> {
+        let called = name.clone().unwrap_or_else(|| made_name(columns, rows, &inner.name, other.map(|cell| cell.name.as_str())));
         if columns == 0 || rows == 0 {
             return Err(format!("{called}: {columns} columns and {rows} rows, and an array needs at least one of each"));
         }
-        if inner.netlist.is_none() {
-            return Err(format!("{called}: {} is a test structure, and an array repeats only a library cell", inner.name));
+        for cell in [Some(inner), other].into_iter().flatten() {
+            if cell.netlist.is_none() {
+                return Err(format!("{called}: {} is a test structure, and an array repeats only a library cell", cell.name));
+            }
         }
         let bounds = inner.drawing.bounds().ok_or_else(|| format!("{called}: {} has no shapes", inner.name))?;
         let power = inner.ports.iter().any(|port| port.usage == Use::Power);
         let tile = surroundings(&inner.drawing, power);
-        let along = Tile::of(&inner.drawing, tile.thick);
-        let across = along.transposed();
+        let lines = lines_of(inner, &bounds);
+
+        // a checkerboard's two cells must meet each other as each meets itself
+        if let Some(other) = other {
+            let pair = format!("{called}: {} and {}", inner.name, other.name);
+            let ring = |cell: &Built| Tile::of(&[&cell.drawing], tile.thick, &[]).outer_ring().map(|ring| (ring.bounds, ring.left, ring.right, sorted(ring.taps)));
+            if other.drawing.bounds() != Some(bounds) {
+                return Err(format!("{pair} have different outlines, and a checkerboard takes one pitch"));
+            }
+            if other.ports != inner.ports {
+                return Err(format!("{pair} have different ports"));
+            }
+            if surroundings(&other.drawing, power) != tile || ring(other) != ring(inner) {
+                return Err(format!("{pair} differ in their outer ring, wells, implants, thick oxide or fill blocks, which neighbouring copies merge"));
+            }
+            if lines_of(other, &bounds) != lines {
+                return Err(format!("{pair} have lines that do not meet at their edges"));
+            }
+        }
+
+        let drawings: Vec<&Drawing> = [Some(inner), other].into_iter().flatten().map(|cell| &cell.drawing).collect();
+        let (vertical, horizontal): (Vec<&Line>, Vec<&Line>) = lines.iter().partition(|line| line.vertical);
+        let along = Tile::of(&drawings, tile.thick, &horizontal);
+        let across = Tile::of(&drawings, tile.thick, &vertical).transposed();
+        // a shared side would have to be checked between the two cells of a checkerboard as well
+        let share = other.is_none();
 
         // the outer ring is one net across the copies where it is the substrate or the power well
         let common = |shapes: &Tile| {
             let psdm = shapes.layer(Layer::Psdm).to_vec();
             move |ring: &OuterRing| tile.power_well || ring.taps.iter().any(|tap| psdm.iter().any(|implant| implant.overlaps(tap)))
         };
-        let (x, joins_x) = along.axis(&tile, columns, &common(&along));
-        let (mut y, joins_y) = across.axis(&tile, rows, &common(&across));
+        let (x, joins_x) = along.axis(&tile, columns, &common(&along), share);
+        let (mut y, joins_y) = across.axis(&tile, rows, &common(&across), share);
         let mut joins_y: Vec<(Layer, Rect)> = joins_y.iter().map(|(layer, rect)| (*layer, transposed(rect))).collect();
 
         // copies that share both ways meet their diagonal neighbours at the corners
@@ -319,7 +459,7 @@ impl ArrayCell {
                 diagonal.extend(rising);
                 diagonal.extend(falling.into_iter().map(|(layer, rect)| (layer, rect.moved(Point::new(x.pitch, 0)))));
             } else {
-                y = across.axis(&tile, 1, &common(&across)).0;
+                y = across.axis(&tile, 1, &common(&across), share).0;
                 joins_y.clear();
             }
         }
@@ -373,36 +513,72 @@ impl ArrayCell {
             joins.extend(strips(ring.bounds, x, y, columns, rows, bridge, joined).into_iter().map(|rect| (Layer::Tap, rect)));
         }
 
-        let common = inner.ports.iter().filter(|port| port.usage == Use::Ground || (port.usage == Use::Power && well_joined)).map(|port| port.name.clone()).collect();
-        Ok(ArrayCell { name: description.name.clone(), inner: inner.clone(), columns, rows, tile, x, y, joins, common })
+        // lines are bridged where the copies stand further apart than the cell is long
+        let (gap_x, gap_y) = (x.pitch - bounds.width(), y.pitch - bounds.height());
+        for line in &lines {
+            let bridge = if line.vertical { (false, rows > 1 && gap_y > 0) } else { (columns > 1 && gap_x > 0, false) };
+            joins.extend(strips(line.shape, x, y, columns, rows, bridge, (false, false)).into_iter().map(|rect| (line.layer, rect)));
+        }
+
+        // a port that runs both ways joins every copy
+        let both_ways = |port: &Port| [true, false].iter().all(|vertical| lines.iter().any(|line| line.port == port.name && line.vertical == *vertical));
+        let common: Vec<String> = inner.ports.iter().filter(|port| port.usage == Use::Ground || (port.usage == Use::Power && well_joined) || both_ways(port)).map(|port| port.name.clone()).collect();
+        let lines = lines.into_iter().filter(|line| !common.contains(&line.port)).collect();
+        let cell = ArrayCell { name, inner: inner.clone(), other: other.cloned(), columns, rows, tile, x, y, joins, common, lines };
+
+        let ports = cell.ports();
+        if let Some((index, port)) = ports.iter().enumerate().find(|(index, port)| ports[..*index].iter().any(|earlier| earlier.name == port.name)) {
+            return Err(format!("{called}: two ports would be named {} (port {index})", port.name));
+        }
+        Ok(cell)
     }
 
-    /// The net of an inner port on one copy.
+    /// The cell placed in one column and row.
+    pub fn cell_at(&self, column: usize, row: usize) -> &Built {
+        match &self.other {
+            Some(other) if (column + row) % 2 == 1 => other,
+            _ => &self.inner,
+        }
+    }
+
+    /// The net of an inner port on one copy: the port itself where every copy shares it, NAME{column}
+    /// on a vertical line, NAME{row} on a horizontal one and NAME_{column}_{row} otherwise, where
+    /// NAME is the port's array name if it has one.
     pub fn net(&self, port: &str, column: usize, row: usize) -> String {
         if self.common.iter().any(|name| name == port) {
-            port.to_string()
-        } else {
-            format!("{port}_{column}_{row}")
+            return port.to_string();
+        }
+        let called = self.inner.ports.iter().find(|each| each.name == port).and_then(|each| each.array_name.as_deref()).unwrap_or(port);
+        match self.lines.iter().find(|line| line.port == port) {
+            Some(line) if line.vertical => format!("{called}{column}"),
+            Some(_) => format!("{called}{row}"),
+            None => format!("{called}_{column}_{row}"),
         }
     }
 }
 
 impl Generator for ArrayCell {
     fn name(&self) -> String {
-        self.name.clone().unwrap_or_else(|| format!("array_{}x{}_{}", self.columns, self.rows, self.inner.name))
+        self.name.clone().unwrap_or_else(|| made_name(self.columns, self.rows, &self.inner.name, self.other.as_ref().map(|cell| cell.name.as_str())))
     }
 
-    /// Each inner port in turn, once if every copy shares it, else once for each copy.
+    /// Each inner port in turn: once if every copy shares it, once for each column or row that a
+    /// line joins, else once for each copy.
     fn ports(&self) -> Vec<Port> {
         let mut ports = Vec::new();
         for port in &self.inner.ports {
+            let copy = |column: usize, row: usize| Port { name: self.net(&port.name, column, row), array_name: None, ..port.clone() };
             if self.common.contains(&port.name) {
-                ports.push(port.clone());
+                ports.push(Port { array_name: None, ..port.clone() });
                 continue;
             }
-            for row in 0..self.rows {
-                for column in 0..self.columns {
-                    ports.push(Port { name: self.net(&port.name, column, row), ..port.clone() });
+            match self.lines.iter().find(|line| line.port == port.name) {
+                Some(line) if line.vertical => ports.extend((0..self.columns).map(|column| copy(column, 0))),
+                Some(_) => ports.extend((0..self.rows).map(|row| copy(0, row))),
+                None => {
+                    for row in 0..self.rows {
+                        ports.extend((0..self.columns).map(|column| copy(column, row)));
+                    }
                 }
             }
         }
@@ -411,14 +587,17 @@ impl Generator for ArrayCell {
 
     fn netlist(&self) -> Subcircuit {
         let mut netlist = Subcircuit::new(&self.name(), &self.ports());
-        if let Some(inner) = &self.inner.netlist {
-            adopt(&mut netlist, inner);
-            for row in 0..self.rows {
-                for column in 0..self.columns {
-                    let nets: Vec<String> = inner.ports.iter().map(|port| self.net(port, column, row)).collect();
-                    let nets: Vec<&str> = nets.iter().map(String::as_str).collect();
-                    netlist.add(&format!("x{column}_{row}"), &nets, &inner.name, &[]);
-                }
+        for cell in [Some(&self.inner), self.other.as_ref()].into_iter().flatten() {
+            if let Some(inner) = &cell.netlist {
+                adopt(&mut netlist, inner);
+            }
+        }
+        for row in 0..self.rows {
+            for column in 0..self.columns {
+                let Some(inner) = &self.cell_at(column, row).netlist else { continue };
+                let nets: Vec<String> = inner.ports.iter().map(|port| self.net(port, column, row)).collect();
+                let nets: Vec<&str> = nets.iter().map(String::as_str).collect();
+                netlist.add(&format!("x{column}_{row}"), &nets, &inner.name, &[]);
             }
         }
         netlist
@@ -426,10 +605,10 @@ impl Generator for ArrayCell {
 
     fn drawing(&self) -> Result<Drawing, String> {
         let name = self.name();
-        let tile = &self.inner.drawing;
         let mut drawing = Drawing::new(&name);
         for row in 0..self.rows {
             for column in 0..self.columns {
+                let tile = &self.cell_at(column, row).drawing;
                 let at = Point::new(column as Nm * self.x.pitch, row as Nm * self.y.pitch);
                 drawing.place(tile, at)?;
                 for label in &tile.labels {
