@@ -15,6 +15,7 @@ run signoff/column.toml`` sign them off.
    pixel
    column
    datasheet
+   tile
    model
    light_area
    slope_mismatch
