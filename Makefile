@@ -5,7 +5,7 @@ LIBRARY ?= designs/library.toml
 GENERATOR = target/release/revealspot
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
-.PHONY: all build generator model test ring-check ring-test window-check window-test fit-test ladder-test study-test model-test lef-check lef-test signoff check clean
+.PHONY: all build generator model test ring-check ring-test window-check window-test fit-test ladder-test track2d-test study-test model-test lef-check lef-test signoff check clean
 
 all: build
 
@@ -49,6 +49,9 @@ fit-test:
 ladder-test:
 	python3 tests/ladder_fit_test.py
 
+track2d-test:
+	python3 tests/track2d_test.py
+
 model-test:
 	python3 tests/model_error_test.py
 
@@ -72,7 +75,7 @@ signoff: build
 	signoff run signoff/column.toml || status=1; \
 	exit $$status
 
-check: test ring-check ring-test window-check window-test fit-test ladder-test study-test model-test lef-check lef-test signoff
+check: test ring-check ring-test window-check window-test fit-test ladder-test track2d-test study-test model-test lef-check lef-test signoff
 
 clean:
 	rm -rf build
