@@ -60,3 +60,61 @@ The cells and both arrays are signed off in ``signoff run
 signoff/library.toml``, where the 32 by 32 array passes DRC, LVS (1024 devices
 and 1089 ports), extraction and the LEF check. ``make window-check`` holds every
 well of the 32 by 32 array to 20 µm² exposed; the least is 20.50 µm².
+
+Floor plan
+----------
+
+The edge arrays are folded to the receptor pitch (Design review of the tile,
+T2). An edge follower is the pixel's assembly without the pnp (the follower
+generator shares the pixel's placement and routing), with its tail brought
+down on metal 2 to a pin at its bottom edge. At pair W 19.2 L 3.0 µm and
+mirror W 28 L 3.0 µm, the start of the edge followers' sizing, it is 12.19 by
+53.905 µm, its width set by the ladder cell and its ring. The edge-array
+generator places the 32 followers in rows, follower i in column i / rows, and
+chains the ladder up the even columns and down the odd ones so that the taps
+stay in order and the tail pins come out in line order along the bottom edge.
+All three folds below passed DRC, LVS, extraction and the LEF check in a
+scratch run of ``signoff run --only drc,lvs,lef,pex``, and the ring check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fold
+     - Size (µm)
+     - Area (µm²)
+   * - 2 rows
+     - 196.27 by 108.115
+     - 21220
+   * - 3 rows
+     - 135.32 by 162.325
+     - 21966
+   * - 4 rows
+     - 98.75 by 216.535
+     - 21383
+
+The 2-row fold is as long as the receptor array is wide (196.48 µm), and each
+column of two followers serves two lines, 12.19 µm against two receptor
+pitches of 6.14 µm. The tile places the x edge array below the receptor array
+and the y edge array, turned by a quarter, to its left, each with a fan of
+about 10 µm from the lines to the tail pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dimension
+     - Parts
+     - µm
+   * - width
+     - y edge array 108.115, fan 10, receptors 196.48
+     - 314.6
+   * - height
+     - x edge array 108.115, fan 10, receptors 181.12
+     - 299.2
+
+The tile is then about 314.6 by 299.2 µm, 94130 µm² or 91.9 µm² a receptor,
+inside the goal tile_area_per_receptor of 150 µm². The y edge array (196.27 µm)
+is 15 µm longer than the receptor array is high and reaches into the free
+corner below it, which the x edge array leaves empty. The followers' final
+sizes change the edge arrays' height with the pair's and mirror's widths. The
+tile itself, with its fans, is laid out in the next step, and only then is the
+goal measured by signoff.
