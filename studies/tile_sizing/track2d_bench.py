@@ -135,7 +135,7 @@ def control():
     # nominal figures
     lines += [
         "",
-        "* line currents and median mode feed nominal rows alone, so a mismatch sample leaves them out",
+        "* the line currents and median mode serve no mismatch row, so a mismatch sample leaves them out",
         "setplot const",
         "if mismatch lt 0.5",
         "  * line currents at the centred spot, each the fall of the supply current while its line is dark",
