@@ -118,3 +118,95 @@ corner below it, which the x edge array leaves empty. The followers' final
 sizes change the edge arrays' height with the pair's and mirror's widths. The
 tile itself, with its fans, is laid out in the next step, and only then is the
 goal measured by signoff.
+
+Edge followers
+--------------
+
+The edge followers were sized on a schematic tile (kit devices only, written
+by studies/tile_sizing/tile_netlist.py) with tb/track2d.sp at the five corners
+and under 40 mismatch samples, in the Sizing of the tile's edge followers
+study, which holds every run and its command. Each line sums 16 receptors at
+2 nA, so a follower's tail is about 16 times a pixel's. The pair's W/L moves
+the whole spread of the mean-mode slope over the corners, and its length and
+the mirror move it little. The chosen point centres the spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+   * - pair (M1, M2)
+     - W 18.3 µm, L 3 µm (W/L 6.1, 54.9 µm² of gate)
+   * - mirror (M3, M4)
+     - W 28 µm, L 3 µm (84 µm² of gate)
+   * - ladder halves
+     - w 1.41 µm, l 2.25 µm, as the column's
+
+At tt with the spot centred, the background lines carry 455 nA and the spot's
+lines 3014 nA, 6.6 times as much, against 6.33 with an even pnp gain (7.1 at
+ss_cold, 6.3 at ss_hot). At ss_hot the spot's lines reach 5.3 µA.
+
+Schematic figures
+-----------------
+
+From ``signoff sim signoff/tile_schematic.toml track2d --schematic --samples 40
+-j 2`` on the schematic tile at the chosen sizes (commit 30f5266 of the study),
+which judged the rows of the tile's specification. The y figures equal the x
+figures within 1e-6 at every corner without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mean_slope
+     - mean_offset_px
+     - mean_deviation_pct
+     - median_slope
+     - median_deviation_pct
+   * - tt
+     - 0.5023
+     - 1.082
+     - 0.098
+     - 0.8200
+     - 0.270
+   * - ss_cold
+     - 0.5511
+     - 0.372
+     - 0.053
+     - 0.8426
+     - 0.159
+   * - ss_hot
+     - 0.4492
+     - 1.614
+     - 0.156
+     - 0.7920
+     - 0.372
+   * - ff_cold
+     - 0.5510
+     - 0.510
+     - 0.052
+     - 0.8378
+     - 0.171
+   * - ff_hot
+     - 0.4718
+     - 0.741
+     - 0.107
+     - 0.7985
+     - 0.299
+
+Under 40 mismatch samples at tt, x_mean_deviation_pct is 1.245 % and
+y_mean_deviation_pct 1.442 % at mean + 3σ (1.194 % and 1.234 % for seeds 41
+to 80), which meet x_mean_deviation_mc and y_mean_deviation_mc (2 %).
+sweep_spread_pct is 0.434 % at mean + 3σ, which misses the stretch row
+tile_sweep_spread_mc (0.3 %); the spread comes from the receptors under the
+spot, which differ between the five sweeps, so the followers' sizing does not
+move it.
+
+The schematic tile misses x_mean_slope and y_mean_slope (0.45 to 0.55) at three
+corners: 0.5511 at ss_cold, 0.5510 at ff_cold and 0.4492 at ss_hot. With the
+spread centred it is 0.102 wide against a window of 0.10, because the spot's
+receptors carry 29 times the background current and the pnp's gain, which
+rises with current, weighs the spot up most at cold. No pair sizing of the
+study puts every corner inside the window (the widths it found run from 0.093
+to 0.108). These rows stand open under tile:* in signoff/pending until the
+tile is laid out and signed off.
