@@ -2,6 +2,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CARGO ?= cargo
 DESCRIPTION ?= designs/column.toml
 LIBRARY ?= designs/library.toml
+TILE ?= designs/tile.toml
 GENERATOR = target/release/revealspot
 TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
@@ -21,6 +22,7 @@ build/pixel.osdi: models/pixel.va
 build: generator model
 	$(GENERATOR) build $(DESCRIPTION) --out build
 	$(GENERATOR) build $(LIBRARY) --out build
+	$(GENERATOR) build $(TILE) --out build
 
 test: generator
 	$(CARGO) test --release --locked
@@ -39,6 +41,7 @@ window-check: build
 	$(PYTHON_EXE) checks/window_check.py build/gds/pixel.gds pixel $(DESCRIPTION)
 	$(PYTHON_EXE) checks/window_check.py build/gds/column.gds column $(DESCRIPTION)
 	for cell in $(RECEPTOR_ARRAYS); do $(PYTHON_EXE) checks/window_check.py build/gds/$$cell.gds $$cell $(DESCRIPTION) || exit 1; done
+	$(PYTHON_EXE) checks/window_check.py build/gds/tile.gds tile $(DESCRIPTION)
 
 window-test: generator
 	PYTHON_EXE=$(PYTHON_EXE) python3 tests/window_check_test.py
@@ -68,11 +71,12 @@ lef-check: build
 lef-test:
 	python3 tests/lef_check_test.py
 
-# both runs go ahead whatever the first says, and either failing fails the target
+# every run goes ahead whatever the others say, and any failing fails the target
 signoff: build
 	status=0; \
 	signoff run signoff/library.toml || status=1; \
 	signoff run signoff/column.toml || status=1; \
+	signoff run signoff/tile.toml || status=1; \
 	exit $$status
 
 check: test ring-check ring-test window-check window-test fit-test ladder-test track2d-test study-test model-test lef-check lef-test signoff

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
+use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 use crate::geometry::{Point, Rect};
 use crate::tech::Layer;
@@ -15,10 +15,39 @@ pub struct Label {
     pub shape: Rect,
 }
 
+/// How a placed cell is turned, as GDS takes it: mirrored about the x axis first where `mirrored`,
+/// then turned counter-clockwise by `quarters` quarter turns.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Orient {
+    pub mirrored: bool,
+    pub quarters: u8,
+}
+
+impl Orient {
+    pub const R0: Orient = Orient { mirrored: false, quarters: 0 };
+    pub const R90: Orient = Orient { mirrored: false, quarters: 1 };
+    /// Mirrored about the x axis, so y becomes -y.
+    pub const MX: Orient = Orient { mirrored: true, quarters: 0 };
+
+    pub fn point(&self, point: Point) -> Point {
+        let mut turned = if self.mirrored { Point::new(point.x, -point.y) } else { point };
+        for _ in 0..self.quarters % 4 {
+            turned = Point::new(-turned.y, turned.x);
+        }
+        turned
+    }
+
+    pub fn rect(&self, rect: &Rect) -> Rect {
+        let (a, b) = (self.point(Point::new(rect.x0, rect.y0)), self.point(Point::new(rect.x1, rect.y1)));
+        Rect::new(a.x, a.y, b.x, b.y)
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct Instance {
     pub cell: String,
     pub at: Point,
+    pub orient: Orient,
 }
 
 /// The drawing half of a cell: shapes, labels and instances of other cells.
@@ -81,6 +110,11 @@ impl Drawing {
 
     /// Places a child cell. A child that differs from a cell of the same name already placed is refused.
     pub fn place(&mut self, child: &Drawing, at: Point) -> Result<(), String> {
+        self.place_turned(child, at, Orient::R0)
+    }
+
+    /// Places a child cell turned by `orient` about its origin, which then lands at `at`.
+    pub fn place_turned(&mut self, child: &Drawing, at: Point, orient: Orient) -> Result<(), String> {
         if child.name == self.name {
             return Err(format!("{} cannot place a cell of its own name", self.name));
         }
@@ -96,7 +130,7 @@ impl Drawing {
         for (name, cell) in cells {
             self.children.entry(name).or_insert(cell);
         }
-        self.instances.push(Instance { cell: child.name.clone(), at });
+        self.instances.push(Instance { cell: child.name.clone(), at, orient });
         Ok(())
     }
 
@@ -104,7 +138,7 @@ impl Drawing {
     pub fn bounds(&self) -> Option<Rect> {
         let own = self.shapes.iter().map(|(_, rect)| *rect);
         let placed = self.instances.iter().filter_map(|instance| {
-            self.children.get(&instance.cell).and_then(|child| child.bounds()).map(|rect| rect.moved(instance.at))
+            self.children.get(&instance.cell).and_then(|child| child.bounds()).map(|rect| instance.orient.rect(&rect).moved(instance.at))
         });
         own.chain(placed).reduce(|total, rect| total.union(&rect))
     }
@@ -114,7 +148,7 @@ impl Drawing {
         let mut found: Vec<Rect> = self.shapes.iter().filter(|(each, _)| *each == layer).map(|(_, rect)| *rect).collect();
         for instance in &self.instances {
             if let Some(child) = self.children.get(&instance.cell) {
-                found.extend(child.flat(layer).into_iter().map(|rect| rect.moved(instance.at)));
+                found.extend(child.flat(layer).into_iter().map(|rect| instance.orient.rect(&rect).moved(instance.at)));
             }
         }
         found
@@ -141,9 +175,17 @@ impl Drawing {
             }));
         }
         for instance in &self.instances {
+            let strans = (instance.orient != Orient::R0).then(|| GdsStrans {
+                reflected: instance.orient.mirrored,
+                abs_mag: false,
+                abs_angle: false,
+                mag: None,
+                angle: (instance.orient.quarters % 4 != 0).then(|| 90.0 * f64::from(instance.orient.quarters % 4)),
+            });
             structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
                 name: instance.cell.clone(),
                 xy: GdsPoint::new(instance.at.x as i32, instance.at.y as i32),
+                strans,
                 ..Default::default()
             }));
         }

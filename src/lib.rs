@@ -16,6 +16,7 @@ use serde::Deserialize;
 use blocks::column::{Column, ColumnDescription};
 use blocks::edge_array::{EdgeArray, EdgeArrayDescription};
 use blocks::follower::{Follower, FollowerDescription};
+use blocks::tile::{TileCell, TileDescription};
 use devices::mos::{MosCell, MosDescription, Polarity};
 use devices::pnp::{PnpCell, PnpDescription};
 use devices::receptor::{ReceptorCell, ReceptorDescription};
@@ -33,7 +34,7 @@ use r#abstract::Port;
 
 pub const GENERATOR: &str = "revealspot-cells";
 
-/// One description file: library cells of the devices, the followers and edge arrays of the tile, the pixel and the column built from it, or a ring-check test structure.
+/// One description file: library cells of the devices, the tile with its followers and edge arrays, the pixel and the column built from it, or a ring-check test structure.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Description {
@@ -61,6 +62,7 @@ pub struct Description {
     pub follower: Vec<FollowerDescription>,
     #[serde(default)]
     pub edge_array: Vec<EdgeArrayDescription>,
+    pub tile: Option<TileDescription>,
     pub pixel: Option<PixelDescription>,
     pub column: Option<ColumnDescription>,
     pub ring_case: Option<RingCase>,
@@ -173,6 +175,11 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
             return Err(format!("no cell of the description is named {}, or the rings and arrays name each other in a loop", names.join(", ")));
         }
         waiting = still;
+    }
+    if let Some(tile) = &description.tile {
+        let find = |name: &str| built.iter().find(|cell| cell.name == name).ok_or_else(|| format!("the tile names {name}, which no cell of the description is"));
+        let cell = TileCell::from_description(tile, find(&tile.receptors)?, find(&tile.edge)?)?.built()?;
+        built.push(cell);
     }
     if let Some(case) = &description.ring_case {
         case.check()?;

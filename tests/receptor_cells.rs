@@ -253,21 +253,26 @@ fn the_lines_run_unbroken_across_the_array() {
     for (text, layer, vertical) in [("X", Layer::Met2, true), ("Y", Layer::Met3, false)] {
         for index in 0..4 {
             let name = format!("{text}{index}");
-            let mut pieces: Vec<Rect> = board.drawing.labels.iter().filter(|label| label.text == name).map(|label| label.shape).collect();
-            assert_eq!(pieces.len(), 4, "{name}");
-            assert!(pieces.iter().all(|piece| board.drawing.flat(layer).contains(piece)));
+            let labels: Vec<Rect> = board.drawing.labels.iter().filter(|label| label.text == name).map(|label| label.shape).collect();
+            assert_eq!(labels.len(), 1, "{name} is labelled once, along its whole run");
+            let line = labels[0];
+            let (from, to) = if vertical { (line.y0, line.y1) } else { (line.x0, line.x1) };
+            assert_eq!((from, to), if vertical { (bounds.y0, bounds.y1) } else { (bounds.x0, bounds.x1) }, "{name} runs edge to edge");
+
+            // the metal under the label covers it without a gap
+            let across = |rect: &Rect| if vertical { (rect.x0, rect.x1) } else { (rect.y0, rect.y1) };
+            let mut pieces: Vec<Rect> = board.drawing.flat(layer).into_iter().filter(|rect| rect.overlaps(&line) && across(rect).0 <= across(&line).0 && across(rect).1 >= across(&line).1).collect();
             pieces.sort_by_key(|piece| if vertical { piece.y0 } else { piece.x0 });
-            let (from, to) = if vertical { (bounds.y0, bounds.y1) } else { (bounds.x0, bounds.x1) };
             let mut reach = from;
             for piece in &pieces {
                 let (start, end) = if vertical { (piece.y0, piece.y1) } else { (piece.x0, piece.x1) };
-                assert_eq!(start, reach, "{name} is broken at {reach}");
-                reach = end;
+                assert!(start <= reach, "{name} is broken at {reach}");
+                reach = reach.max(end);
             }
-            assert_eq!(reach, to, "{name} stops short");
+            assert!(reach >= to, "{name} stops short at {reach}");
         }
     }
-    assert_eq!(board.drawing.labels.iter().filter(|label| label.text == "C").count(), 16);
+    assert_eq!(board.drawing.labels.iter().filter(|label| label.text == "C").count(), 1);
 }
 
 #[test]

@@ -3,3 +3,4 @@ pub mod edge_array;
 pub mod follower;
 pub mod pixel;
 pub mod ring_case;
+pub mod tile;

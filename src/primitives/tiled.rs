@@ -606,6 +606,8 @@ impl Generator for ArrayCell {
     fn drawing(&self) -> Result<Drawing, String> {
         let name = self.name();
         let mut drawing = Drawing::new(&name);
+        // a line is labelled once along its whole run, and a port that every copy shares once
+        let mut labelled = std::collections::BTreeSet::new();
         for row in 0..self.rows {
             for column in 0..self.columns {
                 let tile = &self.cell_at(column, row).drawing;
@@ -613,6 +615,17 @@ impl Generator for ArrayCell {
                 drawing.place(tile, at)?;
                 for label in &tile.labels {
                     let text = self.net(&label.text, column, row);
+                    if let Some(line) = self.lines.iter().find(|line| line.port == label.text) {
+                        if labelled.insert(text.clone()) {
+                            let far = if line.vertical { Point::new(0, (self.rows as Nm - 1) * self.y.pitch) } else { Point::new((self.columns as Nm - 1) * self.x.pitch, 0) };
+                            let shape = line.shape.moved(at).union(&line.shape.moved(at + far));
+                            drawing.labels.push(Label { text, at: shape.centre(), shape, ..label.clone() });
+                        }
+                        continue;
+                    }
+                    if self.common.contains(&label.text) && !labelled.insert(text.clone()) {
+                        continue;
+                    }
                     drawing.labels.push(Label { text, at: label.at + at, shape: label.shape.moved(at), ..label.clone() });
                 }
             }

@@ -81,7 +81,7 @@ def main():
     parser.add_argument("--mirror-l", type=float, required=True)
     parser.add_argument("--ladder-w", type=float, default=1.41)
     parser.add_argument("--ladder-l", type=float, default=2.25, help="length of each ladder half (um)")
-    parser.add_argument("--out", default="build/spice/tile.spice")
+    parser.add_argument("--out", default="build/tile_schematic/tile.spice")
     args = parser.parse_args()
 
     out = Path(args.out)

@@ -1,0 +1,437 @@
+use serde::Deserialize;
+
+use crate::contacts::via2;
+use crate::drawing::{Drawing, Label, Orient};
+use crate::geometry::{microns, snap_down, Nm, Point, Rect};
+use crate::netlist::Subcircuit;
+use crate::primitives::guard_ring::adopt;
+use crate::r#abstract::{Direction, Port, Use};
+use crate::spacing::spaced;
+use crate::tech::*;
+use crate::{Built, Generator};
+
+/// A tile table of a description: the receptor array and the edge array that serves each axis, by name.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct TileDescription {
+    pub name: Option<String>,
+    pub receptors: String,
+    pub edge: String,
+}
+
+/// The space kept between the receptor array and an edge array, or between the two edge arrays:
+/// the widest spacing between layers that their edges hold, the n wells'.
+pub const BLOCK_GAP: Rule = Rule::new("nwell.2a", 1270);
+
+/// The receptor array with an edge array along two of its sides.
+///
+/// The x edge array lies below the receptors, mirrored so that its tail pins face up, and the y edge
+/// array lies to their left, turned by a quarter so that its tail pins face right. Each is centred
+/// on the lines it serves, and a fan on metal 2 joins tail i to line X(i) or Y(j). A fan wire runs
+/// up from its pin, across at its own level and up to its line, and wires that head the same way
+/// and overlap take levels in order, so no two of them cross. The y fan steps up to metal 3 just
+/// short of the receptors, where the Y lines run. The two edge arrays meet at the corner between
+/// them, where their supply straps are joined on metal 2.
+#[derive(Clone, Debug)]
+pub struct TileCell {
+    pub name: Option<String>,
+    pub receptors: Built,
+    pub edge: Built,
+    pub lines: usize,
+}
+
+/// A cell placed in the tile: its turn and where its origin lands.
+#[derive(Clone, Copy, Debug)]
+struct Placing {
+    orient: Orient,
+    at: Point,
+}
+
+impl Placing {
+    fn rect(&self, rect: &Rect) -> Rect {
+        self.orient.rect(rect).moved(self.at)
+    }
+}
+
+/// One fan: wires from pins at the bottom (y = 0) to lines at the top, in a frame of its own.
+#[derive(Clone, Debug)]
+struct Fan {
+    /// Centres of each pin and of its line, along x.
+    wires: Vec<(Nm, Nm)>,
+    levels: Vec<usize>,
+}
+
+const WIRE: Nm = MET2_WIDTH.value;
+const SPACE: Nm = MET2_SPACE.value;
+
+impl Fan {
+    fn new(wires: Vec<(Nm, Nm)>) -> Fan {
+        let span = |(pin, line): (Nm, Nm)| (pin.min(line) - WIRE / 2 - SPACE, pin.max(line) + WIRE / 2 + SPACE);
+        let overlap = |a: (Nm, Nm), b: (Nm, Nm)| {
+            let (a, b) = (span(a), span(b));
+            a.0 < b.1 && b.0 < a.1
+        };
+        let rightward = |wire: (Nm, Nm)| wire.1 >= wire.0;
+        let count = wires.len();
+        let mut levels = vec![0usize; count];
+        // rightward wires: one that starts under another's run passes below it
+        for first in (0..count).rev() {
+            if !rightward(wires[first]) {
+                continue;
+            }
+            for second in first + 1..count {
+                if rightward(wires[second]) && overlap(wires[first], wires[second]) {
+                    levels[first] = levels[first].max(levels[second] + 1);
+                }
+            }
+        }
+        // leftward wires, the same from the other end
+        for second in 0..count {
+            if rightward(wires[second]) {
+                continue;
+            }
+            for first in 0..second {
+                if !rightward(wires[first]) && overlap(wires[first], wires[second]) {
+                    levels[second] = levels[second].max(levels[first] + 1);
+                }
+            }
+        }
+        Fan { wires, levels }
+    }
+
+    fn depth(&self) -> usize {
+        self.levels.iter().max().map_or(0, |level| level + 1)
+    }
+
+    /// The metal of each wire, for a fan `height` high whose levels start `base` above the pins
+    /// and whose wires stop `short` below the lines.
+    fn wires(&self, height: Nm, base: Nm, short: Nm) -> Vec<Vec<Rect>> {
+        let half = WIRE / 2;
+        self.wires
+            .iter()
+            .zip(&self.levels)
+            .map(|((pin, line), level)| {
+                let across = base + half + *level as Nm * (WIRE + SPACE);
+                if pin == line {
+                    return vec![Rect::new(pin - half, 0, pin + half, height - short)];
+                }
+                vec![
+                    Rect::new(pin - half, 0, pin + half, across + half),
+                    Rect::new(pin.min(line) - half, across - half, pin.max(line) + half, across + half),
+                    Rect::new(line - half, across - half, line + half, height - short),
+                ]
+            })
+            .collect()
+    }
+
+    /// The least height that holds the levels, with a wire's spacing below the first and above the last.
+    fn least_height(&self, short: Nm) -> Nm {
+        let depth = self.depth() as Nm;
+        2 * SPACE + depth * WIRE + (depth - 1).max(0) * SPACE + short
+    }
+}
+
+/// Where the wires of different nets come closer than metal 2's spacing.
+fn crowded(nets: &[Vec<Rect>]) -> Option<(usize, usize)> {
+    for (first, one) in nets.iter().enumerate() {
+        for (second, other) in nets.iter().enumerate().skip(first + 1) {
+            if one.iter().any(|a| other.iter().any(|b| !spaced(a, b, SPACE))) {
+                return Some((first, second));
+            }
+        }
+    }
+    None
+}
+
+fn transposed(rect: &Rect) -> Rect {
+    Rect { x0: rect.y0, y0: rect.x0, x1: rect.y1, y1: rect.x1 }
+}
+
+fn mean(values: &[Nm]) -> Nm {
+    values.iter().sum::<Nm>() / values.len().max(1) as Nm
+}
+
+impl TileCell {
+    pub fn from_description(description: &TileDescription, receptors: &Built, edge: &Built) -> Result<TileCell, String> {
+        let called = description.name.clone().unwrap_or_else(|| "tile".into());
+        let count = |prefix: &str, cell: &Built| (0..).take_while(|index| cell.ports.iter().any(|port| port.name == format!("{prefix}{index}"))).count();
+        let lines = count("X", receptors);
+        if lines < 2 || count("Y", receptors) != lines {
+            return Err(format!("{called}: {} has {lines} X lines and {} Y lines, and a tile takes a square receptor array of at least 2 lines", receptors.name, count("Y", receptors)));
+        }
+        let tails = count("TAIL", edge);
+        if tails != lines {
+            return Err(format!("{called}: {} has {tails} tails for {lines} lines of {}", edge.name, receptors.name));
+        }
+        for wanted in ["L0", "LN", "OUT", "VDD", "VSS"] {
+            if !edge.ports.iter().any(|port| port.name == wanted) {
+                return Err(format!("{called}: {} has no port {wanted}, so it is no edge array", edge.name));
+            }
+        }
+        for column in 0..lines {
+            for row in 0..lines {
+                if !receptors.ports.iter().any(|port| port.name == format!("PH_{column}_{row}")) {
+                    return Err(format!("{called}: {} has no port PH_{column}_{row}, so it is no receptor array", receptors.name));
+                }
+            }
+        }
+        if !receptors.ports.iter().any(|port| port.usage == Use::Ground) {
+            return Err(format!("{called}: {} has no substrate port", receptors.name));
+        }
+        let tile = TileCell { name: description.name.clone(), receptors: receptors.clone(), edge: edge.clone(), lines };
+        tile.drawing().map_err(|error| format!("{called}: {error}"))?;
+        Ok(tile)
+    }
+
+    fn ground(&self) -> String {
+        self.receptors.ports.iter().find(|port| port.usage == Use::Ground).map(|port| port.name.clone()).expect("checked when built")
+    }
+
+    /// The labelled pin of one port of a child, in the child's frame.
+    fn pin(cell: &Built, port: &str) -> Result<Rect, String> {
+        cell.drawing.labels.iter().find(|label| label.text == port).map(|label| label.shape).ok_or_else(|| format!("{} labels no {port}", cell.name))
+    }
+
+    /// The metal 2 strap of the edge array that its supply or output pin lies on.
+    fn strap(&self, port: &str) -> Result<Rect, String> {
+        let pin = Self::pin(&self.edge, port)?;
+        self.edge
+            .drawing
+            .shapes
+            .iter()
+            .filter(|(layer, rect)| *layer == Layer::Met2 && rect.contains(&pin))
+            .map(|(_, rect)| *rect)
+            .max_by_key(|rect| rect.height())
+            .ok_or_else(|| format!("{} has no metal 2 strap under its pin {port}", self.edge.name))
+    }
+
+    /// Centres along the edge of a line's pieces at one edge of the receptor array (x for X at the bottom, y for Y at the left).
+    fn line_centres(&self, prefix: &str) -> Result<Vec<Nm>, String> {
+        (0..self.lines)
+            .map(|index| {
+                let name = format!("{prefix}{index}");
+                let at_edge = |shape: &Rect| if prefix == "X" { shape.y0 == 0 } else { shape.x0 == 0 };
+                let piece = self.receptors.drawing.labels.iter().find(|label| label.text == name && at_edge(&label.shape));
+                let piece = piece.ok_or_else(|| format!("{}: the line {name} does not reach the edge", self.receptors.name))?;
+                Ok(if prefix == "X" { piece.shape.centre().x } else { piece.shape.centre().y })
+            })
+            .collect()
+    }
+
+    /// Centres of the tail pins along the edge array's bottom edge.
+    fn tail_centres(&self) -> Result<Vec<Nm>, String> {
+        (0..self.lines).map(|index| Ok(Self::pin(&self.edge, &format!("TAIL{index}"))?.centre().x)).collect()
+    }
+}
+
+impl Generator for TileCell {
+    fn name(&self) -> String {
+        self.name.clone().unwrap_or_else(|| "tile".into())
+    }
+
+    /// The ladder ends and outputs of both axes, every receptor's stand-in input (column major, as
+    /// the testbench takes them) and the supplies.
+    fn ports(&self) -> Vec<Port> {
+        let mut ports: Vec<Port> = ["X0", "XN", "Y0", "YN"].iter().map(|name| Port::signal(name, Direction::Input)).collect();
+        ports.extend(["OUTX", "OUTY"].iter().map(|name| Port::signal(name, Direction::Output)));
+        for column in 0..self.lines {
+            for row in 0..self.lines {
+                ports.push(Port::signal(&format!("PH_{column}_{row}"), Direction::Input));
+            }
+        }
+        ports.push(Port::new("VDD", Direction::Inout, Use::Power));
+        ports.push(Port::new("VSS", Direction::Inout, Use::Ground));
+        ports
+    }
+
+    /// The receptor array's lines X(i) and Y(j) as the tails of the two edge arrays, from the description alone.
+    fn netlist(&self) -> Subcircuit {
+        let mut netlist = Subcircuit::new(&self.name(), &self.ports());
+        for child in [&self.receptors, &self.edge] {
+            if let Some(inner) = &child.netlist {
+                adopt(&mut netlist, inner);
+            }
+        }
+        let ground = self.ground();
+        let receptor_nets: Vec<String> = self
+            .receptors
+            .ports
+            .iter()
+            .map(|port| {
+                let name = &port.name;
+                if *name == ground {
+                    "VSS".to_string()
+                } else if let Some(index) = name.strip_prefix('X').filter(|rest| rest.parse::<usize>().is_ok()) {
+                    format!("line_x{index}")
+                } else if let Some(index) = name.strip_prefix('Y').filter(|rest| rest.parse::<usize>().is_ok()) {
+                    format!("line_y{index}")
+                } else {
+                    name.clone()
+                }
+            })
+            .collect();
+        let nets: Vec<&str> = receptor_nets.iter().map(String::as_str).collect();
+        netlist.add("xreceptors", &nets, &self.receptors.name, &[]);
+        for (instance, axis, low, high, out) in [("xedge_x", "x", "X0", "XN", "OUTX"), ("xedge_y", "y", "Y0", "YN", "OUTY")] {
+            let edge_nets: Vec<String> = self
+                .edge
+                .ports
+                .iter()
+                .map(|port| match port.name.as_str() {
+                    "L0" => low.to_string(),
+                    "LN" => high.to_string(),
+                    "OUT" => out.to_string(),
+                    other => match other.strip_prefix("TAIL") {
+                        Some(index) => format!("line_{axis}{index}"),
+                        None => other.to_string(),
+                    },
+                })
+                .collect();
+            let nets: Vec<&str> = edge_nets.iter().map(String::as_str).collect();
+            netlist.add(instance, &nets, &self.edge.name, &[]);
+        }
+        netlist
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        let name = self.name();
+        let receptors = self.receptors.drawing.bounds().ok_or("the receptor array has no shapes")?;
+        let edge = self.edge.drawing.bounds().ok_or("the edge array has no shapes")?;
+        if receptors.x0 != 0 || receptors.y0 != 0 || edge.x0 != 0 || edge.y0 != 0 {
+            return Err("the receptor and edge arrays must have their lower left corners at the origin".into());
+        }
+        let edge_depth = edge.height();
+        let tails = self.tail_centres()?;
+        let (lines_x, lines_y) = (self.line_centres("X")?, self.line_centres("Y")?);
+
+        // the y fan: tails at the y array's right edge, lines at the receptors' left edge
+        let pad = VIA2.value / 2 + MET2_ENCLOSES_VIA2_ONE_WAY.value;
+        let y_short = 2 * pad + SPACE;
+        let y_shift = snap_down(mean(&lines_y) - mean(&tails));
+        let fan_y = Fan::new(tails.iter().zip(&lines_y).map(|(tail, line)| (tail + y_shift, *line)).collect());
+        let mut fan_y_width = fan_y.least_height(y_short).max(BLOCK_GAP.value);
+
+        // the x fan: tails at the x array's top edge, lines at the receptors' bottom edge
+        let x_shift = snap_down(mean(&lines_x) - mean(&tails));
+        let fan_x = Fan::new(tails.iter().zip(&lines_x).map(|(tail, line)| (tail + x_shift, *line)).collect());
+        let fan_x_height = fan_x.least_height(0).max(BLOCK_GAP.value);
+
+        // the x array must clear the y array where the y array reaches down beside it
+        let receptors_y = edge_depth + fan_x_height;
+        let y_array_y = receptors_y + y_shift;
+        if y_array_y < edge_depth + BLOCK_GAP.value {
+            fan_y_width = fan_y_width.max(BLOCK_GAP.value - x_shift);
+        }
+        let receptors_x = edge_depth + fan_y_width;
+        let x_array_x = receptors_x + x_shift;
+
+        let receptors_at = Point::new(receptors_x, receptors_y);
+        let x_array = Placing { orient: Orient::MX, at: Point::new(x_array_x, edge_depth) };
+        let y_array = Placing { orient: Orient::R90, at: Point::new(edge_depth, y_array_y) };
+        let mut top = Drawing::new(&name);
+        top.place(&self.receptors.drawing, receptors_at)?;
+        top.place_turned(&self.edge.drawing, x_array.at, x_array.orient)?;
+        top.place_turned(&self.edge.drawing, y_array.at, y_array.orient)?;
+
+        // the fans, each drawn in its own frame and checked for spacing there
+        let x_wires = fan_x.wires(fan_x_height, SPACE, 0);
+        let y_wires = fan_y.wires(fan_y_width, SPACE, y_short);
+        for (axis, wires) in [("x", &x_wires), ("y", &y_wires)] {
+            if let Some((first, second)) = crowded(wires) {
+                return Err(format!("the {axis} fan's wires to lines {first} and {second} come closer than {} um ({})", microns(SPACE), MET2_SPACE.name));
+            }
+        }
+        for rect in x_wires.iter().flatten() {
+            top.add(Layer::Met2, rect.moved(Point::new(receptors_x, edge_depth)));
+        }
+        for rect in y_wires.iter().flatten() {
+            top.add(Layer::Met2, transposed(rect).moved(Point::new(edge_depth, receptors_y)));
+        }
+        for line in &lines_y {
+            let centre = Point::new(receptors_x - pad - SPACE, receptors_y + line);
+            let (_, upper) = via2(&mut top, centre);
+            top.add(Layer::Met3, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1));
+        }
+
+        // supplies: each strap of the y array runs on to the x array's and down to meet it
+        for port in ["VDD", "VSS"] {
+            let strap = self.strap(port)?;
+            let (along_y, along_x) = (y_array.rect(&strap), x_array.rect(&strap));
+            let corner = Rect::new(along_y.x1.min(along_x.x0), along_y.y0, along_x.x1, along_y.y1);
+            if along_x.x0 <= along_y.x1 {
+                return Err(format!("the {port} straps of the two edge arrays do not meet at the corner"));
+            }
+            top.add(Layer::Met2, corner);
+            top.add(Layer::Met2, Rect::new(along_x.x0, along_x.y1.min(corner.y0), along_x.x1, corner.y1.max(along_x.y1)));
+        }
+
+        // ports
+        for (port, placing, renamed) in [("L0", x_array, "X0"), ("LN", x_array, "XN"), ("L0", y_array, "Y0"), ("LN", y_array, "YN"), ("OUT", x_array, "OUTX"), ("OUT", y_array, "OUTY")] {
+            let label = self.edge.drawing.labels.iter().find(|label| label.text == port).ok_or_else(|| format!("{} labels no {port}", self.edge.name))?;
+            top.label(renamed, label.layer, placing.rect(&label.shape));
+        }
+        for port in ["VDD", "VSS"] {
+            let label = self.edge.drawing.labels.iter().find(|label| label.text == port).ok_or_else(|| format!("{} labels no {port}", self.edge.name))?;
+            top.label(port, label.layer, x_array.rect(&label.shape));
+        }
+        for label in self.receptors.drawing.labels.iter().filter(|label| label.text.starts_with("PH_")) {
+            top.labels.push(Label { at: label.at + receptors_at, shape: label.shape.moved(receptors_at), ..label.clone() });
+        }
+
+        let bounds = top.bounds().ok_or("nothing is drawn")?;
+        Ok(top.moved(Point::new(-bounds.x0, -bounds.y0)))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn overlapping_rightward_wires_run_higher_from_the_left() {
+        let fan = Fan::new(vec![(0, 3000), (1000, 4000), (10000, 12000)]);
+        assert_eq!(fan.levels, vec![1, 0, 0]);
+    }
+
+    #[test]
+    fn overlapping_leftward_wires_run_higher_from_the_right() {
+        let fan = Fan::new(vec![(3000, 0), (4000, 1000), (12000, 10000)]);
+        assert_eq!(fan.levels, vec![0, 1, 0]);
+    }
+
+    #[test]
+    fn wires_heading_apart_share_a_level() {
+        let fan = Fan::new(vec![(1000, 0), (2000, 3000)]);
+        assert_eq!(fan.levels, vec![0, 0]);
+        assert_eq!(fan.depth(), 1);
+    }
+
+    #[test]
+    fn drawn_fan_keeps_its_spacing() {
+        let fan = Fan::new(vec![(0, 3000), (1000, 4000), (2000, 5000), (9000, 6000), (9500, 8000)]);
+        let height = fan.least_height(0);
+        assert!(crowded(&fan.wires(height, SPACE, 0)).is_none());
+    }
+
+    #[test]
+    fn fan_without_levels_is_crowded() {
+        let fan = Fan { wires: vec![(0, 3000), (1000, 4000)], levels: vec![0, 0] };
+        assert_eq!(crowded(&fan.wires(2000, SPACE, 0)), Some((0, 1)));
+        let fan = Fan { wires: vec![(1000, 4000), (0, 3000)], levels: vec![0, 0] };
+        assert_eq!(crowded(&fan.wires(2000, SPACE, 0)), Some((0, 1)));
+    }
+
+    #[test]
+    fn wires_just_apart_are_not_crowded() {
+        let near = vec![vec![Rect::new(0, 0, 140, 1000)], vec![Rect::new(280, 0, 420, 1000)]];
+        assert!(crowded(&near).is_none());
+        let closer = vec![vec![Rect::new(0, 0, 140, 1000)], vec![Rect::new(275, 0, 415, 1000)]];
+        assert_eq!(crowded(&closer), Some((0, 1)));
+    }
+
+    #[test]
+    fn straight_wire_has_one_piece() {
+        let fan = Fan::new(vec![(500, 500)]);
+        assert_eq!(fan.wires(1000, SPACE, 100), vec![vec![Rect::new(430, 0, 570, 900)]]);
+    }
+}
