@@ -245,8 +245,10 @@ from the column's followers.
        edge followers are sized for 16 times a pixel's current, at about 16
        times the column pair's W/L and the same gate area.
      - The edge followers' sizing runs and the schematic tile's figures at the
-       five corners (Tile). x_mean_slope and y_mean_slope at five corners in
-       ``signoff run signoff/tile.toml`` come with the tile's layout.
+       five corners (Tile). x_mean_slope and y_mean_slope at the five corners
+       in ``signoff run signoff/tile.toml`` (CI run at commit c1787ca), which
+       miss at ss_cold, ff_cold and ss_hot by at most 0.0011 and stand in
+       signoff/pending.
    * - T2
      - With followers at the column's pitch of 26.6 µm each edge array is
        852 µm long against a receptor array of about 200 µm, so the tile is
@@ -257,7 +259,7 @@ from the column's followers.
        and the floor plan is checked against the goal before the layout is
        drawn.
      - The floor plan in Tile. The goal tile_area_per_receptor in ``signoff
-       run signoff/tile.toml`` comes with the tile's layout.
+       run signoff/tile.toml``, met at 87.98 µm² (CI run at commit c1787ca).
    * - T3
      - With no mismatch the five sweeps at integer perpendicular positions see
        the same line currents, so they differed by 0.56 µV (0.0006 %) and a
@@ -269,8 +271,8 @@ from the column's followers.
        among the five sweeps, run in CI at tt.
      - tb/track2d.sp prints sweep_spread_pct from the five sweeps, and its
        tests (tests/track2d_test.py) check the spread against a hand figure.
-       The row is judged in ``signoff run signoff/tile.toml`` with the tile's
-       layout.
+       The row is judged in ``signoff run signoff/tile.toml``, where it
+       missed at 0.408 % (CI run at commit c1787ca).
    * - T4
      - The stand-in current was not tied to the receptor's exposed well. The
        column's 21.1 µm² gives 2 nA at 237 W/m², so at the column's light a
@@ -278,5 +280,5 @@ from the column's followers.
      - low
      - The tile's light level is the column's, 2 nA a receptor, with at least
        20 µm² exposed, held by the window check.
-     - ``make window-check`` on the receptor arrays of the library grid, and
-       on the tile with its layout.
+     - ``make window-check`` on the receptor arrays of the library grid and on
+       the tile, where the least well has 20.50 µm² exposed.

@@ -13,7 +13,8 @@ array is a column whose follower i takes its tail current from X(i), with its
 own ladder from X0 to XN and its output OUTX, and the y edge array likewise
 with Y0, YN and OUTY. Every corner of the tile's specification sets the
 stand-in current at 2 nA a receptor, the column's light level (Design review
-of the tile, T1 and T4).
+of the tile, T1 and T4). The tile is written from designs/tile.toml and signed
+off whole by ``signoff run signoff/tile.toml``.
 
 Receptors
 ---------
@@ -58,8 +59,11 @@ line, so the array names it once for each column (X0 to X31) or row (Y0 to
 Y31). The bases become PH_i_j and the collector rings one substrate port C.
 The cells and both arrays are signed off in ``signoff run
 signoff/library.toml``, where the 32 by 32 array passes DRC, LVS (1024 devices
-and 1089 ports), extraction and the LEF check. ``make window-check`` holds every
-well of the 32 by 32 array to 20 µm² exposed; the least is 20.50 µm².
+and 1089 ports), extraction and the LEF check. A line is labelled once over its
+whole run and the collector ring once, so the array's LEF holds one pin shape
+for each line and one for C rather than one for each receptor. ``make
+window-check`` holds every well of the 32 by 32 array to 20 µm² exposed; the
+least is 20.50 µm².
 
 Floor plan
 ----------
@@ -116,8 +120,8 @@ inside the goal tile_area_per_receptor of 150 µm². The y edge array (196.27 µ
 is 15 µm longer than the receptor array is high and reaches into the free
 corner below it, which the x edge array leaves empty. The followers' final
 sizes change the edge arrays' height with the pair's and mirror's widths. The
-tile itself, with its fans, is laid out in the next step, and only then is the
-goal measured by signoff.
+laid-out tile (Layout below) came out smaller than this plan, because the
+fans need far less than 10 µm.
 
 Edge followers
 --------------
@@ -210,3 +214,163 @@ rises with current, weighs the spot up most at cold. No pair sizing of the
 study puts every corner inside the window (the widths it found run from 0.093
 to 0.108). These rows stand open under tile:* in signoff/pending until the
 tile is laid out and signed off.
+
+Layout
+------
+
+designs/tile.toml describes the two receptor cells, their 32 by 32
+checkerboard, the edge array at the chosen sizes (2 rows of 16 followers) and
+the tile, whose table names the receptor array and the edge array by their
+cell names. The tile generator places one copy of the edge array for each axis
+and writes tile.gds, tile.spice and tile.lef. Its netlist is built from the
+description: the receptor array's lines X(i) and Y(j) become the nets line_xi
+and line_yj, which are TAILi of the x and y edge array's instances, and the
+collector ring is VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Pin
+   * - X0, XN
+     - metal 1, the x edge array's ladder ends at its left and right edges
+   * - Y0, YN
+     - metal 1, the y edge array's ladder ends at its bottom and top
+   * - OUTX, OUTY
+     - metal 2, the output strap of each edge array
+   * - PH_i_j
+     - metal 1, the base contact of receptor i, j
+   * - VDD, VSS
+     - metal 2, the supply straps of the x edge array
+
+The x edge array lies below the receptor array, mirrored about the x axis so
+that its tail pins face up, and the y edge array lies to the left of it,
+turned a quarter counter-clockwise so that its tail pins face right. Each edge
+array is centred on the lines it serves. A fan on metal 2 joins each tail pin
+to its line: the wire runs up from the pin, across at a level of its own and up
+to the line. Wires that head the same way and overlap take levels in order, so
+none cross, and the generator checks the spacing of every pair of wires before
+the drawing is written. The y fan steps up to metal 3 through a via 2 just
+short of the receptors, where the Y lines run. The x fan takes one level and
+the y fan three, whose tails lie up to 8.7 µm from their lines, so the x fan's
+height is the n well spacing (nwell.2a, 1.27 µm) that the generator keeps
+between blocks. The y edge array reaches 10.8 µm below the receptor array,
+beside the x edge array's left end, so the y fan is widened to 4.605 µm to keep
+that spacing between the two edge arrays. Their VDD and
+VSS straps meet in that corner and are joined on metal 2.
+
+.. image:: pictures/tile.png
+
+.. image:: pictures/tile_corner.png
+
+The second picture is the corner from (96, 90) to (126, 120) µm: the right
+edge of the y edge array with its fan to Y0 to Y2, the top of the x edge array
+with its fan to X0 to X2, and the receptors at the top right.
+Both were drawn by ``$PYTHON_EXE doc/render.py build/gds doc/pictures tile
+tile:96,90,126,120:tile_corner``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (µm)
+     - Area (µm²)
+   * - receptor array
+     - 196.48 by 181.12
+     - 35586
+   * - edge array, each
+     - 196.27 by 106.315
+     - 20866
+   * - x fan, y fan
+     - 1.27 high, 4.605 wide
+     -
+   * - tile
+     - 307.4 by 293.08
+     - 90093
+
+The tile's bounding box is 90093 µm², 87.98 µm² a receptor against the goal
+tile_area_per_receptor of 150 µm², and 18 % of the column's pixel (487.61 µm²).
+The receptors fill 39.5 % of it and the edge arrays 46.3 %. Most of the rest
+is the free corner below the y edge array, 106.3 by 96.8 µm (10292 µm²).
+
+The fault receptor_axis_swapped draws receptor 5, 9, an x receptor, as a y
+receptor in the drawing half alone, so its emitter joins Y9 in place of X5.
+LVS refuses it on two nets, one with 17 emitters and one with 15.
+
+Figures
+-------
+
+From ``signoff run signoff/tile.toml`` on the extracted tile in the CI run at
+commit c1787ca, which passed drc, lvs, pex and lef and caught
+receptor_axis_swapped. The y figures equal the x figures to 1e-6 or better at
+every corner. Without mismatch the extracted tile gives the schematic tile's
+figures to the fourth digit, because the bench is DC and the extraction adds
+capacitance alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mean_slope
+     - mean_offset_px
+     - mean_deviation_pct
+     - median_slope
+     - median_deviation_pct
+     - line current (nA)
+   * - tt
+     - 0.5023
+     - 1.082
+     - 0.098
+     - 0.8200
+     - 0.270
+     - 455 to 3014
+   * - ss_cold
+     - 0.5511
+     - 0.372
+     - 0.053
+     - 0.8426
+     - 0.159
+     - 287 to 2047
+   * - ss_hot
+     - 0.4492
+     - 1.614
+     - 0.156
+     - 0.7920
+     - 0.372
+     - 848 to 5326
+   * - ff_cold
+     - 0.5510
+     - 0.510
+     - 0.052
+     - 0.8378
+     - 0.171
+     - 218 to 1513
+   * - ff_hot
+     - 0.4718
+     - 0.741
+     - 0.107
+     - 0.7985
+     - 0.299
+     - 612 to 3848
+
+The line current runs from a background line to one of the spot's lines at the
+centred spot. Under 40 mismatch samples at tt (seeds 1 to 40),
+x_mean_deviation_pct is 1.188 % and y_mean_deviation_pct 1.159 % at mean + 3σ,
+which meet x_mean_deviation_mc and y_mean_deviation_mc (2 %), and
+sweep_spread_pct is 0.408 %, which misses the stretch row tile_sweep_spread_mc
+(0.3 %). The same seeds gave 1.245 %, 1.442 % and 0.434 % on the schematic
+tile.
+
+x_mean_slope and y_mean_slope miss their window (0.45 to 0.55) at ss_cold
+(0.5511), ff_cold (0.5510) and ss_hot (0.4492), as on the schematic tile. Over
+the corners the slope spreads 0.102, against a window 0.10 wide. The Sizing of
+the tile's edge followers study ran eight pair sizings, and the three whose
+spread is narrower than 0.10 (19.8/3, 24/3 and 9.6/1.5) all sit above 0.55 at
+ss_cold. Both rows stand in signoff/pending with these figures. The spread is
+read as coming from the pnp's gain, which weighs the spot's receptors up most at the cold
+corners, and from the line currents, which the gain raises threefold from
+ss_cold to ss_hot, so that the pairs of the spot's lines run nearer moderate
+inversion at hot and are weighed down there. A wider pair narrows the spread
+but raises it as a whole (24/3 gave 0.0931 wide, centred at 0.5125), so a fix
+needs a second means of lowering the slope evenly at every corner, which the
+followers' sizes do not give.

@@ -2,12 +2,12 @@
 
 A Rust library of layout generators for the SKY130 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5, pnp_05v5 and res_high_po). Each generator reads one typed description and writes three views of the same cell: a SPICE subcircuit, a GDS layout (gds21) and a LEF abstract (lef21). The primitives are differential pairs, current mirrors, poly-resistor ladders, guard rings and tiled arrays, drawn as small as the rules allow.
 
-The first block built with it is a 32-pixel centre-of-intensity column after DeWeerth and Mead (A Two-Dimensional Visual Tracking Array). Each pixel holds a vertical pnp photoreceptor whose emitter current is the tail of a five-transistor follower, with its plus input on a tap of a res_high_po ladder and its output joined to every other pixel's at OUT.
+The first block built with it is a 32-pixel centre-of-intensity column after DeWeerth and Mead (A Two-Dimensional Visual Tracking Array). The second is the paper's two-dimensional tile of 32 by 32 receptors that alternate between the axes, with an edge array of 32 followers for each axis (doc/tile.rst). Each pixel holds a vertical pnp photoreceptor whose emitter current is the tail of a five-transistor follower, with its plus input on a tap of a res_high_po ladder and its output joined to every other pixel's at OUT.
 
 ## Use
 
-    make          # builds every view of designs/column.toml into build/gds, build/spice and build/lef
-    make check    # cargo test, the ring, window, line-fit and LEF checks with their tests, and signoff run signoff/column.toml
+    make          # builds every view of designs/column.toml, designs/library.toml and designs/tile.toml into build/gds, build/spice and build/lef
+    make check    # cargo test, the ring, window, line-fit and LEF checks with their tests, and signoff run on signoff/library.toml, signoff/column.toml and signoff/tile.toml
 
 `make check` is the project's test command, and `.ci/run` runs it on a clean clone.
 
@@ -31,7 +31,7 @@ It is built with
 
     target/release/revealspot build DESCRIPTION --out build
 
-which writes nfet_g5v0d10v5_w4p8_l12_f3 and res_high_po_w1p41_l2p25_s2 to build/gds, build/spice and build/lef. A point outside the model bins or the rules is refused with the name of the rule, before anything is written. doc/library.rst gives every table's parameters and ports.
+which writes nfet_g5v0d10v5_w4p8_l12_f3 and res_high_po_w1p41_l2p25_s2 to build/gds, build/spice and build/lef. A point outside the model bins or the rules is refused with the name of the rule, before anything is written. doc/library.rst gives every table's parameters and ports. The primitives, the followers and edge arrays take tables of their own, and a `[tile]` table names a receptor array and an edge array of the same description by their cell names (designs/tile.toml).
 
 ## Sign-off
 
