@@ -907,6 +907,13 @@ cell of 2.57 by 2.865 µm.
 
 Four by four of the column's photoreceptor, 24.9 by 22.66 µm.
 
+A checkerboard places two cells, given by ``cells`` with ``pattern =
+"checkerboard"``: the first where i + j is even and the second elsewhere. The
+two must have the same outline, ports, lines and outer ring, and they are
+placed at one pitch taken over the shapes of both, never sharing their rings.
+The tile's receptor arrays are checkerboards of the x and y receptors (see
+Tile).
+
 An array is refused with no column or no row, where the named cell is not a
 library cell of the description, where it would reach past what a GDS cell can
 hold, and where merged rings stand closer than difftap.3 and cannot be joined.
@@ -926,7 +933,17 @@ Parameters
      -
      - the name of a library cell of the description
      -
-     - required
+     - required, unless cells is given
+   * - cells
+     -
+     - the names of two library cells of the description
+     -
+     - none, and needs pattern
+   * - pattern
+     -
+     - checkerboard
+     -
+     - none
    * - columns
      -
      - 1 or more
@@ -950,8 +967,13 @@ Each port of the inner cell becomes one port where every copy shares its net,
 and one port for each copy otherwise, named ``NAME_COLUMN_ROW`` from copy 0_0
 at the lower left. A ground port is always shared, because it is the
 substrate, and a power port is shared where its well is merged across the
-whole array. The labels of each copy are repeated in the top cell under the
-copy's port names.
+whole array. A port whose labelled metal runs from one edge of the cell to the
+other is a line, which the copies of a column (a vertical line) or of a row
+join by abutment, so it becomes one port for each column or row, ``NAMEi``.
+An inner port may carry an array name of its own, as the receptor's base B
+does with PH. In the top cell a shared port is labelled once, on copy 0_0, a
+line once over its whole run, and every other port on each copy under the
+copy's port name.
 
 .. list-table::
    :header-rows: 1
@@ -963,7 +985,12 @@ copy's port names.
    * - NAME
      - as in the inner cell
      - ground, or power on a merged well
-     - a net that every copy shares, on every copy's label
+     - a net that every copy shares
+   * - NAMEi
+     - as in the inner cell
+     - as in the inner cell
+     - a line, along column i where it runs vertically and row i where it
+       runs horizontally
    * - NAME_COLUMN_ROW
      - as in the inner cell
      - as in the inner cell
@@ -982,7 +1009,8 @@ Cell name
 ~~~~~~~~~
 
 The name is ``array_CxR_CELL`` with C the columns, R the rows and CELL the
-inner cell's name. Four columns and four rows of pnp_05v5_w0p68_window1p7 make
+inner cell's name, or ``array_CxR_checker_FIRST_SECOND`` for a checkerboard.
+Four columns and four rows of pnp_05v5_w0p68_window1p7 make
 array_4x4_pnp_05v5_w0p68_window1p7, and one column of four rows makes
 array_1x4_pnp_05v5_w0p68_window1p7.
 
@@ -990,9 +1018,11 @@ Description file
 ----------------
 
 A description is a TOML file. Cells are given by the array tables
-``[[nfet]]``, ``[[pfet]]``, ``[[pnp]]``, ``[[resistor]]``, ``[[pair]]``,
-``[[mirror]]``, ``[[ladder]]``, ``[[ring]]`` and ``[[array]]``, any number of
-each, one cell a table, with the keys of the parameter tables above. An
+``[[nfet]]``, ``[[pfet]]``, ``[[pnp]]``, ``[[receptor]]``, ``[[resistor]]``,
+``[[pair]]``, ``[[mirror]]``, ``[[ladder]]``, ``[[ring]]``, ``[[array]]``,
+``[[follower]]`` and ``[[edge_array]]``, any number of each, one cell a table,
+with the keys of the parameter tables above (the receptor, follower and edge
+array are described under Tile). An
 optional name replaces the made one. A ring or an array names the cell it is
 built on by ``cell``, which must be another cell of the same description, by
 its made name or its given one. That cell may be given anywhere in the file
@@ -1000,7 +1030,9 @@ and may itself be a ring or an array. A key that is not listed, a length off
 the 5 nm grid, a name that does not begin with a letter or holds other than
 letters, digits and underscores, two cells of one name, a ``cell`` that names
 no cell of the description and rings or arrays that name each other in a loop
-are refused. The same file can also hold the pixel and the column (see Pixel).
+are refused. The same file can also hold the pixel and the column (see Pixel),
+or a ``[tile]`` table that names a receptor array and an edge array of the
+file by ``receptors`` and ``edge`` (see Tile).
 
 .. code-block:: toml
 

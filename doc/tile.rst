@@ -297,6 +297,41 @@ The fault receptor_axis_swapped draws receptor 5, 9, an x receptor, as a y
 receptor in the drawing half alone, so its emitter joins Y9 in place of X5.
 LVS refuses it on two nets, one with 17 emitters and one with 15.
 
+Description tables
+------------------
+
+Lengths are in microns, and each table may give a ``name`` in place of the
+made one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Keys
+     - Cell name
+   * - ``[[receptor]]``
+     - axis (x or y, the line that the emitter joins), window and window_x
+       as the pnp's (the extra n well beyond the least on every side, and on
+       the left and right sides)
+     - receptor_x_window1p675_x1p635
+   * - ``[[follower]]``
+     - pair, mirror and ladder, each ``{ w, l }``, where the ladder's l is
+       each half's
+     - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+   * - ``[[edge_array]]``
+     - pair, mirror and ladder as the follower's, followers (at least 2) and
+       rows (1 to followers)
+     - edge_array_32_r2_ and the follower's name
+   * - ``[tile]``
+     - receptors and edge, the cell names of a receptor array and an edge
+       array of the same description
+     - tile
+
+The tile is refused where the receptor array is not square or has fewer than
+two lines of each axis, where the edge array has not one tail for each line or
+lacks L0, LN, OUT, VDD or VSS, where a receptor's PH port or the substrate port
+is missing, and where a fan's wires would break metal 2's spacing.
+
 Figures
 -------
 
