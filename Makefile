@@ -71,12 +71,13 @@ lef-check: build
 lef-test:
 	python3 tests/lef_check_test.py
 
-# every run goes ahead whatever the others say, and any failing fails the target
+# every run goes ahead whatever the others say, and any failing fails the target; the tile's run
+# prints its passed rows too
 signoff: build
 	status=0; \
 	signoff run signoff/library.toml || status=1; \
 	signoff run signoff/column.toml || status=1; \
-	signoff run signoff/tile.toml || status=1; \
+	signoff run signoff/tile.toml -v || status=1; \
 	exit $$status
 
 check: test ring-check ring-test window-check window-test fit-test ladder-test track2d-test study-test model-test lef-check lef-test signoff
