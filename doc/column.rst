@@ -32,7 +32,11 @@ Track figures
 The track testbench (tb/track.sp) sweeps a stimulus six pixels wide over the
 central 70 % of the column at a 100 mV and a 1.6 V ladder span, fits a line to
 OUT in pixels against the stimulus centre and reports its slope, its intercept
-(mean_offset_px, in pixels) and its greatest residual. The figures below were
+(mean_offset_px, in pixels) and its greatest residual. A mismatch sample, where
+the kit's MC_MM_SWITCH is 1, runs the 100 mV sweep alone, because no mismatch
+row reads the median mode, and the 1.6 V sweep at the cold corners is the
+slowest part of a run (4.9 s against 11.7 s for a whole run at ss_cold on one
+core). The figures below were
 printed by ``signoff run signoff/column.toml`` at commit 66ef20c on the
 extracted column of the pixel assembled from the library cells, with a
 background of 2 nA a pixel.

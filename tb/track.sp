@@ -7,6 +7,7 @@ vdd vdd 0 {vdd}
 vlow v0 0 2.95
 vhigh vn 0 3.05
 vcentre centre 0 0
+vmismatch mismatch 0 {MC_MM_SWITCH}
 
 xdut v0 vn out ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 vdd 0 column
 
@@ -57,31 +58,36 @@ if length(position) = 113
   print mean_slope
   print mean_offset_px
   print mean_deviation_pct
+  setplot const
+  let mismatch = dc1.mismatch[0]
 else
   echo "Error: the mean-mode sweep did not return its 113 points"
   quit 1
 end
 
-* a median sweep that aborts leaves the mean-mode plot current, and its vectors would then
-* be fitted as median mode, so every plot is dropped first
-destroy all
+* the median mode serves no mismatch row, so a mismatch sample leaves it out
+if mismatch lt 0.5
+  * a median sweep that aborts leaves the mean-mode plot current, and its vectors would then
+  * be fitted as median mode, so every plot is dropped first
+  destroy all
 
-* median mode, 1.6 V span
-alter vlow dc = 2.2
-alter vhigh dc = 3.8
-dc vcentre -11.2 11.2 0.2
-let position = v(centre)
-if length(position) = 113
-  let output = (v(out) - 3.0)*32/(v(vn) - v(v0))
-  let dx = position - mean(position)
-  let median_slope = mean(dx*(output - mean(output)))/mean(dx*dx)
-  let median_offset_px = mean(output) - median_slope*mean(position)
-  let median_deviation_pct = vecmax(abs(output - median_slope*position - median_offset_px))/32*100
-  print median_slope
-  print median_deviation_pct
-else
-  echo "Error: the median-mode sweep did not return its 113 points"
-  quit 1
+  * median mode, 1.6 V span
+  alter vlow dc = 2.2
+  alter vhigh dc = 3.8
+  dc vcentre -11.2 11.2 0.2
+  let position = v(centre)
+  if length(position) = 113
+    let output = (v(out) - 3.0)*32/(v(vn) - v(v0))
+    let dx = position - mean(position)
+    let median_slope = mean(dx*(output - mean(output)))/mean(dx*dx)
+    let median_offset_px = mean(output) - median_slope*mean(position)
+    let median_deviation_pct = vecmax(abs(output - median_slope*position - median_offset_px))/32*100
+    print median_slope
+    print median_deviation_pct
+  else
+    echo "Error: the median-mode sweep did not return its 113 points"
+    quit 1
+  end
 end
 .endc
 

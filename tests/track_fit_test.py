@@ -13,6 +13,7 @@ CASES = ROOT / "tests" / "cases"
 WORK = ROOT / "build" / "track_fit"
 
 FIGURES = ("mean_slope", "mean_offset_px", "mean_deviation_pct", "median_slope", "median_deviation_pct")
+SAMPLED = FIGURES[:3]
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 SWEEP_LINE = "dc vcentre -11.2 11.2 0.2"
 SWEEP = -11.2 + 0.2 * numpy.arange(113)
@@ -28,7 +29,7 @@ class FitError(Exception):
     pass
 
 
-def parse_figures(log):
+def parse_figures(log, wanted=FIGURES):
     values, problems = {}, []
     for line in log.splitlines():
         match = re.fullmatch(r"\s*(\w+)\s*=(.*)", line)
@@ -42,18 +43,20 @@ def parse_figures(log):
             problems.append(f"{name} is not a number: {text!r}")
             continue
         values[name] = float(text)
-    problems += [f"{name} missing" for name in FIGURES if name not in values]
+    problems += [f"{name} missing" for name in wanted if name not in values]
     if problems:
         raise FitError("; ".join(problems))
     return values
 
 
-def compose(case, bench=None):
+def compose(case, bench=None, mismatch=False):
     lines = (bench or BENCH.read_text()).rstrip().splitlines()
     if lines[-1].strip().lower() != ".end":
         raise FitError(f"{BENCH} does not end with .end")
     stand_in = [(CASES / f"{case}.sp").read_text(), (CASES / "column_line.sp").read_text()]
-    return "\n".join(lines[:-1] + stand_in + [".end"]) + "\n"
+    # the kit defines the mismatch switch, which signoff sets to 1 in a mismatch sample
+    switch = [f".param MC_MM_SWITCH={1 if mismatch else 0}"]
+    return "\n".join(lines[:-1] + stand_in + switch + [".end"]) + "\n"
 
 
 def simulate(folder, deck):
@@ -67,12 +70,12 @@ def simulate(folder, deck):
     return result.returncode, log
 
 
-def measure(folder, deck):
+def measure(folder, deck, wanted=FIGURES):
     code, log = simulate(folder, deck)
     problems = [f"ngspice exited with {code}"] if code else []
     problems += [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
     try:
-        figures = parse_figures(log)
+        figures = parse_figures(log, wanted)
     except FitError as error:
         problems.append(str(error))
     if problems:
@@ -217,6 +220,22 @@ class TrackFitTest(unittest.TestCase):
         bench = bench[:first] + bench[first:].replace(SWEEP_LINE, "dc vcentre 0 0 0", 1)
         with self.assertRaisesRegex(FitError, "median_slope missing"):
             measure("median_sweep_aborted", compose("track_line_bump", bench))
+
+    def test_mismatch_sample_leaves_out_the_median_mode(self):
+        nominal = measure("sample_nominal", compose("track_line_bump"))
+        code, log = simulate("sample_mismatch", compose("track_line_bump", mismatch=True))
+        self.assertEqual(code, 0)
+        sample = parse_figures(log, SAMPLED)
+        for name in SAMPLED:
+            self.assertEqual(sample[name], nominal[name], name)
+        self.assertNotIn("median_slope", sample)
+        self.assertNotIn("median_deviation_pct", sample)
+        self.assertEqual(log.count("No. of Data Rows : 113"), 1)
+
+    def test_mismatch_sample_with_aborted_mean_sweep_fails(self):
+        bench = BENCH.read_text().replace(SWEEP_LINE, "dc vcentre 0 0 0", 1)
+        with self.assertRaisesRegex(FitError, "mean_slope missing"):
+            measure("sample_mean_aborted", compose("track_line_bump", bench, mismatch=True), SAMPLED)
 
     def test_sweep_of_one_point(self):
         bench = BENCH.read_text().replace(SWEEP_LINE, "dc vcentre 0 0 0.2")
