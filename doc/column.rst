@@ -35,8 +35,9 @@ OUT in pixels against the stimulus centre and reports its slope, its intercept
 (mean_offset_px, in pixels) and its greatest residual. A mismatch sample, where
 the kit's MC_MM_SWITCH is 1, runs the 100 mV sweep alone, because no mismatch
 row reads the median mode, and the 1.6 V sweep at the cold corners is the
-slowest part of a run (4.9 s against 11.7 s for a whole run at ss_cold on one
-core). The figures below were
+slowest part of a run. The deck of mismatch sample 38 at ss_cold, taken from a
+signoff run and run by hand in ngspice on one core with signoff's .spiceinit,
+took 11.7 s whole and 4.9 s with the 100 mV sweep alone. The figures below were
 printed by ``signoff run signoff/column.toml`` at commit 66ef20c on the
 extracted column of the pixel assembled from the library cells, with a
 background of 2 nA a pixel.
