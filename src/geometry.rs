@@ -71,6 +71,11 @@ impl Rect {
         Rect { x0: self.x0 - x, y0: self.y0 - y, x1: self.x1 + x, y1: self.y1 + y }
     }
 
+    /// The same rectangle with x and y exchanged.
+    pub fn transposed(&self) -> Rect {
+        Rect { x0: self.y0, y0: self.x0, x1: self.y1, y1: self.x1 }
+    }
+
     pub fn moved(&self, by: Point) -> Rect {
         Rect { x0: self.x0 + by.x, y0: self.y0 + by.y, x1: self.x1 + by.x, y1: self.y1 + by.y }
     }

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "studies" / "area_versus_magic"))
 
 from area_study import AreaError, counterpart, measure, pixel_parts, table_line, windowed  # noqa: E402
+from case_support import run_tests  # noqa: E402
 
 MET1 = (68, 20)
 DIFF = (65, 20)
@@ -195,10 +196,4 @@ class CounterpartTest(unittest.TestCase):
 
 
 if __name__ == "__main__":
-    result = unittest.main(verbosity=2, exit=False).result
-
-    # an error in setUpModule is reported against no test, so it adds a failure without a run
-    problems = result.failures + result.errors + result.skipped + [(test, "") for test in result.unexpectedSuccesses]
-    counted = sum(isinstance(test, unittest.TestCase) for test, _ in problems)
-    print(f"{result.testsRun - counted} passed, {len(problems)} failed")
-    sys.exit(1 if problems else 0)
+    run_tests()

@@ -1,5 +1,7 @@
 import os
 import subprocess
+import sys
+import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,3 +65,14 @@ def register_cases(namespace, base, prefix, known_misses):
             test = unittest.expectedFailure(test)
         name = "".join(part.title() for part in path.stem.split("_"))
         namespace[name] = type(name, (base,), {"path": path, "test_verdict": test})
+
+
+def run_tests():
+    """Runs the module's tests and exits non-zero on any failure, error, skip or unexpected success."""
+    result = unittest.main(module="__main__", verbosity=2, exit=False).result
+
+    # an error in setUpModule is reported against no test, so it adds a failure without a run
+    problems = result.failures + result.errors + result.skipped + [(test, "") for test in result.unexpectedSuccesses]
+    counted = sum(isinstance(test, unittest.TestCase) for test, _ in problems)
+    print(f"{result.testsRun - counted} passed, {len(problems)} failed")
+    sys.exit(1 if problems else 0)

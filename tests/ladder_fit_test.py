@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 import math
 import re
-import subprocess
-import sys
 import tomllib
 import unittest
 from pathlib import Path
+
+import figure_support as support
+from case_support import run_tests
+from figure_support import NUMBER, FigureError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "ladder.sp"
@@ -19,7 +21,6 @@ FIGURE = "tap_error_pct"
 SEGMENTS = 32
 LOW = 2.2
 HIGH = 3.8
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 SEGMENT = re.compile(r"r(\d+)\s+(\S+)\s+(\S+)\s+(\S+)")
 LOOP_LINE = "while k < 32"
 
@@ -27,9 +28,6 @@ HAND_TOLERANCE = 1e-3
 LIMIT_TOLERANCE = 1e-5
 ZERO_TOLERANCE = 1e-6
 
-
-class FitError(Exception):
-    pass
 
 
 def parse_figure(log):
@@ -48,40 +46,28 @@ def parse_figure(log):
     if not values and not problems:
         problems.append(f"{FIGURE} missing")
     if problems:
-        raise FitError("; ".join(problems))
+        raise FigureError("; ".join(problems))
     return values[0]
+
+
+def simulate(folder, deck):
+    return support.simulate(WORK, folder, deck)
+
+
+def measure(folder, deck):
+    return support.measure(WORK, folder, deck, parse_figure)[0]
 
 
 def compose(case=None, bench=None):
     lines = (bench or BENCH.read_text()).rstrip().splitlines()
     if lines[-1].strip().lower() != ".end":
-        raise FitError(f"{BENCH} does not end with .end")
+        raise FigureError(f"{BENCH} does not end with .end")
     stand_in = [(CASES / f"{case}.sp").read_text()] if case else []
     return "\n".join(lines[:-1] + stand_in + [".end"]) + "\n"
 
 
-def simulate(folder, deck):
-    folder = WORK / folder
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return result.returncode, log
 
 
-def measure(folder, deck):
-    code, log = simulate(folder, deck)
-    problems = [f"ngspice exited with {code}"] if code else []
-    problems += [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    try:
-        figure = parse_figure(log)
-    except FitError as error:
-        problems.append(str(error))
-    if problems:
-        raise FitError(f"{folder}: " + "; ".join(problems))
-    return figure
 
 
 def segments(case):
@@ -93,10 +79,10 @@ def segments(case):
             continue
         index = int(match[1])
         if index != len(values) + 1 or (match[2], match[3]) != (f"t{index - 1}", f"t{index}"):
-            raise FitError(f"{case}: segment {line!r} is out of the chain")
+            raise FigureError(f"{case}: segment {line!r} is out of the chain")
         values.append(float(match[4]))
     if len(values) != SEGMENTS:
-        raise FitError(f"{case}: {len(values)} segments")
+        raise FigureError(f"{case}: {len(values)} segments")
     return values
 
 
@@ -109,7 +95,7 @@ def reference_errors(values):
 def row_limit():
     rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == ROW]
     if len(rows) != 1 or rows[0]["cell"] != CELL:
-        raise FitError(f"{LIMITS}: no single row {ROW} for {CELL}")
+        raise FigureError(f"{LIMITS}: no single row {ROW} for {CELL}")
     return rows[0]["max"]
 
 
@@ -129,7 +115,7 @@ class LadderFitTest(unittest.TestCase):
         self.assertEqual(code, 1, log)
         self.assertIn(message, log)
         self.assertNotRegex(log, rf"(?m)^\s*{FIGURE}\s*=")
-        with self.assertRaises(FitError):
+        with self.assertRaises(FigureError):
             measure(folder, deck)
 
     def test_bench_holds_no_models_or_cells(self):
@@ -233,17 +219,13 @@ class LadderFitTest(unittest.TestCase):
         garbled = [f"{FIGURE} = 1.952515e-02x", f"{FIGURE} = nan", f"{FIGURE} = inf", f"{FIGURE} =",
                    f"{FIGURE} = 1.952515e-02,0.000000e+00", f"{FIGURE} = 1_952"]
         for text in garbled:
-            with self.subTest(text=text), self.assertRaisesRegex(FitError, "not a number"):
+            with self.subTest(text=text), self.assertRaisesRegex(FigureError, "not a number"):
                 parse_figure(log.replace(line, text))
-        with self.assertRaisesRegex(FitError, "printed twice"):
+        with self.assertRaisesRegex(FigureError, "printed twice"):
             parse_figure(log.replace(line, line + "\n" + line))
-        with self.assertRaisesRegex(FitError, f"{FIGURE} missing"):
+        with self.assertRaisesRegex(FigureError, f"{FIGURE} missing"):
             parse_figure(log.replace(line, ""))
 
 
 if __name__ == "__main__":
-    result = unittest.main(verbosity=2, exit=False).result
-    problems = result.failures + result.errors + result.skipped + [(test, "") for test in result.unexpectedSuccesses]
-    counted = sum(isinstance(test, unittest.TestCase) for test, _ in problems)
-    print(f"{result.testsRun - counted} passed, {len(problems)} failed")
-    sys.exit(1 if problems else 0)
+    run_tests()

@@ -8,7 +8,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from case_support import CaseError, run
+from case_support import CaseError, run, run_tests
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "lef_check.py"
@@ -121,10 +121,4 @@ class LefCheckTest(unittest.TestCase):
 
 
 if __name__ == "__main__":
-    result = unittest.main(verbosity=2, exit=False).result
-
-    # an error in setUpModule is reported against no test, so it adds a failure without a run
-    problems = result.failures + result.errors + result.skipped + [(test, "") for test in result.unexpectedSuccesses]
-    counted = sum(isinstance(test, unittest.TestCase) for test, _ in problems)
-    print(f"{result.testsRun - counted} passed, {len(problems)} failed")
-    sys.exit(1 if problems else 0)
+    run_tests()

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-import math
 import re
-import subprocess
-import sys
 import tomllib
 import unittest
 from pathlib import Path
+
+import figure_support as support
+from case_support import run_tests
+from figure_support import FigureError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "model.sp"
@@ -15,7 +16,6 @@ LIMITS = ROOT / "signoff" / "column.limits.toml"
 WORK = ROOT / "build" / "model_error"
 
 FIGURES = {"mean_error_pct": "model_mean_error", "median_error_pct": "model_median_error"}
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 INCLUDE = ".include $ROOT/models/column_model.spice"
 SWEEP_LINE = "dc vcentre -11.2 11.2 0.2"
 PIXELS = 32
@@ -25,28 +25,20 @@ MEDIAN_SPAN = 1.6
 TOLERANCE = 1e-6
 
 
-class ErrorFigureError(Exception):
-    pass
+
+
 
 
 def parse_figures(log):
-    values, problems = {}, []
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=(.*)", line)
-        if not match or match[1] not in FIGURES:
-            continue
-        name, text = match[1], match[2].strip()
-        if name in values:
-            problems.append(f"{name} printed twice")
-        values[name] = None
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            problems.append(f"{name} is not a number: {text!r}")
-            continue
-        values[name] = float(text)
-    problems += [f"{name} missing" for name in FIGURES if name not in values]
-    if problems:
-        raise ErrorFigureError("; ".join(problems))
-    return values
+    return support.parse_figures(log, FIGURES)
+
+
+def simulate(folder, deck):
+    return support.simulate(WORK, folder, deck)
+
+
+def measure(folder, deck):
+    return support.measure(WORK, folder, deck, parse_figures)[0]
 
 
 def compose(case=None, bench=None):
@@ -54,35 +46,15 @@ def compose(case=None, bench=None):
     lines = (bench or BENCH.read_text()).rstrip().splitlines()
     includes = [line for line in lines if line.lower().startswith(".include")]
     if includes != [INCLUDE]:
-        raise ErrorFigureError(f"{BENCH} includes {includes}, expected {INCLUDE} alone")
+        raise FigureError(f"{BENCH} includes {includes}, expected {INCLUDE} alone")
     if lines[-1].strip().lower() != ".end":
-        raise ErrorFigureError(f"{BENCH} does not end with .end")
+        raise FigureError(f"{BENCH} does not end with .end")
     stand_in = [(CASES / "model_reference.sp").read_text()] + ([(CASES / f"{case}.sp").read_text()] if case else [])
     return "\n".join([line for line in lines[:-1] if line != INCLUDE] + stand_in + [".end"]) + "\n"
 
 
-def simulate(folder, deck):
-    folder = WORK / folder
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return result.returncode, log
 
 
-def measure(folder, deck):
-    code, log = simulate(folder, deck)
-    problems = [f"ngspice exited with {code}"] if code else []
-    problems += [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    try:
-        figures = parse_figures(log)
-    except ErrorFigureError as error:
-        problems.append(str(error))
-    if problems:
-        raise ErrorFigureError(f"{folder}: " + "; ".join(problems))
-    return figures
 
 
 def row_limits():
@@ -91,7 +63,7 @@ def row_limits():
     for figure, name in FIGURES.items():
         row = rows.get(name)
         if not row or row["figure"] != f"model.{figure}" or "min" in row:
-            raise ErrorFigureError(f"{LIMITS}: no row {name} with a lone max on model.{figure}")
+            raise FigureError(f"{LIMITS}: no row {name} with a lone max on model.{figure}")
         limits[figure] = row["max"]
     return limits
 
@@ -110,7 +82,7 @@ class ModelErrorTest(unittest.TestCase):
         code, log = simulate(folder, deck)
         self.assertNotEqual(code, 0, log)
         self.assertIn(message, log)
-        with self.assertRaises(ErrorFigureError):
+        with self.assertRaises(FigureError):
             measure(folder, deck)
 
     def test_bench_holds_no_models_or_cells(self):
@@ -188,7 +160,7 @@ class ModelErrorTest(unittest.TestCase):
         bench = BENCH.read_text()
         first = bench.index(SWEEP_LINE) + len(SWEEP_LINE)
         bench = bench[:first] + bench[first:].replace(SWEEP_LINE, "dc vcentre 0 0 0", 1)
-        with self.assertRaisesRegex(ErrorFigureError, "median_error_pct missing"):
+        with self.assertRaisesRegex(FigureError, "median_error_pct missing"):
             measure("median_sweep_aborted", compose("model_offset", bench))
 
     def test_unparsed_figure(self):
@@ -200,22 +172,18 @@ class ModelErrorTest(unittest.TestCase):
         garbled = ["mean_error_pct = 4.200000e-01x", "mean_error_pct = nan", "mean_error_pct = inf",
                    "mean_error_pct =", "mean_error_pct = 4.200000e-01,0.000000e+00", "mean_error_pct = 4_2"]
         for text in garbled:
-            with self.subTest(text=text), self.assertRaisesRegex(ErrorFigureError, "not a number"):
+            with self.subTest(text=text), self.assertRaisesRegex(FigureError, "not a number"):
                 parse_figures(log.replace(line, text))
-        with self.assertRaisesRegex(ErrorFigureError, "printed twice"):
+        with self.assertRaisesRegex(FigureError, "printed twice"):
             parse_figures(log.replace(line, line + "\n" + line))
-        with self.assertRaisesRegex(ErrorFigureError, "mean_error_pct missing"):
+        with self.assertRaisesRegex(FigureError, "mean_error_pct missing"):
             parse_figures(log.replace(line, ""))
 
     def test_include_changed(self):
         bench = BENCH.read_text().replace(INCLUDE, ".include models/column_model.spice")
-        with self.assertRaisesRegex(ErrorFigureError, "includes"):
+        with self.assertRaisesRegex(FigureError, "includes"):
             compose("model_offset", bench)
 
 
 if __name__ == "__main__":
-    result = unittest.main(verbosity=2, exit=False).result
-    problems = result.failures + result.errors + result.skipped + [(test, "") for test in result.unexpectedSuccesses]
-    counted = sum(isinstance(test, unittest.TestCase) for test, _ in problems)
-    print(f"{result.testsRun - counted} passed, {len(problems)} failed")
-    sys.exit(1 if problems else 0)
+    run_tests()

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-import importlib.util
-import math
-import re
-import subprocess
 import sys
+import re
 import unittest
 from pathlib import Path
+
+import figure_support as support
+from case_support import run_tests
+from figure_support import FigureError, parse_figures
 
 import numpy
 
@@ -26,7 +27,6 @@ MEAN = [f"{axis}_{name}" for axis in "xy" for name in ("mean_slope", "mean_offse
 LINES = [f"{axis}_line_current_{n}" for axis in "xy" for n in range(SIZE)]
 NOMINAL = MEAN + [f"{axis}_{name}" for axis in "xy" for name in ("median_slope", "median_deviation_pct")] + LINES
 SAMPLE = MEAN + ["sweep_spread_pct"]
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 SLOPE_TOLERANCE = 1e-3
 OFFSET_TOLERANCE = 1e-3
@@ -34,34 +34,22 @@ DEVIATION_TOLERANCE = 1e-4
 CURRENT_TOLERANCE = 1e-5
 
 
-class FitError(Exception):
-    pass
 
 
-def parse_figures(log, names):
-    values, problems = {}, []
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=(.*)", line)
-        if not match or match[1] not in names:
-            continue
-        name, text = match[1], match[2].strip()
-        if name in values:
-            problems.append(f"{name} printed twice")
-        values[name] = None
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            problems.append(f"{name} is not a number: {text!r}")
-            continue
-        values[name] = float(text)
-    problems += [f"{name} missing" for name in names if name not in values]
-    if problems:
-        raise FitError("; ".join(problems))
-    return values
+
+
+def simulate(folder, deck):
+    return support.simulate(WORK, folder, deck)
+
+
+def measure(folder, deck, names):
+    return support.measure(WORK, folder, deck, lambda log: parse_figures(log, names))
 
 
 def compose(case, mismatch=False, bench=None, control=None):
     lines = (bench or BENCH.read_text()).rstrip().splitlines()
     if lines[-1].strip().lower() != ".end":
-        raise FitError(f"{BENCH} does not end with .end")
+        raise FigureError(f"{BENCH} does not end with .end")
     lines = lines[:-1]
     if control is not None:
         start, end = lines.index(".control"), lines.index(".endc")
@@ -71,28 +59,8 @@ def compose(case, mismatch=False, bench=None, control=None):
     return "\n".join(lines + stand_in + [".end"]) + "\n"
 
 
-def simulate(folder, deck):
-    folder = WORK / folder
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return result.returncode, log
 
 
-def measure(folder, deck, names):
-    code, log = simulate(folder, deck)
-    problems = [f"ngspice exited with {code}"] if code else []
-    problems += [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    try:
-        figures = parse_figures(log, names)
-    except FitError as error:
-        problems.append(str(error))
-    if problems:
-        raise FitError(f"{folder}: " + "; ".join(problems))
-    return figures, log
 
 
 def stand_in_currents(folder, centre_x, centre_y):
@@ -103,7 +71,7 @@ def stand_in_currents(folder, centre_x, centre_y):
     for i, j, value in re.findall(r"^i\(v\.xdut\.vsense_(\d+)_(\d+)\) = (\S+)$", log, re.M):
         currents[int(i), int(j)] = float(value)
     if code or numpy.isnan(currents).any():
-        raise FitError(f"{folder}: ngspice exited with {code} or left receptors without a current")
+        raise FigureError(f"{folder}: ngspice exited with {code} or left receptors without a current")
     return currents
 
 
@@ -125,10 +93,10 @@ def case_parameters(case):
 class Track2dTest(unittest.TestCase):
 
     def test_bench_is_its_writers_output(self):
-        spec = importlib.util.spec_from_file_location("track2d_bench", WRITER)
-        writer = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(writer)
-        self.assertEqual(BENCH.read_text(), writer.bench())
+        sys.path.insert(0, str(WRITER.parent))
+        import track2d_bench
+
+        self.assertEqual(BENCH.read_text(), track2d_bench.bench())
 
     def test_bench_holds_no_models_or_cells(self):
         text = BENCH.read_text()
@@ -246,19 +214,19 @@ class Track2dTest(unittest.TestCase):
 
     def test_mean_sweep_without_points(self):
         bench = BENCH.read_text().replace(SWEEP_LINE, "dc vcx 11.2 -11.2 0.2", 1)
-        with self.assertRaisesRegex(FitError, "x_mean_slope missing"):
+        with self.assertRaisesRegex(FigureError, "x_mean_slope missing"):
             measure("mean_sweep_empty", compose("line", bench=bench), NOMINAL)
 
     def test_spread_sweep_aborted(self):
         bench = BENCH.read_text()
         first = bench.index(SWEEP_LINE) + len(SWEEP_LINE)
         bench = bench[:first] + bench[first:].replace(SWEEP_LINE, "dc vcx 0 0 0", 1)
-        with self.assertRaisesRegex(FitError, "sweep along x at y = -10 did not return.*sweep_spread_pct missing"):
+        with self.assertRaisesRegex(FigureError, "sweep along x at y = -10 did not return.*sweep_spread_pct missing"):
             measure("spread_sweep_aborted", compose("spread_first", mismatch=True, bench=bench), SAMPLE)
 
     def test_line_current_sweep_short(self):
         bench = BENCH.read_text().replace(DARK_LINE, "dc vdark 0 10 1", 1)
-        with self.assertRaisesRegex(FitError, "x_line_current_0 missing"):
+        with self.assertRaisesRegex(FigureError, "x_line_current_0 missing"):
             measure("dark_sweep_short", compose("line", bench=bench), NOMINAL)
 
     def test_unparsed_figure(self):
@@ -270,17 +238,13 @@ class Track2dTest(unittest.TestCase):
         garbled = ["sweep_spread_pct = 1.25e+00x", "sweep_spread_pct = nan", "sweep_spread_pct = inf",
                    "sweep_spread_pct =", "sweep_spread_pct = 1.25e+00,0.000000e+00", "sweep_spread_pct = 1_25"]
         for text in garbled:
-            with self.subTest(text=text), self.assertRaisesRegex(FitError, "not a number"):
+            with self.subTest(text=text), self.assertRaisesRegex(FigureError, "not a number"):
                 parse_figures(log.replace(line, text), SAMPLE)
-        with self.assertRaisesRegex(FitError, "printed twice"):
+        with self.assertRaisesRegex(FigureError, "printed twice"):
             parse_figures(log.replace(line, line + "\n" + line), SAMPLE)
-        with self.assertRaisesRegex(FitError, "sweep_spread_pct missing"):
+        with self.assertRaisesRegex(FigureError, "sweep_spread_pct missing"):
             parse_figures(log.replace(line, ""), SAMPLE)
 
 
 if __name__ == "__main__":
-    result = unittest.main(verbosity=2, exit=False).result
-    problems = result.failures + result.errors + result.skipped + [(test, "") for test in result.unexpectedSuccesses]
-    counted = sum(isinstance(test, unittest.TestCase) for test, _ in problems)
-    print(f"{result.testsRun - counted} passed, {len(problems)} failed")
-    sys.exit(1 if problems else 0)
+    run_tests()

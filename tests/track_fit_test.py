@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-import math
 import re
-import subprocess
 import unittest
 from pathlib import Path
+
+import figure_support as support
+from figure_support import FigureError
 
 import numpy
 
@@ -14,7 +15,6 @@ WORK = ROOT / "build" / "track_fit"
 
 FIGURES = ("mean_slope", "mean_offset_px", "mean_deviation_pct", "median_slope", "median_deviation_pct")
 SAMPLED = FIGURES[:3]
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 SWEEP_LINE = "dc vcentre -11.2 11.2 0.2"
 SWEEP = -11.2 + 0.2 * numpy.arange(113)
 PIXELS = 32
@@ -25,62 +25,34 @@ OFFSET_TOLERANCE = 1e-3
 DEVIATION_TOLERANCE = 1e-4
 
 
-class FitError(Exception):
-    pass
+
+
 
 
 def parse_figures(log, wanted=FIGURES):
-    values, problems = {}, []
-    for line in log.splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=(.*)", line)
-        if not match or match[1] not in FIGURES:
-            continue
-        name, text = match[1], match[2].strip()
-        if name in values:
-            problems.append(f"{name} printed twice")
-        values[name] = None
-        if not NUMBER.fullmatch(text) or not math.isfinite(float(text)):
-            problems.append(f"{name} is not a number: {text!r}")
-            continue
-        values[name] = float(text)
-    problems += [f"{name} missing" for name in wanted if name not in values]
-    if problems:
-        raise FitError("; ".join(problems))
-    return values
+    return support.parse_figures(log, wanted)
+
+
+def simulate(folder, deck):
+    return support.simulate(WORK, folder, deck)
+
+
+def measure(folder, deck, wanted=FIGURES):
+    return support.measure(WORK, folder, deck, lambda log: parse_figures(log, wanted))[0]
 
 
 def compose(case, bench=None, mismatch=False):
     lines = (bench or BENCH.read_text()).rstrip().splitlines()
     if lines[-1].strip().lower() != ".end":
-        raise FitError(f"{BENCH} does not end with .end")
+        raise FigureError(f"{BENCH} does not end with .end")
     stand_in = [(CASES / f"{case}.sp").read_text(), (CASES / "column_line.sp").read_text()]
     # the kit defines the mismatch switch, which signoff sets to 1 in a mismatch sample
     switch = [f".param MC_MM_SWITCH={1 if mismatch else 0}"]
     return "\n".join(lines[:-1] + stand_in + switch + [".end"]) + "\n"
 
 
-def simulate(folder, deck):
-    folder = WORK / folder
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return result.returncode, log
 
 
-def measure(folder, deck, wanted=FIGURES):
-    code, log = simulate(folder, deck)
-    problems = [f"ngspice exited with {code}"] if code else []
-    problems += [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    try:
-        figures = parse_figures(log, wanted)
-    except FitError as error:
-        problems.append(str(error))
-    if problems:
-        raise FitError(f"{folder}: " + "; ".join(problems))
-    return figures
 
 
 def case_parameters(case):
@@ -204,21 +176,21 @@ class TrackFitTest(unittest.TestCase):
 
     def test_mean_sweep_without_points(self):
         bench = BENCH.read_text().replace(SWEEP_LINE, "dc vcentre 11.2 -11.2 0.2", 1)
-        with self.assertRaisesRegex(FitError, "mean_slope missing"):
+        with self.assertRaisesRegex(FigureError, "mean_slope missing"):
             measure("mean_sweep_empty", compose("track_line_bump", bench))
 
     def test_median_sweep_without_points(self):
         bench = BENCH.read_text()
         first = bench.index(SWEEP_LINE) + len(SWEEP_LINE)
         bench = bench[:first] + bench[first:].replace(SWEEP_LINE, "dc vcentre 11.2 -11.2 0.2", 1)
-        with self.assertRaisesRegex(FitError, "median_slope missing"):
+        with self.assertRaisesRegex(FigureError, "median_slope missing"):
             measure("median_sweep_empty", compose("track_line_bump", bench))
 
     def test_median_sweep_aborted(self):
         bench = BENCH.read_text()
         first = bench.index(SWEEP_LINE) + len(SWEEP_LINE)
         bench = bench[:first] + bench[first:].replace(SWEEP_LINE, "dc vcentre 0 0 0", 1)
-        with self.assertRaisesRegex(FitError, "median_slope missing"):
+        with self.assertRaisesRegex(FigureError, "median_slope missing"):
             measure("median_sweep_aborted", compose("track_line_bump", bench))
 
     def test_mismatch_sample_leaves_out_the_median_mode(self):
@@ -234,12 +206,12 @@ class TrackFitTest(unittest.TestCase):
 
     def test_mismatch_sample_with_aborted_mean_sweep_fails(self):
         bench = BENCH.read_text().replace(SWEEP_LINE, "dc vcentre 0 0 0", 1)
-        with self.assertRaisesRegex(FitError, "mean_slope missing"):
+        with self.assertRaisesRegex(FigureError, "mean_slope missing"):
             measure("sample_mean_aborted", compose("track_line_bump", bench, mismatch=True), SAMPLED)
 
     def test_sweep_of_one_point(self):
         bench = BENCH.read_text().replace(SWEEP_LINE, "dc vcentre 0 0 0.2")
-        with self.assertRaisesRegex(FitError, "mean_slope missing"):
+        with self.assertRaisesRegex(FigureError, "mean_slope missing"):
             measure("sweep_one_point", compose("track_line_bump", bench))
 
     def test_unparsed_figure(self):
@@ -251,11 +223,11 @@ class TrackFitTest(unittest.TestCase):
         garbled = ["mean_slope = 5.066538e-01x", "mean_slope = nan", "mean_slope = inf", "mean_slope =",
                    "mean_slope = 5.066538e-01,0.000000e+00", "mean_slope = 5_066"]
         for text in garbled:
-            with self.subTest(text=text), self.assertRaisesRegex(FitError, "not a number"):
+            with self.subTest(text=text), self.assertRaisesRegex(FigureError, "not a number"):
                 parse_figures(log.replace(line, text))
-        with self.assertRaisesRegex(FitError, "printed twice"):
+        with self.assertRaisesRegex(FigureError, "printed twice"):
             parse_figures(log.replace(line, line + "\n" + line))
-        with self.assertRaisesRegex(FitError, "mean_slope missing"):
+        with self.assertRaisesRegex(FigureError, "mean_slope missing"):
             parse_figures(log.replace(line, ""))
 
 

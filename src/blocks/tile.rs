@@ -6,7 +6,7 @@ use crate::geometry::{microns, snap_down, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::guard_ring::adopt;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::spaced;
+use crate::spacing::{spaced, NWELL_SPACE};
 use crate::tech::*;
 use crate::{Built, Generator};
 
@@ -21,7 +21,7 @@ pub struct TileDescription {
 
 /// The space kept between the receptor array and an edge array, or between the two edge arrays:
 /// the widest spacing between layers that their edges hold, the n wells'.
-pub const BLOCK_GAP: Rule = Rule::new("nwell.2a", 1270);
+pub const BLOCK_GAP: Rule = NWELL_SPACE;
 
 /// The receptor array with an edge array along two of its sides.
 ///
@@ -141,10 +141,6 @@ fn crowded(nets: &[Vec<Rect>]) -> Option<(usize, usize)> {
         }
     }
     None
-}
-
-fn transposed(rect: &Rect) -> Rect {
-    Rect { x0: rect.y0, y0: rect.x0, x1: rect.y1, y1: rect.x1 }
 }
 
 fn mean(values: &[Nm]) -> Nm {
@@ -345,7 +341,7 @@ impl Generator for TileCell {
             top.add(Layer::Met2, rect.moved(Point::new(receptors_x, edge_depth)));
         }
         for rect in y_wires.iter().flatten() {
-            top.add(Layer::Met2, transposed(rect).moved(Point::new(edge_depth, receptors_y)));
+            top.add(Layer::Met2, rect.transposed().moved(Point::new(edge_depth, receptors_y)));
         }
         for line in &lines_y {
             let centre = Point::new(receptors_x - pad - SPACE, receptors_y + line);

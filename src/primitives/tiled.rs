@@ -159,10 +159,6 @@ struct Tile {
 // the layers of a ring that neighbours may share
 const RING_LAYERS: [(Layer, Rule); 5] = [(Layer::Tap, DIFFTAP_SPACE), (Layer::Licon, LICON_SPACE), (Layer::Li, LI_SPACE), (Layer::Mcon, MCON_SPACE), (Layer::Met1, MET1_SPACE)];
 
-fn transposed(rect: &Rect) -> Rect {
-    Rect { x0: rect.y0, y0: rect.x0, x1: rect.y1, y1: rect.x1 }
-}
-
 fn sorted(mut rects: Vec<Rect>) -> Vec<Rect> {
     rects.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
     rects
@@ -196,9 +192,9 @@ impl Tile {
 
     fn transposed(&self) -> Tile {
         Tile {
-            shapes: self.shapes.iter().map(|(layer, rects)| (*layer, rects.iter().map(transposed).collect())).collect(),
-            extents: self.extents.iter().map(|(layer, rect)| (*layer, transposed(rect))).collect(),
-            mv_ndiff: self.mv_ndiff.as_ref().map(transposed),
+            shapes: self.shapes.iter().map(|(layer, rects)| (*layer, rects.iter().map(Rect::transposed).collect())).collect(),
+            extents: self.extents.iter().map(|(layer, rect)| (*layer, rect.transposed())).collect(),
+            mv_ndiff: self.mv_ndiff.as_ref().map(Rect::transposed),
         }
     }
 
@@ -353,7 +349,7 @@ fn lines_of(cell: &Built, bounds: &Rect) -> Vec<Line> {
     for port in &cell.ports {
         let labels: Vec<&Label> = cell.drawing.labels.iter().filter(|label| label.text == port.name).collect();
         for vertical in [true, false] {
-            let turn = |rect: &Rect| if vertical { *rect } else { transposed(rect) };
+            let turn = |rect: &Rect| if vertical { *rect } else { rect.transposed() };
             let edges = turn(bounds);
             for label in &labels {
                 let breadth = turn(&label.shape);
@@ -445,7 +441,7 @@ impl ArrayCell {
         };
         let (x, joins_x) = along.axis(&tile, columns, &common(&along), share);
         let (mut y, joins_y) = across.axis(&tile, rows, &common(&across), share);
-        let mut joins_y: Vec<(Layer, Rect)> = joins_y.iter().map(|(layer, rect)| (*layer, transposed(rect))).collect();
+        let mut joins_y: Vec<(Layer, Rect)> = joins_y.iter().map(|(layer, rect)| (*layer, rect.transposed())).collect();
 
         // copies that share both ways meet their diagonal neighbours at the corners
         let mut diagonal = Vec::new();

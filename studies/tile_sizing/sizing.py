@@ -116,12 +116,7 @@ def report(args, results, names):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--pair-w", type=float, required=True)
-    parser.add_argument("--pair-l", type=float, required=True)
-    parser.add_argument("--mirror-w", type=float, required=True)
-    parser.add_argument("--mirror-l", type=float, required=True)
-    parser.add_argument("--ladder-w", type=float, default=1.41)
-    parser.add_argument("--ladder-l", type=float, default=2.25, help="length of each ladder half (um)")
+    tile_netlist.add_size_arguments(parser)
     parser.add_argument("--photocurrent", type=float, default=2e-9, help="background photocurrent a receptor (A)")
     parser.add_argument("--corners", nargs="*", default=None, help="nominal corners, all of the limits' by default")
     parser.add_argument("--seeds", type=int, default=0, help="mismatch samples at tt")

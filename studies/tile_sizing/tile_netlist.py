@@ -73,14 +73,19 @@ def netlist(args):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser()
+def add_size_arguments(parser):
+    """The edge followers' sizes, which this script and the sizing study both take."""
     parser.add_argument("--pair-w", type=float, required=True)
     parser.add_argument("--pair-l", type=float, required=True)
     parser.add_argument("--mirror-w", type=float, required=True)
     parser.add_argument("--mirror-l", type=float, required=True)
     parser.add_argument("--ladder-w", type=float, default=1.41)
     parser.add_argument("--ladder-l", type=float, default=2.25, help="length of each ladder half (um)")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    add_size_arguments(parser)
     parser.add_argument("--out", default="build/tile_schematic/tile.spice")
     args = parser.parse_args()
 

@@ -3,6 +3,8 @@
 import argparse
 from pathlib import Path
 
+from tile_netlist import wrapped
+
 SIZE = 32
 SPOT = 6
 ROWS = (-10, -5.5, 5.5, 10)
@@ -11,16 +13,6 @@ POINTS = 113
 
 # the spot's 18 receptors of each axis carry as much as the 512 of the background
 GAIN = "256/9"
-
-
-def wrapped(words, width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line = f"{line} {word}" if line else word
-    return lines + [line]
 
 
 def ports():
