@@ -353,22 +353,18 @@ impl Generator for TileCell {
         for port in ["VDD", "VSS"] {
             let strap = self.strap(port)?;
             let (along_y, along_x) = (y_array.rect(&strap), x_array.rect(&strap));
-            let corner = Rect::new(along_y.x1.min(along_x.x0), along_y.y0, along_x.x1, along_y.y1);
             if along_x.x0 <= along_y.x1 {
                 return Err(format!("the {port} straps of the two edge arrays do not meet at the corner"));
             }
-            top.add(Layer::Met2, corner);
-            top.add(Layer::Met2, Rect::new(along_x.x0, along_x.y1.min(corner.y0), along_x.x1, corner.y1.max(along_x.y1)));
+            top.add(Layer::Met2, Rect::new(along_y.x1, along_y.y0, along_x.x1, along_y.y1));
+            top.add(Layer::Met2, Rect::new(along_x.x0, along_x.y1.min(along_y.y0), along_x.x1, along_x.y1.max(along_y.y1)));
         }
 
         // ports
-        for (port, placing, renamed) in [("L0", x_array, "X0"), ("LN", x_array, "XN"), ("L0", y_array, "Y0"), ("LN", y_array, "YN"), ("OUT", x_array, "OUTX"), ("OUT", y_array, "OUTY")] {
+        let renamed = [("L0", x_array, "X0"), ("LN", x_array, "XN"), ("L0", y_array, "Y0"), ("LN", y_array, "YN"), ("OUT", x_array, "OUTX"), ("OUT", y_array, "OUTY"), ("VDD", x_array, "VDD"), ("VSS", x_array, "VSS")];
+        for (port, placing, name) in renamed {
             let label = self.edge.drawing.labels.iter().find(|label| label.text == port).ok_or_else(|| format!("{} labels no {port}", self.edge.name))?;
-            top.label(renamed, label.layer, placing.rect(&label.shape));
-        }
-        for port in ["VDD", "VSS"] {
-            let label = self.edge.drawing.labels.iter().find(|label| label.text == port).ok_or_else(|| format!("{} labels no {port}", self.edge.name))?;
-            top.label(port, label.layer, x_array.rect(&label.shape));
+            top.label(name, label.layer, placing.rect(&label.shape));
         }
         for label in self.receptors.drawing.labels.iter().filter(|label| label.text.starts_with("PH_")) {
             top.labels.push(Label { at: label.at + receptors_at, shape: label.shape.moved(receptors_at), ..label.clone() });
