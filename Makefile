@@ -19,7 +19,8 @@ build/pixel.osdi: models/pixel.va
 	mkdir -p build
 	openvaf models/pixel.va -o build/pixel.osdi
 
-build: generator model
+# the views need no OpenVAF; the model is built for the column's sign-off, which simulates it
+build: generator
 	$(GENERATOR) build $(DESCRIPTION) --out build
 	$(GENERATOR) build $(LIBRARY) --out build
 	$(GENERATOR) build $(TILE) --out build
@@ -73,7 +74,7 @@ lef-test:
 
 # every run goes ahead whatever the others say, and any failing fails the target; the tile's run
 # prints its passed rows too
-signoff: build
+signoff: build model
 	status=0; \
 	signoff run signoff/library.toml || status=1; \
 	signoff run signoff/column.toml || status=1; \

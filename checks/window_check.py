@@ -60,10 +60,16 @@ def light_area(path, override):
     if override is not None:
         value, source = override, "--least-um2"
     else:
-        pixel = description.get("pixel")
-        if not isinstance(pixel, dict) or "light_area" not in pixel:
-            raise InputError(f"{path} gives no [pixel] light_area")
-        value, source = pixel["light_area"], f"[pixel] light_area in {path}"
+        pixels = description.get("pixel", [])
+        if not isinstance(pixels, list) or not all(isinstance(pixel, dict) for pixel in pixels):
+            raise InputError(f"{path} holds no [[pixel]] tables")
+        areas = {repr(pixel["light_area"]) for pixel in pixels if "light_area" in pixel}
+        if not areas:
+            raise InputError(f"{path} gives no [[pixel]] light_area")
+        if len(areas) > 1:
+            raise InputError(f"{path} gives the light areas {', '.join(sorted(areas))}; name one with --least-um2")
+        value = next(pixel["light_area"] for pixel in pixels if "light_area" in pixel)
+        source = f"[[pixel]] light_area in {path}"
 
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise InputError(f"{source} is {value!r}, not a positive area in um2")

@@ -62,9 +62,12 @@ pub struct Description {
     pub follower: Vec<FollowerDescription>,
     #[serde(default)]
     pub edge_array: Vec<EdgeArrayDescription>,
-    pub tile: Option<TileDescription>,
-    pub pixel: Option<PixelDescription>,
-    pub column: Option<ColumnDescription>,
+    #[serde(default)]
+    pub tile: Vec<TileDescription>,
+    #[serde(default)]
+    pub pixel: Vec<PixelDescription>,
+    #[serde(default)]
+    pub column: Vec<ColumnDescription>,
     pub ring_case: Option<RingCase>,
     /// What a test expects of the structure; the generators do not read it.
     pub expect: Option<toml::Table>,
@@ -146,6 +149,16 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
     for table in &description.edge_array {
         built.push(EdgeArray::from_description(table)?.built()?);
     }
+    let mut pixels = Vec::new();
+    for table in &description.pixel {
+        let pixel = Pixel::from_description(table)?;
+        built.push(pixel.built()?);
+        pixels.push(pixel);
+    }
+    for table in &description.column {
+        let pixel = pixels.iter().find(|pixel| pixel.name() == table.pixel).ok_or_else(|| format!("the column names {}, which no pixel of the description is", table.pixel))?;
+        built.push(Column::from_description(table, pixel)?.built()?);
+    }
 
     // rings and arrays are built on cells of the description, in whatever order their cells allow
     let mut waiting: Vec<(Result<&RingDescription, &ArrayTable>, Vec<String>)> = Vec::new();
@@ -176,7 +189,7 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
         }
         waiting = still;
     }
-    if let Some(tile) = &description.tile {
+    for tile in &description.tile {
         let find = |name: &str| built.iter().find(|cell| cell.name == name).ok_or_else(|| format!("the tile names {name}, which no cell of the description is"));
         let cell = TileCell::from_description(tile, find(&tile.receptors)?, find(&tile.edge)?)?.built()?;
         built.push(cell);
@@ -184,19 +197,6 @@ pub fn build(description: &Description) -> Result<Vec<Built>, String> {
     if let Some(case) = &description.ring_case {
         case.check()?;
         built.push(Built { name: case.name.clone(), netlist: None, drawing: case.drawing()?, ports: Vec::new() });
-    }
-    if let Some(pixel_description) = &description.pixel {
-        let pixel = Pixel::from_description(pixel_description)?;
-        if let Some(column_description) = &description.column {
-            Column::check(column_description)?;
-        }
-        built.push(Built { name: "pixel".into(), netlist: Some(pixel.netlist()), drawing: pixel.drawing("pixel")?, ports: Pixel::ports() });
-        if let Some(column_description) = &description.column {
-            let column = Column { pixel, pixels: column_description.pixels };
-            built.push(Built { name: "column".into(), netlist: Some(column.netlist()), drawing: column.drawing("column")?, ports: column.ports() });
-        }
-    } else if description.column.is_some() {
-        return Err("a column needs a [pixel] description".into());
     }
     if built.is_empty() {
         return Err("the description holds no cell".into());
@@ -231,6 +231,18 @@ pub fn write(built: &[Built], out: &Path) -> Result<Vec<PathBuf>, String> {
             let lef = out.join("lef").join(format!("{}.lef", cell.name));
             r#abstract::write_lef(&r#abstract::abstract_of(&cell.drawing, &cell.ports)?, &lef, GENERATOR)?;
             written.push(lef);
+        }
+    }
+
+    // a subcircuit that a cell uses gets a file of its own even where the description has no table for it
+    for netlist in built.iter().filter_map(|cell| cell.netlist.as_ref()) {
+        for child in &netlist.children {
+            let spice = out.join("spice").join(format!("{}.spice", child.name));
+            if built.iter().any(|cell| cell.name == child.name) || written.contains(&spice) {
+                continue;
+            }
+            std::fs::write(&spice, child.spice(GENERATOR)).map_err(|error| format!("{}: {error}", spice.display()))?;
+            written.push(spice);
         }
     }
     Ok(written)

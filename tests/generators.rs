@@ -46,10 +46,10 @@ fn missing_and_garbled_descriptions_fail() {
     let out = std::env::temp_dir().join(format!("revealspot_{}_missing", std::process::id()));
     assert!(!run(&root().join("tests/cases/no_such_description.toml"), &out).status.success());
     let garbled = std::env::temp_dir().join(format!("revealspot_{}_garbled.toml", std::process::id()));
-    std::fs::write(&garbled, "[pixel\nsizing = ").unwrap();
+    std::fs::write(&garbled, "[[pixel]\nsizing = ").unwrap();
     assert!(!run(&garbled, &out).status.success());
     let unknown = std::env::temp_dir().join(format!("revealspot_{}_unknown.toml", std::process::id()));
-    std::fs::write(&unknown, "[pixel]\nsizing = \"x\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nbogus = 1\n").unwrap();
+    std::fs::write(&unknown, "[[pixel]]\nsizing = \"x\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nbogus = 1\n").unwrap();
     let output = run(&unknown, &out);
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("bogus"));
@@ -146,7 +146,7 @@ fn holds(pixel: &revealspot::drawing::Drawing, cell: &revealspot::drawing::Drawi
 // a table of the pixel's description in designs/column.toml, as the library cell's table
 fn pixel_table(key: &str, extra: &str) -> String {
     let description: toml::Table = toml::from_str(&std::fs::read_to_string(root().join("designs/column.toml")).unwrap()).unwrap();
-    let size = description["pixel"][key].as_table().unwrap();
+    let size = description["pixel"][0][key].as_table().unwrap();
     format!("{extra}w = {}\nl = {}", size["w"], size["l"])
 }
 
@@ -159,7 +159,7 @@ fn the_pixel_is_drawn_from_the_library_cells() {
     use revealspot::Generator;
     let pixel = pixel().drawing;
     let description: toml::Table = toml::from_str(&std::fs::read_to_string(root().join("designs/column.toml")).unwrap()).unwrap();
-    let window = format!("window = {}\nwindow_x = {}", description["pixel"]["light_window"], description["pixel"]["light_window_x"]);
+    let window = format!("window = {}\nwindow_x = {}", description["pixel"][0]["light_window"], description["pixel"][0]["light_window_x"]);
     let pair = revealspot::primitives::diff_pair::PairCell::from_description(&toml::from_str(&pixel_table("pair", "device = \"nfet\"\n")).unwrap()).unwrap();
     let mirror = column_mirror();
     let ladder = revealspot::primitives::ladder::LadderCell::from_description(&toml::from_str(&format!("{}\nsegments = 2", pixel_table("ladder", ""))).unwrap()).unwrap();
@@ -197,7 +197,7 @@ fn the_tile_is_as_wide_as_the_mirror_and_its_lines_cross_it() {
 
 #[test]
 fn a_band_longer_than_the_tile_is_refused() {
-    let text = "[pixel]\nsizing = \"test\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nlight_window = 0.3\nlight_window_x = 6.0\n";
+    let text = "[[pixel]]\nsizing = \"test\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nlight_window = 0.3\nlight_window_x = 6.0\n";
     let error = revealspot::build(&toml::from_str(text).unwrap()).unwrap_err();
     assert!(error.contains("longer than the tile"), "{error}");
     let fits = text.replace("light_window_x = 6.0", "light_window_x = 5.7");

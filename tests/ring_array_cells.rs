@@ -99,7 +99,8 @@ fn names_carry_the_whole_inner_name() {
     let outer = cells.last().unwrap();
     assert_eq!(outer.drawing.name, "ring_n_array_2x1_guarded");
     let spice = outer.netlist.as_ref().unwrap().spice("test");
-    let order: Vec<usize> = ["\n.subckt res_high_po_w1p41_l2p25_s1 ", "\n.subckt guarded ", "\n.subckt array_2x1_guarded ", "\n.subckt ring_n_array_2x1_guarded "]
+    assert_eq!(spice.matches(".subckt").count(), 1, "{spice}");
+    let order: Vec<usize> = ["\n* uses res_high_po_w1p41_l2p25_s1 ", "\n* uses guarded ", "\n* uses array_2x1_guarded ", "\n.subckt ring_n_array_2x1_guarded "]
         .iter()
         .map(|line| spice.find(line).unwrap_or_else(|| panic!("{line:?} missing from\n{spice}")))
         .collect();

@@ -82,15 +82,20 @@ def prepare_description(path, expect, folder):
         return folder / "absent.toml", least_arguments(expect)
     if kind == "garbled":
         description = folder / "garbled.toml"
-        description.write_text("[pixel\nlight_area = = 3\n")
+        description.write_text("[[pixel]\nlight_area = = 3\n")
         return description, least_arguments(expect)
     if kind == "written":
         description = folder / "description.toml"
-        description.write_text(f"[pixel]\nlight_area = {expect['light_area']!r}\n")
+        description.write_text(f"[[pixel]]\nlight_area = {expect['light_area']!r}\n")
+        return description, []
+    if kind == "two_areas":
+        description = folder / "description.toml"
+        first, second = expect["light_areas"]
+        description.write_text(f"[[pixel]]\nlight_area = {first!r}\n\n[[pixel]]\nlight_area = {second!r}\n")
         return description, []
     if kind == "case":
         return path, least_arguments(expect)
-    raise CaseError(f"{path.name}: description {kind} is none of case, written, missing, garbled")
+    raise CaseError(f"{path.name}: description {kind} is none of case, written, two_areas, missing, garbled")
 
 
 def least_arguments(expect):

@@ -13,7 +13,7 @@ use crate::primitives::mirror::{MirrorCell, MirrorDescription};
 use crate::r#abstract::{Direction, Port, Use};
 use crate::spacing::extent;
 use crate::tech::*;
-use crate::Generator;
+use crate::{name_number, Generator};
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -26,6 +26,7 @@ pub struct Size {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct PixelDescription {
+    pub name: Option<String>,
     /// Where the sizes come from, recorded with the design.
     pub sizing: String,
     pub pair: Size,
@@ -44,6 +45,7 @@ pub struct PixelDescription {
 /// The pixel: a pair, a mirror, a two-segment ladder and a pnp, each a library cell of the description's sizes.
 #[derive(Clone, Debug)]
 pub struct Pixel {
+    pub name: Option<String>,
     pub pair: PairCell,
     pub mirror: MirrorCell,
     pub ladder: LadderCell,
@@ -124,16 +126,7 @@ impl Pixel {
             nanometres("light_window_x", along)?;
         }
         let pnp = PnpCell::from_description(&PnpDescription { name: None, window: description.light_window, window_x: description.light_window_x })?;
-        Ok(Pixel { pair, mirror, ladder, pnp })
-    }
-
-    /// The netlist half, from the description alone.
-    pub fn netlist(&self) -> Subcircuit {
-        let mut pixel = Subcircuit::new("pixel", &Self::ports());
-        amplifier_devices(&mut pixel, &self.pair, &self.mirror, "tail");
-        pixel.add("xq1", &["VSS", "PH", "tail"], PNP, &[]);
-        ladder_devices(&mut pixel, &self.ladder);
-        pixel
+        Ok(Pixel { name: description.name.clone(), pair, mirror, ladder, pnp })
     }
 
     pub fn ports() -> Vec<Port> {
@@ -230,6 +223,37 @@ impl Pixel {
         top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
         top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
         Ok(top)
+    }
+}
+
+impl Generator for Pixel {
+    fn name(&self) -> String {
+        let size = |width: Nm, length: Nm| format!("w{}_l{}", name_number(width), name_number(length));
+        let window = self.pnp.window_name();
+        self.name.clone().unwrap_or_else(|| {
+            format!(
+                "pixel_pair_{}_mirror_{}_ladder_{}_{window}",
+                size(self.pair.width, self.pair.length),
+                size(self.mirror.width, self.mirror.length),
+                size(self.ladder.width, self.ladder.length)
+            )
+        })
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        Self::ports()
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        let mut pixel = Subcircuit::new(&self.name(), &Self::ports());
+        amplifier_devices(&mut pixel, &self.pair, &self.mirror, "tail");
+        pixel.add("xq1", &["VSS", "PH", "tail"], PNP, &[]);
+        ladder_devices(&mut pixel, &self.ladder);
+        pixel
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        Pixel::drawing(self, &self.name())
     }
 }
 

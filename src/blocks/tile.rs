@@ -149,7 +149,7 @@ fn mean(values: &[Nm]) -> Nm {
 
 impl TileCell {
     pub fn from_description(description: &TileDescription, receptors: &Built, edge: &Built) -> Result<TileCell, String> {
-        let called = description.name.clone().unwrap_or_else(|| "tile".into());
+        let called = description.name.clone().unwrap_or_else(|| Self::default_name(receptors, edge));
         let count = |prefix: &str, cell: &Built| (0..).take_while(|index| cell.ports.iter().any(|port| port.name == format!("{prefix}{index}"))).count();
         let lines = count("X", receptors);
         if lines < 2 || count("Y", receptors) != lines {
@@ -177,6 +177,11 @@ impl TileCell {
         let tile = TileCell { name: description.name.clone(), receptors: receptors.clone(), edge: edge.clone(), lines };
         tile.drawing().map_err(|error| format!("{called}: {error}"))?;
         Ok(tile)
+    }
+
+    /// A tile carries the whole names of its receptor array and its edge array.
+    fn default_name(receptors: &Built, edge: &Built) -> String {
+        format!("tile_{}_{}", receptors.name, edge.name)
     }
 
     fn ground(&self) -> String {
@@ -222,7 +227,7 @@ impl TileCell {
 
 impl Generator for TileCell {
     fn name(&self) -> String {
-        self.name.clone().unwrap_or_else(|| "tile".into())
+        self.name.clone().unwrap_or_else(|| Self::default_name(&self.receptors, &self.edge))
     }
 
     /// The ladder ends and outputs of both axes, every receptor's stand-in input (column major, as

@@ -167,15 +167,21 @@ impl PnpCell {
     }
 }
 
+impl PnpCell {
+    /// The window part of the cell's name, with the margin along x where it differs (window0p3_x5p7).
+    pub fn window_name(&self) -> String {
+        let window = name_number(self.pnp.window);
+        if self.pnp.window_x == self.pnp.window {
+            format!("window{window}")
+        } else {
+            format!("window{window}_x{}", name_number(self.pnp.window_x))
+        }
+    }
+}
+
 impl Generator for PnpCell {
     fn name(&self) -> String {
-        let window = name_number(self.pnp.window);
-        let name = if self.pnp.window_x == self.pnp.window {
-            format!("pnp_05v5_w0p68_window{window}")
-        } else {
-            format!("pnp_05v5_w0p68_window{window}_x{}", name_number(self.pnp.window_x))
-        };
-        self.name.clone().unwrap_or(name)
+        self.name.clone().unwrap_or_else(|| format!("pnp_05v5_w0p68_{}", self.window_name()))
     }
 
     fn ports(&self) -> Vec<Port> {

@@ -159,7 +159,7 @@ def pixel_number(pixel, *keys):
 
 
 def pixel_parts(pixel):
-    """Magic's counterparts of the pixel's devices, from its [pixel] table, as (part, top, drawings, window) rows.
+    """Magic's counterparts of the pixel's devices, from its [[pixel]] table, as (part, top, drawings, window) rows.
     The window is the margin that grows the drawing on each side along x and y, or none."""
     pair = pixel_number(pixel, "pair", "w"), pixel_number(pixel, "pair", "l")
     mirror = pixel_number(pixel, "mirror", "w"), pixel_number(pixel, "mirror", "l")
@@ -291,9 +291,10 @@ def pixel_study():
         description = tomllib.loads(COLUMN.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise AreaError(f"{COLUMN}: {error}")
-    if not isinstance(description.get("pixel"), dict):
-        raise AreaError(f"{COLUMN}: no [pixel] table")
-    parts = pixel_parts(description["pixel"])
+    pixels = [table for table in description.get("pixel", []) if isinstance(table, dict) and table.get("name") == "pixel"]
+    if len(pixels) != 1:
+        raise AreaError(f"{COLUMN}: no [[pixel]] table named pixel")
+    parts = pixel_parts(pixels[0])
 
     # the same folder as the build target of the Makefile, so the figure is signoff's pixel.area_um2
     generate(COLUMN, ROOT / "build")

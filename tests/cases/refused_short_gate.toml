@@ -1,7 +1,7 @@
 # refused: poly.13
 expect = { result = "refused", says = "poly.13" }
 
-[pixel]
+[[pixel]]
 sizing = "test"
 pair = { w = 4.8, l = 0.4 }
 mirror = { w = 7.5, l = 12.0 }

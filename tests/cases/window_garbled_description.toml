@@ -1,7 +1,8 @@
 # description that is not TOML
 expect = { result = "fail", says = "cannot read the description", light_area = 20.0, description = "garbled" }
 
-[pixel]
+[[pixel]]
+name = "pixel"
 sizing = "window check case"
 pair = { w = 4.8, l = 12.0 }
 mirror = { w = 7.5, l = 12.0 }

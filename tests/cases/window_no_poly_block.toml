@@ -1,7 +1,8 @@
 # FILLOBSPOLY left out of the pixel
 expect = { result = "fail", says = "FILLOBSPOLY leaves", light_area = 20.0, edit = "drop_layer 33/24" }
 
-[pixel]
+[[pixel]]
+name = "pixel"
 sizing = "window check case"
 pair = { w = 4.8, l = 12.0 }
 mirror = { w = 7.5, l = 12.0 }

@@ -1,7 +1,8 @@
 # pixel with its PNP identification layer removed, so no pnp well is left
 expect = { result = "fail", says = "no pnp well", light_area = 20.0, edit = "drop_layer 82/44" }
 
-[pixel]
+[[pixel]]
+name = "pixel"
 sizing = "window check case"
 pair = { w = 4.8, l = 12.0 }
 mirror = { w = 7.5, l = 12.0 }

@@ -1,7 +1,8 @@
 # pixel stream cut off after 300 bytes
 expect = { result = "fail", says = "cannot read", light_area = 20.0, edit = "truncate 300" }
 
-[pixel]
+[[pixel]]
+name = "pixel"
 sizing = "window check case"
 pair = { w = 4.8, l = 12.0 }
 mirror = { w = 7.5, l = 12.0 }
