@@ -4,7 +4,6 @@ DESCRIPTION ?= designs/column.toml
 LIBRARY ?= designs/library.toml
 TILE ?= designs/tile.toml
 GENERATOR = target/release/revealspot
-TECH_LEF ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
 .PHONY: all build generator model test ring-check ring-test window-check window-test fit-test ladder-test track2d-test study-test model-test lef-check lef-test signoff check clean
 
@@ -65,11 +64,12 @@ study-test:
 	python3 tests/characterisation_test.py
 	python3 tests/characteristics_test.py
 
+# the check takes the kit's technology LEF under PDK_ROOT unless TECH_LEF names another
 lef-check: build
-	python3 checks/lef_check.py $(TECH_LEF) build/lef/*.lef lef/*.lef
+	$(PYTHON_EXE) checks/lef_check.py $(if $(TECH_LEF),--tech $(TECH_LEF)) --gds build/gds build/lef/*.lef lef/*.lef
 
-lef-test:
-	python3 tests/lef_check_test.py
+lef-test: generator
+	PYTHON_EXE=$(PYTHON_EXE) python3 tests/lef_check_test.py
 
 # every run goes ahead whatever the others say, and any failing fails the target; the tile's run
 # prints its passed rows too
