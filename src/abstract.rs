@@ -4,6 +4,7 @@ use lef21::{LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary,
 
 use crate::drawing::Drawing;
 use crate::geometry::{Nm, Rect};
+use crate::spacing::intersection;
 use crate::tech::Layer;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -57,7 +58,33 @@ fn rect(shape: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(point(shape.x0, shape.y0), point(shape.x1, shape.y1)))
 }
 
-/// The abstract of a drawing: its box, a pin for every labelled port and every other metal as an obstruction.
+/// The routing layers of the kit's technology LEF, with the layer that the drawing has for each.
+const ROUTING_LAYERS: [(&str, Option<Layer>); 6] = [
+    ("li1", Some(Layer::Li)),
+    ("met1", Some(Layer::Met1)),
+    ("met2", Some(Layer::Met2)),
+    ("met3", Some(Layer::Met3)),
+    ("met4", None),
+    ("met5", None),
+];
+
+/// The light windows of a drawing: every pnp's base well, where the PNP marker lies on the nwell.
+pub fn windows(drawing: &Drawing) -> Vec<Rect> {
+    let wells = drawing.flat(Layer::Nwell);
+    let mut found: Vec<Rect> = Vec::new();
+    for marker in drawing.flat(Layer::PnpId) {
+        for well in &wells {
+            let window = intersection(&marker, well);
+            if !window.is_empty() && !found.contains(&window) {
+                found.push(window);
+            }
+        }
+    }
+    found
+}
+
+/// The abstract of a drawing: its box, a pin for every labelled port, and every other metal and
+/// every light window as an obstruction.
 pub fn abstract_of(drawing: &Drawing, ports: &[Port]) -> Result<LefLibrary, String> {
     let bounds = drawing.bounds().ok_or_else(|| format!("{} has no shapes", drawing.name))?;
     if let Some(label) = drawing.labels.iter().find(|label| !ports.iter().any(|port| port.name == label.text)) {
@@ -94,15 +121,14 @@ pub fn abstract_of(drawing: &Drawing, ports: &[Port]) -> Result<LefLibrary, Stri
         });
     }
 
+    // the windows are kept dark on every routing layer, since the fill blocks stop only the fill
+    let windows = windows(drawing);
     let mut obstructions: Vec<LefLayerGeometries> = Vec::new();
-    for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3] {
-        let shapes: Vec<LefGeometry> = drawing
-            .flat(layer)
-            .iter()
-            .map(rect)
-            .collect();
+    for (name, layer) in ROUTING_LAYERS {
+        let drawn = layer.map(|layer| drawing.flat(layer)).unwrap_or_default();
+        let shapes: Vec<LefGeometry> = drawn.iter().chain(&windows).map(rect).collect();
         if !shapes.is_empty() {
-            obstructions.push(LefLayerGeometries { layer_name: layer.lef_name().unwrap().to_string(), geometries: shapes, ..Default::default() });
+            obstructions.push(LefLayerGeometries { layer_name: name.to_string(), geometries: shapes, ..Default::default() });
         }
     }
 
@@ -144,7 +170,75 @@ pub fn mend_macro_lines(text: &str) -> String {
 
 #[cfg(test)]
 mod tests {
-    use super::mend_macro_lines;
+    use super::{abstract_of, mend_macro_lines, windows, Direction, Port};
+    use crate::drawing::Drawing;
+    use crate::geometry::{Point, Rect};
+    use crate::tech::Layer;
+
+    fn well(drawing: &mut Drawing, well: Rect, marker: Rect) {
+        drawing.add(Layer::Nwell, well);
+        drawing.add(Layer::PnpId, marker);
+    }
+
+    fn obstructed(drawing: &Drawing) -> Vec<(String, Vec<String>)> {
+        let library = abstract_of(drawing, &[Port::signal("A", Direction::Input)]).unwrap();
+        library.macros[0]
+            .obs
+            .iter()
+            .map(|layer| (layer.layer_name.clone(), layer.geometries.iter().map(|shape| format!("{shape:?}")).collect()))
+            .collect()
+    }
+
+    fn labelled(name: &str) -> Drawing {
+        let mut drawing = Drawing::new(name);
+        let pin = Rect::new(0, 0, 500, 230);
+        drawing.add(Layer::Met1, pin);
+        drawing.label("A", Layer::Met1, pin);
+        drawing
+    }
+
+    #[test]
+    fn window_is_where_the_marker_meets_the_well() {
+        let mut drawing = Drawing::new("cell");
+        well(&mut drawing, Rect::new(0, 0, 5000, 4000), Rect::new(-100, 500, 6000, 4000));
+        drawing.add(Layer::Nwell, Rect::new(8000, 0, 9000, 1000));
+        assert_eq!(windows(&drawing), vec![Rect::new(0, 500, 5000, 4000)]);
+    }
+
+    #[test]
+    fn windows_of_placed_cells_are_found() {
+        let mut pnp = Drawing::new("pnp");
+        well(&mut pnp, Rect::new(0, 0, 1000, 800), Rect::new(0, 0, 1000, 800));
+        let mut array = Drawing::new("array");
+        array.place(&pnp, Point::new(0, 0)).unwrap();
+        array.place(&pnp, Point::new(3000, 0)).unwrap();
+        assert_eq!(windows(&array), vec![Rect::new(0, 0, 1000, 800), Rect::new(3000, 0, 4000, 800)]);
+    }
+
+    #[test]
+    fn window_is_obstructed_on_every_routing_layer() {
+        let mut drawing = labelled("cell");
+        well(&mut drawing, Rect::new(1000, 0, 3000, 2000), Rect::new(1000, 0, 3000, 2000));
+        let window = format!("{:?}", super::rect(&Rect::new(1000, 0, 3000, 2000)));
+        let found = obstructed(&drawing);
+        let layers: Vec<&str> = found.iter().map(|(name, _)| name.as_str()).collect();
+        assert_eq!(layers, ["li1", "met1", "met2", "met3", "met4", "met5"]);
+        for (name, shapes) in &found {
+            let expected = if name == "met1" { 2 } else { 1 };
+            assert_eq!(shapes.len(), expected, "{name}");
+            assert_eq!(shapes.last(), Some(&window), "{name}");
+        }
+    }
+
+    #[test]
+    fn no_window_adds_no_obstruction() {
+        let mut drawing = labelled("cell");
+        drawing.add(Layer::Nwell, Rect::new(1000, 0, 3000, 2000));
+        let found = obstructed(&drawing);
+        assert_eq!(found.len(), 1);
+        assert_eq!(found[0].0, "met1");
+        assert_eq!(found[0].1.len(), 1);
+    }
 
     #[test]
     fn macro_line_loses_its_semicolon() {
