@@ -163,7 +163,7 @@ class Windows:
             index = layout.find_layer(*layer)
             return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
 
-        windows = [polygon for polygon in (region(NWELL) & region(PNP_ID)).each_merged()]
+        windows = list((region(NWELL) & region(PNP_ID)).each_merged())
         windows.sort(key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
         return layout.dbu, top.bbox(), windows
 
@@ -245,9 +245,14 @@ def main(arguments):
         for number, path in enumerate(options.lef):
             try:
                 dbu, routing, macros = load(openroad, tech, path, folder, number)
-                if not layers_shown:
-                    print(f"lef check: routing layers {' '.join(routing)}")
-                    layers_shown = True
+            except LefError as error:
+                print(f"lef check: {error}")
+                failed += 1
+                continue
+            if not layers_shown:
+                print(f"lef check: routing layers {' '.join(routing)}")
+                layers_shown = True
+            try:
                 results = [(macro, *open_windows(macro, dbu, routing, windows)) for macro in macros]
             except LefError as error:
                 print(f"lef check: {path}: {error}")

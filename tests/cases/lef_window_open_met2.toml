@@ -1,0 +1,5 @@
+# the pnp's window left open on met2
+expect = { result = "fail", says = "met2 leaves 1 of 1 window open, 21.816 um2 in all, the first at (-1.880, -1.880)-(3.120, 2.560) um", cell = "pnp_05v5_w0p68_window1p7", edit = "remove met2 -1.880 -1.880 3.120 2.560" }
+
+[[pnp]]
+window = 1.7
