@@ -64,6 +64,7 @@ study-test:
 	$(PYTHON_EXE) tests/breakdown_test.py
 	python3 tests/characterisation_test.py
 	python3 tests/characteristics_test.py
+	$(PYTHON_EXE) studies/lef_routing/route_column_test.py
 
 # the check takes the kit's technology LEF under PDK_ROOT unless TECH_LEF names another
 lef-check: build
