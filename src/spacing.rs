@@ -16,6 +16,11 @@ pub const RPM_TO_NDIFF: Rule = Rule::new("rpm.6+nsd.5a", 325);
 pub const VIA_SPACE: Rule = Rule::new("via.2", 170);
 /// Magic grows hvntm 185 nm round every MV n diffusion and holds 700 nm between the grown shapes.
 pub const MV_NDIFF_SPACE: Rule = Rule::new("hvntm.2+hvntm.3", 1070);
+/// Magic's full rules check a layout in squares of 157.28 um and see a tap only within about 49.4 um of
+/// the square. A well that runs further from its taps fails nwell.4, and the MV diffusion beside it
+/// fails hvi.5 as though the well were thin-oxide, so every point of a well is kept this close, along
+/// x and along y, to a contacted n tap of the same well.
+pub const NWELL_TAP_REACH: Rule = Rule::new("nwell.4", 40_000);
 
 /// A shape of a cell, sorted by what a ring or a neighbouring copy must keep from it.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -245,6 +250,91 @@ pub fn intersection(a: &Rect, b: &Rect) -> Rect {
 /// Edge to edge distance along x and along y, zero where the two overlap or touch in that direction.
 pub fn gaps(a: &Rect, b: &Rect) -> (Nm, Nm) {
     ((b.x0 - a.x1).max(a.x0 - b.x1).max(0), (b.y0 - a.y1).max(a.y0 - b.y1).max(0))
+}
+
+/// The parts of `rect` outside `hole`.
+pub fn subtract(rect: &Rect, hole: &Rect) -> Vec<Rect> {
+    if !rect.overlaps(hole) {
+        return vec![*rect];
+    }
+    let middle = (rect.y0.max(hole.y0), rect.y1.min(hole.y1));
+    let pieces = [
+        Rect { x0: rect.x0, y0: rect.y0, x1: rect.x1, y1: middle.0 },
+        Rect { x0: rect.x0, y0: middle.1, x1: rect.x1, y1: rect.y1 },
+        Rect { x0: rect.x0, y0: middle.0, x1: rect.x0.max(hole.x0).min(rect.x1), y1: middle.1 },
+        Rect { x0: rect.x1.min(hole.x1).max(rect.x0), y0: middle.0, x1: rect.x1, y1: middle.1 },
+    ];
+    pieces.into_iter().filter(|piece| !piece.is_empty()).collect()
+}
+
+/// Every nwell of a drawing, as groups of the shapes that overlap or share an edge. Shapes that meet
+/// only at a corner are apart, as Magic's wells are.
+pub fn wells(drawing: &Drawing) -> Vec<Vec<Rect>> {
+    let shapes = drawing.flat(Layer::Nwell);
+    let mut group: Vec<usize> = (0..shapes.len()).collect();
+    fn root(group: &mut [usize], mut index: usize) -> usize {
+        while group[index] != index {
+            group[index] = group[group[index]];
+            index = group[index];
+        }
+        index
+    }
+    for first in 0..shapes.len() {
+        for second in first + 1..shapes.len() {
+            let (a, b) = (&shapes[first], &shapes[second]);
+            let (along_x, along_y) = (a.x1.min(b.x1) - a.x0.max(b.x0), a.y1.min(b.y1) - a.y0.max(b.y0));
+            if along_x >= 0 && along_y >= 0 && along_x + along_y > 0 {
+                let (one, other) = (root(&mut group, first), root(&mut group, second));
+                group[one] = other;
+            }
+        }
+    }
+    let mut found: Vec<(usize, Vec<Rect>)> = Vec::new();
+    for (index, shape) in shapes.iter().enumerate() {
+        let key = root(&mut group, index);
+        match found.iter_mut().find(|(each, _)| *each == key) {
+            Some((_, members)) => members.push(*shape),
+            None => found.push((key, vec![*shape])),
+        }
+    }
+    found.into_iter().map(|(_, members)| members).collect()
+}
+
+/// The parts of every nwell that lie further than nwell.4's reach from each contacted n tap of the same well.
+pub fn untapped_wells(drawing: &Drawing) -> Vec<Rect> {
+    let (licons, nsdm) = (drawing.flat(Layer::Licon), drawing.flat(Layer::Nsdm));
+    let taps: Vec<Rect> = drawing
+        .flat(Layer::Tap)
+        .into_iter()
+        .filter(|tap| licons.iter().any(|cut| cut.overlaps(tap)) && nsdm.iter().any(|implant| implant.overlaps(tap)))
+        .collect();
+    let mut left = Vec::new();
+    for well in wells(drawing) {
+        let reached: Vec<Rect> = taps.iter().filter(|tap| well.iter().any(|shape| shape.overlaps(tap))).map(|tap| tap.grow(NWELL_TAP_REACH.value)).collect();
+        let mut outside = well;
+        for area in &reached {
+            outside = outside.iter().flat_map(|shape| subtract(shape, area)).collect();
+        }
+        left.extend(outside);
+    }
+    left
+}
+
+/// Refuses a drawing with no nwell, or with a well that runs further than nwell.4's reach from its taps.
+pub fn check_well_taps(drawing: &Drawing) -> Result<(), String> {
+    if drawing.flat(Layer::Nwell).is_empty() {
+        return Err(format!("{} holds no nwell to check for taps ({})", drawing.name, NWELL_TAP_REACH.name));
+    }
+    match untapped_wells(drawing).first() {
+        None => Ok(()),
+        Some(far) => Err(format!(
+            "the nwell at ({}, {}) um lies more than {} um from a contacted n tap of its well ({})",
+            crate::geometry::microns(far.x0),
+            crate::geometry::microns(far.y0),
+            crate::geometry::microns(NWELL_TAP_REACH.value),
+            NWELL_TAP_REACH.name
+        )),
+    }
 }
 
 /// Whether two shapes keep a euclidean spacing.

@@ -1,6 +1,6 @@
 use serde::Deserialize;
 
-use crate::blocks::pixel::{amplifier_devices, bridges, drains, ground, in_line, ladder_devices, library_cells, snapped, source_foot, stacked, supply, tap, Parts, Placed, Size};
+use crate::blocks::pixel::{amplifier_devices, bridges, drains, ground, in_line, ladder_devices, library_cells, snapped, source_foot, stacked, supply, tap, well_taps, Parts, Placed, Size};
 use crate::drawing::Drawing;
 use crate::geometry::{microns, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
@@ -9,7 +9,7 @@ use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::ladder::LadderCell;
 use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::RPM_SPACE;
+use crate::spacing::{check_well_taps, RPM_SPACE};
 use crate::tech::*;
 use crate::{name_number, Generator};
 
@@ -107,6 +107,7 @@ impl Follower {
         bridges(&mut top, &parts, &[ladder])?;
         let vss = ground(&mut top, &parts, &[ladder.port("B")?])?;
         let vdd = supply(&mut top, &parts)?;
+        well_taps(&mut top, &parts, vdd)?;
         let (middle, d2) = drains(&mut top, &parts)?;
 
         // output on metal 1 between the rings, over the mirror node's jog on metal 2
@@ -174,6 +175,7 @@ impl Follower {
         top.label("TAIL", Layer::Met2, Rect::new(tail.x0, 0, tail.x1, edge));
         top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
         top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
+        check_well_taps(&top)?;
 
         Ok(FollowerLayout {
             drawing: top,

@@ -4,14 +4,14 @@ use serde::Deserialize;
 
 use crate::devices::pnp::{PnpCell, PnpDescription};
 use crate::drawing::Drawing;
-use crate::geometry::{microns, nanometres, snap_down, snap_up, Nm, Point, Rect};
+use crate::geometry::{centred_run, microns, nanometres, snap_down, snap_up, Nm, Point, Rect, GRID};
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::{PairCell, PairDescription};
 use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::ladder::{LadderCell, LadderDescription};
 use crate::primitives::mirror::{MirrorCell, MirrorDescription};
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::extent;
+use crate::spacing::{check_well_taps, extent, NWELL_TAP_REACH};
 use crate::tech::*;
 use crate::Generator;
 
@@ -193,6 +193,7 @@ impl Pixel {
         bridges(&mut top, &parts, &[ladder, pnp])?;
         let vss = ground(&mut top, &parts, &[ladder.port("B")?, pnp.port("C")?])?;
         let vdd = supply(&mut top, &parts)?;
+        well_taps(&mut top, &parts, vdd)?;
         let (middle, d2) = drains(&mut top, &parts)?;
 
         // output on metal 2 along the column
@@ -229,6 +230,7 @@ impl Pixel {
         top.label("PH", Layer::Met1, pnp.port("B")?);
         top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
         top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
+        check_well_taps(&top).map_err(|error| format!("pixel: {error}"))?;
         Ok(top)
     }
 }
@@ -358,6 +360,40 @@ pub fn supply(top: &mut Drawing, parts: &Parts) -> Result<Rect, String> {
     let (_, high) = crate::contacts::via(top, snapped(Point::new(source.centre().x, vdd.centre().y)));
     top.add(Layer::Met2, Rect::new(low.x0, low.y0, high.x1, high.y1));
     Ok(vdd)
+}
+
+/// Well taps: n+ taps on VDD across the mirror's well, as tall as the mirror's ring, wherever the ring
+/// lies beyond nwell.4's reach of the tile's ends. Each end's taps start at the end and spread toward the
+/// ring, no two neighbours more than twice the reach apart.
+pub fn well_taps(top: &mut Drawing, parts: &Parts, vdd: Rect) -> Result<(), String> {
+    let Parts { width, mirror, .. } = parts;
+    let ring = mirror.extent(Layer::Tap)?;
+    let size = GuardRing::narrow_width();
+    let (edge, reach) = (NWELL_ENCLOSES_MV_NTAP.value, NWELL_TAP_REACH.value);
+    let spread = |far: Nm| -> Vec<Nm> {
+        if far <= reach {
+            return Vec::new();
+        }
+        let span = far - edge;
+        let count = (span + 2 * reach + size - GRID - 1) / (2 * reach + size - GRID);
+        (0..count).map(|index| snap_down(index * span / count)).collect()
+    };
+    let mut places: Vec<Nm> = spread(ring.x0).into_iter().map(|offset| edge + offset).collect();
+    places.extend(spread(width - ring.x1).into_iter().map(|offset| width - edge - offset - size));
+
+    for x in places {
+        let tap = Rect::new(x, ring.y0, x + size, ring.y1);
+        top.add(Layer::Tap, tap);
+        top.add(Layer::Li, tap);
+        top.add(Layer::Nsdm, tap.grow(IMPLANT_ENCLOSES_DIFF.value));
+        let inset = TAP_ENCLOSES_LICON_ONE_WAY.value;
+        for at in centred_run(tap.y0 + inset, tap.y1 - inset, LICON.value, LICON_SPACE.value) {
+            top.add(Layer::Licon, Rect::sized(x, at, LICON.value, LICON.value));
+        }
+        let strap = crate::contacts::strap(top, tap).ok_or("pixel: a well tap holds no mcon")?;
+        top.add(Layer::Met1, Rect::new(strap.x0, strap.y0, strap.x1, vdd.y1));
+    }
+    Ok(())
 }
 
 /// Drains: D1 up to IN (the mirror node), D2 up to OUT, jogging between the rings where they are not in
