@@ -16,6 +16,8 @@ pub const RPM_TO_NDIFF: Rule = Rule::new("rpm.6+nsd.5a", 325);
 pub const VIA_SPACE: Rule = Rule::new("via.2", 170);
 /// Magic grows hvntm 185 nm round every MV n diffusion and holds 700 nm between the grown shapes.
 pub const MV_NDIFF_SPACE: Rule = Rule::new("hvntm.2+hvntm.3", 1070);
+/// Metal 1 this wide both ways is large metal, from which met1.3a and met1.3b space other metal further.
+pub const MET1_LARGE: Rule = Rule::new("met1.3a", 3000);
 /// Magic's full rules check a layout in squares of 157.28 um and see a tap only within about 49.4 um of
 /// the square. A well that runs further from its taps fails nwell.4, and the MV diffusion beside it
 /// fails hvi.5 as though the well were thin-oxide, so every point of a well is kept this close, along

@@ -11,7 +11,7 @@ use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::ladder::{LadderCell, LadderDescription};
 use crate::primitives::mirror::{MirrorCell, MirrorDescription};
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::{check_well_taps, extent, NWELL_TAP_REACH};
+use crate::spacing::{check_well_taps, extent, MET1_LARGE, NWELL_TAP_REACH};
 use crate::tech::*;
 use crate::Generator;
 
@@ -334,8 +334,16 @@ pub fn ground(top: &mut Drawing, parts: &Parts, below: &[Rect]) -> Result<Rect, 
     top.add(Layer::Met1, vss);
     let body = pair.port("B")?;
     top.add(Layer::Met1, Rect::new(body.x0, vss.y0, body.x1, body.y1));
+    // a port far below the rail joins it on a column as wide as the rail is high, because a joint as wide
+    // as the port would be large metal, which met1.3a spaces from the rail's branches beside it
     for below in below {
-        top.add(Layer::Met1, Rect::new(below.x0, below.y0, below.x1, vss.y0));
+        let plate = Rect::new(below.x0, below.y0, below.x1, vss.y1);
+        if plate.width() < MET1_LARGE.value || plate.height() < MET1_LARGE.value {
+            top.add(Layer::Met1, Rect::new(below.x0, below.y0, below.x1, vss.y0));
+        } else {
+            let column = snap_down(below.centre().x - vss.height() / 2);
+            top.add(Layer::Met1, Rect::new(column, below.y0, column + vss.height(), vss.y0));
+        }
     }
     let columns = ["D1", "S", "D2"].iter().map(|column| pair.port(column)).collect::<Result<Vec<Rect>, String>>()?;
     if columns.iter().any(|column| column.y0 - MET1_SPACE.value < vss.y1) {
