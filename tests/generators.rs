@@ -196,12 +196,22 @@ fn the_tile_is_as_wide_as_the_mirror_and_its_lines_cross_it() {
 }
 
 #[test]
-fn a_band_longer_than_the_tile_is_refused() {
-    let text = "[pixel]\nsizing = \"test\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nlight_window = 0.3\nlight_window_x = 6.0\n";
-    let error = revealspot::build(&toml::from_str(text).unwrap()).unwrap_err();
-    assert!(error.contains("longer than the tile"), "{error}");
-    let fits = text.replace("light_window_x = 6.0", "light_window_x = 5.7");
-    assert!(revealspot::build(&toml::from_str(&fits).unwrap()).is_ok());
+fn a_band_longer_than_the_pair_and_the_mirror_widens_the_tile() {
+    let text = "[pixel]\nsizing = \"test\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nlight_window = 0.3\nlight_window_x = 5.7\n";
+    let width = |text: &str| {
+        let built = revealspot::build(&toml::from_str(text).unwrap()).unwrap();
+        let pixel = built.into_iter().find(|cell| cell.name == "pixel").unwrap();
+        let first_tap = pixel.drawing.flat(Layer::Tap).iter().map(|tap| tap.x0).min().unwrap();
+        (pixel.drawing.bounds().unwrap().width(), pixel.drawing.flat(Layer::PnpId)[0], first_tap)
+    };
+    let (fits, ..) = width(text);
+    let (wider, well, first_tap) = width(&text.replace("light_window_x = 5.7", "light_window_x = 6.0"));
+    assert!(wider > fits, "a wider window keeps the tile at {wider} nm");
+
+    // the pnp's ring, 130 nm past its well and 290 nm wide, keeps difftap.3 from the next pixel's ladder ring
+    let ring_end = well.x1 + revealspot::tech::PTAP_TO_NWELL.value + revealspot::primitives::guard_ring::GuardRing::width();
+    let next_ring = wider + first_tap;
+    assert_eq!(next_ring - ring_end, revealspot::tech::DIFFTAP_SPACE.value, "the next pixel's ladder ring");
 }
 
 #[test]
@@ -220,3 +230,4 @@ fn a_flat_window_is_named_for_both_margins() {
     assert!(cell("window = 0.3\nwindow_x = -0.1").unwrap_err().contains("negative"));
     assert!(cell("window = 0.3\nwindow_x = 5.702").unwrap_err().contains("off the 5 nm"));
 }
+

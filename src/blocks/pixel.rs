@@ -155,7 +155,7 @@ impl Pixel {
         let ladder = Placed::of(self.ladder.drawing()?)?.flipped();
         let pnp = Placed::of(self.pnp.drawing()?)?;
 
-        // tile width: the pair and the mirror
+        // tile width: the pair and the mirror, or the band where it is the longer
         let (pair_x, mirror_x, width) = in_line(&pair, &mirror)?;
 
         // band: the ladder from the left edge, then the pnp with its ring bottom in line with the ladder's
@@ -166,12 +166,7 @@ impl Pixel {
         let pnp_ring = pnp.extent(Layer::Tap)?;
         // the next pixel's ladder ring keeps difftap.3 from this pnp's ring
         let band = (pnp_ring.x1 + DIFFTAP_SPACE.value - ladder_ring.x0).max(pnp.bounds().x1);
-        if band > width {
-            return Err(format!(
-                "pixel: the ladder and the pnp need {} um along the column with their spacing, which is longer than the tile ({} um) that the pair and the mirror set; narrow the light window along x",
-                microns(band), microns(width)
-            ));
-        }
+        let width = width.max(snap_up(band));
         if pnp.bounds().y0 < 0 {
             return Err("pixel: the pnp's ring bottom in line with the ladder's would put its implant below the tile".into());
         }
