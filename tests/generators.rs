@@ -231,3 +231,174 @@ fn a_flat_window_is_named_for_both_margins() {
     assert!(cell("window = 0.3\nwindow_x = 5.702").unwrap_err().contains("off the 5 nm"));
 }
 
+// the cases of pixels that once failed, and the library's followers
+fn blocks() -> Vec<(String, revealspot::drawing::Drawing)> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(root().join("tests/cases")).unwrap() {
+        let path = entry.unwrap().path();
+        let name = path.file_name().unwrap().to_string_lossy().to_string();
+        if name.starts_with("pixel_") {
+            let pixel = revealspot::build(&revealspot::read_description(&path).unwrap()).unwrap().into_iter().find(|cell| cell.name == "pixel").unwrap();
+            found.push((name, pixel.drawing));
+        }
+    }
+    assert!(found.len() >= 4, "only {} pixel cases", found.len());
+    let library = revealspot::build(&revealspot::read_description(&root().join("designs/library.toml")).unwrap()).unwrap();
+    let followers: Vec<_> = library.into_iter().filter(|cell| cell.name.starts_with("follower_")).map(|cell| (cell.name, cell.drawing)).collect();
+    assert!(followers.len() >= 2, "only {} followers in the library", followers.len());
+    found.extend(followers);
+    found
+}
+
+#[test]
+fn every_well_of_the_blocks_lies_within_reach_of_its_taps() {
+    for (name, drawing) in blocks() {
+        assert_eq!(revealspot::spacing::untapped_wells(&drawing), Vec::new(), "{name}");
+        assert!(revealspot::spacing::check_well_taps(&drawing).is_ok(), "{name}");
+    }
+}
+
+#[test]
+fn the_blocks_draw_no_large_metal_1() {
+    for (name, drawing) in blocks() {
+        assert_eq!(large_metal(&drawing.flat(Layer::Met1)), Ok(None), "{name}");
+    }
+}
+
+// a case of the well check: wells, and contacted n taps with their implant
+fn wells_and_taps(wells: &[Rect], taps: &[Rect]) -> revealspot::drawing::Drawing {
+    let mut drawing = revealspot::drawing::Drawing::new("case");
+    for well in wells {
+        drawing.add(Layer::Nwell, *well);
+    }
+    for tap in taps {
+        drawing.add(Layer::Tap, *tap);
+        drawing.add(Layer::Licon, Rect::sized(tap.x0, tap.y0 + 120, 170, 170));
+        drawing.add(Layer::Nsdm, tap.grow(125));
+    }
+    drawing
+}
+
+#[test]
+fn a_well_just_past_the_reach_of_its_tap_fails() {
+    use revealspot::spacing::{check_well_taps, NWELL_TAP_REACH};
+    let reach = NWELL_TAP_REACH.value;
+    let tap = Rect::new(330, 330, 500, 4670);
+    let well = |length: i64| Rect::new(0, 0, length, 5000);
+    assert!(check_well_taps(&wells_and_taps(&[well(500 + reach)], &[tap])).is_ok());
+    let error = check_well_taps(&wells_and_taps(&[well(505 + reach)], &[tap])).unwrap_err();
+    assert!(error.contains("nwell.4"), "{error}");
+
+    // the same with the tap at the other end, and along y
+    let right = Rect::new(99_500, 330, 99_670, 4670);
+    assert!(check_well_taps(&wells_and_taps(&[Rect::new(99_500 - reach, 0, 100_000, 5000)], &[right])).is_ok());
+    assert!(check_well_taps(&wells_and_taps(&[Rect::new(99_495 - reach, 0, 100_000, 5000)], &[right])).is_err());
+    let upright = |length: i64| wells_and_taps(&[Rect::new(0, 0, 5000, length)], &[Rect::new(330, 330, 500, 4670)]);
+    assert!(check_well_taps(&upright(4670 + reach)).is_ok());
+    assert!(check_well_taps(&upright(4675 + reach)).is_err());
+}
+
+#[test]
+fn a_tap_counts_only_for_its_own_well() {
+    use revealspot::spacing::check_well_taps;
+    let tapped = Rect::new(0, 0, 5000, 5000);
+    let tap = Rect::new(330, 330, 500, 4670);
+    let apart = Rect::new(6270, 0, 11270, 5000);
+    for wells in [[tapped, apart], [apart, tapped]] {
+        assert!(check_well_taps(&wells_and_taps(&wells, &[tap])).is_err(), "{wells:?}");
+    }
+    let joined = Rect::new(5000, 0, 10000, 5000);
+    for wells in [[tapped, joined], [joined, tapped]] {
+        assert!(check_well_taps(&wells_and_taps(&wells, &[tap])).is_ok(), "{wells:?}");
+    }
+    // wells that meet only at a corner are two wells
+    let corner = Rect::new(5000, 5000, 10000, 10000);
+    assert!(check_well_taps(&wells_and_taps(&[tapped, corner], &[tap])).is_err());
+}
+
+#[test]
+fn uncontacted_p_and_missing_taps_fail_the_well_check() {
+    use revealspot::spacing::check_well_taps;
+    let well = Rect::new(0, 0, 5000, 5000);
+    let tap = Rect::new(330, 330, 500, 4670);
+    let mut bare = wells_and_taps(&[well], &[]);
+    bare.add(Layer::Tap, tap);
+    bare.add(Layer::Nsdm, tap.grow(125));
+    assert!(check_well_taps(&bare).is_err(), "a tap without licon");
+    let mut p_tap = wells_and_taps(&[well], &[]);
+    p_tap.add(Layer::Tap, tap);
+    p_tap.add(Layer::Licon, Rect::sized(330, 450, 170, 170));
+    p_tap.add(Layer::Psdm, tap.grow(125));
+    assert!(check_well_taps(&p_tap).is_err(), "a p tap");
+    assert!(check_well_taps(&wells_and_taps(&[well], &[])).is_err(), "no tap");
+    let error = check_well_taps(&wells_and_taps(&[], &[tap])).unwrap_err();
+    assert!(error.contains("no nwell"), "{error}");
+}
+
+/// A square of metal 1 wider than met1.3a's large metal, where the shapes cover one. Magic takes the
+/// large metal as what is left after shrinking and growing back by half of 3 um, so a plate of exactly
+/// 3 um is not large.
+fn large_metal(shapes: &[Rect]) -> Result<Option<Rect>, String> {
+    if shapes.is_empty() {
+        return Err("no metal 1 to check".into());
+    }
+    let side = revealspot::spacing::MET1_LARGE.value + revealspot::geometry::GRID;
+    let mut xs: Vec<i64> = shapes.iter().flat_map(|rect| [rect.x0, rect.x1]).collect();
+    let mut ys: Vec<i64> = shapes.iter().flat_map(|rect| [rect.y0, rect.y1]).collect();
+    xs.sort();
+    xs.dedup();
+    ys.sort();
+    ys.dedup();
+    let (columns, rows) = (xs.len() - 1, ys.len() - 1);
+
+    // open cells, counted from the lower left corner
+    let mut covered = vec![vec![false; rows]; columns];
+    for rect in shapes {
+        let (from_x, to_x) = (xs.binary_search(&rect.x0).unwrap(), xs.binary_search(&rect.x1).unwrap());
+        let (from_y, to_y) = (ys.binary_search(&rect.y0).unwrap(), ys.binary_search(&rect.y1).unwrap());
+        for column in covered.iter_mut().take(to_x).skip(from_x) {
+            for cell in column.iter_mut().take(to_y).skip(from_y) {
+                *cell = true;
+            }
+        }
+    }
+    let mut open = vec![vec![0usize; rows + 1]; columns + 1];
+    for column in 0..columns {
+        for row in 0..rows {
+            open[column + 1][row + 1] = open[column][row + 1] + open[column + 1][row] - open[column][row] + usize::from(!covered[column][row]);
+        }
+    }
+
+    // a square that fits can slide left and down until its corner meets a shape's corner
+    for (column, x) in xs.iter().enumerate() {
+        let right = xs.partition_point(|edge| *edge < x + side);
+        if right > columns {
+            break;
+        }
+        for (row, y) in ys.iter().enumerate() {
+            let top = ys.partition_point(|edge| *edge < y + side);
+            if top > rows {
+                break;
+            }
+            if open[right][top] + open[column][row] - open[column][top] - open[right][row] == 0 {
+                return Ok(Some(Rect::sized(*x, *y, side, side)));
+            }
+        }
+    }
+    Ok(None)
+}
+
+#[test]
+fn large_metal_is_a_square_just_past_3_um() {
+    assert_eq!(large_metal(&[Rect::new(0, 0, 3000, 10000)]), Ok(None));
+    assert!(large_metal(&[Rect::new(0, 0, 3005, 10000)]).unwrap().is_some());
+    assert!(large_metal(&[Rect::new(0, 0, 10000, 3005)]).unwrap().is_some());
+
+    // overlapping and abutting shapes make one plate, a slit between them does not
+    for (first, second) in [(Rect::new(0, 0, 2000, 3005), Rect::new(1000, 0, 3005, 3005)), (Rect::new(1000, 0, 3005, 3005), Rect::new(0, 0, 2000, 3005))] {
+        assert!(large_metal(&[first, second]).unwrap().is_some());
+    }
+    assert!(large_metal(&[Rect::new(0, 0, 1500, 3005), Rect::new(1500, 0, 3005, 3005)]).unwrap().is_some());
+    assert_eq!(large_metal(&[Rect::new(0, 0, 1500, 3005), Rect::new(1505, 0, 3010, 3005)]), Ok(None));
+    assert!(large_metal(&[]).is_err());
+}
