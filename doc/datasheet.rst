@@ -120,8 +120,12 @@ Area and abstract
      - 15603, 487.61 a pixel
 
 The LEF abstract (lef/column.lef) is CLASS BLOCK, 843.200 by 18.505 µm, with
-37 pins on metal 1 and metal 2 and every other metal as an obstruction. It
-loads into OpenROAD with the kit's technology LEF (``make lef-check``). The
+37 pins on metal 1 and metal 2 and every other metal as an obstruction. Each
+pixel's light window is obstructed on li1 and metal 1 to metal 5, so a router
+keeps every wire off the receptors, and the PH pins, which lie in the windows,
+cannot be reached by a router. It loads into OpenROAD with the kit's
+technology LEF, and every window is held to its obstructions
+(``make lef-check``). The
 Verilog-A model of the pixel (Verilog-A model of the pixel) agrees with the
 extracted column within 0.04 % of the span at tt and 2 nA and is not to be
 trusted elsewhere.

@@ -28,7 +28,7 @@ The first block built with it is a 32-pixel centre-of-intensity column after DeW
 
 Each SPICE file holds one subcircuit, and its first lines name the subcircuits it uses and their files, which a deck includes beside it. A subcircuit that the description has no table for (the follower inside an edge array) is written to a file of its own as well.
 
-The supply pins of the LEF views are USE POWER and USE GROUND, so OpenROAD joins them to the design's supply nets only through `add_global_connection`. The LEF views are written through lef21 and then mended, because lef21 ends the MACRO statement with a semicolon that the LEF grammar does not allow and OpenROAD discards the whole file on it. `make lef-check` loads the kit's technology LEF and every LEF view into OpenROAD and fails on any error or warning of its LEF parser.
+The supply pins of the LEF views are USE POWER and USE GROUND, so OpenROAD joins them to the design's supply nets only through `add_global_connection`. The LEF views are written through lef21 and then mended, because lef21 ends the MACRO statement with a semicolon that the LEF grammar does not allow and OpenROAD discards the whole file on it. `make lef-check` loads the kit's technology LEF and every LEF view into OpenROAD and fails on any error or warning of its LEF parser, and on any light window (the pnp's base well) that a view leaves open on li1 or metal 1 to metal 5. A pin that lies inside a window (the pnp's B and E, a receptor's B, the pixel's PH) is obstructed with it, so a router cannot reach it. The routing study (studies/lef_routing) routes nets across the column in OpenROAD and finds no wire over a window.
 
 ## Descriptions
 
