@@ -2,7 +2,8 @@ use std::path::PathBuf;
 
 use revealspot::drawing::Orient;
 use revealspot::geometry::{Point, Rect};
-use revealspot::tech::Layer;
+use revealspot::spacing::spaced;
+use revealspot::tech::{Layer, MET2_SPACE};
 use revealspot::Built;
 
 fn root() -> PathBuf {
@@ -140,4 +141,94 @@ fn tile_refuses_a_receptor_array_as_its_edge() {
     let text = tile_text().replace("edge = \"edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25\"", &format!("edge = \"{receptors}\""));
     let error = built(&text).unwrap_err();
     assert!(error.contains("0 tails for 32 lines"), "{error}");
+}
+
+fn case_tile(name: &str) -> Built {
+    let text = std::fs::read_to_string(root().join("tests/cases").join(name)).unwrap();
+    built(&text).unwrap().into_iter().find(|cell| cell.name == "tile").unwrap()
+}
+
+/// The metal 2 joined to a shape through shapes that overlap or touch.
+fn joined(metal: &[Rect], seed: &Rect) -> Vec<Rect> {
+    let mut found: Vec<Rect> = metal.iter().filter(|rect| touches(rect, seed)).copied().collect();
+    loop {
+        let before = found.len();
+        for rect in metal {
+            if !found.contains(rect) && found.iter().any(|known| touches(known, rect)) {
+                found.push(*rect);
+            }
+        }
+        if found.len() == before {
+            return found;
+        }
+    }
+}
+
+/// The bounds of the y and the x edge array as placed in the tile.
+fn edge_bounds(tile: &Built) -> (Rect, Rect) {
+    let placed = |index: usize| {
+        let instance = &tile.drawing.instances[index];
+        let bounds = tile.drawing.children[&instance.cell].bounds().unwrap();
+        instance.orient.rect(&bounds).moved(instance.at)
+    };
+    (placed(2), placed(1))
+}
+
+/// Each supply's metal 2 joins its strap in the x array to its strap in the y array, reaches no
+/// tail, and keeps met2.2 from all other metal 2, the other supply's included.
+fn assert_supplies_apart(tile: &Built) {
+    let metal = tile.drawing.flat(Layer::Met2);
+    let instance = &tile.drawing.instances[2];
+    let y_array = &tile.drawing.children[&instance.cell];
+    let mut tails = Vec::new();
+    for placed in &tile.drawing.instances[1..] {
+        let child = &tile.drawing.children[&placed.cell];
+        tails.extend(child.labels.iter().filter(|label| label.text.starts_with("TAIL")).map(|label| placed.orient.rect(&label.shape).moved(placed.at)));
+    }
+    assert_eq!(tails.len(), 2 * (tile.ports.len() - 8).isqrt());
+    let mut nets = Vec::new();
+    for port in ["VDD", "VSS"] {
+        let pin = tile.drawing.labels.iter().find(|label| label.text == port).unwrap().shape;
+        let net = joined(&metal, &pin);
+        let far = y_array.labels.iter().find(|label| label.text == port).unwrap().shape;
+        let far = instance.orient.rect(&far).moved(instance.at);
+        assert!(net.iter().any(|rect| touches(rect, &far)), "{port} of the x array does not reach {port} of the y array");
+        assert!(!net.iter().any(|rect| tails.iter().any(|tail| touches(rect, tail))), "{port} reaches a tail");
+        for rect in &net {
+            for other in metal.iter().filter(|other| !net.contains(other)) {
+                assert!(spaced(rect, other, MET2_SPACE.value), "{port} at {rect:?} comes within {} nm of {other:?}", MET2_SPACE.value);
+            }
+        }
+        nets.push(net);
+    }
+    assert!(nets[0].iter().all(|rect| !nets[1].contains(rect)), "VDD and VSS share metal 2");
+}
+
+#[test]
+fn y_array_reaching_below_the_x_array_keeps_the_supplies_apart() {
+    let tile = case_tile("tile_2x2_ladder30.toml");
+    let (y_array, x_array) = edge_bounds(&tile);
+    assert!(y_array.y0 < x_array.y0, "the y array no longer reaches below the x array");
+    assert_supplies_apart(&tile);
+}
+
+#[test]
+fn y_array_ending_above_the_x_array_keeps_the_supplies_apart() {
+    let tile = case_tile("tile_2x2_ladder20.toml");
+    let (y_array, x_array) = edge_bounds(&tile);
+    assert!(y_array.y0 > x_array.y0 && y_array.y0 < x_array.y1, "the y array no longer ends beside the x array");
+    assert_supplies_apart(&tile);
+}
+
+#[test]
+fn x_fan_over_the_corner_keeps_the_supplies_apart() {
+    let tile = case_tile("tile_4x4_rows4.toml");
+    let (y_array, x_array) = edge_bounds(&tile);
+    assert!(y_array.y0 > x_array.y1, "the y array no longer ends above the x array");
+    assert_supplies_apart(&tile);
+}
+
+#[test]
+fn the_projects_tile_keeps_the_supplies_apart() {
+    assert_supplies_apart(&tile());
 }

@@ -6,7 +6,7 @@ use crate::geometry::{microns, snap_down, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::guard_ring::adopt;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::{spaced, NWELL_SPACE};
+use crate::spacing::{self, spaced, NWELL_SPACE};
 use crate::tech::*;
 use crate::{Built, Generator};
 
@@ -31,7 +31,8 @@ pub const BLOCK_GAP: Rule = NWELL_SPACE;
 /// up from its pin, across at its own level and up to its line, and wires that head the same way
 /// and overlap take levels in order, so no two of them cross. The y fan steps up to metal 3 just
 /// short of the receptors, where the Y lines run. The two edge arrays meet at the corner between
-/// them, where their supply straps are joined on metal 2.
+/// them, where their supply straps are joined on metal 2 by the first route that keeps met2.2 from
+/// each other and from all the metal 2 drawn before them, the fans' included.
 #[derive(Clone, Debug)]
 pub struct TileCell {
     pub name: Option<String>,
@@ -141,6 +142,130 @@ fn crowded(nets: &[Vec<Rect>]) -> Option<(usize, usize)> {
         }
     }
     None
+}
+
+/// A supply's strap in the y array (`along_y`, drawn along x) and in the x array (`along_x`, drawn along y).
+#[derive(Clone, Copy, Debug)]
+struct Supply {
+    port: &'static str,
+    along_y: Rect,
+    along_x: Rect,
+}
+
+/// The ways of joining the two supplies at the corner, tried in this order.
+///
+/// Along the tracks, each strap of the y array runs on to its track of the x array and along it to
+/// the strap. Through the gap, the outer supply does the same and the inner one climbs in the gap
+/// between the arrays and crosses the outer track above its metal. By the diagonal, each strap
+/// leaves its array at the end away from the tails, straight across the other tracks, and the two
+/// wires meet where they cross.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Route {
+    Tracks,
+    Gap,
+    Diagonal,
+}
+
+impl Route {
+    const ALL: [Route; 3] = [Route::Tracks, Route::Gap, Route::Diagonal];
+
+    fn describe(self) -> &'static str {
+        match self {
+            Route::Tracks => "along the tracks",
+            Route::Gap => "through the gap",
+            Route::Diagonal => "by the diagonal",
+        }
+    }
+
+    /// The wires of each supply, in the order of `supplies`, which must hold two.
+    fn wires(self, supplies: &[Supply]) -> Vec<Vec<Rect>> {
+        let tracks = |supply: &Supply| {
+            let (along_y, along_x) = (supply.along_y, supply.along_x);
+            vec![
+                Rect::new(along_y.x1, along_y.y0, along_x.x1, along_y.y1),
+                Rect::new(along_x.x0, along_x.y1.min(along_y.y0), along_x.x1, along_x.y1.max(along_y.y1)),
+            ]
+        };
+        let outer = if supplies[0].along_y.y0 <= supplies[1].along_y.y0 { 0 } else { 1 };
+        supplies
+            .iter()
+            .enumerate()
+            .map(|(index, supply)| {
+                let (along_y, along_x) = (supply.along_y, supply.along_x);
+                let width = along_y.height();
+                match self {
+                    Route::Tracks => tracks(supply),
+                    Route::Gap if index == outer => tracks(supply),
+                    Route::Gap => {
+                        let outside = tracks(&supplies[outer]);
+                        let outer_top = outside.iter().map(|rect| rect.y1).max().unwrap_or(along_x.y0);
+                        let right = supplies[outer].along_x.x0 - SPACE;
+                        let left = right - width;
+                        let low = (outer_top + SPACE).max(along_x.y0);
+                        let high = low + width;
+                        vec![
+                            Rect::new(along_y.x1, along_y.y0, right, along_y.y1),
+                            Rect::new(left, along_y.y0, right, high),
+                            Rect::new(left, low, along_x.x1, high),
+                            Rect::new(along_x.x0, low.min(along_x.y0), along_x.x1, high.max(along_x.y1)),
+                        ]
+                    }
+                    Route::Diagonal => {
+                        let corner = Rect::new(along_y.x1 - width, along_x.y1 - width, along_y.x1, along_x.y1);
+                        vec![Rect::new(corner.x0, corner.y0, corner.x1, along_y.y1), Rect::new(corner.x0, corner.y0, along_x.x1, corner.y1)]
+                    }
+                }
+            })
+            .collect()
+    }
+}
+
+/// Whether two shapes overlap or share an edge or a corner.
+fn meets(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+/// The first of a supply's join wires that comes closer than metal 2's spacing to metal that is not
+/// its own, with that metal and the net it belongs to, if any. `metal` is what is drawn already, in
+/// which a shape that meets a supply's strap is that supply's.
+fn join_clash(supplies: &[Supply], wires: &[Vec<Rect>], metal: &[Rect]) -> Option<(usize, Rect, Rect, Option<usize>)> {
+    let owner = |rect: &Rect| supplies.iter().position(|supply| meets(rect, &supply.along_y) || meets(rect, &supply.along_x));
+    let owned: Vec<(Rect, Option<usize>)> = metal.iter().map(|rect| (*rect, owner(rect))).collect();
+    for (net, own) in wires.iter().enumerate() {
+        for wire in own {
+            let others = owned.iter().copied().chain(wires.iter().enumerate().flat_map(|(other, rects)| rects.iter().map(move |rect| (*rect, Some(other)))));
+            for (rect, belongs) in others {
+                if belongs != Some(net) && !spaced(wire, &rect, SPACE) {
+                    return Some((net, *wire, rect, belongs));
+                }
+            }
+        }
+    }
+    None
+}
+
+/// The join wires of both supplies by the first route that keeps metal 2's spacing, or why none does.
+fn join_supplies(supplies: &[Supply], metal: &[Rect], origin: Point) -> Result<Vec<Vec<Rect>>, String> {
+    if supplies.len() != 2 {
+        return Err(format!("the corner joins two supplies, and {} were given", supplies.len()));
+    }
+    for supply in supplies {
+        if supply.along_x.x0 <= supply.along_y.x1 || supply.along_y.is_empty() || supply.along_x.is_empty() {
+            return Err(format!("the {} straps of the two edge arrays do not meet at the corner", supply.port));
+        }
+    }
+    let mut refusals = Vec::new();
+    for route in Route::ALL {
+        let wires = route.wires(supplies);
+        let Some((net, wire, rect, belongs)) = join_clash(supplies, &wires, metal) else {
+            return Ok(wires);
+        };
+        let near = spacing::intersection(&wire.grow(SPACE), &rect);
+        let at = Point::new(near.centre().x - origin.x, near.centre().y - origin.y);
+        let other = belongs.map_or("other metal 2", |index| supplies[index].port);
+        refusals.push(format!("{} {} comes to {other} at ({}, {})", route.describe(), supplies[net].port, microns(at.x), microns(at.y)));
+    }
+    Err(format!("no join of the supplies at the corner keeps {} um on metal 2 ({}): {}", microns(SPACE), MET2_SPACE.name, refusals.join(", ")))
 }
 
 fn mean(values: &[Nm]) -> Nm {
@@ -349,15 +474,15 @@ impl Generator for TileCell {
             top.add(Layer::Met3, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1));
         }
 
-        // supplies: each strap of the y array runs on to the x array's and down to meet it
+        // supplies: the straps of the two arrays joined by the first route that keeps met2.2
+        let mut straps = Vec::new();
         for port in ["VDD", "VSS"] {
             let strap = self.strap(port)?;
-            let (along_y, along_x) = (y_array.rect(&strap), x_array.rect(&strap));
-            if along_x.x0 <= along_y.x1 {
-                return Err(format!("the {port} straps of the two edge arrays do not meet at the corner"));
-            }
-            top.add(Layer::Met2, Rect::new(along_y.x1, along_y.y0, along_x.x1, along_y.y1));
-            top.add(Layer::Met2, Rect::new(along_x.x0, along_x.y1.min(along_y.y0), along_x.x1, along_x.y1.max(along_y.y1)));
+            straps.push(Supply { port, along_y: y_array.rect(&strap), along_x: x_array.rect(&strap) });
+        }
+        let origin = top.bounds().map_or(Point::new(0, 0), |bounds| Point::new(bounds.x0, bounds.y0));
+        for wires in join_supplies(&straps, &top.flat(Layer::Met2), origin)? {
+            top.add_all(Layer::Met2, wires);
         }
 
         // ports
@@ -425,5 +550,126 @@ mod tests {
     fn straight_wire_has_one_piece() {
         let fan = Fan::new(vec![(500, 500)]);
         assert_eq!(fan.wires(1000, SPACE, 100), vec![vec![Rect::new(430, 0, 570, 900)]]);
+    }
+
+    const E: Nm = 53_005;
+    const X: Nm = 54_275;
+
+    /// The straps of the 2 by 2 tile with the ladder 30 um long, the y array's end at `y`.
+    fn supplies(y: Nm) -> Vec<Supply> {
+        let strap = |port, track: Nm, level: (Nm, Nm)| Supply {
+            port,
+            along_y: Rect::new(E - level.1, y + track, E - level.0, y + track + 260),
+            along_x: Rect::new(X + track, E - level.1, X + track + 260, E - level.0),
+        };
+        vec![strap("VDD", 30, (52_585, 52_905)), strap("VSS", 430, (3_030, 3_350))]
+    }
+
+    fn straps(supplies: &[Supply]) -> Vec<Rect> {
+        supplies.iter().flat_map(|supply| [supply.along_y, supply.along_x]).collect()
+    }
+
+    fn route_of(supplies: &[Supply], metal: &[Rect]) -> Option<Route> {
+        let wires = join_supplies(supplies, metal, Point::new(0, 0)).ok()?;
+        Route::ALL.into_iter().find(|route| route.wires(supplies) == wires)
+    }
+
+    #[test]
+    fn y_array_above_the_x_array_joins_along_the_tracks() {
+        let supplies = supplies(E + 1_270);
+        assert_eq!(route_of(&supplies, &straps(&supplies)), Some(Route::Tracks));
+    }
+
+    #[test]
+    fn y_array_beside_the_x_array_crosses_through_the_gap() {
+        let supplies = supplies(-11_785);
+        let metal = straps(&supplies);
+        let tracks = Route::Tracks.wires(&supplies);
+        assert!(matches!(join_clash(&supplies, &tracks, &metal), Some((0, _, _, Some(1)) | (1, _, _, Some(0)))));
+        assert_eq!(route_of(&supplies, &metal), Some(Route::Gap));
+        let gap = Route::Gap.wires(&supplies);
+        let outer_top = tracks[0].iter().map(|rect| rect.y1).max().unwrap();
+        assert_eq!(gap[1][2].y0, supplies[1].along_x.y0);
+        assert!(gap[1][2].y0 > outer_top + SPACE);
+    }
+
+    #[test]
+    fn gap_crossing_keeps_exactly_the_spacing_over_a_higher_outer_strap() {
+        let mut supplies = supplies(-11_785);
+        let (vdd, vss) = (supplies[0].along_x, supplies[1].along_x);
+        supplies[0].along_x = Rect::new(vdd.x0, vss.y0, vdd.x1, vss.y1);
+        supplies[1].along_x = Rect::new(vss.x0, vdd.y0, vss.x1, vdd.y1);
+        let metal = straps(&supplies);
+        assert_eq!(route_of(&supplies, &metal), Some(Route::Gap));
+        let gap = Route::Gap.wires(&supplies);
+        assert_eq!(gap[1][2].y0, supplies[0].along_x.y1 + SPACE);
+        let mut closer = gap.clone();
+        closer[1][2].y0 -= 5;
+        assert!(matches!(join_clash(&supplies, &closer, &metal), Some((0, _, _, Some(1)) | (1, _, _, Some(0)))));
+    }
+
+    #[test]
+    fn fan_over_the_corner_sends_the_join_by_the_diagonal() {
+        let supplies = supplies(E + 320);
+        let mut metal = straps(&supplies);
+        // a fan wire that runs left over the x array's tracks to a line, just below the y array's end
+        metal.push(Rect::new(X + 450, E + 140, X + 7_000, E + 280));
+        metal.push(Rect::new(X + 450, E + 140, X + 590, E + 1_270));
+        assert_eq!(route_of(&supplies, &metal), Some(Route::Diagonal));
+    }
+
+    #[test]
+    fn supplies_in_either_order_take_the_same_wires() {
+        for y in [E + 1_270, -11_785] {
+            let forward = supplies(y);
+            let backward: Vec<Supply> = forward.iter().rev().copied().collect();
+            let mut wires = join_supplies(&forward, &straps(&forward), Point::new(0, 0)).unwrap();
+            wires.reverse();
+            assert_eq!(join_supplies(&backward, &straps(&backward), Point::new(0, 0)).unwrap(), wires);
+        }
+    }
+
+    #[test]
+    fn join_wire_just_apart_is_clear_and_just_closer_clashes() {
+        let supplies = supplies(E + 1_270);
+        let metal = straps(&supplies);
+        let vdd = supplies[0].along_x;
+        let apart = vec![vec![], vec![Rect::new(vdd.x1 + SPACE, vdd.y0, vdd.x1 + SPACE + 260, vdd.y1)]];
+        assert!(join_clash(&supplies, &apart, &metal).is_none());
+        let closer = vec![vec![], vec![Rect::new(vdd.x1 + SPACE - 5, vdd.y0, vdd.x1 + SPACE + 255, vdd.y1)]];
+        assert!(matches!(join_clash(&supplies, &closer, &metal), Some((1, _, _, Some(0)))));
+        let other = vec![Rect::new(vdd.x1 + SPACE - 5, vdd.y0, vdd.x1 + SPACE + 255, vdd.y1)];
+        let wires = vec![vec![vdd], vec![]];
+        assert!(matches!(join_clash(&supplies, &wires, &other), Some((0, _, _, None))));
+    }
+
+    #[test]
+    fn own_strap_is_no_clash() {
+        let supplies = supplies(E + 1_270);
+        let wires = vec![vec![supplies[0].along_y.grow(10)], vec![supplies[1].along_x]];
+        assert!(join_clash(&supplies, &wires, &straps(&supplies)).is_none());
+    }
+
+    #[test]
+    fn corner_with_no_room_is_refused_by_rule() {
+        let supplies = supplies(-11_785);
+        let mut metal = straps(&supplies);
+        metal.push(Rect::new(0, -20_000, 2 * X, -11_785 - 140));
+        metal.push(Rect::new(E + 300, -11_000, X - 300, E));
+        let error = join_supplies(&supplies, &metal, Point::new(0, 0)).unwrap_err();
+        assert!(error.contains("met2.2"), "{error}");
+        assert!(error.contains("along the tracks") && error.contains("through the gap") && error.contains("by the diagonal"), "{error}");
+    }
+
+    #[test]
+    fn missing_or_garbled_straps_are_refused() {
+        let supplies = supplies(E + 1_270);
+        assert!(join_supplies(&supplies[..1], &[], Point::new(0, 0)).unwrap_err().contains("two supplies"));
+        let mut crossed = supplies.clone();
+        crossed[1].along_x = crossed[1].along_x.moved(Point::new(-X, 0));
+        assert!(join_supplies(&crossed, &[], Point::new(0, 0)).unwrap_err().contains("VSS straps"));
+        let mut empty = supplies;
+        empty[0].along_y = Rect::new(0, 0, 0, 0);
+        assert!(join_supplies(&empty, &[], Point::new(0, 0)).unwrap_err().contains("VDD straps"));
     }
 }

@@ -1,0 +1,28 @@
+# the y edge array ends above the x edge array, so the supplies join along the tracks
+
+[[receptor]]
+axis = "x"
+window = 1.675
+window_x = 1.635
+
+[[receptor]]
+axis = "y"
+window = 1.675
+window_x = 1.635
+
+[[array]]
+cells = ["receptor_x_window1p675_x1p635", "receptor_y_window1p675_x1p635"]
+pattern = "checkerboard"
+columns = 2
+rows = 2
+
+[[edge_array]]
+pair = { w = 18.3, l = 3.0 }
+mirror = { w = 28.0, l = 3.0 }
+ladder = { w = 1.41, l = 20 }
+followers = 2
+rows = 1
+
+[tile]
+receptors = "array_2x2_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635"
+edge = "edge_array_2_r1_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l20"
