@@ -3,7 +3,8 @@ use std::path::PathBuf;
 use revealspot::blocks::edge_array::{EdgeArray, EdgeArrayDescription};
 use revealspot::drawing::Drawing;
 use revealspot::geometry::Rect;
-use revealspot::tech::Layer;
+use revealspot::spacing::spaced;
+use revealspot::tech::{Layer, MET1_ENCLOSES_VIA, MET1_ENCLOSES_VIA_ONE_WAY, MET1_SPACE};
 use revealspot::blocks::edge_array::Side;
 use revealspot::Built;
 
@@ -211,4 +212,47 @@ fn a_follower_outside_the_model_bins_is_refused_by_rule() {
     assert!(error.contains("poly.13") || error.contains("bin"), "{error}");
     let error = built("[[follower]]\npair = { w = 19.2, l = 3.0 }\nmirror = { w = 28.0, l = 3.0 }\nladder = { w = 1.0, l = 2.25 }\n").unwrap_err();
     assert!(!error.is_empty());
+}
+
+/// The metal 1 that the array runs wholly below the bottom row's heads keeps met1.2 from the
+/// followers' own metal 1 and from every via's pad, the links' on the heads included.
+fn assert_strip_spaced(array: &Built) {
+    let bottom = array.drawing.instances.iter().min_by_key(|instance| (instance.at.y, instance.at.x)).unwrap();
+    let follower = &array.drawing.children[&bottom.cell];
+    let heads: Vec<Rect> = follower.labels.iter().filter(|label| label.text == "LO" || label.text == "HI").map(|label| label.shape.moved(bottom.at)).collect();
+    assert_eq!(heads.len(), 2, "{}", array.name);
+    let below = heads.iter().map(|head| head.y0).min().unwrap();
+    let strips: Vec<Rect> = array.drawing.shapes.iter().filter(|(layer, rect)| *layer == Layer::Met1 && rect.y1 < below).map(|(_, rect)| *rect).collect();
+    let mut others: Vec<Rect> = Vec::new();
+    for instance in &array.drawing.instances {
+        let child = &array.drawing.children[&instance.cell];
+        others.extend(child.flat(Layer::Met1).iter().map(|rect| instance.orient.rect(rect).moved(instance.at)));
+    }
+    others.extend(array.drawing.flat(Layer::Via).iter().map(|cut| cut.grow_xy(MET1_ENCLOSES_VIA_ONE_WAY.value, MET1_ENCLOSES_VIA.value)));
+    for strip in &strips {
+        for other in &others {
+            assert!(spaced(strip, other, MET1_SPACE.value), "{}: the strip {strip:?} comes within {} nm of {other:?}", array.name, MET1_SPACE.value);
+        }
+    }
+}
+
+#[test]
+fn the_strip_under_the_heads_clears_the_link_pads_of_a_narrow_ladder() {
+    let text = std::fs::read_to_string(root().join("designs/library.toml")).unwrap();
+    let array = built(&text).unwrap().into_iter().find(|cell| cell.name == "edge_array_2_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w0p35_l2p25").unwrap();
+    assert!(array.drawing.shapes.iter().any(|(layer, _)| *layer == Layer::Via), "the array draws no link");
+    assert_strip_spaced(&array);
+}
+
+#[test]
+fn the_strip_keeps_its_spacing_at_every_ladder_width_and_fold() {
+    for width in ["0.35", "0.69", "1.41", "2.85", "5.73"] {
+        let mut text = String::new();
+        for (followers, rows) in [(2, 1), (3, 1), (2, 2), (4, 2), (3, 3), (4, 3), (6, 3), (5, 4)] {
+            text.push_str(&format!("[[edge_array]]\npair = {{ w = 18.3, l = 3.0 }}\nmirror = {{ w = 28.0, l = 3.0 }}\nladder = {{ w = {width}, l = 2.25 }}\nfollowers = {followers}\nrows = {rows}\n"));
+        }
+        for array in built(&text).unwrap() {
+            assert_strip_spaced(&array);
+        }
+    }
 }

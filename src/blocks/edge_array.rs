@@ -176,6 +176,27 @@ impl EdgeArray {
     }
 }
 
+/// The metal 1 pad of a via centred on `at`.
+fn via_pad(at: Point) -> Rect {
+    Rect::centred(at.x, at.y, VIA.value, VIA.value).grow_xy(MET1_ENCLOSES_VIA_ONE_WAY.value, MET1_ENCLOSES_VIA.value)
+}
+
+/// The strip of metal 1 under a row of heads, from the bottom of its two tracks to the top.
+///
+/// The strip keeps met1.2 below the lowest metal 1 that reaches into the heads' band, not below the
+/// heads alone, because the vias' pads on a narrow resistor's heads are taller than the heads. Metal 1
+/// below the heads that leaves the strip no room is refused.
+fn strip_under(heads: &[Rect], metal: &[Rect]) -> Result<(Nm, Nm), String> {
+    let band = heads.iter().map(|head| (head.y0, head.y1)).reduce(|total, each| (total.0.min(each.0), total.1.max(each.1))).ok_or("the follower has no ladder heads")?;
+    let lowest = metal.iter().filter(|rect| rect.y0 < band.1 && band.0 < rect.y1).map(|rect| rect.y0).fold(band.0, Nm::min);
+    let top = lowest - MET1_SPACE.value;
+    let strip = (top - 2 * MET1_WIDTH.value, top);
+    if let Some(rect) = metal.iter().find(|rect| rect.y0 < strip.1 + MET1_SPACE.value && strip.0 - MET1_SPACE.value < rect.y1) {
+        return Err(format!("the follower's metal 1 at {} um leaves no room for the strip under the ladder's heads ({})", microns(rect.y0), MET1_SPACE.name));
+    }
+    Ok(strip)
+}
+
 impl Generator for EdgeArray {
     fn name(&self) -> String {
         self.name.clone().unwrap_or_else(|| format!("edge_array_{}_r{}_{}", self.followers, self.rows, self.follower.name()))
@@ -212,8 +233,14 @@ impl Generator for EdgeArray {
         }
 
         // the strip under the bottom row's heads, where the ladder hops between heads on metal 1
-        let strip_top = layout.heads[0].y0.min(layout.heads[1].y0) - MET1_SPACE.value;
-        let strip = (strip_top - 2 * MET1_WIDTH.value, strip_top);
+        let pads: Vec<Rect> = slots
+            .windows(2)
+            .filter(|pair| pair[0].column == pair[1].column)
+            .flat_map(|pair| pair.iter().filter(|slot| slot.row == 0).map(move |slot| via_pad(layout.links[pair[0].leaves().index()] + at(slot))))
+            .collect();
+        let mut metal = layout.drawing.flat(Layer::Met1);
+        metal.extend(pads);
+        let strip = strip_under(&layout.heads, &metal)?;
         let drop = |top: &mut Drawing, head: Rect| top.add(Layer::Met1, Rect::new(head.x0, strip.0, head.x1, head.y0));
         let hop = |top: &mut Drawing, from: Rect, to: Rect| {
             drop(top, from);
@@ -330,5 +357,51 @@ impl Generator for EdgeArray {
             return Err(format!("the tail pins along the bottom edge fall out of the lines' order ({} um pitch of columns)", microns(width)));
         }
         Ok(top.moved(Point::new(-bounds.x0, -bounds.y0)))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // the outer head of a 0.35 um resistor and the pad of a link via on it
+    const HEAD: Rect = Rect { x0: 2020, y0: 835, x1: 4110, y1: 1065 };
+    const PAD: Rect = Rect { x0: 2020, y0: 820, x1: 2340, y1: 1080 };
+
+    #[test]
+    fn strip_clears_the_heads() {
+        let strip = strip_under(&[HEAD], &[HEAD]).unwrap();
+        assert_eq!(strip, (835 - 140 - 280, 835 - 140));
+    }
+
+    #[test]
+    fn strip_clears_a_pad_taller_than_its_head() {
+        let strip = strip_under(&[HEAD], &[HEAD, PAD]).unwrap();
+        assert_eq!(strip.1, PAD.y0 - MET1_SPACE.value);
+        assert_eq!(strip_under(&[HEAD], &[PAD, HEAD]).unwrap(), strip);
+    }
+
+    #[test]
+    fn strip_clears_the_lower_head_in_either_order() {
+        let lower = HEAD.moved(Point::new(8000, -50));
+        assert_eq!(strip_under(&[HEAD, lower], &[]).unwrap().1, 785 - 140);
+        assert_eq!(strip_under(&[lower, HEAD], &[]).unwrap().1, 785 - 140);
+    }
+
+    #[test]
+    fn metal_just_below_the_strip_is_kept_and_closer_is_refused() {
+        let strip = strip_under(&[HEAD], &[HEAD]).unwrap();
+        let below = Rect::new(0, strip.0 - 140 - 200, 500, strip.0 - 140);
+        assert_eq!(strip_under(&[HEAD], &[HEAD, below]).unwrap(), strip);
+        let closer = below.moved(Point::new(0, 5));
+        let error = strip_under(&[HEAD], &[HEAD, closer]).unwrap_err();
+        assert!(error.contains("met1.2"), "{error}");
+        let inside = Rect::new(0, strip.0, 500, strip.1);
+        assert!(strip_under(&[HEAD], &[inside, HEAD]).unwrap_err().contains("met1.2"));
+    }
+
+    #[test]
+    fn strip_without_heads_is_refused() {
+        assert!(strip_under(&[], &[PAD]).is_err());
     }
 }
