@@ -16,7 +16,13 @@ The differential pair and the current mirror are rows of gates in one
 diffusion, enclosed as the MOS cells are. The ladder is the resistor cell's
 strip with its heads named as taps. The guard ring and the tiled array are
 built on another cell of the same description, which their GDS holds as a
-child cell and their SPICE file as a subcircuit of its own.
+child cell and their SPICE subcircuit instances.
+
+The blocks are built from library cells in turn. The follower and the pixel
+merge a pair, a mirror, a ladder and, in the pixel, a pnp flat into one cell
+and route between them. The edge array, the column and the tile place other
+blocks and arrays as child cells, and their subcircuits instance those cells'
+subcircuits.
 
 nfet and pfet
 -------------
@@ -157,8 +163,9 @@ emitter is p+ diffusion of 0.68 by 0.68 µm with an array of contacts, and the
 base is an n+ tap 0.68 µm high to its right at difftap.3 (0.27 µm), with one
 contact. Both lie in a low-voltage nwell marked as a pnp (82/44), which
 encloses them by difftap.8 and difftap.10 (0.18 µm) and by the light window
-as extra well on each side. The p and n implants meet halfway between emitter
-and base.
+as extra well on each side. Where window_x is given, the extra well on the left
+and right sides is window_x instead, which makes a flat window such as the
+pixel's. The p and n implants meet halfway between emitter and base.
 
 The whole well is the light window and is kept free of metal. It is covered
 by the fill-block layers FILLOBSFOM (22/24) and FILLOBSPOLY (33/24), and
@@ -195,13 +202,20 @@ Parameters
      - 0 or more
      - difftap.8, difftap.10 at 0
      - 0
+   * - window_x
+     - µm
+     - 0 or more
+     - difftap.8, difftap.10 at 0
+     - window
    * - name
      -
      - a letter, then letters, digits and underscores
      -
      - the cell name below
 
-The SPICE subcircuit holds one instance xq1 of the model, with no parameters.
+window is the extra well on every side and window_x that on the left and right
+sides. The SPICE subcircuit holds one instance xq1 of the model, with no
+parameters.
 
 Ports
 ~~~~~
@@ -232,7 +246,101 @@ Cell name
 ~~~~~~~~~
 
 The name is ``pnp_05v5_w0p68_windowM`` with M the window in µm, written with p
-for the decimal point. A window of 1.7 µm makes pnp_05v5_w0p68_window1p7.
+for the decimal point, followed by ``_xN`` with N the window_x where that
+differs from the window. A window of 1.7 µm makes pnp_05v5_w0p68_window1p7, and
+the pixel's window of 0.3 µm with a window_x of 5.7 µm makes
+pnp_05v5_w0p68_window0p3_x5p7.
+
+Receptor
+--------
+
+The receptor cell draws the tile's photoreceptor, the pnp cell with its own
+collector ring, crossed by two lines from one edge of the cell to the other.
+The vertical line X runs on metal 2 over the ring's left side and the
+horizontal line Y on metal 3 over its bottom side, both clear of the well. The
+emitter drops to the height of Y on a metal 2 strip, which runs on to X in an x
+receptor and lands on Y through a via 2 in a y receptor. The strip is the same
+in both, so both expose the same area of well. The cell's outline is the well
+grown by half of nwell.2a (0.635 µm) on every side, so that abutted copies keep
+nwell.2a between base wells of different nets, and the metal fill blocks cover
+the whole outline so that they meet across abutted copies. The tile places the
+two kinds in a checkerboard (see Tiled array). Its receptors, of window 1.675
+µm and window_x 1.635 µm, are 6.14 by 5.66 µm.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - axis
+     -
+     - x or y
+     -
+     - required
+   * - window
+     - µm
+     - 0 or more
+     - difftap.8, difftap.10 at 0
+     - 0
+   * - window_x
+     - µm
+     - 0 or more
+     - difftap.8, difftap.10 at 0
+     - window
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+axis names the line that the emitter joins. window and window_x are the pnp's.
+The SPICE subcircuit holds one instance xq1 of the pnp model on C, B and X for
+an x receptor or C, B and Y for a y receptor.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - X
+     - inout
+     - signal
+     - the vertical line, metal 2 over the ring's left side, the emitter in
+       an x receptor
+   * - Y
+     - inout
+     - signal
+     - the horizontal line, metal 3 over the ring's bottom side, the emitter
+       in a y receptor
+   * - B
+     - input
+     - signal
+     - base, metal 1 over the base tap, named PH in an array
+   * - C
+     - inout
+     - ground
+     - collector, metal 1 along the ring's top side
+
+The subcircuit's ports are in the order X Y B C.
+
+Cell name
+~~~~~~~~~
+
+The name is ``receptor_AXIS_windowM`` with AXIS x or y and M the window as in
+the pnp's name, followed by ``_xN`` where window_x differs. The tile's x
+receptor, of window 1.675 µm and window_x 1.635 µm, is
+receptor_x_window1p675_x1p635.
 
 res_high_po
 -----------
@@ -813,8 +921,9 @@ Ports
        inner port is on it
 
 The SPICE subcircuit holds one instance x1 of the inner cell's subcircuit on
-the inner cell's ports, and the file holds that subcircuit ahead of it. The
-subcircuit's ports are the inner cell's in its order, then TIE if there is one.
+the inner cell's ports, and the file names the inner cell's file on a uses
+line (see Description file). The subcircuit's ports are the inner cell's in
+its order, then TIE if there is one.
 
 Cell name
 ~~~~~~~~~
@@ -998,7 +1107,7 @@ copy's port name.
 
 The SPICE subcircuit holds one instance of the inner cell's subcircuit for
 each copy, x0_0, x1_0 and so on, row by row from the bottom with the column
-counting fastest, and the file holds the inner subcircuit ahead of it. The
+counting fastest, and the file names the inner cell's file on a uses line. The
 subcircuit's ports follow the inner cell's order, each shared port once and
 each other port for every copy in the order of the instances. The pnp array of
 four by four has the ports C, B_0_0 to B_3_3 and E_0_0 to E_3_3, and the pfet
@@ -1014,25 +1123,602 @@ Four columns and four rows of pnp_05v5_w0p68_window1p7 make
 array_4x4_pnp_05v5_w0p68_window1p7, and one column of four rows makes
 array_1x4_pnp_05v5_w0p68_window1p7.
 
+Follower
+--------
+
+The follower cell is the pixel's amplifier and ladder segment without the pnp,
+as the edge arrays of the tile use it. It merges an nfet pair of one finger, a
+pfet mirror of ratio one and a ladder of two segments, each the library cell of
+its sizes, flat into one cell on the pixel's floor plan. The ladder lies alone
+in the band along the bottom edge, flipped so that its body strap faces the
+pair, with the pair above it under hvi and the mirror above the pair in its
+nwell, D1 under IN. The pair and the mirror are moved along x until the pair's
+source column lies right of the ladder tap's via, so that the tail drops
+straight down on metal 2 to a pin at the bottom edge. VSS runs on metal 1 over
+the bottom side of the pair's ring and VDD above the mirror's gate metal, both
+across the cell, as in the pixel. OUT runs on metal 1 across the cell between
+the pair's and the mirror's rings and hops the mirror node on metal 2. The
+ladder's ends stop at its outer heads, the right one drawn out to lie as far
+from the right edge as the left one lies from the left edge, so that an array
+chains the copies. The rest of metal 2 is left free for wires that run through
+the cell.
+
+The cell is as wide as the longer of the pair and mirror, moved as above, and
+the ladder's band (its ring and difftap.3, its rpm and rpm.2, or its box). With
+the column's ladder segment the band sets 12.19 µm, both at the least pair and
+mirror and at the tile's sizes.
+
+.. image:: pictures/follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.png
+   :alt: follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+
+The tile's edge follower, a pair of W 18.3 µm and L 3 µm and a mirror of W 28
+µm and L 3 µm, is 12.19 by 53.005 µm.
+
+Parameters
+~~~~~~~~~~
+
+pair, mirror and ladder are inline tables of w and l, for example
+``pair = { w = 18.3, l = 3.0 }``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - pair.w
+     - µm
+     - 0.42 to 100
+     - difftap.2, model bins, LU.2
+     - required
+   * - pair.l
+     - µm
+     - 0.5 to 100
+     - poly.13, model bins
+     - required
+   * - mirror.w
+     - µm
+     - 0.42 to 100
+     - difftap.2, model bins, LU.3
+     - required
+   * - mirror.l
+     - µm
+     - 0.5 to 100
+     - poly.13, model bins
+     - required
+   * - ladder.w
+     - µm
+     - 0.35, 0.69, 1.41, 2.85 or 5.73
+     - the model's widths
+     - required
+   * - ladder.l
+     - µm
+     - 0.51 or more
+     - rpm.1b+licon.8a
+     - required
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+ladder.l is the length of each of the two segments. The pair, the mirror and
+the ladder are bound as their own cells, so the latch-up bound of the pair
+(one finger) and of the mirror (ratio one) limits W to about 28.9 µm once L is
+long enough. For L 20 µm, a pair of W 28.85 µm is drawn and one of W 30 µm is
+refused by LU.2.
+
+The follower's own wiring is refused where it would break a rule: no room for
+the output's hop left of the mirror node (met1.2), outer ladder heads too short
+to hold a via (via.5a), a ladder link on metal 2 that runs into the follower's
+own metal 2 (met2.2), a VSS rail within met1.2 of the pair's columns, a VDD
+rail too low to hold a via (via.4a), a plus gate head too short to hold a via
+(via.5a) and a tap wire that crosses the tail (met2.2). These depend on the
+sizes together. None of them was met at the points built for this section with
+``target/release/revealspot build``: the least pair and mirror (W 0.42 µm, L 0.5
+µm) with the least ladder segment (w 0.35 µm, l 0.51 µm) and with a segment of
+w 5.73 µm and l 20 µm, the tile's sizes, and a pair and a mirror of W 28.85 µm
+and L 20 µm with a segment of w 5.73 µm and l 20 µm.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - LO
+     - inout
+     - signal
+     - ladder end, metal 1 over the left outer head
+   * - HI
+     - inout
+     - signal
+     - ladder end, metal 1 over the right outer head
+   * - OUT
+     - output
+     - signal
+     - output and minus input, metal 1 across the cell between the pair's
+       and the mirror's rings
+   * - TAIL
+     - inout
+     - signal
+     - the pair's sources, metal 2 pin at the bottom edge
+   * - VDD
+     - inout
+     - power
+     - metal 1 rail across the cell above the mirror
+   * - VSS
+     - inout
+     - ground
+     - metal 1 rail across the cell over the pair ring's bottom side
+
+The SPICE subcircuit holds xm1 (mirror tap TAIL VSS) and xm2 (OUT OUT TAIL VSS)
+of the nfet model at the pair's w and l, xm3 (mirror mirror VDD VDD) and xm4
+(OUT mirror VDD VDD) of the pfet model at the mirror's, and xra (LO tap VSS)
+and xrb (tap HI VSS) of the res_high_po model at the ladder's. The
+subcircuit's ports are in the order LO HI OUT TAIL VDD VSS.
+
+Cell name
+~~~~~~~~~
+
+The name is ``follower_pair_wA_lB_mirror_wC_lD_ladder_wE_lF`` with the pair's,
+the mirror's and the ladder's w and l in µm, written with p for the decimal
+point. The tile's follower is
+follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.
+
+Edge array
+----------
+
+The edge array places copies of one follower in columns of ``rows``
+followers, follower i in column i / rows, and chains their ladders from L0 to
+LN in the order of i. The ladder runs up the even columns and down the odd
+ones, and each follower is entered by the head on the side where the one
+before it left. Two followers of one column are linked on metal 2 beside their
+heads. Between columns the heads abut, or, where the number of rows is even,
+are joined on metal 1 under the bottom row. A last column with fewer
+followers fills from the row where its ladder comes in. The rows are stacked at
+the follower's height, or further apart where the mirror's n+ ring must keep
+difftap.20 from the ladder ring of the row above.
+
+Every tail leaves by the bottom edge, and the pins lie in the order of the
+lines. A tail of the bottom row is its own pin. A tail higher up jogs below its
+row's band to a lane of metal 2 that no other wire of its column takes and runs
+down to the edge, right of the tails in the even columns and left of them in
+the odd ones. OUT, VSS and VDD of every row are joined on three metal 2 straps
+left of the first column. The follower is placed as a child cell, and its
+subcircuit is written to a file of its own even where the description has no
+follower table.
+
+.. image:: pictures/edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.png
+   :alt: edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+
+The tile's edge array, 32 followers in 2 rows, is 196.27 by 106.315 µm.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - pair, mirror, ladder
+     - µm
+     - as the follower's
+     - as the follower's
+     - required
+   * - followers
+     -
+     - 2 or more
+     - a ladder of two ends
+     - required
+   * - rows
+     -
+     - 1 to followers, and at most one more than the follower's free lanes on
+       either side of its tail
+     - met2.2
+     - required
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+A follower leaves a number of metal 2 lanes free from its bottom edge to its
+top on either side of its tail, and rows − 1 are needed on each side. The
+tile's follower leaves 10 on its left, so 32 of them are drawn in up to 11 rows
+and refused in 12. An array is also refused where its tail pins would fall out
+of the lines' order along the bottom edge (met2.2).
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - L0
+     - input
+     - signal
+     - ladder end, metal 1 at the left edge
+   * - LN
+     - input
+     - signal
+     - ladder end, metal 1 at the right edge
+   * - OUT
+     - output
+     - signal
+     - the followers' shared output, metal 2 strap at the left end
+   * - TAIL0 to TAILN−1
+     - inout
+     - signal
+     - follower i's tail, metal 2 pins along the bottom edge in order (N is
+       the number of followers)
+   * - VDD
+     - inout
+     - power
+     - metal 2 strap at the left end
+   * - VSS
+     - inout
+     - ground
+     - metal 2 strap at the left end
+
+The SPICE subcircuit holds x0 to xN−1 of the follower's subcircuit, where xi
+lies on ladderi and ladderi+1 (L0 for the first and LN for the last), OUT,
+TAILi, VDD and VSS. The subcircuit's ports are in the order L0 LN OUT, TAIL0 to
+TAILN−1, VDD VSS.
+
+Cell name
+~~~~~~~~~
+
+The name is ``edge_array_N_rR_FOLLOWER`` with N the followers, R the rows and
+FOLLOWER the follower's name. The tile's edge array is
+edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.
+
+Pixel
+-----
+
+The pixel cell is the column's tile (see the Pixel chapter). It merges an nfet
+pair of one finger, a pfet mirror of ratio one, a ladder of two segments and a
+pnp, each the library cell of its sizes, flat into one cell. The ladder and the
+pnp lie side by side in a band along the bottom edge, the pair above them under
+hvi and the mirror above the pair in its nwell. VSS, VDD, the drains and the
+tap's wire are drawn as in the follower. OUT runs on metal 2 across the cell,
+the emitter joins the pair's sources on metal 2, and LO and HI run on metal 1
+along the bottom sides of the ladder's and the pnp's rings to the cell's
+edges, so that copies abutted along x join their ladders and outputs.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - sizing
+     -
+     - text
+     -
+     - required
+   * - pair, mirror, ladder
+     - µm
+     - as the follower's
+     - as the follower's, and the band below
+     - required
+   * - light_window
+     - µm
+     - 0 or more
+     - difftap.8, difftap.10 at 0, and the band below
+     - 0
+   * - light_window_x
+     - µm
+     - 0 or more
+     - difftap.8, difftap.10 at 0, and the band below
+     - light_window
+   * - light_area
+     - µm²
+     - more than 0
+     -
+     - none
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+sizing records where the sizes come from and is not read by the generator.
+light_window and light_window_x are the pnp's window and window_x. light_area
+is the least well area that no metal may cover, which the window check (``make
+window-check``) reads from the description and the generator does not.
+
+The band of the ladder and the pnp, with difftap.3 to the next pixel's ladder
+ring, must fit in the width that the pair and the mirror set, or the pixel is
+refused with the advice to narrow the light window along x. That width is the
+wider of the two cells with D1 under IN, which their gate lengths set: the
+least pair and mirror (L 0.5 µm) set 3.35 µm at W 0.42 µm and at W 20 µm, and
+the column's set 26.35 µm. The band grows with the ladder's w and l and the
+light_window_x. With the column's ladder it needs 14.9 µm at a window of 0 and
+26.3 µm at light_window_x 5.7 µm, so only a pair and a mirror of long gates
+hold it. These figures are from builds of scratch descriptions with
+``target/release/revealspot build``. The pixel is also refused where the pnp
+would reach below the cell and by the follower's wiring rules (VSS rail met1.2,
+VDD rail via.4a, plus gate via.5a, and the tap wire crossing the tail's
+met2.2).
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - LO
+     - inout
+     - signal
+     - ladder end, metal 1 at the left edge
+   * - HI
+     - inout
+     - signal
+     - ladder end, metal 1 at the right edge
+   * - OUT
+     - output
+     - signal
+     - output and minus input, metal 2 across the cell
+   * - PH
+     - input
+     - signal
+     - the pnp's base, metal 1 over the base tap
+   * - VDD
+     - inout
+     - power
+     - metal 1 rail across the cell above the mirror
+   * - VSS
+     - inout
+     - ground
+     - metal 1 rail across the cell over the pair ring's bottom side
+
+The SPICE subcircuit holds the follower's devices on the net tail in place of
+TAIL, and xq1 (VSS PH tail) of the pnp model. The subcircuit's ports are in the
+order LO HI OUT PH VDD VSS.
+
+Cell name
+~~~~~~~~~
+
+The name is ``pixel_pair_wA_lB_mirror_wC_lD_ladder_wE_lF_windowG`` with the
+sizes as in the follower's name and G the light window, followed by ``_xH``
+with H the light_window_x where that differs, as in the pnp's name. The
+column's pixel would be
+pixel_pair_w4p8_l12_mirror_w7_l12_ladder_w1p41_l2p25_window0p3_x5p7, and
+designs/column.toml names it pixel.
+
+Column
+------
+
+The column cell places ``pixels`` copies of a pixel cell of the description
+along x at the pixel's width, as one child cell, so that the copies' ladder
+ends, OUT and supplies join by abutment. V0 is labelled on the first pixel's LO
+and VN on the last pixel's HI, OUT, VDD and VSS once on the first pixel, and
+PHi on the base metal of pixel i. The netlist chains the pixels from the
+description alone, so LVS holds the drawn abutment to it.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - pixel
+     -
+     - the name of a pixel of the description
+     -
+     - required
+   * - pixels
+     -
+     - 2 or more
+     - a ladder of two ends
+     - required
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - V0
+     - input
+     - signal
+     - ladder end, metal 1 at the left edge
+   * - VN
+     - input
+     - signal
+     - ladder end, metal 1 at the right edge
+   * - OUT
+     - output
+     - signal
+     - centre of intensity, metal 2 along the column
+   * - PH0 to PHN−1
+     - input
+     - signal
+     - pixel i's pnp base, metal 1 (N is the number of pixels)
+   * - VDD
+     - inout
+     - power
+     - metal 1 along the column
+   * - VSS
+     - inout
+     - ground
+     - metal 1 along the column
+
+The SPICE subcircuit holds x0 to xN−1 of the pixel's subcircuit, where xi lies
+on ladderi and ladderi+1 (V0 for the first and VN for the last), OUT, PHi, VDD
+and VSS. The subcircuit's ports are in the order V0 VN OUT, PH0 to PHN−1, VDD
+VSS.
+
+Cell name
+~~~~~~~~~
+
+The name is ``column_N_PIXEL`` with N the pixels and PIXEL the pixel's name.
+designs/column.toml gives its column the name column, on the pixel named
+pixel.
+
+Tile
+----
+
+The tile cell joins a square receptor array to two copies of an edge array
+(see the Tile chapter). The receptor array's vertical lines X0 to XN−1 are the
+tails of the x edge array, which lies below the receptors, mirrored so that its
+tail pins face up. The horizontal lines Y0 to YN−1 are the tails of the y edge
+array, which lies to their left, turned a quarter counter-clockwise so that its
+tail pins face right. Each edge array is centred on the lines it serves, and a
+fan of metal 2 wires joins each tail pin to its line, the y fan stepping up to
+metal 3 through a via 2 just short of the receptors. Every pair of fan wires is
+checked for met2.2 before the drawing is written. nwell.2a (1.27 µm) is kept
+between the blocks, and the two edge arrays' VDD and VSS straps are joined on
+metal 2 at the corner where they meet. Both arrays are placed as child cells.
+
+Parameters
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Range
+     - Bound by
+     - Default
+   * - receptors
+     -
+     - the name of a receptor array of the description, as many X lines as Y
+       lines, 2 or more
+     -
+     - required
+   * - edge
+     -
+     - the name of an edge array of the description, one tail for each line
+     -
+     - required
+   * - name
+     -
+     - a letter, then letters, digits and underscores
+     -
+     - the cell name below
+
+The tile is refused where the receptor array is not square or has fewer than
+two lines of each axis, where the edge array's tails are not as many as the
+lines, where the edge array lacks L0, LN, OUT, VDD or VSS, where the receptor
+array lacks a port PH_i_j or a ground port, where a line does not reach the
+array's edge, where two wires of a fan would come closer than met2.2 and where
+the supply straps of the two edge arrays do not meet at the corner. Tiles of 2
+by 2 receptors with 2 followers in one row, and of 8 by 8 receptors with 8
+followers in 1, 2 and 4 rows, were built at the tile's follower sizes with
+``target/release/revealspot build``.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+     - Description
+   * - X0, XN
+     - input
+     - signal
+     - the x edge array's ladder ends, metal 1 at its left and right edges
+   * - Y0, YN
+     - input
+     - signal
+     - the y edge array's ladder ends, metal 1 at its bottom and top
+   * - OUTX, OUTY
+     - output
+     - signal
+     - the output of each edge array, metal 2 on its strap
+   * - PH_i_j
+     - input
+     - signal
+     - the base of receptor i, j, metal 1 over its base contact
+   * - VDD
+     - inout
+     - power
+     - metal 2, the x edge array's supply strap
+   * - VSS
+     - inout
+     - ground
+     - metal 2, the x edge array's ground strap
+
+The SPICE subcircuit holds xreceptors of the receptor array's subcircuit, with
+line Xi on the net line_xi, line Yj on line_yj and the collector on VSS, and
+xedge_x and xedge_y of the edge array's subcircuit, whose TAILi lie on line_xi
+and line_yi. The subcircuit's ports are in the order X0 XN Y0 YN OUTX OUTY, the
+PH_i_j by column and within a column by row, then VDD VSS.
+
+Cell name
+~~~~~~~~~
+
+The name is ``tile_RECEPTORS_EDGE`` with RECEPTORS and EDGE the names of the
+receptor array and the edge array. designs/tile.toml gives its tile the name
+tile.
+
 Description file
 ----------------
 
 A description is a TOML file. Cells are given by the array tables
 ``[[nfet]]``, ``[[pfet]]``, ``[[pnp]]``, ``[[receptor]]``, ``[[resistor]]``,
 ``[[pair]]``, ``[[mirror]]``, ``[[ladder]]``, ``[[ring]]``, ``[[array]]``,
-``[[follower]]`` and ``[[edge_array]]``, any number of each, one cell a table,
-with the keys of the parameter tables above (the receptor, follower and edge
-array are described under Tile). An
-optional name replaces the made one. A ring or an array names the cell it is
-built on by ``cell``, which must be another cell of the same description, by
-its made name or its given one. That cell may be given anywhere in the file
-and may itself be a ring or an array. A key that is not listed, a length off
-the 5 nm grid, a name that does not begin with a letter or holds other than
-letters, digits and underscores, two cells of one name, a ``cell`` that names
-no cell of the description and rings or arrays that name each other in a loop
-are refused. The same file can also hold the pixel and the column (see Pixel),
-or a ``[tile]`` table that names a receptor array and an edge array of the
-file by ``receptors`` and ``edge`` (see Tile).
+``[[follower]]``, ``[[edge_array]]``, ``[[pixel]]``, ``[[column]]`` and
+``[[tile]]``, any number of each, one cell a table, with the keys of the
+parameter tables above. Every cell, block or not, is named from its sizes as
+its Cell name section gives, unless its table gives ``name``, so two cells of
+different sizes never share a made name. The project's own pixel, column and
+tile keep the names pixel, column and tile through ``name``
+(designs/column.toml, designs/tile.toml).
+
+Some tables name other cells of the same description, by their made names or
+their given ones. A ring or an array names the cell it is built on by ``cell``
+(or ``cells``), which may be given anywhere in the file and may itself be a
+ring or an array. A column names a pixel table's cell by ``pixel``, and a tile
+names a receptor array and an edge array by ``receptors`` and ``edge``. A key
+that is not listed, a length off the 5 nm grid, a name that does not begin
+with a letter or holds other than letters, digits and underscores, two cells
+of one name, a ``cell`` or ``receptors`` or ``edge`` that names no cell of the
+description, a ``pixel`` that names no pixel of it and rings or arrays that
+name each other in a loop are refused.
 
 .. code-block:: toml
 
@@ -1055,18 +1741,61 @@ file by ``receptors`` and ``edge`` (see Tile).
    kind = "n"
    cell = "pair_nfet_w4p8_l12_f1"
 
+   [[pixel]]
+   name = "pixel"
+   sizing = "architecture, mirror narrowed to 7.0 um"
+   pair = { w = 4.8, l = 12.0 }
+   mirror = { w = 7.0, l = 12.0 }
+   ladder = { w = 1.41, l = 2.25 }
+   light_window = 0.3
+   light_window_x = 5.7
+
+   [[column]]
+   pixel = "pixel"
+   pixels = 32
+
+The column of this example is named column_32_pixel.
+
 The build draws every cell of the file and refuses the whole description on
 the first point that breaks a bin or a rule, before anything is written.
 Otherwise it writes gds/CELL.gds, spice/CELL.spice and lef/CELL.lef in the
-output folder::
+output folder and prints ``wrote CELL`` for each cell::
 
    target/release/revealspot build designs/library.toml --out build
+
+A GDS file holds its cell's child cells. A SPICE file holds exactly one
+subcircuit, its cell's. Its first lines name every subcircuit of the project
+that it instances, directly or through another, and the file that holds each
+(``* uses pixel from pixel.spice``), and a deck includes those files beside
+it, so that no deck defines a subcircuit twice. A subcircuit that the
+description has no table for, such as the follower inside an edge array, is
+written to a file of its own as well.
 
 The pictures in this chapter are rendered from those GDS files with the kit's
 KLayout layer properties, one PNG a cell and 480 pixels on the long side. A
 cell longer than six times its height is shown by its left end::
 
    $PYTHON_EXE doc/render.py build/gds doc/pictures nfet_g5v0d10v5_w4p8_l12_f1
+
+The follower has no GDS of its own in the designs. Its picture was drawn from a
+description (follower.toml below) that holds the tile's follower alone, built
+into build/follower.
+
+.. code-block:: toml
+
+   [[follower]]
+   pair = { w = 18.3, l = 3.0 }
+   mirror = { w = 28.0, l = 3.0 }
+   ladder = { w = 1.41, l = 2.25 }
+
+::
+
+   target/release/revealspot build follower.toml --out build/follower
+   $PYTHON_EXE doc/render.py build/follower/gds doc/pictures follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+
+The sizes given under the follower, the edge array and the receptor are the
+bounding boxes of the GDS files of these builds at commit e90a955, with
+build/gds written from designs/tile.toml.
 
 Size grid
 ---------
@@ -1078,7 +1807,11 @@ column's segment with 2, 8 and 32 segments. The pairs and mirrors are given at
 their least point, at the column's sizes and at one large point, with a mirror
 of ratio three besides. The rings are p and n rings around the column's pair
 and around a resistor, and the arrays are one by four and four by four of the
-column's photoreceptor and two by two of a pfet whose wells merge.
+column's photoreceptor and two by two of a pfet whose wells merge. Since the
+run in the table below, the grid has also taken the pixel's mirror of W 7 µm
+and its pnp with a flat window, and the tile's two receptors with their
+checkerboards of four by four and 32 by 32, 44 cells in all. The blocks are
+given in designs/column.toml and designs/tile.toml.
 
 ``signoff run signoff/library.toml`` signs the grid off after ``make build``
 and reports each cell's area as CELL.area_um2, the GDS bounding box over all
