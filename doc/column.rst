@@ -5,7 +5,10 @@ The column is 32 pixels abutted along x by the tiled-array generator, with V0
 at the LO end of pixel 0 and VN at the HI end of pixel 31. OUT, VDD and VSS
 run the whole length, and PH0 to PH31 are labelled on each pixel's base metal
 in the top cell. The netlist half chains the pixels from the description
-alone, so LVS holds the drawn abutment to it.
+alone, so LVS holds the drawn abutment to it. designs/column.toml gives the
+column by a ``[[column]]`` table named column, which names its pixel by
+``pixel = "pixel"``. column.spice holds the column's subcircuit alone, and its
+first line names pixel.spice, which a deck includes beside it.
 
 .. list-table::
    :header-rows: 1

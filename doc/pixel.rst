@@ -89,8 +89,9 @@ key.
 Layout
 ------
 
-The pixel is assembled from four library cells (see Library cells), merged
-flat into the tile: the pair pair_nfet_w4p8_l12_f1, the mirror
+designs/column.toml gives the pixel by a ``[[pixel]]`` table named pixel,
+whose keys the Library cells chapter lists under Pixel. The pixel is assembled
+from four library cells (see Library cells), merged flat into the tile: the pair pair_nfet_w4p8_l12_f1, the mirror
 mirror_pfet_w7_l12_r1, the ladder segment ladder_w1p41_l2p25_s2 and the
 photoreceptor pnp_05v5_w0p68_window0p3_x5p7. The pixel generator only places
 them, routes between them and bridges their implants and thick-oxide marker,

@@ -222,8 +222,10 @@ designs/tile.toml describes the two receptor cells, their 32 by 32
 checkerboard, the edge array at the chosen sizes (2 rows of 16 followers) and
 the tile, whose table names the receptor array and the edge array by their
 cell names. The tile generator places one copy of the edge array for each axis
-and writes tile.gds, tile.spice and tile.lef. Its netlist is built from the
-description: the receptor array's lines X(i) and Y(j) become the nets line_xi
+and writes tile.gds, tile.spice and tile.lef. tile.spice holds the tile's
+subcircuit alone and names the files of the receptor cells, the receptor
+array, the follower and the edge array on its first lines, which a deck
+includes beside it. The netlist is built from the description: the receptor array's lines X(i) and Y(j) become the nets line_xi
 and line_yj, which are TAILi of the x and y edge array's instances, and the
 collector ring is VSS.
 
@@ -300,37 +302,31 @@ LVS refuses it on two nets, one with 17 emitters and one with 15.
 Description tables
 ------------------
 
-Lengths are in microns, and each table may give a ``name`` in place of the
-made one.
+designs/tile.toml gives the tile by the tables below, each of which the
+Library cells chapter describes with its parameters, ports, refusals and cell
+name.
 
 .. list-table::
    :header-rows: 1
 
    * - Table
-     - Keys
-     - Cell name
-   * - ``[[receptor]]``
-     - axis (x or y, the line that the emitter joins), window and window_x
-       as the pnp's (the extra n well beyond the least on every side, and on
-       the left and right sides)
+     - Cell
+   * - ``[[receptor]]``, axis x
      - receptor_x_window1p675_x1p635
-   * - ``[[follower]]``
-     - pair, mirror and ladder, each ``{ w, l }``, where the ladder's l is
-       each half's
-     - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+   * - ``[[receptor]]``, axis y
+     - receptor_y_window1p675_x1p635
+   * - ``[[array]]``, a checkerboard of the two
+     - array_32x32_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635
    * - ``[[edge_array]]``
-     - pair, mirror and ladder as the follower's, followers (at least 2) and
-       rows (1 to followers)
-     - edge_array_32_r2_ and the follower's name
-   * - ``[tile]``
-     - receptors and edge, the cell names of a receptor array and an edge
-       array of the same description
-     - tile
+     - edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+   * - ``[[tile]]``
+     - tile, by its ``name``
 
-The tile is refused where the receptor array is not square or has fewer than
-two lines of each axis, where the edge array has not one tail for each line or
-lacks L0, LN, OUT, VDD or VSS, where a receptor's PH port or the substrate port
-is missing, and where a fan's wires would break metal 2's spacing.
+The follower has no table of its own. The edge array draws it as a child cell,
+and the build writes its subcircuit to
+follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.spice. Without its
+``name`` the tile would be named ``tile_RECEPTORS_EDGE`` from the receptor
+array's and the edge array's names.
 
 Figures
 -------
