@@ -1339,6 +1339,12 @@ tile's follower leaves 10 on its left, so 32 of them are drawn in up to 11 rows
 and refused in 12. An array is also refused where its tail pins would fall out
 of the lines' order along the bottom edge (met2.2).
 
+In an array of two rows the ladder links of the bottom row pass under a metal 1
+strip below the heads. The strip keeps met1.2 from the lowest metal 1 of the
+heads' band, via pads included, which on the narrowest ladder (w 0.35 µm)
+reach 15 nm below the heads. A follower whose metal 1 leaves no room for the
+strip is refused, naming met1.2.
+
 Ports
 ~~~~~
 
@@ -1447,16 +1453,26 @@ light_window and light_window_x are the pnp's window and window_x. light_area
 is the least well area that no metal may cover, which the window check (``make
 window-check``) reads from the description and the generator does not.
 
-The band of the ladder and the pnp, with difftap.3 to the next pixel's ladder
-ring, must fit in the width that the pair and the mirror set, or the pixel is
-refused with the advice to narrow the light window along x. That width is the
-wider of the two cells with D1 under IN, which their gate lengths set: the
-least pair and mirror (L 0.5 µm) set 3.35 µm at W 0.42 µm and at W 20 µm, and
-the column's set 26.35 µm. The band grows with the ladder's w and l and the
-light_window_x. With the column's ladder it needs 14.9 µm at a window of 0 and
-26.3 µm at light_window_x 5.7 µm, so only a pair and a mirror of long gates
-hold it. These figures are from builds of scratch descriptions with
-``target/release/revealspot build``. The pixel is also refused where the pnp
+The pixel is as wide as the wider of the pair and the mirror (with D1 under
+IN) and the band of the ladder and the pnp, with difftap.3 to the next pixel's
+ladder ring. The least pair and mirror (L 0.5 µm) set 3.35 µm at W 0.42 µm
+and at W 20 µm, and the column's set 26.35 µm. The band grows with the
+ladder's w and l and the light_window_x. With the column's ladder it needs
+14.9 µm at a window of 0 and 26.3 µm at light_window_x 5.7 µm, so the column's
+pixel is set by its pair and mirror, and a pixel of short gates or a long
+ladder is widened to its band. These figures are from builds of scratch
+descriptions with ``target/release/revealspot build``.
+
+The mirror's nwell spans the whole pixel and its only n tap was the mirror's
+ring, so a well that ran far past the ring (a pair wider than the mirror, or a
+long ladder) failed Magic's nwell.4 and hvi.5. Magic checks the layout in
+squares and counts a tap of the same well only within about 49.4 µm of the
+square it checks, so the generator adds contacted n+ taps on VDD in the well
+wherever the ring is more than 40 µm away (NWELL_TAP_REACH) and refuses a
+drawing with a well out of reach of its taps, naming nwell.4. The follower
+does the same. Where the ladder's body strap lies far below the ground rail (a
+light window taller than the ladder), it is joined to the rail by a narrow
+column rather than a plate, so that no large metal 1 (met1.3a) is drawn. The pixel is also refused where the pnp
 would reach below the cell and by the follower's wiring rules (VSS rail met1.2,
 VDD rail via.4a, plus gate via.5a, and the tap wire crossing the tail's
 met2.2).
@@ -1642,7 +1658,12 @@ two lines of each axis, where the edge array's tails are not as many as the
 lines, where the edge array lacks L0, LN, OUT, VDD or VSS, where the receptor
 array lacks a port PH_i_j or a ground port, where a line does not reach the
 array's edge, where two wires of a fan would come closer than met2.2 and where
-the supply straps of the two edge arrays do not meet at the corner. Tiles of 2
+no route joins the supply straps of the two edge arrays at the corner with
+met2.2 kept to each other and to every other metal 2 (the message names each
+route's clash). The corner join tries three routes in order: along the x edge
+array's straps, through the gap between the arrays where the y edge array
+reaches below the x edge array, and along the diagonal where the x fan runs
+over the corner. Tiles of 2
 by 2 receptors with 2 followers in one row, and of 8 by 8 receptors with 8
 followers in 1, 2 and 4 rows, were built at the tile's follower sizes with
 ``target/release/revealspot build``.
@@ -1810,8 +1831,11 @@ and around a resistor, and the arrays are one by four and four by four of the
 column's photoreceptor and two by two of a pfet whose wells merge. Since the
 run in the table below, the grid has also taken the pixel's mirror of W 7 µm
 and its pnp with a flat window, and the tile's two receptors with their
-checkerboards of four by four and 32 by 32, 44 cells in all. The blocks are
-given in designs/column.toml and designs/tile.toml.
+checkerboards of two by two, four by four and 32 by 32. It also holds the
+blocks at the sizes where they once failed DRC or LVS: five followers, four
+pixels, three edge arrays and two tiles (see Pixel, Follower, Edge array and
+Tile), 59 cells in all. The project's own pixel, column and tile are given in
+designs/column.toml and designs/tile.toml.
 
 ``signoff run signoff/library.toml`` signs the grid off after ``make build``
 and reports each cell's area as CELL.area_um2, the GDS bounding box over all
