@@ -282,3 +282,133 @@ from the column's followers.
        20 µm² exposed, held by the window check.
      - ``make window-check`` on the receptor arrays of the library grid and on
        the tile, where the least well has 20.50 µm² exposed.
+
+Review of the blocks at other sizes
+-----------------------------------
+
+The library cells held at every random legal point tried when the tile was
+reviewed, but the blocks built on them did not, and placing the views raised
+three hazards for a user. The findings B1 to B10 were each shown by building
+the point alone and running ``signoff run --only drc,lvs`` on it at commit
+1f29c33, or by the run named. Every point that failed is now a cell of the
+size grid (designs/library.toml), and ``signoff run signoff/library.toml``
+holds each to DRC, LVS, extraction and the LEF check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - A tile of a 2 by 2 checkerboard with an edge array of pair 18.3/3,
+       mirror 28/3, ladder 1.41 by 30 µm, two followers in one row failed
+       LVS with VDD and VSS shorted. The turned y edge array reached below
+       the x edge array, so the corner join's VDD riser ran through the VSS
+       jog. A 4 by 4 tile with edge arrays of four rows shorted VSS to the
+       X lines, because the x fan runs over the corner.
+     - high
+     - The corner join tries three routes in order (along the straps,
+       through the gap between the arrays, along the diagonal) and takes the
+       first whose wires keep met2.2 from each other and from all other
+       metal 2, or the tile is refused naming met2.2.
+     - tests/tile.rs on the cases tile_2x2_ladder30, tile_2x2_ladder20 and
+       tile_4x4_rows4, and both failing tiles as grid cells.
+   * - B2
+     - A follower of pair 18.3/3, mirror 28/3, ladder 1.41 by 75 µm failed
+       Magic's nwell.4 at x 157 µm. A follower or pixel of pair 17.695/86.73
+       and mirror 11.245/11.09 failed hvi.5 and nsd/psd.5 six times. The
+       mirror's nwell spans the cell with the mirror's ring as its only tap,
+       and Magic checks in squares of 157.28 µm, counting a tap of the same
+       well only within about 49.4 µm of the square it checks.
+     - high
+     - The generator adds contacted n+ taps on VDD wherever the well lies
+       more than 40 µm from the ring (NWELL_TAP_REACH), and refuses a
+       drawing with a well out of reach of its taps, naming nwell.4.
+     - The well-reach tests in tests/generators.rs on every follower and
+       pixel of the grid, and the two followers and the wide-pair pixel as
+       grid cells.
+   * - B3
+     - An edge array of pair 18.3/3, mirror 28/3, ladder 0.35 by 2.25 µm,
+       two followers in two rows failed met1.2 in both decks at (2.18,
+       0.757) and (7.315, 0.757): the via pads on the narrow ladder's heads
+       reach 15 nm below the heads, 0.125 µm from the metal 1 strip.
+     - medium
+     - The strip keeps met1.2 from the lowest metal 1 of the heads' band,
+       pads included, or the array is refused naming met1.2.
+     - The strip tests in tests/edge_array.rs over every ladder width and
+       eight folds, and the failing array as a grid cell. A sweep of the
+       five ladder widths with eleven folds each was clean in DRC and LVS.
+   * - B4
+     - A pixel of pair 9.23/69.33, mirror 10.675/35.785, ladder 2.85 by
+       28.9 µm and light window 7.175 µm failed met1.3a at (0.095, 16.905).
+       The ladder's body strap was joined to the ground rail by a plate of
+       65 by 12.7 µm, large metal 1 within 0.28 µm of the rail's stub and
+       the pair's body strap.
+     - medium
+     - Where the plate would be large metal 1 (met1.3a, 3 µm), a narrow
+       column joins the strap to the rail.
+     - The large-metal test in tests/generators.rs on every block of the
+       grid, and the failing pixel as a grid cell.
+   * - B5
+     - A pixel with light window 9.035 µm and ladder l 90.425 µm was
+       refused with "narrow the light window along x", which names no rule.
+     - low
+     - No rule is broken: the pixel is widened to the band of the ladder
+       and the pnp.
+     - The widening test in tests/generators.rs, and the pixel as a grid
+       cell, with a pair and mirror of 2/1 and 3/2 whose band sets the
+       width.
+   * - B6
+     - The blocks fill every light window on metal 1 to 5 in the GDS, but
+       the LEF views obstructed only li1, metal 1 and metal 2, so a router
+       could run metal 3 to 5 across the receptors. A routing trial of the
+       column's LEF as it was put 33 wire segments over windows.
+     - high
+     - Every window (the nwell under the PNP marker) is obstructed on li1
+       and metal 1 to metal 5 in the LEF of every cell that holds one.
+     - The LEF check (``make lef-check``) fails a window left open on any
+       routing layer, with its tests in ``make lef-test``. The routing study
+       (studies/lef_routing) routed 70 nets across the column with no shape
+       over a window.
+   * - B7
+     - The pixel, column and tile were named pixel, column and tile
+       whatever their sizes, so two columns of pair W 4.8 and 6.0 µm merged
+       in KLayout into one column.
+     - medium
+     - Blocks are array tables named from their sizes, as the library cells
+       are, and the project's own keep their names through ``name``. A
+       description that would write two cells of one name is refused.
+     - tests/block_names.rs.
+   * - B8
+     - ``make`` stopped with Error 127 without OpenVAF, ``make lef-check``
+       named no PDK_ROOT when it was unset, a deck that included a pair and
+       its ring got "redefinition of .subckt", and ``revealspot --help``
+       exited 2.
+     - low
+     - The views build without OpenVAF, the LEF check says that PDK_ROOT is
+       not set, every SPICE file holds one subcircuit and names the files of
+       those it uses, and help exits 0. The README lists the prerequisites
+       and add_global_connection.
+     - tests/block_names.rs, the unit test of the SPICE writer and
+       ``make lef-test``.
+   * - B9
+     - A tile of an 8 by 8 checkerboard with an edge array of eight
+       followers in eight rows failed Magic's met2.3b between x fan wires
+       near the receptor edge, in a sweep of 29 tiles made while B1 was
+       fixed.
+     - medium
+     - Open at the time of writing.
+     - tests/cases/tile_8x8_rows8.
+   * - B10
+     - After B6, a pin that lies inside a window (the pnp's B and E, a
+       receptor's B, the pixel's PH) is obstructed with it, so OpenROAD's
+       router cannot reach it (DRT-0073 on the column's PH0).
+     - low
+     - Not fixed. The PH pins stay unconnected on silicon, and a pnp cell
+       joined by a router needs its straps drawn out of the well, which
+       shades the window.
+     - The routing study, which routes only pins outside the windows.

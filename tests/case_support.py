@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -12,6 +13,18 @@ BUILD_TIMEOUT = 1800
 
 class CaseError(Exception):
     pass
+
+
+def read_case(path):
+    """A case file and its expect table, which holds result = pass or fail and a says text."""
+    with open(path, "rb") as stream:
+        case = tomllib.load(stream)
+    expect = case.get("expect")
+    if not isinstance(expect, dict):
+        raise CaseError(f"{path.name} has no expect table")
+    if expect.get("result") not in ("pass", "fail") or not expect.get("says"):
+        raise CaseError(f"{path.name}: expect needs result = pass or fail and a says text")
+    return case, expect
 
 
 def python_exe(check):

@@ -3,12 +3,11 @@ import os
 import re
 import shutil
 import tempfile
-import tomllib
 import unittest
 from pathlib import Path
 from unittest import mock
 
-from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, register_cases, run, run_tests
+from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, read_case, register_cases, run, run_tests
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "lef_check.py"
@@ -195,13 +194,9 @@ class LefCheckTest(unittest.TestCase):
 
 
 def load_case(path):
-    with open(path, "rb") as stream:
-        case = tomllib.load(stream)
-    expect = case.get("expect")
-    if not isinstance(expect, dict):
-        raise CaseError(f"{path.name} has no expect table")
-    if expect.get("result") not in ("pass", "fail") or not expect.get("says") or not expect.get("cell"):
-        raise CaseError(f"{path.name}: expect needs result = pass or fail, a says text and a cell")
+    _, expect = read_case(path)
+    if not expect.get("cell"):
+        raise CaseError(f"{path.name}: expect needs a cell")
     if expect.get("gds", "built") not in ("built", "missing", "garbled"):
         raise CaseError(f"{path.name}: gds is none of built, missing, garbled")
     return expect

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import shutil
-import tomllib
 import unittest
 from pathlib import Path
 
-from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, register_cases, run
+from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, read_case, register_cases, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "ring_check.py"
@@ -21,13 +20,7 @@ KNOWN_MISSES = {
 
 
 def load_case(path):
-    with open(path, "rb") as stream:
-        case = tomllib.load(stream)
-    expect = case.get("expect")
-    if not isinstance(expect, dict):
-        raise CaseError(f"{path.name} has no expect table")
-    if expect.get("result") not in ("pass", "fail") or not expect.get("says"):
-        raise CaseError(f"{path.name}: expect needs result = pass or fail and a says text")
+    case, expect = read_case(path)
     ring_case = case.get("ring_case")
     if ring_case is not None and ring_case.get("name") != path.stem:
         raise CaseError(f"{path.name}: ring_case name {ring_case.get('name')!r} is not the file name")

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import re
 import shutil
-import tomllib
 import unittest
 from pathlib import Path
 
-from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, register_cases, run
+from case_support import BUILD_TIMEOUT, CaseError, build_library, python_exe, read_case, register_cases, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "checks" / "window_check.py"
@@ -25,13 +24,7 @@ SUMMARY = re.compile(r"^window check: (\d+) wells?, least exposed (\d+\.\d\d) um
 
 
 def load_case(path):
-    with open(path, "rb") as stream:
-        case = tomllib.load(stream)
-    expect = case.get("expect")
-    if not isinstance(expect, dict):
-        raise CaseError(f"{path.name} has no expect table")
-    if expect.get("result") not in ("pass", "fail") or not expect.get("says"):
-        raise CaseError(f"{path.name}: expect needs result = pass or fail and a says text")
+    case, expect = read_case(path)
     if "pixel" not in case and expect.get("gds") not in ("missing", "garbled"):
         raise CaseError(f"{path.name} has no pixel to draw and names no missing or garbled GDS")
     if expect.get("description") == "written" and "light_area" not in expect:

@@ -1,6 +1,6 @@
 use serde::Deserialize;
 
-use crate::blocks::pixel::{amplifier_devices, bridges, drains, ground, in_line, ladder_devices, library_cells, snapped, source_foot, stacked, supply, tap, well_taps, Parts, Placed, Size};
+use crate::blocks::pixel::{amplifier_devices, bridges, drains, ground, in_line, ladder_devices, library_cells, sizes_name, snapped, source_foot, stacked, supply, tap, well_taps, Parts, Placed, Size};
 use crate::drawing::Drawing;
 use crate::geometry::{microns, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
@@ -11,7 +11,7 @@ use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::spacing::{check_well_taps, RPM_SPACE};
 use crate::tech::*;
-use crate::{name_number, Generator};
+use crate::Generator;
 
 /// A follower table of a description, in microns.
 #[derive(Clone, Debug, Deserialize)]
@@ -208,15 +208,7 @@ impl Follower {
 
 impl Generator for Follower {
     fn name(&self) -> String {
-        let size = |width: Nm, length: Nm| format!("w{}_l{}", name_number(width), name_number(length));
-        self.name.clone().unwrap_or_else(|| {
-            format!(
-                "follower_pair_{}_mirror_{}_ladder_{}",
-                size(self.pair.width, self.pair.length),
-                size(self.mirror.width, self.mirror.length),
-                size(self.ladder.width, self.ladder.length)
-            )
-        })
+        self.name.clone().unwrap_or_else(|| format!("follower_{}", sizes_name(&self.pair, &self.mirror, &self.ladder)))
     }
 
     fn ports(&self) -> Vec<Port> {

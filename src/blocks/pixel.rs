@@ -225,16 +225,7 @@ impl Pixel {
 
 impl Generator for Pixel {
     fn name(&self) -> String {
-        let size = |width: Nm, length: Nm| format!("w{}_l{}", name_number(width), name_number(length));
-        let window = self.pnp.window_name();
-        self.name.clone().unwrap_or_else(|| {
-            format!(
-                "pixel_pair_{}_mirror_{}_ladder_{}_{window}",
-                size(self.pair.width, self.pair.length),
-                size(self.mirror.width, self.mirror.length),
-                size(self.ladder.width, self.ladder.length)
-            )
-        })
+        self.name.clone().unwrap_or_else(|| format!("pixel_{}_{}", sizes_name(&self.pair, &self.mirror, &self.ladder), self.pnp.window_name()))
     }
 
     fn ports(&self) -> Vec<Port> {
@@ -252,6 +243,12 @@ impl Generator for Pixel {
     fn drawing(&self) -> Result<Drawing, String> {
         Pixel::drawing(self, &self.name())
     }
+}
+
+/// The sizes part of a follower's or a pixel's name (pair_w4p8_l12_mirror_w7_l12_ladder_w1p41_l2p25).
+pub fn sizes_name(pair: &PairCell, mirror: &MirrorCell, ladder: &LadderCell) -> String {
+    let size = |width: Nm, length: Nm| format!("w{}_l{}", name_number(width), name_number(length));
+    format!("pair_{}_mirror_{}_ladder_{}", size(pair.width, pair.length), size(mirror.width, mirror.length), size(ladder.width, ladder.length))
 }
 
 /// The pair, the mirror and the two-segment ladder of a follower, each a library cell of the given sizes.
