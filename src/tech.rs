@@ -184,6 +184,15 @@ rules! {
     RESISTOR_BODY_LENGTH = "rpm.1b+licon.8a", 510;
 }
 
+// metal wider than 3 um both ways, or a fill block as wide less the metal in it, is wide metal, which
+// Magic spaces further from all other metal of its layer
+rules! {
+    MET2_WIDE = "met2.3b", 3000;
+    MET2_WIDE_SPACE = "met2.3b", 280;
+    MET3_WIDE = "met3.3d", 3000;
+    MET3_WIDE_SPACE = "met3.3d", 400;
+}
+
 // Magic's latch-up checks grow the tap contacts by this much, where the manual gives 15 um
 rules! {
     PTAP_REACH = "LU.2", 14_915;

@@ -3,7 +3,7 @@ use std::path::PathBuf;
 use revealspot::drawing::Orient;
 use revealspot::geometry::{Point, Rect};
 use revealspot::spacing::spaced;
-use revealspot::tech::{Layer, MET2_SPACE};
+use revealspot::tech::{Layer, MET2_SPACE, MET2_WIDE, MET2_WIDE_SPACE};
 use revealspot::Built;
 
 fn root() -> PathBuf {
@@ -231,4 +231,39 @@ fn x_fan_over_the_corner_keeps_the_supplies_apart() {
 #[test]
 fn the_projects_tile_keeps_the_supplies_apart() {
     assert_supplies_apart(&tile());
+}
+
+#[test]
+fn x_fan_keeps_the_wide_spacing_from_the_receptors_fill_block() {
+    let tile = case_tile("tile_8x8_rows8.toml");
+    let receptors = &tile.drawing.instances[0];
+    let array = &tile.drawing.children[&receptors.cell];
+    let bounds = array.bounds().unwrap().moved(receptors.at);
+    let blocks = array.flat(Layer::FillObsM2);
+    assert!(blocks.iter().any(|block| block.y0 == 0 && block.width() > MET2_WIDE.value && block.height() > MET2_WIDE.value), "the receptors' fill block no longer covers their bottom edge");
+    let lines: Vec<Rect> = array.labels.iter().filter(|label| label.text.starts_with('X') && label.shape.y0 == 0).map(|label| label.shape.moved(receptors.at)).collect();
+    assert_eq!(lines.len(), 8);
+
+    // within met2.3b of the block's edge, the fan has only the stems that land on their lines
+    let near: Vec<Rect> = tile
+        .drawing
+        .shapes
+        .iter()
+        .filter(|(layer, rect)| *layer == Layer::Met2 && rect.x1 > bounds.x0 && rect.x0 < bounds.x1 && rect.y1 <= bounds.y0 && bounds.y0 - rect.y1 < MET2_WIDE_SPACE.value)
+        .map(|(_, rect)| *rect)
+        .collect();
+    for rect in &near {
+        assert!(rect.y1 == bounds.y0 && lines.iter().any(|line| line.x0 == rect.x0 && line.x1 == rect.x1), "{rect:?} comes within {} nm of the fill block without landing on a line", MET2_WIDE_SPACE.value);
+    }
+    assert_eq!(near.len(), 8);
+}
+
+#[test]
+fn tiles_of_8_lines_build_at_every_row_count() {
+    let text = std::fs::read_to_string(root().join("tests/cases/tile_8x8_rows8.toml")).unwrap();
+    for rows in 1..=8 {
+        let text = text.replace("rows = 8\n\n[[tile]]", &format!("rows = {rows}\n\n[[tile]]")).replace("edge_array_8_r8_", &format!("edge_array_8_r{rows}_"));
+        let cells = built(&text).unwrap_or_else(|error| panic!("{rows} rows: {error}"));
+        assert!(cells.iter().any(|cell| cell.name.starts_with(&format!("tile_array_8x8_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635_edge_array_8_r{rows}_"))));
+    }
 }

@@ -1,3 +1,5 @@
+use std::collections::HashMap;
+
 use serde::Deserialize;
 
 use crate::contacts::via2;
@@ -30,7 +32,10 @@ pub const BLOCK_GAP: Rule = NWELL_SPACE;
 /// on the lines it serves, and a fan on metal 2 joins tail i to line X(i) or Y(j). A fan wire runs
 /// up from its pin, across at its own level and up to its line, and wires that head the same way
 /// and overlap take levels in order, so no two of them cross. The y fan steps up to metal 3 just
-/// short of the receptors, where the Y lines run. The two edge arrays meet at the corner between
+/// short of the receptors, where the Y lines run. Where a cell holds wide metal along the edge that a
+/// fan meets, a fill block less the metal in it included, the fan keeps further from that edge to hold
+/// met2.3b, and a tile whose fans still come closer to wide metal than met2.3b, or met3.3d on metal 3,
+/// allows is refused. The two edge arrays meet at the corner between
 /// them, where their supply straps are joined on metal 2 by the first route that keeps met2.2 from
 /// each other and from all the metal 2 drawn before them, the fans' included.
 #[derive(Clone, Debug)]
@@ -125,23 +130,257 @@ impl Fan {
             .collect()
     }
 
-    /// The least height that holds the levels, with a wire's spacing below the first and above the last.
-    fn least_height(&self, short: Nm) -> Nm {
+    /// The least height that holds the levels, `base` below the first and `top` above the last.
+    fn least_height(&self, base: Nm, top: Nm) -> Nm {
         let depth = self.depth() as Nm;
-        2 * SPACE + depth * WIRE + (depth - 1).max(0) * SPACE + short
+        base + depth * WIRE + (depth - 1).max(0) * SPACE + top
     }
 }
 
-/// Where the wires of different nets come closer than metal 2's spacing.
-fn crowded(nets: &[Vec<Rect>]) -> Option<(usize, usize)> {
+/// The spacing rules of one metal layer, and the fill block that Magic reads on it.
+#[derive(Clone, Copy, Debug)]
+struct Metal {
+    layer: Layer,
+    block: Layer,
+    space: Rule,
+    wide: Rule,
+    wide_space: Rule,
+}
+
+const METAL2: Metal = Metal { layer: Layer::Met2, block: Layer::FillObsM2, space: MET2_SPACE, wide: MET2_WIDE, wide_space: MET2_WIDE_SPACE };
+const METAL3: Metal = Metal { layer: Layer::Met3, block: Layer::FillObsM3, space: MET3_SPACE, wide: MET3_WIDE, wide_space: MET3_WIDE_SPACE };
+
+/// A region cut into the cells of the grid that its shapes' edges draw, row by row.
+struct Cells {
+    xs: Vec<Nm>,
+    ys: Vec<Nm>,
+    filled: Vec<bool>,
+}
+
+impl Cells {
+    /// What `shapes` cover and `holes` do not, within `window`, which must not be empty.
+    fn new(shapes: &[Rect], holes: &[Rect], window: &Rect) -> Cells {
+        let clip = |rects: &[Rect]| -> Vec<Rect> { rects.iter().map(|rect| spacing::intersection(rect, window)).filter(|rect| !rect.is_empty()).collect() };
+        let (shapes, holes) = (clip(shapes), clip(holes));
+        let mut xs = vec![window.x0, window.x1];
+        let mut ys = vec![window.y0, window.y1];
+        for rect in shapes.iter().chain(&holes) {
+            xs.extend([rect.x0, rect.x1]);
+            ys.extend([rect.y0, rect.y1]);
+        }
+        for values in [&mut xs, &mut ys] {
+            values.sort_unstable();
+            values.dedup();
+        }
+
+        // cover counts by a difference table summed both ways
+        let stride = xs.len();
+        let count = |rects: &[Rect]| {
+            let index = |values: &[Nm], value: Nm| values.binary_search(&value).expect("every edge is on the grid");
+            let mut counts = vec![0i32; stride * ys.len()];
+            for rect in rects {
+                let (left, right) = (index(&xs, rect.x0), index(&xs, rect.x1));
+                let (bottom, top) = (index(&ys, rect.y0), index(&ys, rect.y1));
+                counts[bottom * stride + left] += 1;
+                counts[bottom * stride + right] -= 1;
+                counts[top * stride + left] -= 1;
+                counts[top * stride + right] += 1;
+            }
+            for row in 0..ys.len() {
+                for column in 0..stride {
+                    let below = if row > 0 { counts[(row - 1) * stride + column] } else { 0 };
+                    let left = if column > 0 { counts[row * stride + column - 1] } else { 0 };
+                    let corner = if row > 0 && column > 0 { counts[(row - 1) * stride + column - 1] } else { 0 };
+                    counts[row * stride + column] += below + left - corner;
+                }
+            }
+            counts
+        };
+        let (covered, cut) = (count(&shapes), count(&holes));
+        let mut filled = Vec::with_capacity((stride - 1) * (ys.len() - 1));
+        for row in 0..ys.len() - 1 {
+            for column in 0..stride - 1 {
+                filled.push(covered[row * stride + column] > 0 && cut[row * stride + column] == 0);
+            }
+        }
+        Cells { xs, ys, filled }
+    }
+
+    /// The union of every rectangle in the region that is wider than `width` both ways.
+    fn wide(&self, width: Nm) -> Vec<Rect> {
+        let (columns, rows) = (self.xs.len() - 1, self.ys.len() - 1);
+
+        // each row's stretches along x where a piece wider than `width` can start
+        let starts: Vec<Vec<(Nm, Nm)>> = (0..rows)
+            .map(|row| {
+                let mut stretches = Vec::new();
+                let mut column = 0;
+                while column < columns {
+                    if !self.filled[row * columns + column] {
+                        column += 1;
+                        continue;
+                    }
+                    let first = column;
+                    while column < columns && self.filled[row * columns + column] {
+                        column += 1;
+                    }
+                    let (left, right) = (self.xs[first], self.xs[column]);
+                    if right - left > width {
+                        stretches.push((left, right - width));
+                    }
+                }
+                stretches
+            })
+            .collect();
+
+        // columns between the stretches' ends, each with its runs of rows taller than `width`
+        let mut edges: Vec<Nm> = starts.iter().flatten().flat_map(|(left, right)| [*left, *right]).collect();
+        edges.sort_unstable();
+        edges.dedup();
+        let mut parts: Vec<Rect> = Vec::new();
+        let mut open: HashMap<(Nm, Nm), usize> = HashMap::new();
+        for pair in edges.windows(2) {
+            let (left, right) = (pair[0], pair[1]);
+            let inside: Vec<bool> = starts.iter().map(|stretches| stretches.iter().any(|(from, to)| *from <= left && right <= *to)).collect();
+            let mut row = 0;
+            while row < rows {
+                if !inside[row] {
+                    row += 1;
+                    continue;
+                }
+                let first = row;
+                while row < rows && inside[row] {
+                    row += 1;
+                }
+                let (bottom, top) = (self.ys[first], self.ys[row]);
+                if top - bottom <= width {
+                    continue;
+                }
+                match open.get(&(bottom, top)) {
+                    Some(&index) if parts[index].x1 == left + width => parts[index].x1 = right + width,
+                    _ => {
+                        open.insert((bottom, top), parts.len());
+                        parts.push(Rect::new(left, bottom, right + width, top));
+                    }
+                }
+            }
+        }
+        parts
+    }
+}
+
+/// The wide metal within `window`: where `metal`, or `blocks` less the metal, holds a rectangle wider
+/// than `width` both ways. Magic reads a fill block as its own layer less the drawn metal.
+fn wide_parts(metal: &[Rect], blocks: &[Rect], window: &Rect, width: Nm) -> Result<Vec<Rect>, String> {
+    if window.is_empty() {
+        return Err(format!("no wide metal can be looked for in the empty window {window:?}"));
+    }
+    let mut parts = Cells::new(metal, &[], window).wide(width);
+    parts.extend(Cells::new(blocks, metal, window).wide(width));
+    Ok(parts)
+}
+
+/// How far fan metal must keep below the bottom edge of a cell's `metal` and `blocks`: the layer's
+/// spacing, or its wide spacing less the depth of the nearest wide metal above that edge.
+fn clearance(metal_shapes: &[Rect], blocks: &[Rect], bounds: &Rect, metal: &Metal) -> Result<Nm, String> {
+    let band = Rect::new(bounds.x0, bounds.y0, bounds.x1, bounds.y0 + metal.wide_space.value + 2 * metal.wide.value);
+    let wide = wide_parts(metal_shapes, blocks, &band, metal.wide.value)?;
+    let depth = wide.iter().map(|part| part.y0 - bounds.y0).min();
+    Ok(depth.map_or(metal.space.value, |depth| (metal.wide_space.value - depth).max(metal.space.value)))
+}
+
+/// Where a fan comes closer than a rule allows: its net, the net or wide metal it comes to, and where.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+struct Crowding {
+    net: usize,
+    other: Option<usize>,
+    near: Rect,
+    rule: Rule,
+}
+
+/// The metal of the cells beside a fan, on which its wires land, and the wide parts of that metal and
+/// of the cells' fill blocks.
+#[derive(Clone, Debug, Default)]
+struct Beside {
+    metal: Vec<Rect>,
+    wide: Vec<Rect>,
+}
+
+impl Beside {
+    fn new(metal: &[Rect], blocks: &[Rect], window: &Rect, rules: &Metal) -> Result<Beside, String> {
+        let wide = wide_parts(metal, blocks, window, rules.wide.value)?;
+        Ok(Beside { metal: metal.iter().filter(|rect| meets(rect, window)).copied().collect(), wide })
+    }
+}
+
+/// Whether a piece comes closer than `space` to a wide part. Across a corner of the part the spacing
+/// holds only if the corner lies open, because Magic measures past the end of a wide edge only where no
+/// metal lies beyond it. A wire that lands on a line beside a fill block fills that corner.
+fn too_close(piece: &Rect, part: &Rect, space: Nm, metal: &[&Rect]) -> bool {
+    if spaced(piece, part, space) {
+        return false;
+    }
+    let along_x = piece.x1.min(part.x1) - piece.x0.max(part.x0);
+    let along_y = piece.y1.min(part.y1) - piece.y0.max(part.y0);
+    if along_x > 0 || along_y > 0 {
+        return true;
+    }
+    let x = if piece.x1 <= part.x0 { part.x0 - 1 } else { part.x1 + 1 };
+    let y = if piece.y1 <= part.y0 { part.y0 - 1 } else { part.y1 + 1 };
+    !metal.iter().any(|rect| rect.x0 <= x && x <= rect.x1 && rect.y0 <= y && y <= rect.y1)
+}
+
+/// The first place where the nets of a fan come closer than the layer's spacing to each other, or than
+/// its wide spacing to wide metal, a net's own or beside the fan. A piece that meets wide metal beside
+/// the fan touches it, and Magic sees no gap there.
+fn crowded(nets: &[Vec<Rect>], beside: &Beside, metal: &Metal) -> Result<Option<Crowding>, String> {
+    let found = |net, other, piece: &Rect, rect: &Rect, rule: Rule| Some(Crowding { net, other, near: spacing::intersection(&piece.grow(rule.value), &rect.grow(rule.value)), rule });
+    let drawn: Vec<&Rect> = beside.metal.iter().chain(nets.iter().flatten()).collect();
+    let mut own = Vec::new();
+    for net in nets {
+        match net.iter().copied().reduce(|total, rect| total.union(&rect)) {
+            Some(bounds) => own.push(wide_parts(net, &[], &bounds, metal.wide.value)?),
+            None => own.push(Vec::new()),
+        }
+    }
     for (first, one) in nets.iter().enumerate() {
         for (second, other) in nets.iter().enumerate().skip(first + 1) {
-            if one.iter().any(|a| other.iter().any(|b| !spaced(a, b, SPACE))) {
-                return Some((first, second));
+            for a in one {
+                if let Some(b) = other.iter().find(|b| !spaced(a, b, metal.space.value)) {
+                    return Ok(found(first, Some(second), a, b, metal.space));
+                }
+            }
+            for (wide, pieces, net, to) in [(&own[first], other, second, first), (&own[second], one, first, second)] {
+                for part in wide {
+                    if let Some(piece) = pieces.iter().find(|piece| !spaced(piece, part, metal.wide_space.value)) {
+                        return Ok(found(net, Some(to), piece, part, metal.wide_space));
+                    }
+                }
+            }
+        }
+        for piece in one {
+            if let Some(part) = beside.wide.iter().find(|part| !meets(piece, part) && too_close(piece, part, metal.wide_space.value, &drawn)) {
+                return Ok(found(first, None, piece, part, metal.wide_space));
             }
         }
     }
-    None
+    Ok(None)
+}
+
+/// Refuses a fan whose nets come closer than a rule allows, naming the rule.
+fn check_fan(fan: &str, nets: &[Vec<Rect>], beside: &Beside, metal: &Metal, origin: Point) -> Result<(), String> {
+    let Some(crowding) = crowded(nets, beside, metal)? else {
+        return Ok(());
+    };
+    let layer = metal.layer.lef_name().unwrap_or("metal");
+    let centre = crowding.near.centre();
+    let at = format!("({}, {})", microns(centre.x - origin.x), microns(centre.y - origin.y));
+    let (net, limit, rule) = (crowding.net, microns(crowding.rule.value), crowding.rule.name);
+    Err(match crowding.other {
+        Some(other) if crowding.rule == metal.space => format!("the {fan}'s wires to lines {} and {} come closer than {limit} um on {layer} at {at} ({rule})", net.min(other), net.max(other)),
+        Some(other) => format!("the {fan}'s wire to line {net} comes closer than {limit} um to the wide {layer} of line {other} at {at} ({rule})"),
+        None => format!("the {fan}'s wire to line {net} comes closer than {limit} um to wide {layer} beside the fan at {at} ({rule})"),
+    })
 }
 
 /// A supply's strap in the y array (`along_y`, drawn along x) and in the x array (`along_x`, drawn along y).
@@ -430,17 +669,24 @@ impl Generator for TileCell {
         let tails = self.tail_centres()?;
         let (lines_x, lines_y) = (self.line_centres("X")?, self.line_centres("Y")?);
 
+        // how far the fans keep from the edges they run between, by the wide metal along each edge
+        let transposed = |rects: Vec<Rect>| -> Vec<Rect> { rects.iter().map(Rect::transposed).collect() };
+        let (edge_drawing, receptors_drawing) = (&self.edge.drawing, &self.receptors.drawing);
+        let from_tails = clearance(&edge_drawing.flat(Layer::Met2), &edge_drawing.flat(Layer::FillObsM2), &edge, &METAL2)?;
+        let below_lines = clearance(&receptors_drawing.flat(Layer::Met2), &receptors_drawing.flat(Layer::FillObsM2), &receptors, &METAL2)?;
+        let left_of_lines = clearance(&transposed(receptors_drawing.flat(Layer::Met2)), &transposed(receptors_drawing.flat(Layer::FillObsM2)), &receptors.transposed(), &METAL2)?;
+
         // the y fan: tails at the y array's right edge, lines at the receptors' left edge
         let pad = VIA2.value / 2 + MET2_ENCLOSES_VIA2_ONE_WAY.value;
-        let y_short = 2 * pad + SPACE;
+        let y_short = 2 * pad + left_of_lines;
         let y_shift = snap_down(mean(&lines_y) - mean(&tails));
         let fan_y = Fan::new(tails.iter().zip(&lines_y).map(|(tail, line)| (tail + y_shift, *line)).collect());
-        let mut fan_y_width = fan_y.least_height(y_short).max(BLOCK_GAP.value);
+        let mut fan_y_width = fan_y.least_height(from_tails, SPACE + y_short).max(BLOCK_GAP.value);
 
         // the x fan: tails at the x array's top edge, lines at the receptors' bottom edge
         let x_shift = snap_down(mean(&lines_x) - mean(&tails));
         let fan_x = Fan::new(tails.iter().zip(&lines_x).map(|(tail, line)| (tail + x_shift, *line)).collect());
-        let fan_x_height = fan_x.least_height(0).max(BLOCK_GAP.value);
+        let fan_x_height = fan_x.least_height(from_tails, below_lines).max(BLOCK_GAP.value);
 
         // the x array must clear the y array where the y array reaches down beside it
         let receptors_y = edge_depth + fan_x_height;
@@ -459,22 +705,28 @@ impl Generator for TileCell {
         top.place_turned(&self.edge.drawing, x_array.at, x_array.orient)?;
         top.place_turned(&self.edge.drawing, y_array.at, y_array.orient)?;
 
-        // the fans, each drawn in its own frame and checked for spacing there
-        let x_wires = fan_x.wires(fan_x_height, SPACE, 0);
-        let y_wires = fan_y.wires(fan_y_width, SPACE, y_short);
-        for (axis, wires) in [("x", &x_wires), ("y", &y_wires)] {
-            if let Some((first, second)) = crowded(wires) {
-                return Err(format!("the {axis} fan's wires to lines {first} and {second} come closer than {} um ({})", microns(SPACE), MET2_SPACE.name));
-            }
+        let origin = top.bounds().map_or(Point::new(0, 0), |bounds| Point::new(bounds.x0, bounds.y0));
+        let children: Vec<(Vec<Rect>, Vec<Rect>)> = [METAL2, METAL3].iter().map(|metal| (top.flat(metal.layer), top.flat(metal.block))).collect();
+
+        // the fans, each net with its via's metal 2 and its metal 3 on to the Y line
+        let x_nets: Vec<Vec<Rect>> = fan_x.wires(fan_x_height, from_tails, 0).iter().map(|wire| wire.iter().map(|rect| rect.moved(Point::new(receptors_x, edge_depth))).collect()).collect();
+        let y_wires: Vec<Vec<Rect>> = fan_y.wires(fan_y_width, from_tails, y_short).iter().map(|wire| wire.iter().map(|rect| rect.transposed().moved(Point::new(edge_depth, receptors_y))).collect()).collect();
+        let vias: Vec<Point> = lines_y.iter().map(|line| Point::new(receptors_x - pad - left_of_lines, receptors_y + line)).collect();
+        let mut y_nets = y_wires.clone();
+        let mut y_stubs = Vec::new();
+        for (net, centre) in y_nets.iter_mut().zip(&vias) {
+            let (lower, upper) = via2(&mut Drawing::new("via2"), *centre);
+            net.push(lower);
+            y_stubs.push(vec![upper, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1)]);
         }
-        for rect in x_wires.iter().flatten() {
-            top.add(Layer::Met2, rect.moved(Point::new(receptors_x, edge_depth)));
+        for (fan, nets, metal, (metal_shapes, blocks)) in [("x fan", &x_nets, METAL2, &children[0]), ("y fan", &y_nets, METAL2, &children[0]), ("y fan", &y_stubs, METAL3, &children[1])] {
+            let bounds = nets.iter().flatten().copied().reduce(|total, rect| total.union(&rect)).ok_or_else(|| format!("the {fan} has no wires"))?;
+            let window = bounds.grow(metal.wide_space.value + 2 * metal.wide.value);
+            let beside = Beside::new(metal_shapes, blocks, &window, &metal)?;
+            check_fan(fan, nets, &beside, &metal, origin)?;
         }
-        for rect in y_wires.iter().flatten() {
-            top.add(Layer::Met2, rect.transposed().moved(Point::new(edge_depth, receptors_y)));
-        }
-        for line in &lines_y {
-            let centre = Point::new(receptors_x - pad - SPACE, receptors_y + line);
+        top.add_all(Layer::Met2, x_nets.into_iter().chain(y_wires).flatten());
+        for centre in vias {
             let (_, upper) = via2(&mut top, centre);
             top.add(Layer::Met3, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1));
         }
@@ -485,7 +737,6 @@ impl Generator for TileCell {
             let strap = self.strap(port)?;
             straps.push(Supply { port, along_y: y_array.rect(&strap), along_x: x_array.rect(&strap) });
         }
-        let origin = top.bounds().map_or(Point::new(0, 0), |bounds| Point::new(bounds.x0, bounds.y0));
         for wires in join_supplies(&straps, &top.flat(Layer::Met2), origin)? {
             top.add_all(Layer::Met2, wires);
         }
@@ -528,27 +779,196 @@ mod tests {
         assert_eq!(fan.depth(), 1);
     }
 
+    /// The nets and rule of the first crowding of a fan with nothing beside it.
+    fn crowding(nets: &[Vec<Rect>], metal: &Metal) -> Option<(usize, Option<usize>, &'static str)> {
+        crowded(nets, &Beside::default(), metal).unwrap().map(|found| (found.net, found.other, found.rule.name))
+    }
+
     #[test]
     fn drawn_fan_keeps_its_spacing() {
         let fan = Fan::new(vec![(0, 3000), (1000, 4000), (2000, 5000), (9000, 6000), (9500, 8000)]);
-        let height = fan.least_height(0);
-        assert!(crowded(&fan.wires(height, SPACE, 0)).is_none());
+        let height = fan.least_height(SPACE, SPACE);
+        assert_eq!(crowding(&fan.wires(height, SPACE, 0), &METAL2), None);
     }
 
     #[test]
     fn fan_without_levels_is_crowded() {
         let fan = Fan { wires: vec![(0, 3000), (1000, 4000)], levels: vec![0, 0] };
-        assert_eq!(crowded(&fan.wires(2000, SPACE, 0)), Some((0, 1)));
+        assert_eq!(crowding(&fan.wires(2000, SPACE, 0), &METAL2), Some((0, Some(1), "met2.2")));
         let fan = Fan { wires: vec![(1000, 4000), (0, 3000)], levels: vec![0, 0] };
-        assert_eq!(crowded(&fan.wires(2000, SPACE, 0)), Some((0, 1)));
+        assert_eq!(crowding(&fan.wires(2000, SPACE, 0), &METAL2), Some((0, Some(1), "met2.2")));
     }
 
     #[test]
     fn wires_just_apart_are_not_crowded() {
         let near = vec![vec![Rect::new(0, 0, 140, 1000)], vec![Rect::new(280, 0, 420, 1000)]];
-        assert!(crowded(&near).is_none());
+        assert_eq!(crowding(&near, &METAL2), None);
         let closer = vec![vec![Rect::new(0, 0, 140, 1000)], vec![Rect::new(275, 0, 415, 1000)]];
-        assert_eq!(crowded(&closer), Some((0, 1)));
+        assert_eq!(crowding(&closer, &METAL2), Some((0, Some(1), "met2.2")));
+    }
+
+    #[test]
+    fn least_height_holds_both_clearances() {
+        let fan = Fan::new(vec![(0, 3000), (1000, 4000)]);
+        assert_eq!(fan.depth(), 2);
+        assert_eq!(fan.least_height(SPACE, MET2_WIDE_SPACE.value), SPACE + 2 * WIRE + SPACE + 280);
+        assert_eq!(fan.least_height(MET2_WIDE_SPACE.value, SPACE), fan.least_height(SPACE, MET2_WIDE_SPACE.value));
+    }
+
+    fn window() -> Rect {
+        Rect::new(-10_000, -10_000, 10_000, 10_000)
+    }
+
+    #[test]
+    fn plate_just_wider_than_3_um_both_ways_is_wide() {
+        let wide = |plate: Rect| wide_parts(&[plate], &[], &window(), MET2_WIDE.value).unwrap();
+        assert_eq!(wide(Rect::new(0, 0, 3005, 3005)), vec![Rect::new(0, 0, 3005, 3005)]);
+        assert!(wide(Rect::new(0, 0, 3000, 5000)).is_empty());
+        assert!(wide(Rect::new(0, 0, 5000, 3000)).is_empty());
+    }
+
+    #[test]
+    fn shapes_that_overlap_are_wide_together() {
+        let halves = [Rect::new(0, 0, 3005, 1600), Rect::new(0, 1500, 3005, 3100)];
+        assert_eq!(wide_parts(&halves, &[], &window(), MET2_WIDE.value).unwrap(), vec![Rect::new(0, 0, 3005, 3100)]);
+        let apart = [Rect::new(0, 0, 3005, 1600), Rect::new(0, 1605, 3005, 3205)];
+        assert!(wide_parts(&apart, &[], &window(), MET2_WIDE.value).unwrap().is_empty());
+    }
+
+    #[test]
+    fn only_the_part_of_an_l_shape_that_is_wide_counts() {
+        let shape = [Rect::new(0, 0, 4000, 4000), Rect::new(4000, 0, 9000, 1000)];
+        assert_eq!(wide_parts(&shape, &[], &window(), MET2_WIDE.value).unwrap(), vec![Rect::new(0, 0, 4000, 4000)]);
+    }
+
+    #[test]
+    fn block_is_wide_only_where_its_metal_leaves_room() {
+        let block = [Rect::new(0, 0, 6140, 4000)];
+        let line = |x: Nm| [Rect::new(x, 0, x + 140, 4000)];
+        let wide = |metal: &[Rect]| wide_parts(metal, &block, &window(), MET2_WIDE.value).unwrap();
+        assert!(wide(&line(3000)).is_empty());
+        assert_eq!(wide(&line(3005)), vec![Rect::new(0, 0, 3005, 4000)]);
+        assert_eq!(wide(&line(2995)), vec![Rect::new(3135, 0, 6140, 4000)]);
+        assert_eq!(wide(&[]), vec![Rect::new(0, 0, 6140, 4000)]);
+    }
+
+    #[test]
+    fn empty_window_is_refused() {
+        let plate = [Rect::new(0, 0, 4000, 4000)];
+        assert!(wide_parts(&plate, &[], &Rect { x0: 10, y0: 0, x1: 0, y1: 10 }, MET2_WIDE.value).unwrap_err().contains("empty window"));
+        assert!(wide_parts(&plate, &[], &Rect::new(0, 0, 0, 4000), MET2_WIDE.value).is_err());
+        assert!(clearance(&plate, &[], &Rect::new(0, 0, 0, 0), &METAL2).is_err());
+        assert!(Beside::new(&plate, &[], &Rect::new(0, 0, 4000, 0), &METAL2).is_err());
+    }
+
+    #[test]
+    fn clearance_grows_as_wide_metal_nears_the_edge() {
+        let bounds = Rect::new(0, 0, 20_000, 20_000);
+        let block_from = |depth: Nm| Rect::new(0, depth, 5000, depth + 5000);
+        let clear = |blocks: &[Rect]| clearance(&[], blocks, &bounds, &METAL2).unwrap();
+        assert_eq!(clear(&[]), SPACE);
+        assert_eq!(clear(&[block_from(0)]), 280);
+        assert_eq!(clear(&[block_from(100)]), 180);
+        assert_eq!(clear(&[block_from(140)]), SPACE);
+        assert_eq!(clear(&[block_from(145)]), SPACE);
+        let (near, far) = (block_from(50).moved(Point::new(10_000, 0)), block_from(200));
+        assert_eq!(clear(&[near, far]), 230);
+        assert_eq!(clear(&[far, near]), 230);
+    }
+
+    #[test]
+    fn clearance_counts_wide_metal_as_a_block_does() {
+        let bounds = Rect::new(0, 0, 20_000, 20_000);
+        assert_eq!(clearance(&[Rect::new(0, 20, 5000, 5000)], &[], &bounds, &METAL2).unwrap(), 260);
+        assert_eq!(clearance(&[Rect::new(0, 20, 5000, 5000)], &[], &bounds, &METAL3).unwrap(), 380);
+        assert_eq!(clearance(&[Rect::new(0, 20, 2900, 5000)], &[], &bounds, &METAL3).unwrap(), MET3_SPACE.value);
+    }
+
+    /// A 4 um plate and a wire along x whose top lies `gap` below it.
+    fn plate_and_wire(gap: Nm) -> (Vec<Rect>, Vec<Rect>) {
+        (vec![Rect::new(0, 0, 4000, 4000)], vec![Rect::new(-1000, -gap - 140, 5000, -gap)])
+    }
+
+    #[test]
+    fn wire_pair_keeps_the_wide_spacing_from_a_wide_net_in_either_order() {
+        for (gap, expected) in [(280, None), (275, Some("met2.3b")), (200, Some("met2.3b")), (135, Some("met2.2"))] {
+            let (plate, wire) = plate_and_wire(gap);
+            let forward = crowding(&[plate.clone(), wire.clone()], &METAL2);
+            let backward = crowding(&[wire, plate], &METAL2);
+            assert_eq!(forward.map(|found| found.2), expected, "{gap}");
+            assert_eq!(backward.map(|found| found.2), expected, "{gap}");
+            if expected == Some("met2.3b") {
+                assert_eq!(forward, Some((1, Some(0), "met2.3b")));
+                assert_eq!(backward, Some((0, Some(1), "met2.3b")));
+            }
+        }
+    }
+
+    #[test]
+    fn wire_keeps_the_wide_spacing_from_wide_metal_beside_the_fan() {
+        for (gap, clear) in [(280, true), (275, false)] {
+            let (plate, wire) = plate_and_wire(gap);
+            let beside = Beside::new(&[], &plate, &window(), &METAL2).unwrap();
+            let found = crowded(&[wire.clone()], &beside, &METAL2).unwrap();
+            assert_eq!(found.is_none(), clear, "{gap}");
+            let beside = Beside::new(&plate, &[], &window(), &METAL2).unwrap();
+            let found = crowded(&[vec![], wire], &beside, &METAL2).unwrap();
+            assert_eq!(found.map(|found| (found.net, found.other, found.rule.name)), (!clear).then_some((1, None, "met2.3b")));
+        }
+    }
+
+    #[test]
+    fn metal_3_keeps_its_own_wide_spacing() {
+        let block = [Rect::new(0, 0, 4000, 4000)];
+        for (gap, clear) in [(400, true), (395, false)] {
+            let stub = vec![Rect::new(-1000, -gap - 330, 5000, -gap)];
+            let beside = Beside::new(&[], &block, &window(), &METAL3).unwrap();
+            let found = crowded(&[stub.clone()], &beside, &METAL3).unwrap();
+            assert_eq!(found.map(|found| found.rule.name), (!clear).then_some("met3.3d"), "{gap}");
+            let found = crowded(&[stub], &beside, &METAL2).unwrap();
+            assert_eq!(found, None, "{gap} on metal 2");
+        }
+    }
+
+    #[test]
+    fn wire_landing_beside_a_block_fills_its_corner() {
+        // a line reaches the block's lower edge, and a stem lands on it from below
+        let block = [Rect::new(0, 0, 8000, 4000)];
+        let line = Rect::new(1000, 0, 1140, 4000);
+        let stem = vec![Rect::new(1000, -1000, 1140, 0)];
+        let beside = Beside::new(&[line], &block, &window(), &METAL2).unwrap();
+        assert!(beside.wide.iter().any(|part| part.x0 == 1140 && part.y0 == 0));
+        assert_eq!(crowded(&[stem.clone()], &beside, &METAL2).unwrap(), None);
+
+        // the same stem beside an open corner of wide metal
+        let corner = Beside::new(&[], &[Rect::new(1200, 0, 8000, 4000)], &window(), &METAL2).unwrap();
+        let found = crowded(&[stem.clone()], &corner, &METAL2).unwrap();
+        assert_eq!(found.map(|found| found.rule.name), Some("met2.3b"));
+
+        // a stem that touches the wide metal
+        let touching = Beside::new(&[], &[Rect::new(1140, 0, 8000, 4000)], &window(), &METAL2).unwrap();
+        assert_eq!(crowded(&[stem], &touching, &METAL2).unwrap(), None);
+
+        // a run beside the stem, square to the block's edge, keeps the spacing even so
+        let run = vec![Rect::new(1000, -300, 3000, -160), Rect::new(1000, -1000, 1140, -160)];
+        let found = crowded(&[run], &beside, &METAL2).unwrap();
+        assert_eq!(found.map(|found| found.rule.name), Some("met2.3b"));
+    }
+
+    #[test]
+    fn crowded_fan_is_refused_by_rule() {
+        let (plate, wire) = plate_and_wire(200);
+        let beside = Beside::new(&[], &plate, &window(), &METAL2).unwrap();
+        let error = check_fan("x fan", &[vec![], wire], &beside, &METAL2, Point::new(0, 0)).unwrap_err();
+        assert!(error.contains("x fan's wire to line 1") && error.contains("0.28 um") && error.contains("met2.3b"), "{error}");
+        let (plate, wire) = plate_and_wire(100);
+        let error = check_fan("x fan", &[wire, plate], &Beside::default(), &METAL2, Point::new(0, 0)).unwrap_err();
+        assert!(error.contains("lines 0 and 1") && error.contains("met2.2"), "{error}");
+        let stub = vec![Rect::new(-1000, -630, 5000, -300)];
+        let beside = Beside::new(&[], &[Rect::new(0, 0, 4000, 4000)], &window(), &METAL3).unwrap();
+        let error = check_fan("y fan", &[stub], &beside, &METAL3, Point::new(0, 0)).unwrap_err();
+        assert!(error.contains("met3") && error.contains("0.4 um") && error.contains("met3.3d"), "{error}");
+        assert!(check_fan("x fan", &[vec![Rect::new(0, 0, 140, 100)]], &beside, &METAL2, Point::new(0, 0)).is_ok());
     }
 
     #[test]
