@@ -399,10 +399,14 @@ holds each to DRC, LVS, extraction and the LEF check.
      - A tile of an 8 by 8 checkerboard with an edge array of eight
        followers in eight rows failed Magic's met2.3b between x fan wires
        near the receptor edge, in a sweep of 29 tiles made while B1 was
-       fixed.
+       fixed. The fan four levels deep runs within 0.28 µm of the receptors'
+       fill block, which Magic reads as wide metal.
      - medium
-     - Open at the time of writing.
-     - tests/cases/tile_8x8_rows8.
+     - The fans keep met2.3b (metal 2) and met3.3d (metal 3) from wide metal
+       beside them, the fill block included, and a fan that still comes
+       closer is refused naming the rule.
+     - tests/tile.rs on the case tile_8x8_rows8, and the tile as a grid
+       cell.
    * - B10
      - After B6, a pin that lies inside a window (the pnp's B and E, a
        receptor's B, the pixel's PH) is obstructed with it, so OpenROAD's

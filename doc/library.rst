@@ -1657,7 +1657,9 @@ The tile is refused where the receptor array is not square or has fewer than
 two lines of each axis, where the edge array's tails are not as many as the
 lines, where the edge array lacks L0, LN, OUT, VDD or VSS, where the receptor
 array lacks a port PH_i_j or a ground port, where a line does not reach the
-array's edge, where two wires of a fan would come closer than met2.2 and where
+array's edge, where two wires of a fan would come closer than met2.2, where a
+fan wire would come closer to wide metal beside it (the receptors' fill block
+included) than met2.3b on metal 2 or met3.3d on metal 3 allows, and where
 no route joins the supply straps of the two edge arrays at the corner with
 met2.2 kept to each other and to every other metal 2 (the message names each
 route's clash). The corner join tries three routes in order: along the x edge
@@ -1833,8 +1835,8 @@ run in the table below, the grid has also taken the pixel's mirror of W 7 µm
 and its pnp with a flat window, and the tile's two receptors with their
 checkerboards of two by two, four by four and 32 by 32. It also holds the
 blocks at the sizes where they once failed DRC or LVS: five followers, four
-pixels, three edge arrays and two tiles (see Pixel, Follower, Edge array and
-Tile), 59 cells in all. The project's own pixel, column and tile are given in
+pixels, four edge arrays and three tiles (see Pixel, Follower, Edge array and
+Tile), 62 cells in all. The project's own pixel, column and tile are given in
 designs/column.toml and designs/tile.toml.
 
 ``signoff run signoff/library.toml`` signs the grid off after ``make build``
