@@ -103,6 +103,12 @@ impl Drawing {
         }
     }
 
+    /// The same drawing moved so its box starts at the origin.
+    pub fn at_origin(&self) -> Result<Drawing, String> {
+        let bounds = self.bounds().ok_or_else(|| format!("{}: nothing is drawn", self.name))?;
+        Ok(self.moved(Point::new(-bounds.x0, -bounds.y0)))
+    }
+
     /// Labels a port on a routing shape of the top cell.
     pub fn label(&mut self, text: &str, layer: Layer, shape: Rect) {
         self.labels.push(Label { text: text.to_string(), layer, at: shape.centre(), shape });

@@ -352,11 +352,10 @@ impl Generator for EdgeArray {
         for (name, strap) in ["OUT", "VSS", "VDD"].iter().zip(&straps) {
             top.label(name, Layer::Met2, Rect::new(strap.x0, strap.y0, strap.x1, strap.y0 + via_landing(Point::new(0, 0)).height()));
         }
-        let bounds = top.bounds().ok_or("nothing is drawn")?;
         if pins.windows(2).any(|pair| pair[0].x1 + MET2_SPACE.value > pair[1].x0) {
             return Err(format!("the tail pins along the bottom edge fall out of the lines' order ({} um pitch of columns)", microns(width)));
         }
-        Ok(top.moved(Point::new(-bounds.x0, -bounds.y0)))
+        top.at_origin()
     }
 }
 

@@ -751,8 +751,7 @@ impl Generator for TileCell {
             top.labels.push(Label { at: label.at + receptors_at, shape: label.shape.moved(receptors_at), ..label.clone() });
         }
 
-        let bounds = top.bounds().ok_or("nothing is drawn")?;
-        Ok(top.moved(Point::new(-bounds.x0, -bounds.y0)))
+        top.at_origin()
     }
 }
 

@@ -477,12 +477,6 @@ pub fn enclose(drawing: &mut Drawing, row: &MosLayout, polarity: Polarity) -> Re
     Ok(body)
 }
 
-/// The drawing moved so its box starts at the origin.
-pub fn at_origin(drawing: Drawing) -> Result<Drawing, String> {
-    let bounds = drawing.bounds().ok_or_else(|| format!("{}: nothing is drawn", drawing.name))?;
-    Ok(drawing.moved(Point::new(-bounds.x0, -bounds.y0)))
-}
-
 impl Generator for MosCell {
     fn name(&self) -> String {
         let device = self.polarity.device();
@@ -523,6 +517,6 @@ impl Generator for MosCell {
         drawing.label("G", Layer::Met1, row.heads[0]);
         drawing.label("S", source_pin.0, source_pin.1);
         drawing.label("B", Layer::Met1, body);
-        at_origin(drawing)
+        drawing.at_origin()
     }
 }

@@ -292,7 +292,6 @@ impl Generator for RingCell {
         if let Some(tie) = &self.tie {
             drawing.label(&tie.name, Layer::Met1, strap[0]);
         }
-        let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
-        Ok(drawing.moved(Point::new(-bounds.x0, -bounds.y0)))
+        drawing.at_origin()
     }
 }

@@ -3,7 +3,7 @@ use serde::Deserialize;
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port};
 use crate::{name_number, Generator};
-use crate::devices::mos::{at_origin, enclose, join_drains, join_sources, MosLayout, MosRow, Polarity, Side};
+use crate::devices::mos::{enclose, join_drains, join_sources, MosLayout, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
 use crate::geometry::{microns, nanometres, snap_down, snap_up, Nm, Point, Rect};
 use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
@@ -166,6 +166,6 @@ impl Generator for MirrorCell {
         drawing.label("OUT", output_pin.0, output_pin.1);
         drawing.label("S", source_pin.0, source_pin.1);
         drawing.label("B", Layer::Met1, body);
-        at_origin(drawing)
+        drawing.at_origin()
     }
 }

@@ -629,7 +629,6 @@ impl Generator for ArrayCell {
         for (layer, rect) in &self.joins {
             drawing.add(*layer, *rect);
         }
-        let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
-        Ok(drawing.moved(Point::new(-bounds.x0, -bounds.y0)))
+        drawing.at_origin()
     }
 }
