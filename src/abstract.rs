@@ -21,6 +21,18 @@ pub enum Use {
     Ground,
 }
 
+/// Which way a port's metal runs from one edge of the cell to the other, so that copies placed
+/// side by side join it by abutment.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Run {
+    /// bottom edge to top edge, a line along a column of copies
+    Vertical,
+    /// left edge to right edge, a line along a row of copies
+    Horizontal,
+    /// both ways, so that every copy of an array shares it
+    Both,
+}
+
 /// A port of a cell, declared once: the netlist, the labels and the LEF all read it.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Port {
@@ -30,15 +42,27 @@ pub struct Port {
     /// The name that an array gives this port's copies in place of its own, so that copy i, j of
     /// a receptor's base B becomes PH_i_j.
     pub array_name: Option<String>,
+    /// Set where the port's metal runs edge to edge.
+    pub run: Option<Run>,
+    /// The port is the net of the cell's outermost well.
+    pub well: bool,
 }
 
 impl Port {
     pub fn new(name: &str, direction: Direction, usage: Use) -> Port {
-        Port { name: name.to_string(), direction, usage, array_name: None }
+        Port { name: name.to_string(), direction, usage, array_name: None, run: None, well: false }
     }
 
     pub fn arrayed_as(self, name: &str) -> Port {
         Port { array_name: Some(name.to_string()), ..self }
+    }
+
+    pub fn running(self, run: Run) -> Port {
+        Port { run: Some(run), ..self }
+    }
+
+    pub fn of_well(self) -> Port {
+        Port { well: true, ..self }
     }
 
     pub fn signal(name: &str, direction: Direction) -> Port {
