@@ -9,8 +9,10 @@ pub mod primitives;
 pub mod spacing;
 pub mod tech;
 
+use std::any::Any;
 use std::path::{Path, PathBuf};
 
+use lef21::LefLibrary;
 use serde::Deserialize;
 
 use blocks::column::{Column, ColumnDescription};
@@ -73,27 +75,32 @@ pub struct Description {
     pub expect: Option<toml::Table>,
 }
 
-/// A cell ready to be written: its netlist (none for a test structure), drawing and ports.
+/// A cell ready to be written: its netlist (none for a test structure), drawing, ports and abstract.
 #[derive(Clone, Debug)]
 pub struct Built {
     pub name: String,
     pub netlist: Option<Subcircuit>,
     pub drawing: Drawing,
     pub ports: Vec<Port>,
+    pub lef: Option<LefLibrary>,
 }
 
 /// A library cell: one generator's two halves, built from its own parameters.
-pub trait Generator {
+pub trait Generator: Any {
     fn name(&self) -> String;
     fn ports(&self) -> Vec<Port>;
     fn netlist(&self) -> Subcircuit;
     fn drawing(&self) -> Result<Drawing, String>;
 
+    /// The cell drawn once and checked whole: its name, its grid and its labels against its ports.
     fn built(&self) -> Result<Built, String> {
         let name = self.name();
         check_cell_name(&name)?;
         let drawing = self.drawing().map_err(|error| format!("{name}: {error}"))?;
-        Ok(Built { name, netlist: Some(self.netlist()), drawing, ports: self.ports() })
+        check_grid(&name, &drawing)?;
+        let ports = self.ports();
+        let lef = r#abstract::abstract_of(&drawing, &ports)?;
+        Ok(Built { name, netlist: Some(self.netlist()), drawing, ports, lef: Some(lef) })
     }
 }
 
@@ -107,6 +114,14 @@ pub fn check_cell_name(name: &str) -> Result<(), String> {
     Ok(())
 }
 
+/// Every shape of the top cell lies on the 5 nm manufacturing grid.
+pub fn check_grid(name: &str, drawing: &Drawing) -> Result<(), String> {
+    match drawing.shapes.iter().find(|(_, rect)| !rect.on_grid()) {
+        Some((layer, rect)) => Err(format!("{name}: a {layer:?} shape at {rect:?} is off the 5 nm grid")),
+        None => Ok(()),
+    }
+}
+
 /// A library cell's name from a length, with p for the decimal point (4.8 um is 4p8).
 pub fn name_number(value: geometry::Nm) -> String {
     geometry::microns(value).replace('.', "p")
@@ -117,101 +132,151 @@ pub fn read_description(path: &Path) -> Result<Description, String> {
     toml::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
-/// Every cell of a description, checked whole before anything is written.
-pub fn build(description: &Description) -> Result<Vec<Built>, String> {
-    let mut built = Vec::new();
-    for (polarity, tables) in [(Polarity::N, &description.nfet), (Polarity::P, &description.pfet)] {
-        for table in tables {
-            built.push(MosCell::from_description(polarity, table)?.built()?);
-        }
-    }
-    for table in &description.pnp {
-        built.push(PnpCell::from_description(table)?.built()?);
-    }
-    for table in &description.receptor {
-        built.push(ReceptorCell::from_description(table)?.built()?);
-    }
-    for table in &description.resistor {
-        built.push(ResistorCell::from_description(table)?.built()?);
-    }
-    for table in &description.pair {
-        built.push(PairCell::from_description(table)?.built()?);
-    }
-    for table in &description.mirror {
-        built.push(MirrorCell::from_description(table)?.built()?);
-    }
-    for table in &description.ladder {
-        built.push(LadderCell::from_description(table)?.built()?);
-    }
-    for table in &description.follower {
-        built.push(Follower::from_description(table)?.built()?);
-    }
-    for table in &description.edge_array {
-        built.push(EdgeArray::from_description(table)?.built()?);
-    }
-    let mut pixels = Vec::new();
-    for table in &description.pixel {
-        let pixel = Pixel::from_description(table)?;
-        built.push(pixel.built()?);
-        pixels.push(pixel);
-    }
-    for table in &description.column {
-        let pixel = pixels.iter().find(|pixel| pixel.name() == table.pixel).ok_or_else(|| format!("the column names {}, which no pixel of the description is", table.pixel))?;
-        built.push(Column::from_description(table, pixel)?.built()?);
+/// One table of a description.
+enum Table<'a> {
+    Mos(Polarity, &'a MosDescription),
+    Pnp(&'a PnpDescription),
+    Receptor(&'a ReceptorDescription),
+    Resistor(&'a ResistorDescription),
+    Pair(&'a PairDescription),
+    Mirror(&'a MirrorDescription),
+    Ladder(&'a LadderDescription),
+    Follower(&'a FollowerDescription),
+    EdgeArray(&'a EdgeArrayDescription),
+    Pixel(&'a PixelDescription),
+    Column(&'a ColumnDescription),
+    Ring(&'a RingDescription),
+    Array(&'a ArrayTable),
+    Tile(&'a TileDescription),
+    RingCase(&'a RingCase),
+}
+
+/// A cell of the build, with the generator that made it.
+struct Made {
+    generator: Box<dyn Generator>,
+    built: Built,
+}
+
+impl Table<'_> {
+    /// Every table of a description, in the order of the description's fields.
+    fn all(description: &Description) -> Vec<Table<'_>> {
+        let mut tables: Vec<Table> = Vec::new();
+        tables.extend(description.nfet.iter().map(|table| Table::Mos(Polarity::N, table)));
+        tables.extend(description.pfet.iter().map(|table| Table::Mos(Polarity::P, table)));
+        tables.extend(description.pnp.iter().map(Table::Pnp));
+        tables.extend(description.receptor.iter().map(Table::Receptor));
+        tables.extend(description.resistor.iter().map(Table::Resistor));
+        tables.extend(description.pair.iter().map(Table::Pair));
+        tables.extend(description.mirror.iter().map(Table::Mirror));
+        tables.extend(description.ladder.iter().map(Table::Ladder));
+        tables.extend(description.follower.iter().map(Table::Follower));
+        tables.extend(description.edge_array.iter().map(Table::EdgeArray));
+        tables.extend(description.pixel.iter().map(Table::Pixel));
+        tables.extend(description.column.iter().map(Table::Column));
+        tables.extend(description.ring.iter().map(Table::Ring));
+        tables.extend(description.array.iter().map(Table::Array));
+        tables.extend(description.tile.iter().map(Table::Tile));
+        tables.extend(description.ring_case.iter().map(Table::RingCase));
+        tables
     }
 
-    // rings and arrays are built on cells of the description, in whatever order their cells allow
-    let mut waiting: Vec<(Result<&RingDescription, &ArrayTable>, Vec<String>)> = Vec::new();
-    for ring in &description.ring {
-        waiting.push((Ok(ring), vec![ring.cell.clone()]));
+    /// The table's kind, as the description names it.
+    fn kind(&self) -> &'static str {
+        match self {
+            Table::Mos(Polarity::N, _) => "nfet",
+            Table::Mos(Polarity::P, _) => "pfet",
+            Table::Pnp(_) => "pnp",
+            Table::Receptor(_) => "receptor",
+            Table::Resistor(_) => "resistor",
+            Table::Pair(_) => "pair",
+            Table::Mirror(_) => "mirror",
+            Table::Ladder(_) => "ladder",
+            Table::Follower(_) => "follower",
+            Table::EdgeArray(_) => "edge_array",
+            Table::Pixel(_) => "pixel",
+            Table::Column(_) => "column",
+            Table::Ring(_) => "ring",
+            Table::Array(_) => "array",
+            Table::Tile(_) => "tile",
+            Table::RingCase(_) => "ring_case",
+        }
     }
-    for array in &description.array {
-        waiting.push((Err(array), array.inner_names()?));
+
+    /// The cells of the description that this table is built on, by name.
+    fn built_on(&self) -> Result<Vec<String>, String> {
+        Ok(match self {
+            Table::Column(column) => vec![column.pixel.clone()],
+            Table::Ring(ring) => vec![ring.cell.clone()],
+            Table::Array(array) => array.inner_names()?,
+            Table::Tile(tile) => vec![tile.receptors.clone(), tile.edge.clone()],
+            _ => Vec::new(),
+        })
     }
+
+    /// The table's generator, on the cells that `built_on` names.
+    fn generator(&self, on: &[&Made]) -> Result<Box<dyn Generator>, String> {
+        let cells: Vec<&Built> = on.iter().map(|made| &made.built).collect();
+        Ok(match self {
+            Table::Mos(polarity, table) => Box::new(MosCell::from_description(*polarity, table)?),
+            Table::Pnp(table) => Box::new(PnpCell::from_description(table)?),
+            Table::Receptor(table) => Box::new(ReceptorCell::from_description(table)?),
+            Table::Resistor(table) => Box::new(ResistorCell::from_description(table)?),
+            Table::Pair(table) => Box::new(PairCell::from_description(table)?),
+            Table::Mirror(table) => Box::new(MirrorCell::from_description(table)?),
+            Table::Ladder(table) => Box::new(LadderCell::from_description(table)?),
+            Table::Follower(table) => Box::new(Follower::from_description(table)?),
+            Table::EdgeArray(table) => Box::new(EdgeArray::from_description(table)?),
+            Table::Pixel(table) => Box::new(Pixel::from_description(table)?),
+            Table::Column(table) => {
+                let generator: &dyn Any = on[0].generator.as_ref();
+                let pixel = generator.downcast_ref::<Pixel>().ok_or_else(|| format!("the column names {}, which is not a pixel", table.pixel))?;
+                Box::new(Column::from_description(table, pixel)?)
+            }
+            Table::Ring(table) => Box::new(RingCell::from_description(table, cells[0])?),
+            Table::Array(table) => Box::new(ArrayCell::from_table(table, &cells)?),
+            Table::Tile(table) => Box::new(TileCell::from_description(table, cells[0], cells[1])?),
+            Table::RingCase(case) => Box::new((*case).clone()),
+        })
+    }
+}
+
+/// Every cell of a description, checked whole before anything is written. A table that names
+/// other cells is built once they are, whatever the order of the tables.
+pub fn build(description: &Description) -> Result<Vec<Built>, String> {
+    let mut made: Vec<Made> = Vec::new();
+    let mut waiting = Table::all(description);
     while !waiting.is_empty() {
         let before = waiting.len();
         let mut still = Vec::new();
-        for (table, inner) in waiting {
-            let found: Vec<&Built> = inner.iter().filter_map(|name| built.iter().find(|cell| &cell.name == name)).collect();
-            if found.len() < inner.len() {
-                still.push((table, inner));
+        for table in waiting {
+            let names = table.built_on()?;
+            let on: Vec<&Made> = names.iter().filter_map(|name| made.iter().find(|cell| &cell.built.name == name)).collect();
+            if on.len() < names.len() {
+                still.push(table);
                 continue;
             }
-            let cell = match table {
-                Ok(ring) => RingCell::from_description(ring, found[0])?.built()?,
-                Err(array) => ArrayCell::from_table(array, &found)?.built()?,
-            };
-            built.push(cell);
+            let generator = table.generator(&on)?;
+            let built = generator.built()?;
+            if made.iter().any(|cell| cell.built.name == built.name) {
+                return Err(format!("two cells are named {}", built.name));
+            }
+            made.push(Made { generator, built });
         }
         if still.len() == before {
-            let names: Vec<&str> = still.iter().flat_map(|(_, inner)| inner.iter()).filter(|name| !built.iter().any(|cell| &cell.name == *name)).map(String::as_str).collect();
-            return Err(format!("no cell of the description is named {}, or the rings and arrays name each other in a loop", names.join(", ")));
+            let missing: Vec<String> = still
+                .iter()
+                .flat_map(|table| table.built_on().unwrap_or_default().into_iter().map(move |name| (table.kind(), name)))
+                .filter(|(_, name)| !made.iter().any(|cell| &cell.built.name == name))
+                .map(|(kind, name)| format!("the {kind} names {name}"))
+                .collect();
+            return Err(format!("{}, which no cell of the description is, or the tables name each other in a loop", missing.join(", ")));
         }
         waiting = still;
     }
-    for tile in &description.tile {
-        let find = |name: &str| built.iter().find(|cell| cell.name == name).ok_or_else(|| format!("the tile names {name}, which no cell of the description is"));
-        let cell = TileCell::from_description(tile, find(&tile.receptors)?, find(&tile.edge)?)?.built()?;
-        built.push(cell);
-    }
-    if let Some(case) = &description.ring_case {
-        case.check()?;
-        built.push(Built { name: case.name.clone(), netlist: None, drawing: case.drawing()?, ports: Vec::new() });
-    }
-    if built.is_empty() {
+    if made.is_empty() {
         return Err("the description holds no cell".into());
     }
-    for (index, cell) in built.iter().enumerate() {
-        if built[..index].iter().any(|earlier| earlier.name == cell.name) {
-            return Err(format!("two cells are named {}", cell.name));
-        }
-    }
-    for cell in &built {
-        if let Some(shape) = cell.drawing.shapes.iter().find(|(_, rect)| !rect.on_grid()) {
-            return Err(format!("{}: a {:?} shape at {:?} is off the 5 nm grid", cell.name, shape.0, shape.1));
-        }
-    }
-    Ok(built)
+    Ok(made.into_iter().map(|cell| cell.built).collect())
 }
 
 /// Writes out/gds, out/spice and out/lef for every cell.
@@ -228,8 +293,10 @@ pub fn write(built: &[Built], out: &Path) -> Result<Vec<PathBuf>, String> {
             let spice = out.join("spice").join(format!("{}.spice", cell.name));
             std::fs::write(&spice, netlist.spice(GENERATOR)).map_err(|error| format!("{}: {error}", spice.display()))?;
             written.push(spice);
+        }
+        if let Some(library) = &cell.lef {
             let lef = out.join("lef").join(format!("{}.lef", cell.name));
-            r#abstract::write_lef(&r#abstract::abstract_of(&cell.drawing, &cell.ports)?, &lef, GENERATOR)?;
+            r#abstract::write_lef(library, &lef, GENERATOR)?;
             written.push(lef);
         }
     }
@@ -246,4 +313,73 @@ pub fn write(built: &[Built], out: &Path) -> Result<Vec<PathBuf>, String> {
         }
     }
     Ok(written)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use geometry::Rect;
+    use r#abstract::Direction;
+    use tech::Layer;
+
+    struct Plate {
+        rect: Rect,
+        label: &'static str,
+    }
+
+    impl Generator for Plate {
+        fn name(&self) -> String {
+            "plate".into()
+        }
+
+        fn ports(&self) -> Vec<Port> {
+            vec![Port::signal("A", Direction::Inout)]
+        }
+
+        fn netlist(&self) -> Subcircuit {
+            Subcircuit::new("plate", &self.ports())
+        }
+
+        fn drawing(&self) -> Result<Drawing, String> {
+            let mut drawing = Drawing::new("plate");
+            drawing.add(Layer::Met1, self.rect);
+            drawing.label(self.label, Layer::Met1, self.rect);
+            Ok(drawing)
+        }
+    }
+
+    #[test]
+    fn a_shape_on_the_grid_is_built() {
+        let built = Plate { rect: Rect::new(0, 0, 1005, 505), label: "A" }.built().unwrap();
+        assert!(built.lef.is_some());
+    }
+
+    #[test]
+    fn a_shape_one_nanometre_off_the_grid_is_refused() {
+        for rect in [Rect::new(0, 0, 1006, 500), Rect::new(1, 0, 1000, 500), Rect::new(0, 0, 1000, 504), Rect::new(0, -1, 1000, 500)] {
+            let error = Plate { rect, label: "A" }.built().unwrap_err();
+            assert!(error.contains("off the 5 nm grid"), "{error}");
+        }
+    }
+
+    #[test]
+    fn a_label_of_no_port_is_refused_while_building() {
+        let error = Plate { rect: Rect::new(0, 0, 1000, 500), label: "B" }.built().unwrap_err();
+        assert!(error.contains("labels B, which is none of its ports"), "{error}");
+    }
+
+    #[test]
+    fn tables_are_built_in_the_order_their_cells_allow() {
+        let text = "[[ring]]\nkind = \"p\"\ncell = \"inner\"\n[[nfet]]\nname = \"inner\"\nw = 1\nl = 0.5\n";
+        let built = build(&toml::from_str(text).unwrap()).unwrap();
+        let names: Vec<&str> = built.iter().map(|cell| cell.name.as_str()).collect();
+        assert_eq!(names, ["inner", "ring_p_inner"]);
+    }
+
+    #[test]
+    fn tables_that_name_each_other_are_refused() {
+        let text = "[[ring]]\nname = \"a\"\nkind = \"p\"\ncell = \"b\"\n[[ring]]\nname = \"b\"\nkind = \"p\"\ncell = \"a\"\n";
+        let error = build(&toml::from_str(text).unwrap()).unwrap_err();
+        assert!(error.contains("the ring names b, the ring names a, which no cell of the description is, or the tables name each other in a loop"), "{error}");
+    }
 }

@@ -59,9 +59,11 @@ fn a_given_name_shared_by_two_blocks_is_refused() {
 #[test]
 fn a_column_of_an_unknown_pixel_is_refused() {
     let error = built(&format!("{PIXEL}[[column]]\npixel = \"pixel\"\npixels = 2\n")).unwrap_err();
-    assert!(error.contains("no pixel of the description"), "{error}");
+    assert!(error.contains("the column names pixel, which no cell of the description is"), "{error}");
     let error = built("[[column]]\npixel = \"pixel\"\npixels = 2\n").unwrap_err();
-    assert!(error.contains("no pixel of the description"), "{error}");
+    assert!(error.contains("the column names pixel, which no cell of the description is"), "{error}");
+    let error = built("[[nfet]]\nname = \"pixel\"\nw = 4.8\nl = 12\n[[column]]\npixel = \"pixel\"\npixels = 2\n").unwrap_err();
+    assert!(error.contains("the column names pixel, which is not a pixel"), "{error}");
 }
 
 #[test]

@@ -6,6 +6,9 @@ use crate::drawing::Drawing;
 use crate::geometry::Point;
 use crate::primitives::guard_ring::{GuardRing, RingKind};
 use crate::tech::*;
+use crate::netlist::Subcircuit;
+use crate::r#abstract::Port;
+use crate::{check_grid, Built, Generator};
 
 /// A test structure for the guard-ring check: one device and one ring, drawn right or wrong on purpose.
 #[derive(Clone, Debug, Deserialize)]
@@ -67,5 +70,31 @@ impl RingCase {
             top.add(Layer::Hvi, extent.grow(HVI_ENCLOSES_DIFF.value));
         }
         Ok(top)
+    }
+}
+
+/// A test structure has no netlist and no ports, so it is written as GDS alone.
+impl Generator for RingCase {
+    fn name(&self) -> String {
+        self.name.clone()
+    }
+
+    fn ports(&self) -> Vec<Port> {
+        Vec::new()
+    }
+
+    fn netlist(&self) -> Subcircuit {
+        Subcircuit::new(&self.name, &[])
+    }
+
+    fn drawing(&self) -> Result<Drawing, String> {
+        RingCase::drawing(self)
+    }
+
+    fn built(&self) -> Result<Built, String> {
+        self.check()?;
+        let drawing = RingCase::drawing(self)?;
+        check_grid(&self.name, &drawing)?;
+        Ok(Built { name: self.name.clone(), netlist: None, drawing, ports: Vec::new(), lef: None })
     }
 }
