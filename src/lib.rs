@@ -114,12 +114,20 @@ pub fn check_cell_name(name: &str) -> Result<(), String> {
     Ok(())
 }
 
-/// Every shape of the top cell lies on the 5 nm manufacturing grid.
+/// Every shape, pin shape and placement of the cell and of the cells it places lies on the 5 nm
+/// manufacturing grid. A label's text point is not drawn on a mask and may fall between grid points.
 pub fn check_grid(name: &str, drawing: &Drawing) -> Result<(), String> {
-    match drawing.shapes.iter().find(|(_, rect)| !rect.on_grid()) {
-        Some((layer, rect)) => Err(format!("{name}: a {layer:?} shape at {rect:?} is off the 5 nm grid")),
-        None => Ok(()),
+    let on = |point: geometry::Point| point.x % geometry::GRID == 0 && point.y % geometry::GRID == 0;
+    if let Some((layer, rect)) = drawing.shapes.iter().find(|(_, rect)| !rect.on_grid()) {
+        return Err(format!("{name}: a {layer:?} shape at {rect:?} is off the 5 nm grid"));
     }
+    if let Some(label) = drawing.labels.iter().find(|label| !label.shape.on_grid()) {
+        return Err(format!("{name}: the label {} at {:?} is off the 5 nm grid", label.text, label.shape));
+    }
+    if let Some(instance) = drawing.instances.iter().find(|instance| !on(instance.at)) {
+        return Err(format!("{name}: {} is placed at {:?}, off the 5 nm grid", instance.cell, instance.at));
+    }
+    drawing.children.values().try_for_each(|child| check_grid(name, child))
 }
 
 /// A library cell's name from a length, with p for the decimal point (4.8 um is 4p8).
@@ -360,6 +368,24 @@ mod tests {
             let error = Plate { rect, label: "A" }.built().unwrap_err();
             assert!(error.contains("off the 5 nm grid"), "{error}");
         }
+    }
+
+    #[test]
+    fn a_label_or_a_placement_off_the_grid_is_refused() {
+        let mut drawing = Plate { rect: Rect::new(0, 0, 1000, 500), label: "A" }.drawing().unwrap();
+        assert!(check_grid("plate", &drawing).is_ok());
+        drawing.labels[0].at.x += 1;
+        assert!(check_grid("plate", &drawing).is_ok());
+        drawing.labels[0].shape.x1 += 1;
+        assert!(check_grid("plate", &drawing).unwrap_err().contains("the label A"));
+
+        let child = Plate { rect: Rect::new(0, 0, 1000, 502), label: "A" }.drawing().unwrap();
+        let mut parent = Drawing::new("parent");
+        parent.place(&child, geometry::Point::new(0, 0)).unwrap();
+        assert!(check_grid("parent", &parent).unwrap_err().contains("Met1 shape"));
+        let mut parent = Drawing::new("parent");
+        parent.place(&Plate { rect: Rect::new(0, 0, 1000, 500), label: "A" }.drawing().unwrap(), geometry::Point::new(3, 0)).unwrap();
+        assert!(check_grid("parent", &parent).unwrap_err().contains("off the 5 nm grid"));
     }
 
     #[test]
