@@ -59,8 +59,9 @@ one head contact centred on it. A piece of metal 1 smaller than met1.6 (0.083
 .. image:: pictures/nfet_g5v0d10v5_w4p8_l12_f1.png
    :alt: nfet_g5v0d10v5_w4p8_l12_f1
 
-The nfet of W 4.8 µm and L 12 µm with one finger (above) and the pfet of W 7.5
-µm and L 12 µm (below), both the pixel's sizes.
+The nfet of W 4.8 µm and L 12 µm with one finger (above), the device of the
+pixel's pair, and the pfet of W 7.5 µm and L 12 µm (below), a goal point of the
+size grid.
 
 .. image:: pictures/pfet_g5v0d10v5_w7p5_l12_f1.png
    :alt: pfet_g5v0d10v5_w7p5_l12_f1
@@ -184,7 +185,7 @@ oxide, so when the cell is placed beside 5 V devices its nwell must keep 0.7
 .. image:: pictures/pnp_05v5_w0p68_window1p7.png
    :alt: pnp_05v5_w0p68_window1p7
 
-The pnp with the column's light window of 1.7 µm.
+The pnp with a light window of 1.7 µm.
 
 Parameters
 ~~~~~~~~~~
@@ -596,8 +597,9 @@ those of the nfet and pfet cells, with B along the ring's left side.
 .. image:: pictures/mirror_pfet_w7p5_l12_r1.png
    :alt: mirror_pfet_w7p5_l12_r1
 
-The column's mirror, two pfets of W 7.5 µm and L 12 µm, is 26.35 by 9.365 µm
-(246.77 µm²) against the 305.30 µm² of two gencells.
+The mirror of two pfets of W 7.5 µm and L 12 µm, a goal point of the size
+grid, is 26.35 by 9.365 µm (246.77 µm²) against the 305.30 µm² of two
+gencells.
 
 Parameters
 ~~~~~~~~~~
@@ -1014,7 +1016,7 @@ cell of 2.57 by 2.865 µm.
 .. image:: pictures/array_4x4_pnp_05v5_w0p68_window1p7.png
    :alt: array_4x4_pnp_05v5_w0p68_window1p7
 
-Four by four of the column's photoreceptor, 24.9 by 22.66 µm.
+Four by four of the pnp of window 1.7 µm, 24.9 by 22.66 µm.
 
 A checkerboard places two cells, given by ``cells`` with ``pattern =
 "checkerboard"``: the first where i + j is even and the second elsewhere. The
@@ -1216,11 +1218,12 @@ to hold a via (via.5a), a ladder link on metal 2 that runs into the follower's
 own metal 2 (met2.2), a VSS rail within met1.2 of the pair's columns, a VDD
 rail too low to hold a via (via.4a), a plus gate head too short to hold a via
 (via.5a) and a tap wire that crosses the tail (met2.2). These depend on the
-sizes together. None of them was met at the points built for this section with
-``target/release/revealspot build``: the least pair and mirror (W 0.42 µm, L 0.5
-µm) with the least ladder segment (w 0.35 µm, l 0.51 µm) and with a segment of
-w 5.73 µm and l 20 µm, the tile's sizes, and a pair and a mirror of W 28.85 µm
-and L 20 µm with a segment of w 5.73 µm and l 20 µm.
+sizes together. None of them is met at the following points, built with
+``target/release/revealspot build`` at commit 03eff00: the least pair and
+mirror (W 0.42 µm, L 0.5 µm) with the least ladder segment (w 0.35 µm, l 0.51
+µm), with the column's segment and with a segment of w 5.73 µm and l 20 µm, the
+tile's sizes, and a pair and a mirror of W 28.85 µm and L 20 µm with a segment
+of w 5.73 µm and l 20 µm.
 
 Ports
 ~~~~~
@@ -1455,22 +1458,21 @@ window-check``) reads from the description and the generator does not.
 
 The pixel is as wide as the wider of the pair and the mirror (with D1 under
 IN) and the band of the ladder and the pnp, with difftap.3 to the next pixel's
-ladder ring. The least pair and mirror (L 0.5 µm) set 3.35 µm at W 0.42 µm
-and at W 20 µm, and the column's set 26.35 µm. The band grows with the
-ladder's w and l and the light_window_x. With the column's ladder it needs
-14.9 µm at a window of 0 and 26.3 µm at light_window_x 5.7 µm, so the column's
-pixel is set by its pair and mirror, and a pixel of short gates or a long
-ladder is widened to its band. These figures are from builds of scratch
-descriptions with ``target/release/revealspot build``.
+ladder ring. The band grows with the ladder's w and l and the light_window_x.
+The column's pixel is 26.35 µm wide, set by its pair and mirror. The grid's
+pixel of pair 2/1 and mirror 3/2 with the column's ladder and a light window of
+1.7 µm is widened to its band, 18.3 µm. At the least pair and mirror (W 0.42
+µm, L 0.5 µm) a pixel is refused by met2.2, with or without a window, because
+the tap's wire to the plus gate crosses the tail's. These are builds at commit
+03eff00.
 
-The mirror's nwell spans the whole pixel and its only n tap was the mirror's
-ring, so a well that ran far past the ring (a pair wider than the mirror, or a
-long ladder) failed Magic's nwell.4 and hvi.5. Magic checks the layout in
-squares and counts a tap of the same well only within about 49.4 µm of the
-square it checks, so the generator adds contacted n+ taps on VDD in the well
-wherever the ring is more than 40 µm away (NWELL_TAP_REACH) and refuses a
-drawing with a well out of reach of its taps, naming nwell.4. The follower
-does the same. Where the ladder's body strap lies far below the ground rail (a
+The mirror's nwell spans the whole pixel. Magic checks the layout in squares
+and counts a tap of the same well only within about 49.4 µm of the square it
+checks, so a well that runs far past the mirror's ring (a pair wider than the
+mirror, or a long ladder) needs taps of its own. The generator adds contacted
+n+ taps on VDD in the well wherever the ring is more than 40 µm away
+(NWELL_TAP_REACH) and refuses a drawing with a well out of reach of its taps,
+naming nwell.4. The follower does the same. Where the ladder's body strap lies far below the ground rail (a
 light window taller than the ladder), it is joined to the rail by a narrow
 column rather than a plate, so that no large metal 1 (met1.3a) is drawn. The pixel is also refused where the pnp
 would reach below the cell and by the follower's wiring rules (VSS rail met1.2,
@@ -1665,10 +1667,11 @@ met2.2 kept to each other and to every other metal 2 (the message names each
 route's clash). The corner join tries three routes in order: along the x edge
 array's straps, through the gap between the arrays where the y edge array
 reaches below the x edge array, and along the diagonal where the x fan runs
-over the corner. Tiles of 2
-by 2 receptors with 2 followers in one row, and of 8 by 8 receptors with 8
-followers in 1, 2 and 4 rows, were built at the tile's follower sizes with
-``target/release/revealspot build``.
+over the corner.
+
+Tiles of 2 by 2 receptors with 2 followers in one row, and of 8 by 8 receptors
+with 8 followers in 1, 2 and 4 rows, are drawn at the tile's follower sizes
+(``target/release/revealspot build`` at commit 03eff00).
 
 Ports
 ~~~~~
@@ -1794,220 +1797,448 @@ it, so that no deck defines a subcircuit twice. A subcircuit that the
 description has no table for, such as the follower inside an edge array, is
 written to a file of its own as well.
 
-The pictures in this chapter are rendered from those GDS files with the kit's
-KLayout layer properties, one PNG a cell and 480 pixels on the long side. A
-cell longer than six times its height is shown by its left end::
+Pictures
+--------
 
-   $PYTHON_EXE doc/render.py build/gds doc/pictures nfet_g5v0d10v5_w4p8_l12_f1
+The pictures in this chapter are rendered from the GDS files of a build with
+the kit's KLayout layer properties, one PNG a cell and 480 pixels on the long
+side. A cell longer than six times its height is shown by its left end. Every
+picture was drawn at commit 03eff00, from the project's root with PDK_ROOT
+set, by these commands::
 
-The follower has no GDS of its own in the designs. Its picture was drawn from a
-description (follower.toml below) that holds the tile's follower alone, built
-into build/follower.
+   target/release/revealspot build designs/library.toml --out build
+   target/release/revealspot build designs/tile.toml --out build/tile
+   $PYTHON_EXE doc/render.py build/gds doc/pictures \
+       nfet_g5v0d10v5_w4p8_l12_f1 pfet_g5v0d10v5_w7p5_l12_f1 \
+       nfet_g5v0d10v5_w5_l20_f4 pnp_05v5_w0p68_window1p7 \
+       res_high_po_w1p41_l2p25_s2 pair_nfet_w4p8_l12_f1 \
+       mirror_pfet_w7p5_l12_r1 ladder_w1p41_l2p25_s8 \
+       ring_p_pair_nfet_w4p8_l12_f1 array_4x4_pnp_05v5_w0p68_window1p7 \
+       follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+   $PYTHON_EXE doc/render.py build/tile/gds doc/pictures \
+       edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
 
-.. code-block:: toml
-
-   [[follower]]
-   pair = { w = 18.3, l = 3.0 }
-   mirror = { w = 28.0, l = 3.0 }
-   ladder = { w = 1.41, l = 2.25 }
-
-::
-
-   target/release/revealspot build follower.toml --out build/follower
-   $PYTHON_EXE doc/render.py build/follower/gds doc/pictures follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-
-The sizes given under the follower, the edge array and the receptor are the
-bounding boxes of the GDS files of these builds at commit e90a955, with
-build/gds written from designs/tile.toml.
+Every size and area given in this chapter is taken from the LEF views of these
+builds at the same commit.
 
 Size grid
 ---------
 
-designs/library.toml holds the size grid of the library. The device tables
-are given at their least legal point, at every point that an area goal names,
-at the column's sizes and at one large point. The ladder is given at the
-column's segment with 2, 8 and 32 segments. The pairs and mirrors are given at
-their least point, at the column's sizes and at one large point, with a mirror
-of ratio three besides. The rings are p and n rings around the column's pair
-and around a resistor, and the arrays are one by four and four by four of the
-column's photoreceptor and two by two of a pfet whose wells merge. Since the
-run in the table below, the grid has also taken the pixel's mirror of W 7 µm
-and its pnp with a flat window, and the tile's two receptors with their
-checkerboards of two by two, four by four and 32 by 32. It also holds the
-blocks at the sizes where they once failed DRC or LVS: five followers, four
-pixels, four edge arrays and three tiles (see Pixel, Follower, Edge array and
-Tile), 62 cells in all. The project's own pixel, column and tile are given in
+designs/library.toml holds the size grid of the library, 62 cells. The device
+tables are given at their least legal point, at every point that an area goal
+names (the nfet among them at the size of the column's pair) and at one large
+point. The pnp is given with no window, with a window of 1.7 µm and with the
+column's flat window, and the receptor as the tile's x and y receptors. The
+ladder is given at the column's segment with 2, 8 and 32 segments. The pairs
+and mirrors are given at their least point, at the sizes of the goals (the
+column's pair and a mirror of W 7.5 µm) and at one large point, with a mirror
+of ratio three and the column's mirror of W 7 µm besides. The rings are p and n
+rings around the column's pair and around a resistor. The arrays are one by
+four and four by four of the pnp of window 1.7 µm, two by two of a pfet whose
+rings are shared, and checkerboards of the tile's receptors of two by two, four
+by four, eight by eight and 32 by 32. The blocks are given at the points of the
+findings B1 to B5 and B9 of the design review (Design review findings, section
+Review of the blocks at other sizes): five followers, four pixels, four edge
+arrays and three tiles. The project's own pixel, column and tile are given in
 designs/column.toml and designs/tile.toml.
 
-``signoff run signoff/library.toml`` signs the grid off after ``make build``
-and reports each cell's area as CELL.area_um2, the GDS bounding box over all
-layers. Each goal is the GDS bounding box of Magic's gencell for the same
-device and size with its guard ring, and that of a pair or a mirror of ratio
-one is twice the gencell's. The areas and results below are those of
-``signoff run signoff/library.toml`` at commit e0d67ff, which ended SIGNOFF
-PASS. Every one of the 38 cells of the grid passed DRC in Magic and KLayout,
-LVS, extraction and the LEF check, and every goal was met. signoff prints
-areas to five significant figures, so the four largest are given as printed.
+The table lists every cell in the order in which ``target/release/revealspot
+build designs/library.toml`` writes them at commit 03eff00. A cell's width and
+height are the SIZE of its LEF view. At that build the SIZE of every cell is
+the bounding box of its GDS over all layers, so the area is the figure that
+signoff reports as CELL.area_um2. The Magic gencell column is the output of the
+area study at the same commit (see Area against Magic's generator), with the
+ratio of our area to Magic's, and a goal is a row of
+signoff/library.limits.toml. Each goal is the GDS bounding box of Magic's
+gencell for the same device and size with its guard ring, and that of a pair
+or a mirror of ratio one is twice the gencell's.
+
+``signoff run signoff/library.toml`` at commit 03eff00, after the three
+descriptions were built into build as ``make build`` does, ended SIGNOFF PASS.
+Every one of the 62 cells passed DRC in Magic and KLayout, LVS, extraction and
+the LEF check, and each of the 10 goals was met.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Width by height (µm)
      - Area (µm²)
-     - Magic gencell goal (µm²)
-     - Result
+     - Magic gencell (µm²)
+     - Ratio
+     - Goal (µm²)
    * - nfet_g5v0d10v5_w0p42_l0p5_f1
+     - 2.48 by 2.095
      - 5.20
-     - none
-     - DRC and LVS clean
+     - 8.40
+     - 0.619
+     -
    * - nfet_g5v0d10v5_w1_l0p5_f1
+     - 2.48 by 2.675
      - 6.63
      - 10.02
-     - DRC and LVS clean, goal met
+     - 0.662
+     - 10.02
    * - nfet_g5v0d10v5_w4p8_l12_f1
+     - 13.98 by 6.475
      - 90.52
      - 105.60
-     - DRC and LVS clean, goal met
+     - 0.857
+     - 105.60
    * - nfet_g5v0d10v5_w5_l20_f4
+     - 82.82 by 6.675
      - 552.82
      - 631.18
-     - DRC and LVS clean, goal met
+     - 0.876
+     - 631.18
    * - nfet_g5v0d10v5_w25_l100_f4
-     - 10745
-     - none
-     - DRC and LVS clean
+     - 402.82 by 26.675
+     - 10745.22
+     - 11123.18
+     - 0.966
+     -
    * - pfet_g5v0d10v5_w0p42_l0p5_f1
+     - 2.57 by 2.285
      - 5.87
-     - none
-     - DRC and LVS clean
+     - 10.44
+     - 0.562
+     -
    * - pfet_g5v0d10v5_w1_l0p5_f1
+     - 2.57 by 2.865
      - 7.36
      - 12.23
-     - DRC and LVS clean, goal met
+     - 0.602
+     - 12.23
    * - pfet_g5v0d10v5_w7p5_l12_f1
+     - 14.07 by 9.365
      - 131.77
      - 152.65
-     - DRC and LVS clean, goal met
+     - 0.863
+     - 152.65
    * - pfet_g5v0d10v5_w5_l20_f4
+     - 82.91 by 6.865
      - 569.18
      - 665.10
-     - DRC and LVS clean, goal met
+     - 0.856
+     - 665.10
    * - pfet_g5v0d10v5_w25_l100_f4
-     - 10824
-     - none
-     - DRC and LVS clean
+     - 402.91 by 26.865
+     - 10824.18
+     - 11284.50
+     - 0.959
+     -
    * - pnp_05v5_w0p68_window0
+     - 2.69 by 2.13
      - 5.73
      - none
-     - DRC and LVS clean
+     -
+     -
    * - pnp_05v5_w0p68_window1p7
+     - 6.09 by 5.53
      - 33.68
      - none
-     - DRC and LVS clean
-   * - res_high_po_w0p35_l2_s1
-     - 14.57
+     -
+     -
+   * - pnp_05v5_w0p68_window0p3_x5p7
+     - 14.09 by 2.73
+     - 38.47
      - none
-     - DRC and LVS clean
+     -
+     -
+   * - receptor_x_window1p675_x1p635
+     - 6.14 by 5.66
+     - 34.75
+     - none
+     -
+     -
+   * - receptor_y_window1p675_x1p635
+     - 6.14 by 5.66
+     - 34.75
+     - none
+     -
+     -
+   * - res_high_po_w0p35_l2_s1
+     - 7.67 by 1.9
+     - 14.57
+     - 14.65
+     - 0.995
+     -
    * - res_high_po_w0p69_l10_s1
+     - 15.67 by 2.24
      - 35.10
      - 35.19
-     - DRC and LVS clean, goal met
+     - 0.997
+     - 35.19
    * - res_high_po_w1p41_l2p25_s1
+     - 7.92 by 2.96
      - 23.44
      - 23.56
-     - DRC and LVS clean, goal met
+     - 0.995
+     - 23.56
    * - res_high_po_w1p41_l2p25_s2
+     - 12.17 by 2.96
      - 36.02
      - none
-     - DRC and LVS clean
+     -
+     -
    * - res_high_po_w2p85_l5_s1
+     - 10.67 by 4.4
      - 46.95
-     - none
-     - DRC and LVS clean
+     - 47.12
+     - 0.996
+     -
    * - res_high_po_w5p73_l5_s1
+     - 10.67 by 7.28
      - 77.68
-     - none
-     - DRC and LVS clean
+     - 77.97
+     - 0.996
+     -
+   * - pair_nfet_w0p42_l0p5_f1
+     - 3.26 by 2.095
+     - 6.83
+     - 16.80
+     - 0.407
+     -
+   * - pair_nfet_w4p8_l12_f1
+     - 26.26 by 6.475
+     - 170.03
+     - 211.21
+     - 0.805
+     - 211.20
+   * - pair_pfet_w0p42_l0p5_f1
+     - 3.35 by 2.285
+     - 7.65
+     - 20.88
+     - 0.367
+     -
+   * - pair_pfet_w7p5_l12_f1
+     - 26.35 by 9.365
+     - 246.77
+     - 305.31
+     - 0.808
+     -
+   * - pair_nfet_w25_l100_f2
+     - 402.82 by 26.675
+     - 10745.22
+     - 11178.36
+     - 0.961
+     -
+   * - mirror_pfet_w0p42_l0p5_r1
+     - 3.35 by 2.285
+     - 7.65
+     - 20.88
+     - 0.367
+     -
+   * - mirror_nfet_w0p42_l0p5_r1
+     - 3.26 by 2.095
+     - 6.83
+     - 16.80
+     - 0.407
+     -
+   * - mirror_pfet_w7p5_l12_r1
+     - 26.35 by 9.365
+     - 246.77
+     - 305.31
+     - 0.808
+     - 305.30
+   * - mirror_pfet_w7_l12_r1
+     - 26.35 by 8.865
+     - 233.59
+     - 290.73
+     - 0.803
+     -
+   * - mirror_pfet_w5_l20_r3
+     - 82.91 by 6.865
+     - 569.18
+     - 719.85
+     - 0.791
+     -
+   * - mirror_pfet_w25_l100_r2
+     - 302.63 by 26.865
+     - 8130.15
+     - 8607.49
+     - 0.945
+     -
    * - ladder_w1p41_l2p25_s2
+     - 12.17 by 2.96
      - 36.02
      - none
-     - DRC and LVS clean
+     -
+     -
    * - ladder_w1p41_l2p25_s8
+     - 37.67 by 2.96
      - 111.50
      - none
-     - DRC and LVS clean
+     -
+     -
    * - ladder_w1p41_l2p25_s32
+     - 139.67 by 2.96
      - 413.42
      - none
-     - DRC and LVS clean
-   * - pair_nfet_w0p42_l0p5_f1
-     - 6.83
+     -
+     -
+   * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l75
+     - 157.69 by 53.005
+     - 8358.36
      - none
-     - DRC and LVS clean
-   * - pair_nfet_w4p8_l12_f1
-     - 170.03
-     - 211.20
-     - DRC and LVS clean, goal met
-   * - pair_pfet_w0p42_l0p5_f1
-     - 7.65
+     -
+     -
+   * - follower_pair_w17p695_l86p73_mirror_w11p245_l11p09_ladder_w1p41_l2p25
+     - 176.635 by 35.645
+     - 6296.15
      - none
-     - DRC and LVS clean
-   * - pair_pfet_w7p5_l12_f1
-     - 246.77
+     -
+     -
+   * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w0p35_l2p25
+     - 12.19 by 51.945
+     - 633.21
      - none
-     - DRC and LVS clean
-   * - pair_nfet_w25_l100_f2
-     - 10745
+     -
+     -
+   * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l30
+     - 67.69 by 53.005
+     - 3587.91
      - none
-     - DRC and LVS clean
-   * - mirror_pfet_w0p42_l0p5_r1
-     - 7.65
+     -
+     -
+   * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - 12.19 by 53.005
+     - 646.13
      - none
-     - DRC and LVS clean
-   * - mirror_nfet_w0p42_l0p5_r1
-     - 6.83
+     -
+     -
+   * - edge_array_2_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w0p35_l2p25
+     - 13.42 by 104.195
+     - 1398.30
      - none
-     - DRC and LVS clean
-   * - mirror_pfet_w7p5_l12_r1
-     - 246.77
-     - 305.30
-     - DRC and LVS clean, goal met
-   * - mirror_pfet_w5_l20_r3
-     - 569.18
+     -
+     -
+   * - edge_array_2_r1_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l30
+     - 136.61 by 53.005
+     - 7241.01
      - none
-     - DRC and LVS clean
-   * - mirror_pfet_w25_l100_r2
-     - 8130.2
+     -
+     -
+   * - edge_array_4_r4_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - 13.42 by 212.935
+     - 2857.59
      - none
-     - DRC and LVS clean
+     -
+     -
+   * - edge_array_8_r8_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - 13.42 by 426.175
+     - 5719.27
+     - none
+     -
+     -
+   * - pixel_pair_w17p695_l86p73_mirror_w11p245_l11p09_ladder_w1p41_l2p25_window0p3_x5p7
+     - 175.765 by 35.645
+     - 6265.14
+     - none
+     -
+     -
+   * - pixel_pair_w9p23_l69p33_mirror_w10p675_l35p785_ladder_w2p85_l28p9_window7p175
+     - 140.965 by 40.325
+     - 5684.41
+     - none
+     -
+     -
+   * - pixel_pair_w9p23_l69p33_mirror_w10p675_l35p785_ladder_w1p41_l90p425_window9p035
+     - 209.32 by 44.045
+     - 9219.50
+     - none
+     -
+     -
+   * - pixel_pair_w2_l1_mirror_w3_l2_ladder_w1p41_l2p25_window1p7
+     - 18.3 by 14.47
+     - 264.80
+     - none
+     -
+     -
    * - ring_p_pair_nfet_w4p8_l12_f1
+     - 27.14 by 7.355
      - 199.61
      - none
-     - DRC and LVS clean
+     -
+     -
    * - ring_n_pair_nfet_w4p8_l12_f1
+     - 28.43 by 8.645
      - 245.78
      - none
-     - DRC and LVS clean
+     -
+     -
    * - ring_p_res_high_po_w1p41_l2p25_s1
+     - 8.8 by 3.84
      - 33.79
      - none
-     - DRC and LVS clean
+     -
+     -
    * - ring_n_res_high_po_w1p41_l2p25_s1
+     - 9.61 by 4.65
      - 44.69
      - none
-     - DRC and LVS clean
+     -
+     -
    * - array_1x4_pnp_05v5_w0p68_window1p7
+     - 6.09 by 22.66
      - 138.00
      - none
-     - DRC and LVS clean
+     -
+     -
    * - array_4x4_pnp_05v5_w0p68_window1p7
+     - 24.9 by 22.66
      - 564.23
      - none
-     - DRC and LVS clean
+     -
+     -
    * - array_2x2_pfet_g5v0d10v5_w1_l0p5_f1
+     - 4.31 by 4.9
      - 21.12
      - none
-     - DRC and LVS clean
+     -
+     -
+   * - array_4x4_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635
+     - 24.56 by 22.64
+     - 556.04
+     - none
+     -
+     -
+   * - array_32x32_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635
+     - 196.48 by 181.12
+     - 35586.46
+     - none
+     -
+     -
+   * - array_2x2_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635
+     - 12.28 by 11.32
+     - 139.01
+     - none
+     -
+     -
+   * - array_8x8_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635
+     - 49.12 by 45.28
+     - 2224.15
+     - none
+     -
+     -
+   * - tile_array_2x2_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635_edge_array_2_r1_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l30
+     - 190.885 by 136.61
+     - 26076.80
+     - none
+     -
+     -
+   * - tile_array_4x4_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635_edge_array_4_r4_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - 238.995 by 236.845
+     - 56604.77
+     - none
+     -
+     -
+   * - tile_array_8x8_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635_edge_array_8_r8_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - 477.065 by 472.855
+     - 225582.57
+     - none
+     -
+     -
 
 Ladder tap error
 ----------------
@@ -2071,7 +2302,7 @@ row, mean − 3σ (−0.027 %) and mean + 3σ, and judges the second.
    * - schematic
      - seeds 41 to 240
      - 0.4478
-   * - extracted, ``signoff run signoff/library.toml`` at commit e0d67ff
+   * - extracted, ``signoff run signoff/library.toml`` at commit 03eff00
      - seeds 1 to 40
      - 0.506
 
@@ -2104,119 +2335,11 @@ Magic on the path::
 
    $PYTHON_EXE studies/area_versus_magic/area_study.py
 
-The table below is its output at commit e0d67ff.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Ours (µm²)
-     - Magic (µm²)
-     - Ratio
-   * - mirror_nfet_w0p42_l0p5_r1
-     - 6.83
-     - 16.80
-     - 0.407
-   * - mirror_pfet_w0p42_l0p5_r1
-     - 7.65
-     - 20.88
-     - 0.367
-   * - mirror_pfet_w25_l100_r2
-     - 8130.15
-     - 8607.49
-     - 0.945
-   * - mirror_pfet_w5_l20_r3
-     - 569.18
-     - 719.85
-     - 0.791
-   * - mirror_pfet_w7p5_l12_r1
-     - 246.77
-     - 305.31
-     - 0.808
-   * - nfet_g5v0d10v5_w0p42_l0p5_f1
-     - 5.20
-     - 8.40
-     - 0.619
-   * - nfet_g5v0d10v5_w1_l0p5_f1
-     - 6.63
-     - 10.02
-     - 0.662
-   * - nfet_g5v0d10v5_w25_l100_f4
-     - 10745.22
-     - 11123.18
-     - 0.966
-   * - nfet_g5v0d10v5_w4p8_l12_f1
-     - 90.52
-     - 105.60
-     - 0.857
-   * - nfet_g5v0d10v5_w5_l20_f4
-     - 552.82
-     - 631.18
-     - 0.876
-   * - pair_nfet_w0p42_l0p5_f1
-     - 6.83
-     - 16.80
-     - 0.407
-   * - pair_nfet_w25_l100_f2
-     - 10745.22
-     - 11178.36
-     - 0.961
-   * - pair_nfet_w4p8_l12_f1
-     - 170.03
-     - 211.21
-     - 0.805
-   * - pair_pfet_w0p42_l0p5_f1
-     - 7.65
-     - 20.88
-     - 0.367
-   * - pair_pfet_w7p5_l12_f1
-     - 246.77
-     - 305.31
-     - 0.808
-   * - pfet_g5v0d10v5_w0p42_l0p5_f1
-     - 5.87
-     - 10.44
-     - 0.562
-   * - pfet_g5v0d10v5_w1_l0p5_f1
-     - 7.36
-     - 12.23
-     - 0.602
-   * - pfet_g5v0d10v5_w25_l100_f4
-     - 10824.18
-     - 11284.50
-     - 0.959
-   * - pfet_g5v0d10v5_w5_l20_f4
-     - 569.18
-     - 665.10
-     - 0.856
-   * - pfet_g5v0d10v5_w7p5_l12_f1
-     - 131.77
-     - 152.65
-     - 0.863
-   * - res_high_po_w0p35_l2_s1
-     - 14.57
-     - 14.65
-     - 0.995
-   * - res_high_po_w0p69_l10_s1
-     - 35.10
-     - 35.19
-     - 0.997
-   * - res_high_po_w1p41_l2p25_s1
-     - 23.44
-     - 23.56
-     - 0.995
-   * - res_high_po_w2p85_l5_s1
-     - 46.95
-     - 47.12
-     - 0.996
-   * - res_high_po_w5p73_l5_s1
-     - 77.68
-     - 77.97
-     - 0.996
-
-Every one of the 25 cells is smaller than Magic's, at 0.367 to 0.997 of its
-area. The pairs and mirrors of the least size save most, and the resistors
-save under 1 %. The other 13 cells of the grid have no Magic counterpart (the
-two pnp cells, the resistor of two segments, the three ladders, the four rings
-and the three arrays). The study prints them with their own area and leaves
-them out of the count.
+Its output at commit 03eff00, with Magic 8.3.629, gives the Magic gencell and
+ratio columns of the size grid table. Every one of the 26 cells with a
+counterpart is smaller than Magic's, at 0.367 to 0.997 of its area. The pairs
+and mirrors of the least size save most, and the resistors save under 1 %. The
+other 36 cells of the grid have no Magic counterpart: the three pnp cells, the
+two receptors, the resistor of two segments, the three ladders, the four
+rings, the seven arrays and the 16 blocks. The study prints them with their
+own area and leaves them out of the count.
