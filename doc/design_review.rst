@@ -1,16 +1,22 @@
 Design review findings
 ======================
 
+Each finding is given as a failing case, its severity, the fix that the design
+holds and the test or run that covers it. A row that is not met stands in
+signoff/pending with its reason, and every other row is met or has no limit.
+
+Column
+------
+
 The column is 32 abutted pixels, each a vertical pnp photoreceptor whose
 emitter current is the tail of a five-transistor follower, with the plus input
 of every follower at its tap on a res_high_po ladder and all outputs joined at
-OUT. The findings R1 to R7 were raised against the plan in the Design review of
-the column architecture and are restated here with the fix that was taken. S1
-and S2 came from a second reading of the plan. Figures marked "sign-off run"
-come from ``signoff run signoff/column.toml`` on the extracted layout, as
-``make check`` runs it.
-The sign-off run quoted is the one at commit 129120b unless another commit is
-named.
+OUT. R1 to R7 are the findings of the Design review of the column
+architecture, and S1 and S2 are two further findings on the column. Figures of the column's rows are those of ``signoff
+run signoff/column.toml`` in CI at commit de92aab on the extracted layout (its
+values are kept as doc/data/column_values_de92aab.csv). The pixel and column
+GDS of that commit are byte-identical to those of commit 03eff00, where
+``signoff run signoff/column.toml --only drc,lvs`` passed both cells.
 
 .. list-table::
    :header-rows: 1
@@ -30,37 +36,34 @@ named.
        marker. The well keeps 0.7 µm from the marker (hvi.5), 0.825 µm from
        5 V diffusion and 2.0 µm from the mirror's nwell (nwell.8), and the
        pnp has a thin-oxide ring of its own (hvdifftap.21).
-     - LVS of the pixel and the column in the sign-off run, where Magic
-       extracts Q1 as sky130_fd_pr__pnp_05v5_W0p68L0p68 (7 devices and 6
-       ports match, 224 devices and 37 ports in the column). The generator
-       test no_thick_oxide_over_the_pnp in ``cargo test``.
+     - LVS of the pixel and the column in ``signoff run
+       signoff/column.toml --only drc,lvs`` at 03eff00, where Magic extracts
+       the pnp as sky130_fd_pr__pnp_05v5_W0p68L0p68 (7 devices and 6 ports
+       match in the pixel, 224 devices and 37 ports in the column). The test
+       no_thick_oxide_over_the_pnp in tests/generators.rs.
    * - R2
-     - The first three corners missed the extremes of the mean-mode slope
-       (0.452 at ss, 5.5 V, 85 °C and 0.543 at ff, 4.5 V, −40 °C).
+     - A specification of three corners missed the extremes of the
+       mean-mode slope (0.452 at ss, 5.5 V, 85 °C and 0.543 at ff, 4.5 V,
+       −40 °C), outside the 0.475 to 0.540 that its corners showed.
      - high
      - ss_hot and ff_cold are corners of the specification, and the pair's
        W/L centres the spread.
-     - The track testbench at all five corners in the sign-off run at
-       66ef20c gives 0.4551 (ss_hot) to 0.5468 (ff_cold) on the extracted
-       column of the pixel assembled from the library cells (Column, section
-       Track figures). The crossing runs outside CI on the same column (Corner
-       crossings of the track testbench) keep every tt, ss and ff crossing
-       inside these ends (0.4586 to 0.5466). fs at 85 °C gives 0.439 to 0.448
-       at both supplies and both passive corners, which misses the row. fs
-       lies outside the rated process range (tt, ss and ff), so these stand as
-       measured results outside it, in signoff/pending until the datasheet
-       states the range.
+     - mean_slope at the five corners at de92aab: 0.4551 (ss_hot) to 0.5468
+       (ff_cold). The crossing runs outside CI (Corner crossings of the track
+       testbench) keep every tt, ss and ff crossing inside these ends (0.4586
+       to 0.5466). fs at 85 °C gives 0.439 to 0.448 and misses the row, but
+       the rated process range is tt, ss and ff (Centre-of-intensity column
+       datasheet, sections Rated operating range and Rated range and the
+       crossings). Met. No row of signoff/pending concerns it.
    * - R3
-     - At the first, smaller sizing the mismatch row had 0.14 % of margin,
-       less than two standard errors of a 40-sample estimate.
+     - At a smaller sizing the mismatch row had 0.14 % of margin (mean + 3σ
+       1.86 % against 2 %), less than two standard errors of a 40-sample
+       estimate.
      - medium
-     - The pixel is sized for at most 1.6 % on the schematic (pair 4.8/12,
-       mirror 7.5/12).
-     - mean_deviation_mc in the sign-off run at 66ef20c, held at every
-       corner: 1.17 % (ss_hot) to 1.33 % (ff_cold) at mean + 3σ of 40
-       samples of the extracted column of the assembled pixel, 1.25 % at tt
-       (Column, section Mismatch). The pixel drawn before the library cells
-       gave 1.25 % to 1.47 % (c5edfd5).
+     - The pixel is sized with margin to the row: pair 4.8/12, mirror 7/12
+       (designs/column.toml).
+     - mean_deviation_mc at de92aab, held at every corner: 1.169 % to 1.332 %
+       at mean + 3σ of 40 samples, 1.251 % at tt, against 2 %. Met.
    * - R4
      - The mean-mode slope follows the light level, and the specification
        named none.
@@ -68,9 +71,10 @@ named.
      - Every corner sets 2 nA a pixel, the testbench takes the photocurrent
        from the corner, and the stretch row mean_slope_light reports 1 nA and
        4 nA.
-     - mean_slope_light in the sign-off run: 0.3975 to 0.5699 over the five
-       corners, missed at four of the ten points (Column, section Track
-       figures). The light sweep of the datasheet is not built yet (step 4).
+     - mean_slope_light at de92aab: 0.3977 to 0.5699 over the five corners,
+       outside 0.45 to 0.55 at four of the ten points. It is a stretch row
+       and gates nothing. The light sweep from 0.5 nA to 8 nA is given in the
+       Centre-of-intensity column datasheet, section Light band.
    * - R5
      - The ladder error left out the resistor heads, about 221 Ω each with
        6.3 %·µm/√w mismatch, which puts the middle tap's error near 0.11 % of
@@ -79,7 +83,8 @@ named.
      - The error is quoted with the heads, and RA and RB share one centre
        head.
      - The ladder-only mismatch run of the drawn, extracted ladder (Ladder
-       mismatch): 0.145 % and 0.143 % of the span at pixels 15 and 16 over
+       mismatch at the middle taps): 0.145 % and 0.143 % of the span at
+       pixels 15 and 16 over
        seeds 1 to 40, and 0.104 % and 0.105 % over seeds 41 to 240, against
        0.106 % by hand from the kit model. The 40-seed figure is 1.37 times
        the hand figure, which the 200-seed run puts down to the spread of
@@ -90,55 +95,56 @@ named.
      - medium
      - The project's ring check (checks/ring_check.py) is the gate for a
        missing ring.
-     - The fault guard_ring_removed, caught by ``make ring-check`` in the
-       sign-off run, and the ring check's 22 tests in ``make check`` (one,
-       ring_li_islands, is a listed known miss: a ring whose cuts sit on
-       separate li pads passes).
+     - The fault guard_ring_removed of signoff/column.toml, caught by ``make
+       ring-check``, and the ring check's tests (tests/ring_check_test.py on
+       the cases tests/cases/ring_*.toml). ring_li_islands is a listed known
+       miss, because a ring whose cuts sit on separate li pads passes.
    * - R7
      - A tanh model with the physical κ of about 0.7 misses the extracted
        mean-mode output by 1.2 % of the span.
      - medium
-     - κ and the offset of the Verilog-A model are to be fitted to the
-       extracted column at tt.
-     - model_mean_error and model_median_error, open in signoff/pending
-       until the Verilog-A model is written (step 3).
+     - κ and the offset of the Verilog-A model are fitted to the extracted
+       column at tt (Verilog-A model of the pixel, section Parameters).
+     - model_mean_error and model_median_error at tt at de92aab: 0.0403 % and
+       0.0405 % of the span against 1 %. Met.
    * - S1
-     - The plan gave the photoreceptor no light-collecting area. The least
-       pixel left 1.0 µm² of its well free of metal, which needs 5000 W/m²
-       for 2 nA at 0.4 A/W, and nothing kept metal or fill off the well.
+     - The column architecture gave the photoreceptor no light-collecting
+       area. The least pixel left 1.0 µm² of its well free of metal, which
+       needs 5000 W/m² for 2 nA at 0.4 A/W, and nothing kept metal or fill
+       off the well.
      - high
      - The pixel description names a light window (extra well around the
-       emitter and base tap, first 1.7 µm on every side, now 0.3 µm across
-       and 5.7 µm along the column axis) and the least exposed area
-       (light_area = 20 µm², 2 nA at 250 W/m²). The well is covered with the
-       kit's fill-block layers, and the window check (checks/window_check.py)
-       fails when the exposed well is smaller than light_area or a fill block
-       is missing. The window is counted in the pixel area (487.6 µm² at
-       66ef20c).
-     - ``make window-check`` on the pixel and the column and the window
-       check's tests in ``make check``. The drawn pixel exposes 20.58 µm² at
-       66ef20c, against a hand figure of 21.320 − 0.462 − 0.116 − 0.039 −
-       0.125 = 20.578 µm² (well, emitter li, base li, base metal 1 beyond its
-       li, and the tail on metal 2 beyond the emitter), see Light window of
-       the photoreceptor.
+       emitter and base tap, 0.3 µm across and 5.7 µm along the column axis)
+       and the least exposed area (light_area = 20 µm², 2 nA at 250 W/m²).
+       The well is covered with the kit's fill-block layers, and the window
+       check (checks/window_check.py) fails when the exposed well is smaller
+       than light_area or a fill block is missing. The window is counted in
+       the pixel area (487.61 µm² at 03eff00).
+     - ``make window-check`` on the pixel and the column, and the window
+       check's tests (``make window-test``). At 03eff00 the least of the
+       column's 32 wells exposes 20.58 µm², against a hand figure of
+       21.320 − 0.462 − 0.116 − 0.039 − 0.125 = 20.578 µm² (well, emitter
+       li, base li, base metal 1 beyond its li, and the tail on metal 2
+       beyond the emitter), see Light window of the photoreceptor.
    * - S2
      - Random offsets of the pair and mirror give the mean-mode slope a
        spread that no row saw.
      - high
      - The project's row mean_slope_mc holds the slope to 0.45 to 0.55 at 3σ
        of 40 samples at ss_hot and ff_cold. It is not met, and three sizing
-       attempts (pair 8/20, mirror 12.5/20, both) do not meet it either, so
-       it stands in signoff/pending, recorded as out of reach, until the
-       column has a gain trim or calibration (step 6).
-     - mean_slope_mc in the sign-off run: 0.425 to 0.480 at ss_hot and 0.511
-       to 0.576 at ff_cold. The attempts are in Mean-mode slope under
+       attempts (pair 8/20, mirror 12.5/20, both) do not meet it either.
+       The row is declared out of reach in signoff/column.toml and stands in
+       signoff/pending until the column has a gain trim or calibration.
+     - mean_slope_mc at de92aab: 0.427 to 0.481 at ss_hot and 0.515 to
+       0.577 at ff_cold. Open. The attempts are in Mean-mode slope under
        mismatch.
 
-Design review of the library plan
----------------------------------
+Library cells
+-------------
 
-The findings L1 to L5 were raised against the plan's section Library cells in
-the Design review of the library cells.
+L1 to L5 are the findings of the Design review of the library cells. The run
+quoted is ``signoff run signoff/library.toml`` at commit 03eff00, which ended
+SIGNOFF PASS on the 62 cells of the size grid.
 
 .. list-table::
    :header-rows: 1
@@ -150,19 +156,19 @@ the Design review of the library cells.
      - Fix
      - Test or run that covers it
    * - L1
-     - The ladder's mismatch row was first set at 0.5 % from the column's
-       figure for 64 half segments. The 32-segment ladder varies by 0.15 % of
-       the span at its middle tap (1σ), the greatest of 31 taps has a mean +
-       3σ of 0.46 % to 0.47 %, and an estimate from 40 samples crosses 0.5 %
-       for 15 to 21 % of seed sets. A nominal row at 0.05 % could not fail,
+     - A mismatch row for the ladder at 0.5 %, taken from the column's
+       figure for 64 half segments, was out of reach. The 32-segment ladder
+       varies by 0.15 % of the span at its middle tap (1σ), the greatest of
+       31 taps has a mean + 3σ of 0.46 % to 0.47 %, and an estimate from 40
+       samples crosses 0.5 % for 15 to 21 % of seed sets. A nominal row at 0.05 % could not fail,
        because equal segments put every tap at k/32.
      - high
-     - The limit of ladder_tap_error_mc is 0.6 % at 3σ of 40 samples, and no
-       nominal row is kept.
-     - ladder_tap_error_mc in ``signoff run signoff/library.toml`` with the
-       ladder's bench tb/ladder.sp, and its comparison with the hand
-       calculation. Both come with the primitive cells (step 4), and the row
-       stands in signoff/pending until then.
+     - The limit of ladder_tap_error_mc is 0.6 % at 3σ of 40 samples, and
+       there is no nominal row.
+     - ladder_tap_error_mc with the ladder's bench tb/ladder.sp: 0.506 % of
+       the span at mean + 3σ of 40 samples on the extracted
+       ladder_w1p41_l2p25_s32. Met. The comparison with the hand calculation
+       is in Library cells, section Ladder tap error.
    * - L2
      - A ring cell with both the inner pair's B and the ring's tie as ports,
        and a pnp array with one collector port a copy, put two ports on the
@@ -173,56 +179,60 @@ the Design review of the library cells.
        holds, and one for each well that every copy of an array shares. A cell
        built on another carries that cell's whole name, and the build refuses
        two cells of one name.
-     - LVS of the ring and array cells of the grid (step 4). The device cells
-       of the grid each have one body port (B of the MOS and the resistor, C
-       of the pnp) in ``signoff run signoff/library.toml``.
+     - LVS of the four ring and seven array cells of the grid, and one body
+       port in each device cell (B of the MOS and the resistor, C of the
+       pnp). The tests a_given_name_shared_by_two_blocks_is_refused and
+       two_columns_of_different_pairs_do_not_share_a_name in
+       tests/block_names.rs.
    * - L3
      - The fault pair_width_quarter was caught by a split OUT net, not by the
        width. Pixel 7 was drawn whole at a quarter of the pair's W, so its
        rails and OUT moved, and LVS failed on 135 nets against 133 and on OUT
        losing 25 gates.
      - medium
-     - Pixel 7 draws M1 and M2 at a quarter of their width inside the ring of
-       the full width, so the pixel's outline, rails, OUT, ladder heads and
-       ports are those of every other pixel.
-     - The fault item pair_width_quarter in the sign-off run at c5edfd5,
-       caught by lvs on the width alone: "x7/xm1 is nfet_g5v0d10v5 W=4.8
-       L=12 in the schematic and W=1.2 L=12 in the layout; x7/xm2 is
-       nfet_g5v0d10v5 W=4.8 L=12 in the schematic and W=1.2 L=12 in the
-       layout". The patched column has 164 nets and 224 devices in the
+     - The fault's pixel 7 draws M1 and M2 at a quarter of their width
+       inside the ring of the full width, so the pixel's outline, rails,
+       OUT, ladder heads and ports are those of every other pixel.
+     - The fault item pair_width_quarter in ``signoff run
+       signoff/column.toml`` at c5edfd5, caught by lvs on the width alone:
+       "x7/xm1 is nfet_g5v0d10v5 W=4.8 L=12 in the schematic and W=1.2 L=12
+       in the layout; x7/xm2 is nfet_g5v0d10v5 W=4.8 L=12 in the schematic
+       and W=1.2 L=12 in the layout". The patched column has 164 nets and 224 devices in the
        extracted layout, as in the schematic (``signoff run
        signoff/column.toml --only lvs`` on the patched copy).
    * - L4
      - The Makefile built only designs/column.toml, and the faults rebuilt
        with the same target, so a library configuration would have found no
        layouts and, under its pending row, passed CI. The goal cells at W 1 L
-       0.5 were not in the grid, and the plan gave 20 µm as the longest L
+       0.5 were not in the grid, and the generators stopped at an L of 20 µm
        where the kit's bins run to 100 µm.
      - medium
-     - ``make`` and so every fault's build make designs/column.toml and
-       designs/library.toml, the grid holds every cell that a goal names, and
-       the generators accept W 0.42 to 100 µm and L 0.5 to 100 µm.
-     - ``signoff run signoff/library.toml`` in ``make check``, and the sweep
-       test (tests/sweep.rs) in ``cargo test``.
+     - ``make`` and so every fault's build make designs/column.toml,
+       designs/library.toml and designs/tile.toml, the grid holds every cell
+       that a goal names, and the generators accept W 0.42 to 100 µm and L
+       0.5 to 100 µm.
+     - ``signoff run signoff/library.toml`` in ``make check``, with all 10
+       goals met, and the sweep test (tests/sweep.rs).
    * - L5
-     - The new measurements (the ladder's greatest tap error and the area
-       study's measure) had no short tests and no hand comparison, no step
-       recorded this review, and no step ran the ladder bench at the
-       crossings.
+     - The ladder's greatest tap error and the area study's measure had no
+       short tests and no hand comparison, and the ladder bench was not run
+       at the crossings.
      - low
-     - Verification names every own measurement with its tests and hand
-       comparison, this review is recorded here, and the ladder bench runs at
-       the crossings outside CI.
-     - The tests of tb/ladder.sp and of the area measure, and the ladder's
-       crossing run, come with the primitive cells and the area study (step
-       4).
+     - Each measurement has short tests and a hand comparison, and the
+       ladder bench is run at the crossings outside CI.
+     - tests/ladder_fit_test.py (``make ladder-test``) and
+       tests/area_measure_test.py (``make study-test``). The crossing run at
+       commit 5d60481 (Library cells, section Ladder tap error) meets the
+       row at all 56 crossings.
 
-Design review of the tile
--------------------------
+Tile
+----
 
-The findings T1 to T4 were raised against the plan's section Tile in the
-Design review of the tile, by short ngspice runs of a schematic tile built
-from the column's followers.
+T1 to T4 are the findings of the Design review of the tile, shown by short
+ngspice runs of a schematic tile built from the column's followers. The run
+quoted is ``signoff run signoff/tile.toml`` in CI at commit c1787ca. The GDS
+of the tile and its cells at that commit are byte-identical to those of commit
+03eff00.
 
 .. list-table::
    :header-rows: 1
@@ -244,22 +254,19 @@ from the column's followers.
        gain ratio between the background and the spot is 1.12 at ss_cold. The
        edge followers are sized for 16 times a pixel's current, at about 16
        times the column pair's W/L and the same gate area.
-     - The edge followers' sizing runs and the schematic tile's figures at the
-       five corners (Tile). x_mean_slope and y_mean_slope at the five corners
-       in ``signoff run signoff/tile.toml`` (CI run at commit c1787ca), which
-       miss at ss_cold, ff_cold and ss_hot by at most 0.0011 and stand in
-       signoff/pending.
+     - x_mean_slope and y_mean_slope at the five corners at c1787ca, which
+       miss at ss_cold (0.5511), ff_cold (0.5510) and ss_hot (0.4492) by at
+       most 0.0011. Open, in signoff/pending.
    * - T2
      - With followers at the column's pitch of 26.6 µm each edge array is
        852 µm long against a receptor array of about 200 µm, so the tile is
        about 852 µm square, 709 µm² a receptor against the goal of 150 µm².
      - high
-     - The edge arrays are folded into several rows of followers to the
-       receptor pitch, with the ladder chained through the rows in tap order,
-       and the floor plan is checked against the goal before the layout is
-       drawn.
-     - The floor plan in Tile. The goal tile_area_per_receptor in ``signoff
-       run signoff/tile.toml``, met at 87.98 µm² (CI run at commit c1787ca).
+     - The edge arrays are folded into rows of followers to the receptor
+       pitch (two rows in the tile), with the ladder chained through the rows
+       in tap order.
+     - The goal tile_area_per_receptor at c1787ca: 87.98 µm² against 150
+       µm². Met.
    * - T3
      - With no mismatch the five sweeps at integer perpendicular positions see
        the same line currents, so they differed by 0.56 µV (0.0006 %) and a
@@ -271,28 +278,28 @@ from the column's followers.
        among the five sweeps, run in CI at tt.
      - tb/track2d.sp prints sweep_spread_pct from the five sweeps, and its
        tests (tests/track2d_test.py) check the spread against a hand figure.
-       The row is judged in ``signoff run signoff/tile.toml``, where it
-       missed at 0.408 % (CI run at commit c1787ca).
+       tile_sweep_spread_mc at c1787ca: 0.408 % against 0.3 %. It is a
+       stretch row and gates nothing.
    * - T4
      - The stand-in current was not tied to the receptor's exposed well. The
        column's 21.1 µm² gives 2 nA at 237 W/m², so at the column's light a
-       receptor would carry 16 times the planned 125 pA.
+       receptor would carry 16 times the stand-in's 125 pA.
      - low
      - The tile's light level is the column's, 2 nA a receptor, with at least
        20 µm² exposed, held by the window check.
      - ``make window-check`` on the receptor arrays of the library grid and on
-       the tile, where the least well has 20.50 µm² exposed.
+       the tile. At 03eff00 the least of the tile's 1024 wells has 20.50 µm²
+       exposed.
 
-Review of the blocks at other sizes
------------------------------------
+Blocks at other sizes
+---------------------
 
-The library cells held at every random legal point tried when the tile was
-reviewed, but the blocks built on them did not, and placing the views raised
-three hazards for a user. The findings B1 to B10 were each shown by building
+B1 to B10 concern the blocks at sizes other than the project's own, and the
+use of their views by a user or a router. B1 to B8 were each shown by building
 the point alone and running ``signoff run --only drc,lvs`` on it at commit
-1f29c33, or by the run named. Every point that failed is now a cell of the
-size grid (designs/library.toml), and ``signoff run signoff/library.toml``
-holds each to DRC, LVS, extraction and the LEF check.
+1f29c33, or by the run named in the row. Every such point is a cell of the
+size grid (designs/library.toml), and ``signoff run signoff/library.toml`` at
+commit 03eff00 passed each in DRC, LVS, extraction and the LEF check.
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +347,7 @@ holds each to DRC, LVS, extraction and the LEF check.
      - The strip keeps met1.2 from the lowest metal 1 of the heads' band,
        pads included, or the array is refused naming met1.2.
      - The strip tests in tests/edge_array.rs over every ladder width and
-       eight folds, and the failing array as a grid cell. A sweep of the
-       five ladder widths with eleven folds each was clean in DRC and LVS.
+       eight folds, and the failing array as a grid cell.
    * - B4
      - A pixel of pair 9.23/69.33, mirror 10.675/35.785, ladder 2.85 by
        28.9 µm and light window 7.175 µm failed met1.3a at (0.095, 16.905).
@@ -357,7 +363,7 @@ holds each to DRC, LVS, extraction and the LEF check.
      - A pixel with light window 9.035 µm and ladder l 90.425 µm was
        refused with "narrow the light window along x", which names no rule.
      - low
-     - No rule is broken: the pixel is widened to the band of the ladder
+     - No rule is broken, so the pixel is widened to the band of the ladder
        and the pnp.
      - The widening test in tests/generators.rs, and the pixel as a grid
        cell, with a pair and mirror of 2/1 and 3/2 whose band sets the
@@ -372,8 +378,8 @@ holds each to DRC, LVS, extraction and the LEF check.
        and metal 1 to metal 5 in the LEF of every cell that holds one.
      - The LEF check (``make lef-check``) fails a window left open on any
        routing layer, with its tests in ``make lef-test``. The routing study
-       (studies/lef_routing) routed 70 nets across the column with no shape
-       over a window.
+       (studies/lef_routing, section Results) routed 70 nets across the
+       column with no wire segment over a window.
    * - B7
      - The pixel, column and tile were named pixel, column and tile
        whatever their sizes, so two columns of pair W 4.8 and 6.0 µm merged
@@ -398,8 +404,8 @@ holds each to DRC, LVS, extraction and the LEF check.
    * - B9
      - A tile of an 8 by 8 checkerboard with an edge array of eight
        followers in eight rows failed Magic's met2.3b between x fan wires
-       near the receptor edge, in a sweep of 29 tiles made while B1 was
-       fixed. The fan four levels deep runs within 0.28 µm of the receptors'
+       near the receptor edge, in a sweep of 29 tiles on the corner join of
+       B1. The fan four levels deep runs within 0.28 µm of the receptors'
        fill block, which Magic reads as wide metal.
      - medium
      - The fans keep met2.3b (metal 2) and met3.3d (metal 3) from wide metal

@@ -1838,8 +1838,8 @@ four and four by four of the pnp of window 1.7 µm, two by two of a pfet whose
 rings are shared, and checkerboards of the tile's receptors of two by two, four
 by four, eight by eight and 32 by 32. The blocks are given at the points of the
 findings B1 to B5 and B9 of the design review (Design review findings, section
-Review of the blocks at other sizes): five followers, four pixels, four edge
-arrays and three tiles. The project's own pixel, column and tile are given in
+Blocks at other sizes): five followers, four pixels, four edge arrays and three
+tiles. The project's own pixel, column and tile are given in
 designs/column.toml and designs/tile.toml.
 
 The table lists every cell in the order in which ``target/release/revealspot
