@@ -1,11 +1,10 @@
 use serde::Deserialize;
 
-use crate::blocks::follower::{via_landing, Follower, FollowerLayout};
-use crate::blocks::pixel::Size;
+use crate::blocks::floor_plan::{via_landing, via_pad, Size, PIN_LENGTH};
+use crate::blocks::follower::{Follower, FollowerDescription, FollowerLayout};
 use crate::drawing::Drawing;
-use crate::geometry::{microns, snap_up, Nm, Point, Rect};
+use crate::geometry::{microns, snap_down, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
-use crate::primitives::guard_ring::GuardRing;
 use crate::r#abstract::{Direction, Port};
 use crate::tech::*;
 use crate::Generator;
@@ -80,7 +79,7 @@ pub struct EdgeArray {
 
 impl EdgeArray {
     pub fn from_description(description: &EdgeArrayDescription) -> Result<EdgeArray, String> {
-        let follower = Follower::from_description(&crate::blocks::follower::FollowerDescription {
+        let follower = Follower::from_description(&FollowerDescription {
             name: None,
             pair: description.pair.clone(),
             mirror: description.mirror.clone(),
@@ -94,7 +93,6 @@ impl EdgeArray {
         if array.rows == 0 || array.rows > array.followers {
             return Err(format!("{called}: {} rows for {} followers, and there must be between 1 and as many rows as followers", array.rows, array.followers));
         }
-        array.drawing().map_err(|error| format!("{called}: {error}"))?;
         Ok(array)
     }
 
@@ -174,12 +172,38 @@ impl EdgeArray {
         let stride = (places.len() / wanted).min(share.max(1) as usize).max(1);
         Ok((1..=wanted).map(|lane| places[lane * stride - 1]).collect())
     }
+
+    /// Tails: each row's tail jogs below its band to its lane and runs down to the bottom edge, where its pin is labelled.
+    fn tails(&self, top: &mut Drawing, placing: &Placing, slots: &[Slot]) -> Result<Vec<Rect>, String> {
+        let layout = placing.layout;
+        let jog_top = layout.band_metal - MET2_SPACE.value;
+        let jog = (jog_top - MET2_WIDTH.value, jog_top);
+        let mut pins = vec![Rect::new(0, 0, 0, 0); self.followers];
+        let sides = [self.lanes(layout, Side::Right)?, self.lanes(layout, Side::Left)?];
+        for slot in slots {
+            let origin = placing.at(slot);
+            let tail = layout.tail.moved(origin);
+            if slot.row == 0 {
+                pins[slot.index] = Rect::new(tail.x0, 0, tail.x1, PIN_LENGTH);
+                continue;
+            }
+            let lanes = &sides[slot.column % 2];
+            let lane = origin.x + lanes[slot.row - 1];
+            let half = MET2_WIDTH.value / 2;
+            let level = (origin.y + jog.0, origin.y + jog.1);
+            top.add(Layer::Met2, Rect::new(tail.x0.min(lane - half), level.0, tail.x1.max(lane + half), level.1));
+            top.add(Layer::Met2, Rect::new(lane - half, 0, lane + half, level.1));
+            pins[slot.index] = Rect::new(lane - half, 0, lane + half, PIN_LENGTH);
+        }
+        for (index, pin) in pins.iter().enumerate() {
+            top.label(&format!("TAIL{index}"), Layer::Met2, *pin);
+        }
+        Ok(pins)
+    }
 }
 
-/// The metal 1 pad of a via centred on `at`.
-fn via_pad(at: Point) -> Rect {
-    Rect::centred(at.x, at.y, VIA.value, VIA.value).grow_xy(MET1_ENCLOSES_VIA_ONE_WAY.value, MET1_ENCLOSES_VIA.value)
-}
+/// The strip under a row of heads is two met1.1 widths high.
+const STRIP_HEIGHT: Nm = 2 * MET1_WIDTH.value;
 
 /// The strip of metal 1 under a row of heads, from the bottom of its two tracks to the top.
 ///
@@ -190,7 +214,7 @@ fn strip_under(heads: &[Rect], metal: &[Rect]) -> Result<(Nm, Nm), String> {
     let band = heads.iter().map(|head| (head.y0, head.y1)).reduce(|total, each| (total.0.min(each.0), total.1.max(each.1))).ok_or("the follower has no ladder heads")?;
     let lowest = metal.iter().filter(|rect| rect.y0 < band.1 && band.0 < rect.y1).map(|rect| rect.y0).fold(band.0, Nm::min);
     let top = lowest - MET1_SPACE.value;
-    let strip = (top - 2 * MET1_WIDTH.value, top);
+    let strip = (top - STRIP_HEIGHT, top);
     if let Some(rect) = metal.iter().find(|rect| rect.y0 < strip.1 + MET1_SPACE.value && strip.0 - MET1_SPACE.value < rect.y1) {
         return Err(format!("the follower's metal 1 at {} um leaves no room for the strip under the ladder's heads ({})", microns(rect.y0), MET1_SPACE.name));
     }
@@ -222,53 +246,115 @@ impl Generator for EdgeArray {
 
     fn drawing(&self) -> Result<Drawing, String> {
         let layout = self.follower.layout()?;
-        let (width, pitch) = (layout.width, Self::row_pitch(&layout));
+        let placing = Placing { layout: &layout, pitch: Self::row_pitch(&layout) };
         let slots = self.slots();
-        let columns = self.columns() as Nm;
-        let at = |slot: &Slot| Point::new(slot.column as Nm * width, slot.row as Nm * pitch);
-        let head = |slot: &Slot, side: Side| layout.heads[side.index()].moved(at(slot));
         let mut top = Drawing::new(&self.name());
         for slot in &slots {
-            top.place(&layout.drawing, at(slot))?;
+            top.place(&layout.drawing, placing.at(slot))?;
         }
+        let strip = placing.strip(&slots)?;
+        placing.ladder_links(&mut top, &slots, strip)?;
+        let (straps, left_edge) = placing.row_joins(&mut top, &slots);
+        let right_edge = self.columns() as Nm * layout.width;
+        let (l0, ln) = placing.ladder_ends(&mut top, &slots, strip, left_edge, right_edge);
+        let pins = self.tails(&mut top, &placing, &slots)?;
 
-        // the strip under the bottom row's heads, where the ladder hops between heads on metal 1
+        // ports
+        top.label("L0", Layer::Met1, Rect::new(left_edge, l0.y0, left_edge + PIN_LENGTH, l0.y1));
+        top.label("LN", Layer::Met1, Rect::new(right_edge - PIN_LENGTH, ln.y0, right_edge, ln.y1));
+        for (name, strap) in ["OUT", "VSS", "VDD"].iter().zip(&straps) {
+            top.label(name, Layer::Met2, Rect::new(strap.x0, strap.y0, strap.x1, strap.y0 + via_landing(Point::new(0, 0)).height()));
+        }
+        if pins.windows(2).any(|pair| pair[0].x1 + MET2_SPACE.value > pair[1].x0) {
+            return Err(format!("the tail pins along the bottom edge fall out of the lines' order ({} um pitch of columns)", microns(layout.width)));
+        }
+        top.at_origin()
+    }
+}
+
+/// The metal 1 strip under the bottom row's heads, where the ladder hops between heads.
+#[derive(Clone, Copy, Debug)]
+struct Strip {
+    low: Nm,
+    high: Nm,
+}
+
+impl Strip {
+    /// A head's drop to the strip's bottom.
+    fn drop(&self, top: &mut Drawing, head: Rect) {
+        top.add(Layer::Met1, Rect::new(head.x0, self.low, head.x1, head.y0));
+    }
+
+    fn hop(&self, top: &mut Drawing, from: Rect, to: Rect) {
+        self.drop(top, from);
+        self.drop(top, to);
+        top.add(Layer::Met1, Rect::new(from.x0.min(to.x0), self.low, from.x1.max(to.x1), self.high));
+    }
+
+    fn raised(&self, by: Nm) -> Strip {
+        Strip { low: self.low + by, high: self.high + by }
+    }
+}
+
+/// The followers' places: column by the follower's width and row by the row pitch.
+struct Placing<'a> {
+    layout: &'a FollowerLayout,
+    pitch: Nm,
+}
+
+impl Placing<'_> {
+    fn at(&self, slot: &Slot) -> Point {
+        Point::new(slot.column as Nm * self.layout.width, slot.row as Nm * self.pitch)
+    }
+
+    fn head(&self, slot: &Slot, side: Side) -> Rect {
+        self.layout.heads[side.index()].moved(self.at(slot))
+    }
+
+    fn link(&self, slot: &Slot, side: Side) -> Point {
+        self.layout.links[side.index()] + self.at(slot)
+    }
+
+    /// The strip under the bottom row's heads, clear of the link vias' pads in that row.
+    fn strip(&self, slots: &[Slot]) -> Result<Strip, String> {
         let pads: Vec<Rect> = slots
             .windows(2)
             .filter(|pair| pair[0].column == pair[1].column)
-            .flat_map(|pair| pair.iter().filter(|slot| slot.row == 0).map(move |slot| via_pad(layout.links[pair[0].leaves().index()] + at(slot))))
+            .flat_map(|pair| pair.iter().filter(|slot| slot.row == 0).map(move |slot| via_pad(self.link(slot, pair[0].leaves()))))
             .collect();
-        let mut metal = layout.drawing.flat(Layer::Met1);
+        let mut metal = self.layout.drawing.flat(Layer::Met1);
         metal.extend(pads);
-        let strip = strip_under(&layout.heads, &metal)?;
-        let drop = |top: &mut Drawing, head: Rect| top.add(Layer::Met1, Rect::new(head.x0, strip.0, head.x1, head.y0));
-        let hop = |top: &mut Drawing, from: Rect, to: Rect| {
-            drop(top, from);
-            drop(top, to);
-            top.add(Layer::Met1, Rect::new(from.x0.min(to.x0), strip.0, from.x1.max(to.x1), strip.1));
-        };
+        let (low, high) = strip_under(&self.layout.heads, &metal)?;
+        Ok(Strip { low, high })
+    }
 
-        // ladder links in tap order
+    /// Ladder links in tap order.
+    fn ladder_links(&self, top: &mut Drawing, slots: &[Slot], strip: Strip) -> Result<(), String> {
         for pair in slots.windows(2) {
             let (before, after) = (&pair[0], &pair[1]);
             let side = before.leaves();
             if before.column == after.column {
-                let (low, high) = (layout.links[side.index()] + at(before), layout.links[side.index()] + at(after));
+                let (low, high) = (self.link(before, side), self.link(after, side));
                 for end in [low, high] {
-                    crate::contacts::via(&mut top, end);
+                    crate::contacts::via(top, end);
                 }
                 top.add(Layer::Met2, via_landing(low).union(&via_landing(high)));
             } else if before.row == after.row && side == Side::Right && after.enters == Side::Left {
-                let (from, to) = (head(before, Side::Right), head(after, Side::Left));
+                let (from, to) = (self.head(before, Side::Right), self.head(after, Side::Left));
                 top.add(Layer::Met1, Rect::new(from.x1, from.y0.max(to.y0), to.x0, from.y1.min(to.y1)));
             } else if before.row == 0 && after.row == 0 {
-                hop(&mut top, head(before, side), head(after, after.enters));
+                strip.hop(top, self.head(before, side), self.head(after, after.enters));
             } else {
                 return Err(format!("followers {} and {} meet neither at a column's end nor along the bottom row", before.index, after.index));
             }
         }
+        Ok(())
+    }
 
-        // joins of the rows at the left end: output, ground and supply each on a metal 2 strap
+    /// Joins of the rows at the left end: output, ground and supply each on a metal 2 strap.
+    /// Returns the straps and the array's left edge.
+    fn row_joins(&self, top: &mut Drawing, slots: &[Slot]) -> (Vec<Rect>, Nm) {
+        let layout = self.layout;
         let strap_width = VIA.value + 2 * MET2_ENCLOSES_VIA.value;
         let rows_used = slots.iter().filter(|slot| slot.column == 0).map(|slot| slot.row).max().unwrap_or(0) as Nm;
         let mut straps = Vec::new();
@@ -279,9 +365,9 @@ impl Generator for EdgeArray {
             let level = rail.centre().y;
             let mut ends = Vec::new();
             for row in 0..=rows_used {
-                let y = crate::geometry::snap_down(level + row * pitch);
-                top.add(Layer::Met1, Rect::new(x, rail.y0 + row * pitch, 0, rail.y1 + row * pitch));
-                let (lower, _) = crate::contacts::via(&mut top, Point::new(x, y));
+                let y = snap_down(level + row * self.pitch);
+                top.add(Layer::Met1, Rect::new(x, rail.y0 + row * self.pitch, 0, rail.y1 + row * self.pitch));
+                let (lower, _) = crate::contacts::via(top, Point::new(x, y));
                 left_edge = left_edge.min(lower.x0);
                 ends.push(via_landing(Point::new(x, y)));
             }
@@ -290,72 +376,38 @@ impl Generator for EdgeArray {
             straps.push(strap);
         }
         let left_edge = straps.iter().map(|strap| strap.x0).fold(left_edge, Nm::min);
-        let right_edge = columns * width;
+        (straps, left_edge)
+    }
 
-        // ladder ends: L0 to the left edge and LN to the right edge, on metal 1
+    /// Ladder ends: L0 to the left edge and LN to the right edge, on metal 1.
+    fn ladder_ends(&self, top: &mut Drawing, slots: &[Slot], strip: Strip, left_edge: Nm, right_edge: Nm) -> (Rect, Rect) {
         let (first, last) = (slots[0], slots[slots.len() - 1]);
         let l0 = match first.enters {
             Side::Left => {
-                let entry = head(&first, Side::Left);
+                let entry = self.head(&first, Side::Left);
                 Rect::new(left_edge, entry.y0, entry.x0, entry.y1)
             }
             Side::Right => {
-                let entry = head(&first, Side::Right);
-                drop(&mut top, entry);
-                Rect::new(left_edge, strip.0, entry.x1, strip.1)
+                let entry = self.head(&first, Side::Right);
+                strip.drop(top, entry);
+                Rect::new(left_edge, strip.low, entry.x1, strip.high)
             }
         };
         top.add(Layer::Met1, l0);
-        let exit = head(&last, last.leaves());
+        let exit = self.head(&last, last.leaves());
         let ln = if last.leaves() == Side::Right {
             Rect::new(exit.x1, exit.y0, right_edge, exit.y1)
         } else if last.row == 0 {
-            drop(&mut top, exit);
-            Rect::new(exit.x0, strip.0, right_edge, strip.1)
+            strip.drop(top, exit);
+            Rect::new(exit.x0, strip.low, right_edge, strip.high)
         } else {
-            // a short odd column ends above empty places: down into them and out on metal 1
-            let below = strip.0 + (last.row as Nm - 1) * pitch;
-            top.add(Layer::Met1, Rect::new(exit.x0, below, exit.x1, exit.y0));
-            Rect::new(exit.x0, below, right_edge, below + 2 * MET1_WIDTH.value)
+            // a short odd column ends above empty places: down into them and out on the strip of the row below
+            let below = strip.raised((last.row as Nm - 1) * self.pitch);
+            top.add(Layer::Met1, Rect::new(exit.x0, below.low, exit.x1, exit.y0));
+            Rect::new(exit.x0, below.low, right_edge, below.high)
         };
         top.add(Layer::Met1, ln);
-
-        // tails: each row's tail jogs below its band to its lane and runs down to the bottom edge
-        let jog_top = layout.band_metal - MET2_SPACE.value;
-        let jog = (jog_top - MET2_WIDTH.value, jog_top);
-        let mut pins = vec![Rect::new(0, 0, 0, 0); self.followers];
-        let sides = [self.lanes(&layout, Side::Right)?, self.lanes(&layout, Side::Left)?];
-        let pin_height = GuardRing::width();
-        for slot in &slots {
-            let origin = at(slot);
-            let tail = layout.tail.moved(origin);
-            if slot.row == 0 {
-                pins[slot.index] = Rect::new(tail.x0, 0, tail.x1, pin_height);
-                continue;
-            }
-            let lanes = &sides[slot.column % 2];
-            let lane = origin.x + lanes[slot.row - 1];
-            let half = MET2_WIDTH.value / 2;
-            let level = (origin.y + jog.0, origin.y + jog.1);
-            top.add(Layer::Met2, Rect::new(tail.x0.min(lane - half), level.0, tail.x1.max(lane + half), level.1));
-            top.add(Layer::Met2, Rect::new(lane - half, 0, lane + half, level.1));
-            pins[slot.index] = Rect::new(lane - half, 0, lane + half, pin_height);
-        }
-        for (index, pin) in pins.iter().enumerate() {
-            top.label(&format!("TAIL{index}"), Layer::Met2, *pin);
-        }
-
-        // ports
-        let edge = GuardRing::width();
-        top.label("L0", Layer::Met1, Rect::new(left_edge, l0.y0, left_edge + edge, l0.y1));
-        top.label("LN", Layer::Met1, Rect::new(right_edge - edge, ln.y0, right_edge, ln.y1));
-        for (name, strap) in ["OUT", "VSS", "VDD"].iter().zip(&straps) {
-            top.label(name, Layer::Met2, Rect::new(strap.x0, strap.y0, strap.x1, strap.y0 + via_landing(Point::new(0, 0)).height()));
-        }
-        if pins.windows(2).any(|pair| pair[0].x1 + MET2_SPACE.value > pair[1].x0) {
-            return Err(format!("the tail pins along the bottom edge fall out of the lines' order ({} um pitch of columns)", microns(width)));
-        }
-        top.at_origin()
+        (l0, ln)
     }
 }
 

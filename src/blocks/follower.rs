@@ -1,11 +1,10 @@
 use serde::Deserialize;
 
-use crate::blocks::pixel::{amplifier_devices, bridges, drains, ground, in_line, ladder_devices, library_cells, sizes_name, snapped, source_foot, stacked, supply, tap, well_taps, Parts, Placed, Size};
-use crate::drawing::Drawing;
-use crate::geometry::{microns, snap_up, Nm, Point, Rect};
+use crate::blocks::floor_plan::{amplifier_devices, in_line, ladder_devices, library_cells, sizes_name, snapped, source_foot, stacked, tap, via_landing, wire, Parts, Placed, Size, Wired, PIN_LENGTH};
+use crate::drawing::{Drawing, Orient};
+use crate::geometry::{microns, snap_down, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::PairCell;
-use crate::primitives::guard_ring::GuardRing;
 use crate::primitives::ladder::LadderCell;
 use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};
@@ -63,69 +62,49 @@ pub struct FollowerLayout {
     pub mirror_ring: Rect,
 }
 
-/// The metal 2 landing of a via centred on `at`.
-pub fn via_landing(at: Point) -> Rect {
-    Rect::centred(at.x, at.y, VIA.value, VIA.value).grow_xy(MET2_ENCLOSES_VIA.value, MET2_ENCLOSES_VIA_ONE_WAY.value)
-}
+/// Half the length of a via's metal 1 pad along a head or a wire.
+const PAD_HALF: Nm = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
 
 impl Follower {
     pub fn from_description(description: &FollowerDescription) -> Result<Follower, String> {
         let (pair, mirror, ladder) = library_cells(&description.pair, &description.mirror, &description.ladder)?;
-        let follower = Follower { name: description.name.clone(), pair, mirror, ladder };
-        follower.layout().map_err(|error| format!("{}: {error}", follower.name()))?;
-        Ok(follower)
+        Ok(Follower { name: description.name.clone(), pair, mirror, ladder })
     }
 
-    /// The floor plan and the wiring.
-    pub fn layout(&self) -> Result<FollowerLayout, String> {
+    /// The floor plan: the pixel's, with the ladder alone in the band.
+    fn parts(&self) -> Result<Parts, String> {
         let pair = Placed::of(self.pair.drawing()?)?;
         let mirror = Placed::of(self.mirror.drawing()?)?;
-        let ladder = Placed::of(self.ladder.drawing()?)?.flipped();
+        let ladder = Placed::of(self.ladder.drawing()?)?.turned(Orient::MX);
         let (pair_x, mirror_x, block) = in_line(&pair, &mirror)?;
 
         // along x: the source column clear of the tap's via, the output's hop clear of the left link, and
         // copies' ladders keeping difftap.3 and rpm.2
-        let half = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
         let first = ladder.port("T0")?;
-        let left_link = via_landing(snapped(Point::new(first.x0 + half, first.centre().y)));
+        let left_link = via_landing(snapped(Point::new(first.x0 + PAD_HALF, first.centre().y)));
         let tap_via = via_landing(snapped(ladder.port("T1")?.centre()));
         let source = pair.port("S")?.centre().x + pair_x;
         let node = (pair.port("D1")?.x0 + pair_x).min(mirror.port("IN")?.x0 + mirror_x);
-        let hop_reach = MET1_SPACE.value + half + VIA.value / 2 + MET2_ENCLOSES_VIA.value;
+        let hop_reach = MET1_SPACE.value + PAD_HALF + VIA.value / 2 + MET2_ENCLOSES_VIA.value;
         let shift = snap_up((tap_via.x1 + MET2_SPACE.value + MET2_WIDTH.value / 2 - source).max(left_link.x1 + MET2_SPACE.value + hop_reach - node)).max(0);
         let ring = ladder.extent(Layer::Tap)?;
         let band = (ring.width() + DIFFTAP_SPACE.value).max(ladder.extent(Layer::Rpm)?.width() + RPM_SPACE.value).max(ladder.bounds().width());
         let width = snap_up((shift + block).max(band));
         let (pair, mirror) = stacked(pair, mirror, &ladder, None, pair_x + shift, mirror_x + shift)?;
-        let parts = Parts { width, pair, mirror, ladder, pnp: None };
-        let Parts { pair, mirror, ladder, .. } = &parts;
+        Ok(Parts { width, pair, mirror, ladder, pnp: None })
+    }
 
+    /// The floor plan and the wiring.
+    pub fn layout(&self) -> Result<FollowerLayout, String> {
+        let parts = self.parts()?;
+        let Parts { width, pair, mirror, ladder, .. } = &parts;
+        let width = *width;
         let mut top = Drawing::new(&self.name());
         for part in [pair, mirror, ladder] {
             top.merge(&part.drawing, Point::new(0, 0))?;
         }
-        bridges(&mut top, &parts, &[ladder])?;
-        let vss = ground(&mut top, &parts, &[ladder.port("B")?])?;
-        let vdd = supply(&mut top, &parts)?;
-        well_taps(&mut top, &parts, vdd)?;
-        let (middle, d2) = drains(&mut top, &parts)?;
-
-        // output on metal 1 between the rings, over the mirror node's jog on metal 2
-        let thickness = d2.width();
-        let jog = crate::geometry::snap_down(middle - thickness / 2);
-        let node = pair.port("D1")?.union(&mirror.port("IN")?);
-        let pad_half = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
-        let level = jog + thickness / 2;
-        let (east, west) = (snap_up(node.x1 + MET1_SPACE.value + pad_half), crate::geometry::snap_down(node.x0 - MET1_SPACE.value - pad_half));
-        if west - pad_half < 0 {
-            return Err("the output's hop over the mirror node has no room left of it (met1.2)".into());
-        }
-        let (_, east_pad) = crate::contacts::via(&mut top, Point::new(east, level));
-        let (_, west_pad) = crate::contacts::via(&mut top, Point::new(west, level));
-        top.add(Layer::Met2, west_pad.union(&east_pad));
-        top.add(Layer::Met1, Rect::new(east, jog, d2.x1.max(width), jog + thickness));
-        let out = Rect::new(0, jog, west, jog + thickness);
-        top.add(Layer::Met1, out);
+        let Wired { vss, vdd, middle, d2 } = wire(&mut top, &parts)?;
+        let out = output(&mut top, &parts, middle, d2)?;
 
         // tail: straight down from the source's foot to the bottom edge
         let foot = source_foot(&mut top, pair)?;
@@ -134,47 +113,18 @@ impl Follower {
         top.add(Layer::Met2, tail);
         tap(&mut top, &parts, &[tail])?;
 
-        // link landings at the outer ends of the outer heads, the right head drawn out as far from the
-        // right edge as the left head lies from the left one, where the pair and the mirror are the wider
-        let last = ladder.port("T2")?;
-        let heads = [first, Rect::new(last.x0, last.y0, last.x1.max(width - first.x0), last.y1)];
-        top.add(Layer::Met1, heads[1]);
-        let links = [snapped(Point::new(heads[0].x0 + half, heads[0].centre().y)), snapped(Point::new(heads[1].x1 - half, heads[1].centre().y))];
-        if heads.iter().any(|head| head.width() < 2 * half) {
-            return Err(format!("the ladder's outer heads are {} um long and hold no via (via.5a)", microns(heads[0].width())));
-        }
-        for link in links.map(via_landing) {
-            let lane = link.grow(MET2_SPACE.value);
-            if top.flat(Layer::Met2).iter().any(|rect| rect.x0 < lane.x1 && lane.x0 < rect.x1) {
-                return Err("the ladder's link on metal 2 runs into the follower's own metal 2 (met2.2)".into());
-            }
-        }
-
-        // lanes: what metal 2 leaves free from the bottom edge to the top
-        let mut taken: Vec<(Nm, Nm)> = top.flat(Layer::Met2).iter().chain(links.map(via_landing).iter()).map(|rect| (rect.x0 - MET2_SPACE.value, rect.x1 + MET2_SPACE.value)).collect();
-        taken.sort();
-        let mut lanes = Vec::new();
-        let mut reach = 0;
-        for (low, high) in taken {
-            if low - reach >= MET2_WIDTH.value {
-                lanes.push((reach, low));
-            }
-            reach = reach.max(high);
-        }
-        if width - reach >= MET2_WIDTH.value {
-            lanes.push((reach, width));
-        }
+        let (heads, links) = link_landings(&mut top, &parts)?;
+        let lanes = free_lanes(&top, width, &links);
         let band_metal = top.flat(Layer::Met2).iter().filter(|rect| **rect != tail && **rect != foot).map(|rect| rect.y0).chain(links.map(|at| via_landing(at).y0)).min().unwrap_or(0);
         let height = top.bounds().ok_or("nothing is drawn")?.y1;
 
         // ports
-        let edge = GuardRing::width();
         top.label("LO", Layer::Met1, heads[0]);
         top.label("HI", Layer::Met1, heads[1]);
-        top.label("OUT", Layer::Met1, Rect::new(0, out.y0, edge, out.y1));
-        top.label("TAIL", Layer::Met2, Rect::new(tail.x0, 0, tail.x1, edge));
-        top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, edge, vdd.y1));
-        top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, edge, vss.y1));
+        top.label("OUT", Layer::Met1, Rect::new(0, out.y0, PIN_LENGTH, out.y1));
+        top.label("TAIL", Layer::Met2, Rect::new(tail.x0, 0, tail.x1, PIN_LENGTH));
+        top.label("VDD", Layer::Met1, Rect::new(0, vdd.y0, PIN_LENGTH, vdd.y1));
+        top.label("VSS", Layer::Met1, Rect::new(0, vss.y0, PIN_LENGTH, vss.y1));
         check_well_taps(&top)?;
 
         Ok(FollowerLayout {
@@ -225,4 +175,63 @@ impl Generator for Follower {
     fn drawing(&self) -> Result<Drawing, String> {
         Ok(self.layout()?.drawing)
     }
+}
+
+/// Output: on metal 1 between the rings, over the mirror node's jog on metal 2.
+fn output(top: &mut Drawing, parts: &Parts, middle: Nm, d2: Rect) -> Result<Rect, String> {
+    let Parts { width, pair, mirror, .. } = parts;
+    let thickness = d2.width();
+    let jog = snap_down(middle - thickness / 2);
+    let node = pair.port("D1")?.union(&mirror.port("IN")?);
+    let level = jog + thickness / 2;
+    let (east, west) = (snap_up(node.x1 + MET1_SPACE.value + PAD_HALF), snap_down(node.x0 - MET1_SPACE.value - PAD_HALF));
+    if west - PAD_HALF < 0 {
+        return Err("the output's hop over the mirror node has no room left of it (met1.2)".into());
+    }
+    let (_, east_pad) = crate::contacts::via(top, Point::new(east, level));
+    let (_, west_pad) = crate::contacts::via(top, Point::new(west, level));
+    top.add(Layer::Met2, west_pad.union(&east_pad));
+    top.add(Layer::Met1, Rect::new(east, jog, d2.x1.max(*width), jog + thickness));
+    let out = Rect::new(0, jog, west, jog + thickness);
+    top.add(Layer::Met1, out);
+    Ok(out)
+}
+
+/// Link landings at the outer ends of the outer heads, the right head drawn out as far from the right
+/// edge as the left head lies from the left one, where the pair and the mirror are the wider.
+/// Returns the heads and the landings' via centres.
+fn link_landings(top: &mut Drawing, parts: &Parts) -> Result<([Rect; 2], [Point; 2]), String> {
+    let Parts { width, ladder, .. } = parts;
+    let (first, last) = (ladder.port("T0")?, ladder.port("T2")?);
+    let heads = [first, Rect::new(last.x0, last.y0, last.x1.max(width - first.x0), last.y1)];
+    top.add(Layer::Met1, heads[1]);
+    let links = [snapped(Point::new(heads[0].x0 + PAD_HALF, heads[0].centre().y)), snapped(Point::new(heads[1].x1 - PAD_HALF, heads[1].centre().y))];
+    if heads.iter().any(|head| head.width() < 2 * PAD_HALF) {
+        return Err(format!("the ladder's outer heads are {} um long and hold no via (via.5a)", microns(heads[0].width())));
+    }
+    for link in links.map(via_landing) {
+        let lane = link.grow(MET2_SPACE.value);
+        if top.flat(Layer::Met2).iter().any(|rect| rect.x0 < lane.x1 && lane.x0 < rect.x1) {
+            return Err("the ladder's link on metal 2 runs into the follower's own metal 2 (met2.2)".into());
+        }
+    }
+    Ok((heads, links))
+}
+
+/// Lanes: what metal 2 leaves free from the bottom edge to the top.
+fn free_lanes(top: &Drawing, width: Nm, links: &[Point; 2]) -> Vec<(Nm, Nm)> {
+    let mut taken: Vec<(Nm, Nm)> = top.flat(Layer::Met2).iter().chain(links.map(via_landing).iter()).map(|rect| (rect.x0 - MET2_SPACE.value, rect.x1 + MET2_SPACE.value)).collect();
+    taken.sort();
+    let mut lanes = Vec::new();
+    let mut reach = 0;
+    for (low, high) in taken {
+        if low - reach >= MET2_WIDTH.value {
+            lanes.push((reach, low));
+        }
+        reach = reach.max(high);
+    }
+    if width - reach >= MET2_WIDTH.value {
+        lanes.push((reach, width));
+    }
+    lanes
 }
