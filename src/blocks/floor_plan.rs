@@ -348,3 +348,66 @@ pub fn tap(top: &mut Drawing, parts: &Parts, others: &[Rect]) -> Result<(), Stri
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::blocks::edge_array::{EdgeArray, EdgeArrayDescription};
+    use crate::blocks::follower::{Follower, FollowerDescription};
+    use crate::blocks::pixel::{Pixel, PixelDescription};
+    use crate::r#abstract::Use;
+    use crate::spacing::surroundings;
+    use crate::Generator;
+
+    const LOW: Rect = Rect { x0: 0, y0: 0, x1: 100, y1: 50 };
+    const HIGH: Rect = Rect { x0: 20, y0: 200, x1: 40, y1: 300 };
+
+    fn placed() -> Placed {
+        let mut cell = Drawing::new("cell");
+        cell.add(Layer::Met1, LOW);
+        cell.add(Layer::Met1, HIGH);
+        cell.label("A", Layer::Met1, HIGH);
+        Placed::of(cell).unwrap()
+    }
+
+    #[test]
+    fn mirrored_top_to_bottom_inside_its_box() {
+        let turned = placed().turned(Orient::MX);
+        let shapes: Vec<Rect> = turned.drawing.shapes.iter().map(|(_, rect)| *rect).collect();
+        assert_eq!(shapes, [Rect::new(0, 250, 100, 300), Rect::new(20, 0, 40, 100)]);
+        assert_eq!(turned.port("A").unwrap(), Rect::new(20, 0, 40, 100));
+        assert_eq!(turned.turned(Orient::MX).drawing, placed().drawing);
+    }
+
+    #[test]
+    fn turned_keeps_the_corner_of_a_moved_box() {
+        let moved = placed().moved(Point::new(700, -45));
+        let turned = moved.turned(Orient::MX);
+        assert_eq!(turned.bounds(), moved.bounds());
+        assert_eq!(turned.port("A").unwrap(), Rect::new(720, -45, 740, 55));
+        assert_eq!(moved.turned(Orient::R0).drawing, moved.drawing);
+    }
+
+    fn sizes(pair: (f64, f64), mirror: (f64, f64)) -> String {
+        format!("pair = {{ w = {}, l = {} }}\nmirror = {{ w = {}, l = {} }}\nladder = {{ w = 1.41, l = 2.25 }}\n", pair.0, pair.1, mirror.0, mirror.1)
+    }
+
+    fn power_well_declared(cell: &dyn Generator) {
+        let drawing = cell.drawing().unwrap();
+        let supply = cell.ports().into_iter().find(|port| port.usage == Use::Power).unwrap();
+        assert_eq!(supply.well, surroundings(&drawing, true).power_well, "{}", cell.name());
+    }
+
+    #[test]
+    fn blocks_declare_the_well_of_their_supply_as_drawn() {
+        for (pair, mirror) in [((4.8, 12.0), (7.0, 12.0)), ((18.3, 3.0), (28.0, 3.0))] {
+            let text = sizes(pair, mirror);
+            let pixel: PixelDescription = toml::from_str(&format!("sizing = \"test\"\nlight_window = 0.3\n{text}")).unwrap();
+            power_well_declared(&Pixel::from_description(&pixel).unwrap());
+            let follower: FollowerDescription = toml::from_str(&text).unwrap();
+            power_well_declared(&Follower::from_description(&follower).unwrap());
+            let array: EdgeArrayDescription = toml::from_str(&format!("followers = 4\nrows = 2\n{text}")).unwrap();
+            power_well_declared(&EdgeArray::from_description(&array).unwrap());
+        }
+    }
+}
