@@ -238,7 +238,7 @@ impl Table<'_> {
             Table::Column(table) => {
                 let generator: &dyn Any = on[0].generator.as_ref();
                 let pixel = generator.downcast_ref::<Pixel>().ok_or_else(|| format!("the column names {}, which is not a pixel", table.pixel))?;
-                Box::new(Column::from_description(table, pixel)?)
+                Box::new(Column::from_description(table, pixel, &on[0].built.drawing)?)
             }
             Table::Ring(table) => Box::new(RingCell::from_description(table, cells[0])?),
             Table::Array(table) => Box::new(ArrayCell::from_table(table, &cells)?),

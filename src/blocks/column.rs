@@ -21,22 +21,24 @@ pub struct ColumnDescription {
 pub struct Column {
     pub name: Option<String>,
     pub pixel: Pixel,
+    /// The pixel's drawing, as the build drew it once.
+    pub tile: Drawing,
     pub pixels: usize,
 }
 
 impl Column {
-    pub fn from_description(description: &ColumnDescription, pixel: &Pixel) -> Result<Column, String> {
+    pub fn from_description(description: &ColumnDescription, pixel: &Pixel, tile: &Drawing) -> Result<Column, String> {
         if description.pixels < 2 {
             return Err(format!("column: {} pixels, at least 2 are needed", description.pixels));
         }
-        Ok(Column { name: description.name.clone(), pixel: pixel.clone(), pixels: description.pixels })
+        Ok(Column { name: description.name.clone(), pixel: pixel.clone(), tile: tile.clone(), pixels: description.pixels })
     }
 
     pub fn drawing(&self, name: &str) -> Result<Drawing, String> {
-        let tile = Generator::drawing(&self.pixel)?;
+        let tile = &self.tile;
         let bounds = tile.bounds().expect("the pixel has shapes");
         let pitch = bounds.width();
-        let mut column = TiledArray { count: self.pixels, pitch }.draw(name, &tile)?;
+        let mut column = TiledArray { count: self.pixels, pitch }.draw(name, tile)?;
         let shifted = |label: &str, index: usize| -> Rect {
             let found = tile.labels.iter().find(|each| each.text == label).expect("the pixel labels every port");
             found.shape.moved(Point::new(index as i64 * pitch, 0))
