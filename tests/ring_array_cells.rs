@@ -1,7 +1,7 @@
 use revealspot::drawing::Drawing;
 use revealspot::geometry::{Nm, Point, Rect};
 use revealspot::primitives::guard_ring::{GuardRing, RingCell, RingDescription, RingKind};
-use revealspot::primitives::tiled::{ArrayCell, ArrayDescription, Axis, Meeting};
+use revealspot::primitives::tiled::{ArrayCell, Axis, Meeting};
 use revealspot::r#abstract::Use;
 use revealspot::spacing::*;
 use revealspot::tech::*;
@@ -50,7 +50,7 @@ fn ring(kind: &str, inner: &Built) -> Result<RingCell, String> {
 }
 
 fn array(columns: usize, rows: usize, inner: &Built) -> Result<ArrayCell, String> {
-    ArrayCell::from_description(&ArrayDescription { name: None, cell: inner.name.clone(), columns, rows }, inner)
+    ArrayCell::new(None, inner, None, columns, rows)
 }
 
 /// Every ring and every 2 by 2 array of the devices, and the grid's pnp arrays.

@@ -28,17 +28,6 @@ impl TiledArray {
     }
 }
 
-/// Copies of one other cell of the description in columns and rows.
-#[derive(Clone, Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct ArrayDescription {
-    pub name: Option<String>,
-    /// The cell it repeats, by name.
-    pub cell: String,
-    pub columns: usize,
-    pub rows: usize,
-}
-
 /// How the copies of a table with two cells are laid out.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -380,10 +369,6 @@ fn made_name(columns: usize, rows: usize, inner: &str, other: Option<&str>) -> S
 }
 
 impl ArrayCell {
-    pub fn from_description(description: &ArrayDescription, inner: &Built) -> Result<ArrayCell, String> {
-        Self::new(description.name.clone(), inner, None, description.columns, description.rows)
-    }
-
     /// An array from a description's table, on the cells that its `inner_names` give.
     pub fn from_table(table: &ArrayTable, cells: &[&Built]) -> Result<ArrayCell, String> {
         match cells {
