@@ -484,11 +484,15 @@ impl Generator for MosCell {
     }
 
     fn ports(&self) -> Vec<Port> {
+        let body = Port::new("B", Direction::Inout, self.polarity.body());
         vec![
             Port::signal("D", Direction::Inout),
             Port::signal("G", Direction::Input),
             Port::signal("S", Direction::Inout),
-            Port::new("B", Direction::Inout, self.polarity.body()),
+            match self.polarity {
+                Polarity::N => body,
+                Polarity::P => body.of_well(),
+            },
         ]
     }
 

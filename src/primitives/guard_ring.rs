@@ -149,11 +149,10 @@ impl RingCell {
                 tie = format!("TIE{index}");
                 index += 1;
             }
-            let usage = match kind {
-                RingKind::P => Use::Ground,
-                RingKind::N => Use::Power,
-            };
-            Port::new(&tie, Direction::Inout, usage)
+            match kind {
+                RingKind::P => Port::new(&tie, Direction::Inout, Use::Ground),
+                RingKind::N => Port::new(&tie, Direction::Inout, Use::Power).of_well(),
+            }
         });
         let cell = RingCell { name: description.name.clone(), kind, inner: inner.clone(), inside, tie };
         cell.drawing()?;
