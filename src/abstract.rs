@@ -46,11 +46,14 @@ pub struct Port {
     pub run: Option<Run>,
     /// The port is the net of the cell's outermost well.
     pub well: bool,
+    /// The copy of an array's cell that the port is named for, by column and row. A line is named
+    /// for its first copy.
+    pub copy: Option<(usize, usize)>,
 }
 
 impl Port {
     pub fn new(name: &str, direction: Direction, usage: Use) -> Port {
-        Port { name: name.to_string(), direction, usage, array_name: None, run: None, well: false }
+        Port { name: name.to_string(), direction, usage, array_name: None, run: None, well: false, copy: None }
     }
 
     pub fn arrayed_as(self, name: &str) -> Port {
@@ -63,6 +66,10 @@ impl Port {
 
     pub fn of_well(self) -> Port {
         Port { well: true, ..self }
+    }
+
+    pub fn of_copy(self, column: usize, row: usize) -> Port {
+        Port { copy: Some((column, row)), ..self }
     }
 
     pub fn signal(name: &str, direction: Direction) -> Port {

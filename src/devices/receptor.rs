@@ -139,9 +139,10 @@ impl Generator for ReceptorCell {
     }
 
     fn ports(&self) -> Vec<Port> {
+        use crate::r#abstract::Run;
         vec![
-            Port::signal("X", Direction::Inout),
-            Port::signal("Y", Direction::Inout),
+            Port::signal("X", Direction::Inout).running(Run::Vertical),
+            Port::signal("Y", Direction::Inout).running(Run::Horizontal),
             Port::signal("B", Direction::Input).arrayed_as("PH"),
             Port::new("C", Direction::Inout, Use::Ground),
         ]

@@ -3,7 +3,7 @@ use std::collections::BTreeMap;
 use serde::Deserialize;
 
 use crate::netlist::Subcircuit;
-use crate::r#abstract::{Port, Use};
+use crate::r#abstract::{Port, Run, Use};
 use crate::{Built, Generator};
 use crate::drawing::{Drawing, Label};
 use crate::geometry::{microns, Nm, Point, Rect};
@@ -104,9 +104,10 @@ pub struct Axis {
 /// facing sides hold the same taps, li and licons, every other layer keeps its spacing, and the
 /// mcons and strap metal of the two copies keep theirs or are joined.
 ///
-/// A port labelled on metal that runs from one edge of the cell to the other is a line, which the
-/// copies join by abutment, so it keeps no spacing along its run and becomes one port for each
-/// column (NAME0, NAME1 and so on) or each row. A checkerboard places two cells of one outline, the
+/// A port that declares a run is a line, which the copies join by abutment, so it keeps no spacing
+/// along its run and becomes one port for each column (NAME0, NAME1 and so on) or each row. Its
+/// labels must reach both edges on one layer, and labels that reach them where no run is declared
+/// are refused unless every copy shares the port anyway. A checkerboard places two cells of one outline, the
 /// same ports, lines and outer ring at one pitch taken over the shapes of both, and never shares
 /// their rings.
 #[derive(Clone, Debug)]
@@ -333,7 +334,7 @@ fn strips(extent: Rect, x: Axis, y: Axis, columns: usize, rows: usize, bridge: (
 
 /// The ports of a cell whose labelled metal runs from edge to edge, pieced together from every
 /// label of the port on one layer and of one breadth.
-fn lines_of(cell: &Built, bounds: &Rect) -> Vec<Line> {
+fn runs(cell: &Built, bounds: &Rect) -> Vec<Line> {
     let mut lines: Vec<Line> = Vec::new();
     for port in &cell.ports {
         let labels: Vec<&Label> = cell.drawing.labels.iter().filter(|label| label.text == port.name).collect();
@@ -360,6 +361,184 @@ fn lines_of(cell: &Built, bounds: &Rect) -> Vec<Line> {
     }
     lines
 }
+
+/// Whether a port declares a run along one axis.
+fn declares(port: &Port, vertical: bool) -> bool {
+    matches!((port.run, vertical), (Some(Run::Both), _) | (Some(Run::Vertical), true) | (Some(Run::Horizontal), false))
+}
+
+fn way(vertical: bool) -> &'static str {
+    if vertical {
+        "from bottom to top"
+    } else {
+        "from left to right"
+    }
+}
+
+/// The lines that a cell's ports declare, each found in the labels.
+fn lines_of(cell: &Built, bounds: &Rect) -> Result<Vec<Line>, String> {
+    let found = runs(cell, bounds);
+    for port in &cell.ports {
+        for vertical in [true, false] {
+            if declares(port, vertical) && !found.iter().any(|line| line.port == port.name && line.vertical == vertical) {
+                return Err(format!("{}: the port {} runs {}, and no label of it reaches both edges on one layer", cell.name, port.name, way(vertical)));
+            }
+        }
+    }
+    Ok(found.into_iter().filter(|line| cell.ports.iter().any(|port| port.name == line.port && declares(port, line.vertical))).collect())
+}
+
+/// Refuses a cell whose labels run from edge to edge where its port declares no run, unless every
+/// copy shares that port anyway.
+fn check_undeclared(cell: &Built, bounds: &Rect, common: &[String]) -> Result<(), String> {
+    for line in runs(cell, bounds) {
+        let declared = cell.ports.iter().any(|port| port.name == line.port && declares(port, line.vertical));
+        if !declared && !common.contains(&line.port) {
+            let layer = line.layer.lef_name().unwrap_or("one layer");
+            return Err(format!("{}: the labels of {} run {} on {layer}, and the port declares no such run", cell.name, line.port, way(line.vertical)));
+        }
+    }
+    Ok(())
+}
+
+/// A checkerboard's two cells must meet each other as each meets itself.
+fn check_pair(called: &str, inner: &Built, other: &Built, tile: &Surroundings, power: bool, bounds: &Rect) -> Result<(), String> {
+    let pair = format!("{called}: {} and {}", inner.name, other.name);
+    let ring = |cell: &Built| Tile::of(&[&cell.drawing], tile.thick, &[]).outer_ring().map(|ring| (ring.bounds, ring.left, ring.right, sorted(ring.taps)));
+    if other.drawing.bounds() != Some(*bounds) {
+        return Err(format!("{pair} have different outlines, and a checkerboard takes one pitch"));
+    }
+    if other.ports != inner.ports {
+        return Err(format!("{pair} have different ports"));
+    }
+    if surroundings(&other.drawing, power) != *tile || ring(other) != ring(inner) {
+        return Err(format!("{pair} differ in their outer ring, wells, implants, thick oxide or fill blocks, which neighbouring copies merge"));
+    }
+    if runs(other, bounds) != runs(inner, bounds) {
+        return Err(format!("{pair} have lines that do not meet at their edges"));
+    }
+    Ok(())
+}
+
+/// The pitch along each axis, and the joins of a copy to its neighbours on the right, above and
+/// diagonally above.
+fn pitches(tile: &Surroundings, along: &Tile, across: &Tile, columns: usize, rows: usize, share: bool) -> (Axis, Axis, [Vec<(Layer, Rect)>; 3]) {
+    // the outer ring is one net across the copies where it is the substrate or the power well
+    let common = |shapes: &Tile| {
+        let psdm = shapes.layer(Layer::Psdm).to_vec();
+        move |ring: &OuterRing| tile.power_well || ring.taps.iter().any(|tap| psdm.iter().any(|implant| implant.overlaps(tap)))
+    };
+    let (x, joins_x) = along.axis(tile, columns, &common(along), share);
+    let (mut y, joins_y) = across.axis(tile, rows, &common(across), share);
+    let mut joins_y: Vec<(Layer, Rect)> = joins_y.iter().map(|(layer, rect)| (*layer, rect.transposed())).collect();
+
+    // copies that share both ways meet their diagonal neighbours at the corners
+    let mut diagonal = Vec::new();
+    if let (Meeting::Shared, Meeting::Shared, true, Some(ring), Some(ends)) = (x.meeting, y.meeting, columns > 1 && rows > 1, along.outer_ring(), across.outer_ring()) {
+        let hole = Rect::new(ring.bounds.x0 + ring.left, ring.bounds.y0 + ends.left, ring.bounds.x1 - ring.right, ring.bounds.y1 - ends.right);
+        let (up, back) = (Point::new(x.pitch, y.pitch), Point::new(-x.pitch, y.pitch));
+        let clear = along.adds_nothing(&hole, up) && along.adds_nothing(&hole, back);
+        let rising = along.beside(&ring.taps, up).filter(|_| clear);
+        let falling = along.beside(&ring.taps, back);
+        if let (Some(rising), Some(falling)) = (rising, falling) {
+            diagonal.extend(rising);
+            diagonal.extend(falling.into_iter().map(|(layer, rect)| (layer, rect.moved(Point::new(x.pitch, 0)))));
+        } else {
+            y = across.axis(tile, 1, &common(across), share).0;
+            joins_y.clear();
+        }
+    }
+    (x, y, [joins_x, joins_y, diagonal])
+}
+
+/// The copies at their pitches, and the shapes of the top cell that join them.
+struct Grid<'a> {
+    called: &'a str,
+    tile: &'a Surroundings,
+    along: &'a Tile,
+    x: Axis,
+    y: Axis,
+    columns: usize,
+    rows: usize,
+}
+
+impl Grid<'_> {
+    fn strips(&self, extent: Rect, bridge: (bool, bool), joined: (bool, bool)) -> Vec<Rect> {
+        strips(extent, self.x, self.y, self.columns, self.rows, bridge, joined)
+    }
+
+    /// Every neighbouring pair gets the joins found for one.
+    fn repeated(&self, neighbours: &[Vec<(Layer, Rect)>; 3]) -> Vec<(Layer, Rect)> {
+        let mut joins = Vec::new();
+        let (columns, rows) = (self.columns as Nm, self.rows as Nm);
+        for row in 0..rows {
+            for column in 0..columns {
+                let at = Point::new(column * self.x.pitch, row * self.y.pitch);
+                let (right, up) = (column + 1 < columns, row + 1 < rows);
+                for (wanted, found) in [right, up, right && up].into_iter().zip(neighbours) {
+                    if wanted {
+                        joins.extend(found.iter().map(|(layer, rect)| (*layer, rect.moved(at))));
+                    }
+                }
+            }
+        }
+        joins
+    }
+
+    fn gap(&self, extent: &Rect) -> (Nm, Nm) {
+        (self.x.pitch - extent.width(), self.y.pitch - extent.height())
+    }
+
+    /// Bridges of the layers that merge, and whether the n well is one across the array.
+    fn bridge_merged(&self, joins: &mut Vec<(Layer, Rect)>) -> bool {
+        let (columns, rows) = (self.columns, self.rows);
+        let mut well_joined = self.tile.power_well;
+        for (layer, extent) in &self.along.extents {
+            let Copies::Merge(limit) = copy_rule(*layer, self.tile) else { continue };
+            let (gap_x, gap_y) = self.gap(extent);
+            let bridge = |gap: Nm, count: usize| count > 1 && gap > 0 && limit.map_or(true, |rule| gap < rule.value);
+            let bridge = (bridge(gap_x, columns), bridge(gap_y, rows));
+            let joined = (columns == 1 || gap_x <= 0 || bridge.0, rows == 1 || gap_y <= 0 || bridge.1);
+            if *layer == Layer::Nwell {
+                well_joined = joined.0 && joined.1;
+            }
+            joins.extend(self.strips(*extent, bridge, joined).into_iter().map(|rect| (*layer, rect)));
+        }
+        well_joined
+    }
+
+    /// Merged rings are joined by tap, under the implant bridged with the layers that merge.
+    fn join_rings(&self, joins: &mut Vec<(Layer, Rect)>) -> Result<(), String> {
+        let (Some(ring), Some(implant)) = (self.along.outer_ring(), self.tile.outer_implant) else {
+            return Ok(());
+        };
+        let (x, y, columns, rows) = (self.x, self.y, self.columns, self.rows);
+        let (gap_x, gap_y) = self.gap(&ring.bounds);
+        let (implant_x, implant_y) = self.gap(&self.along.extents[&implant]);
+        let bridge = |axis: Axis, gap: Nm, implant_gap: Nm, count: usize| count > 1 && axis.meeting == Meeting::Merged && gap > 0 && implant_gap < IMPLANT_SPACE.value;
+        let bridge = (bridge(x, gap_x, implant_x, columns), bridge(y, gap_y, implant_y, rows));
+        let joined = (columns == 1 || x.meeting == Meeting::Shared || bridge.0, rows == 1 || y.meeting == Meeting::Shared || bridge.1);
+        for (axis, count, gap, bridged) in [(x, columns, gap_x, bridge.0), (y, rows, gap_y, bridge.1)] {
+            if count > 1 && axis.meeting == Meeting::Merged && gap < DIFFTAP_SPACE.value && !bridged {
+                return Err(format!("{}: the rings of neighbouring copies stand {} um apart and cannot be joined ({})", self.called, microns(gap), DIFFTAP_SPACE.name));
+            }
+        }
+        joins.extend(self.strips(ring.bounds, bridge, joined).into_iter().map(|rect| (Layer::Tap, rect)));
+        Ok(())
+    }
+
+    /// Lines are bridged where the copies stand further apart than the cell is long.
+    fn bridge_lines(&self, joins: &mut Vec<(Layer, Rect)>, lines: &[Line], bounds: &Rect) {
+        let (gap_x, gap_y) = self.gap(bounds);
+        for line in lines {
+            let bridge = if line.vertical { (false, self.rows > 1 && gap_y > 0) } else { (self.columns > 1 && gap_x > 0, false) };
+            joins.extend(self.strips(line.shape, bridge, (false, false)).into_iter().map(|rect| (line.layer, rect)));
+        }
+    }
+}
+
+// the longest side an array is given, half of what a GDS coordinate holds
+const LONGEST_SIDE: i128 = i32::MAX as i128 / 2;
 
 fn made_name(columns: usize, rows: usize, inner: &str, other: Option<&str>) -> String {
     match other {
@@ -392,118 +571,39 @@ impl ArrayCell {
         let bounds = inner.drawing.bounds().ok_or_else(|| format!("{called}: {} has no shapes", inner.name))?;
         let power = inner.ports.iter().any(|port| port.usage == Use::Power);
         let tile = surroundings(&inner.drawing, power);
-        let lines = lines_of(inner, &bounds);
-
-        // a checkerboard's two cells must meet each other as each meets itself
+        let lines = lines_of(inner, &bounds).map_err(|error| format!("{called}: {error}"))?;
         if let Some(other) = other {
-            let pair = format!("{called}: {} and {}", inner.name, other.name);
-            let ring = |cell: &Built| Tile::of(&[&cell.drawing], tile.thick, &[]).outer_ring().map(|ring| (ring.bounds, ring.left, ring.right, sorted(ring.taps)));
-            if other.drawing.bounds() != Some(bounds) {
-                return Err(format!("{pair} have different outlines, and a checkerboard takes one pitch"));
-            }
-            if other.ports != inner.ports {
-                return Err(format!("{pair} have different ports"));
-            }
-            if surroundings(&other.drawing, power) != tile || ring(other) != ring(inner) {
-                return Err(format!("{pair} differ in their outer ring, wells, implants, thick oxide or fill blocks, which neighbouring copies merge"));
-            }
-            if lines_of(other, &bounds) != lines {
-                return Err(format!("{pair} have lines that do not meet at their edges"));
-            }
+            check_pair(&called, inner, other, &tile, power, &bounds)?;
         }
 
+        // pitches
         let drawings: Vec<&Drawing> = [Some(inner), other].into_iter().flatten().map(|cell| &cell.drawing).collect();
         let (vertical, horizontal): (Vec<&Line>, Vec<&Line>) = lines.iter().partition(|line| line.vertical);
         let along = Tile::of(&drawings, tile.thick, &horizontal);
         let across = Tile::of(&drawings, tile.thick, &vertical).transposed();
         // a shared side would have to be checked between the two cells of a checkerboard as well
         let share = other.is_none();
-
-        // the outer ring is one net across the copies where it is the substrate or the power well
-        let common = |shapes: &Tile| {
-            let psdm = shapes.layer(Layer::Psdm).to_vec();
-            move |ring: &OuterRing| tile.power_well || ring.taps.iter().any(|tap| psdm.iter().any(|implant| implant.overlaps(tap)))
-        };
-        let (x, joins_x) = along.axis(&tile, columns, &common(&along), share);
-        let (mut y, joins_y) = across.axis(&tile, rows, &common(&across), share);
-        let mut joins_y: Vec<(Layer, Rect)> = joins_y.iter().map(|(layer, rect)| (*layer, rect.transposed())).collect();
-
-        // copies that share both ways meet their diagonal neighbours at the corners
-        let mut diagonal = Vec::new();
-        if let (Meeting::Shared, Meeting::Shared, true, Some(ring), Some(ends)) = (x.meeting, y.meeting, columns > 1 && rows > 1, along.outer_ring(), across.outer_ring()) {
-            let hole = Rect::new(ring.bounds.x0 + ring.left, ring.bounds.y0 + ends.left, ring.bounds.x1 - ring.right, ring.bounds.y1 - ends.right);
-            let (up, back) = (Point::new(x.pitch, y.pitch), Point::new(-x.pitch, y.pitch));
-            let clear = along.adds_nothing(&hole, up) && along.adds_nothing(&hole, back);
-            let rising = along.beside(&ring.taps, up).filter(|_| clear);
-            let falling = along.beside(&ring.taps, back);
-            if let (Some(rising), Some(falling)) = (rising, falling) {
-                diagonal.extend(rising);
-                diagonal.extend(falling.into_iter().map(|(layer, rect)| (layer, rect.moved(Point::new(x.pitch, 0)))));
-            } else {
-                y = across.axis(&tile, 1, &common(&across), share).0;
-                joins_y.clear();
-            }
-        }
-
+        let (x, y, neighbours) = pitches(&tile, &along, &across, columns, rows, share);
         let reach = |length: Nm, pitch: Nm, count: usize| length as i128 + pitch as i128 * (count as i128 - 1);
-        if reach(bounds.width(), x.pitch, columns) > i32::MAX as i128 / 2 || reach(bounds.height(), y.pitch, rows) > i32::MAX as i128 / 2 {
+        if reach(bounds.width(), x.pitch, columns) > LONGEST_SIDE || reach(bounds.height(), y.pitch, rows) > LONGEST_SIDE {
             return Err(format!("{called}: {columns} by {rows} copies reach past what a GDS cell can hold"));
         }
 
-        // every neighbouring pair gets the joins found for one
-        let mut joins = Vec::new();
-        for row in 0..rows as Nm {
-            for column in 0..columns as Nm {
-                let at = Point::new(column * x.pitch, row * y.pitch);
-                let (right, up) = (column + 1 < columns as Nm, row + 1 < rows as Nm);
-                for (wanted, found) in [(right, &joins_x), (up, &joins_y), (right && up, &diagonal)] {
-                    if wanted {
-                        joins.extend(found.iter().map(|(layer, rect)| (*layer, rect.moved(at))));
-                    }
-                }
-            }
-        }
+        // joins
+        let grid = Grid { called: &called, tile: &tile, along: &along, x, y, columns, rows };
+        let mut joins = grid.repeated(&neighbours);
+        let well_joined = grid.bridge_merged(&mut joins);
+        grid.join_rings(&mut joins)?;
+        grid.bridge_lines(&mut joins, &lines, &bounds);
 
-        // bridges of the layers that merge
-        let gap = |extent: &Rect| (x.pitch - extent.width(), y.pitch - extent.height());
-        let mut well_joined = tile.power_well;
-        for (layer, extent) in &along.extents {
-            let Copies::Merge(limit) = copy_rule(*layer, &tile) else { continue };
-            let (gap_x, gap_y) = gap(extent);
-            let bridge = |gap: Nm, count: usize| count > 1 && gap > 0 && limit.map_or(true, |rule| gap < rule.value);
-            let bridge = (bridge(gap_x, columns), bridge(gap_y, rows));
-            let joined = (columns == 1 || gap_x <= 0 || bridge.0, rows == 1 || gap_y <= 0 || bridge.1);
-            if *layer == Layer::Nwell {
-                well_joined = joined.0 && joined.1;
-            }
-            joins.extend(strips(*extent, x, y, columns, rows, bridge, joined).into_iter().map(|rect| (*layer, rect)));
-        }
-
-        // merged rings are joined by tap, under the implant bridged above
-        if let (Some(ring), Some(implant)) = (along.outer_ring(), tile.outer_implant) {
-            let (gap_x, gap_y) = gap(&ring.bounds);
-            let (implant_x, implant_y) = gap(&along.extents[&implant]);
-            let bridge = |axis: Axis, gap: Nm, implant_gap: Nm, count: usize| count > 1 && axis.meeting == Meeting::Merged && gap > 0 && implant_gap < IMPLANT_SPACE.value;
-            let bridge = (bridge(x, gap_x, implant_x, columns), bridge(y, gap_y, implant_y, rows));
-            let joined = (columns == 1 || x.meeting == Meeting::Shared || bridge.0, rows == 1 || y.meeting == Meeting::Shared || bridge.1);
-            for (axis, count, gap, bridged) in [(x, columns, gap_x, bridge.0), (y, rows, gap_y, bridge.1)] {
-                if count > 1 && axis.meeting == Meeting::Merged && gap < DIFFTAP_SPACE.value && !bridged {
-                    return Err(format!("{called}: the rings of neighbouring copies stand {} um apart and cannot be joined ({})", microns(gap), DIFFTAP_SPACE.name));
-                }
-            }
-            joins.extend(strips(ring.bounds, x, y, columns, rows, bridge, joined).into_iter().map(|rect| (Layer::Tap, rect)));
-        }
-
-        // lines are bridged where the copies stand further apart than the cell is long
-        let (gap_x, gap_y) = (x.pitch - bounds.width(), y.pitch - bounds.height());
-        for line in &lines {
-            let bridge = if line.vertical { (false, rows > 1 && gap_y > 0) } else { (columns > 1 && gap_x > 0, false) };
-            joins.extend(strips(line.shape, x, y, columns, rows, bridge, (false, false)).into_iter().map(|rect| (line.layer, rect)));
-        }
-
-        // a port that runs both ways joins every copy
-        let both_ways = |port: &Port| [true, false].iter().all(|vertical| lines.iter().any(|line| line.port == port.name && line.vertical == *vertical));
-        let common: Vec<String> = inner.ports.iter().filter(|port| port.usage == Use::Ground || (port.usage == Use::Power && well_joined) || both_ways(port)).map(|port| port.name.clone()).collect();
+        // shared ports
+        let common: Vec<String> = inner
+            .ports
+            .iter()
+            .filter(|port| port.usage == Use::Ground || (port.usage == Use::Power && port.well && well_joined) || port.run == Some(Run::Both))
+            .map(|port| port.name.clone())
+            .collect();
+        check_undeclared(inner, &bounds, &common).map_err(|error| format!("{called}: {error}"))?;
         let lines = lines.into_iter().filter(|line| !common.contains(&line.port)).collect();
         let cell = ArrayCell { name, inner: inner.clone(), other: other.cloned(), columns, rows, tile, x, y, joins, common, lines };
 
@@ -548,11 +648,11 @@ impl Generator for ArrayCell {
     fn ports(&self) -> Vec<Port> {
         let mut ports = Vec::new();
         for port in &self.inner.ports {
-            let copy = |column: usize, row: usize| Port { name: self.net(&port.name, column, row), array_name: None, ..port.clone() };
             if self.common.contains(&port.name) {
-                ports.push(Port { array_name: None, ..port.clone() });
+                ports.push(Port { array_name: None, run: None, copy: None, ..port.clone() });
                 continue;
             }
+            let copy = |column: usize, row: usize| Port { name: self.net(&port.name, column, row), array_name: None, well: false, ..port.clone() }.of_copy(column, row);
             match self.lines.iter().find(|line| line.port == port.name) {
                 Some(line) if line.vertical => ports.extend((0..self.columns).map(|column| copy(column, 0))),
                 Some(_) => ports.extend((0..self.rows).map(|row| copy(0, row))),
@@ -615,5 +715,113 @@ impl Generator for ArrayCell {
             drawing.add(*layer, *rect);
         }
         drawing.at_origin()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn cell(text: &str) -> Built {
+        let description: crate::Description = toml::from_str(text).unwrap();
+        crate::build(&description).unwrap().remove(0)
+    }
+
+    fn receptor() -> Built {
+        cell("[[receptor]]\naxis = \"x\"\nwindow = 1.7\n")
+    }
+
+    fn port<'a>(cell: &'a mut Built, name: &str) -> &'a mut Port {
+        cell.ports.iter_mut().find(|port| port.name == name).unwrap()
+    }
+
+    fn label<'a>(cell: &'a mut Built, name: &str) -> &'a mut Label {
+        cell.drawing.labels.iter_mut().find(|label| label.text == name).unwrap()
+    }
+
+    /// A label of `name` across the whole cell, the other way from its own.
+    fn crossing(cell: &Built, name: &str) -> Label {
+        let bounds = cell.drawing.bounds().unwrap();
+        let own = cell.drawing.labels.iter().find(|label| label.text == name).unwrap();
+        let shape = if own.shape.height() == bounds.height() {
+            Rect::new(bounds.x0, own.shape.y0, bounds.x1, own.shape.y0 + own.shape.width())
+        } else {
+            Rect::new(own.shape.x0, bounds.y0, own.shape.x0 + own.shape.height(), bounds.y1)
+        };
+        Label { shape, at: shape.centre(), ..own.clone() }
+    }
+
+    #[test]
+    fn array_ports_carry_their_runs_and_copies() {
+        let array = ArrayCell::new(None, &receptor(), None, 2, 3).unwrap();
+        let ports = array.ports();
+        let find = |name: &str| ports.iter().find(|port| port.name == name).unwrap_or_else(|| panic!("no {name}"));
+        assert_eq!((find("X1").run, find("X1").copy), (Some(Run::Vertical), Some((1, 0))));
+        assert_eq!((find("Y2").run, find("Y2").copy), (Some(Run::Horizontal), Some((0, 2))));
+        assert_eq!((find("PH_1_2").run, find("PH_1_2").copy), (None, Some((1, 2))));
+        assert_eq!((find("C").run, find("C").copy), (None, None));
+        assert_eq!(ports.len(), 2 + 3 + 6 + 1);
+    }
+
+    #[test]
+    fn declared_run_reaches_both_edges() {
+        let mut short = receptor();
+        label(&mut short, "X").shape.y1 -= 5;
+        let error = ArrayCell::new(None, &short, None, 2, 2).unwrap_err();
+        assert!(error.contains("the port X runs from bottom to top") && error.contains("both edges"), "{error}");
+        let mut short = receptor();
+        label(&mut short, "Y").shape.x0 += 5;
+        let error = ArrayCell::new(None, &short, None, 2, 2).unwrap_err();
+        assert!(error.contains("the port Y runs from left to right"), "{error}");
+    }
+
+    #[test]
+    fn declared_run_without_labels_is_refused() {
+        let mut bare = receptor();
+        bare.drawing.labels.retain(|label| label.text != "X");
+        let error = ArrayCell::new(None, &bare, None, 2, 2).unwrap_err();
+        assert!(error.contains("the port X runs"), "{error}");
+    }
+
+    #[test]
+    fn undeclared_run_is_refused_where_it_would_change_the_ports() {
+        let mut undeclared = receptor();
+        port(&mut undeclared, "X").run = None;
+        let error = ArrayCell::new(None, &undeclared, None, 2, 2).unwrap_err();
+        assert!(error.contains("the labels of X run from bottom to top on met2") && error.contains("no such run"), "{error}");
+
+        let mut crossed = receptor();
+        let extra = crossing(&crossed, "Y");
+        crossed.drawing.labels.push(extra);
+        let error = ArrayCell::new(None, &crossed, None, 2, 2).unwrap_err();
+        assert!(error.contains("the labels of Y run from bottom to top on met3"), "{error}");
+
+        // every copy shares the ground port, so its run changes nothing
+        let mut ground = receptor();
+        let extra = Label { text: "C".into(), ..crossing(&ground, "X") };
+        ground.drawing.labels.push(extra);
+        assert_eq!(ArrayCell::new(None, &ground, None, 2, 2).unwrap().ports(), ArrayCell::new(None, &receptor(), None, 2, 2).unwrap().ports());
+    }
+
+    #[test]
+    fn port_that_runs_both_ways_is_shared() {
+        let mut both = receptor();
+        port(&mut both, "Y").run = Some(Run::Both);
+        let extra = crossing(&both, "Y");
+        both.drawing.labels.push(extra);
+        let array = ArrayCell::new(None, &both, None, 2, 2).unwrap();
+        assert_eq!(array.common, ["Y", "C"]);
+        assert_eq!(array.net("Y", 1, 1), "Y");
+    }
+
+    #[test]
+    fn power_port_is_shared_only_as_the_well() {
+        let pfet = cell("[[pfet]]\nw = 1.0\nl = 0.5\n");
+        assert_eq!(ArrayCell::new(None, &pfet, None, 2, 2).unwrap().common, ["B"]);
+        let mut bare = pfet.clone();
+        port(&mut bare, "B").well = false;
+        let array = ArrayCell::new(None, &bare, None, 2, 2).unwrap();
+        assert!(array.common.is_empty());
+        assert!(array.ports().iter().any(|port| port.name == "B_1_1" && !port.well));
     }
 }
