@@ -7,7 +7,7 @@ use crate::drawing::{Drawing, Label, Orient};
 use crate::geometry::{microns, snap_down, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::guard_ring::adopt;
-use crate::r#abstract::{Direction, Port, Use};
+use crate::r#abstract::{Direction, Port, Run, Use};
 use crate::spacing::{self, spaced, NWELL_SPACE};
 use crate::tech::*;
 use crate::{Built, Generator};
@@ -20,10 +20,6 @@ pub struct TileDescription {
     pub receptors: String,
     pub edge: String,
 }
-
-/// The space kept between the receptor array and an edge array, or between the two edge arrays:
-/// the widest spacing between layers that their edges hold, the n wells'.
-pub const BLOCK_GAP: Rule = NWELL_SPACE;
 
 /// The receptor array with an edge array along two of its sides.
 ///
@@ -57,6 +53,14 @@ impl Placing {
     fn rect(&self, rect: &Rect) -> Rect {
         self.orient.rect(rect).moved(self.at)
     }
+
+    fn point(&self, point: Point) -> Point {
+        self.orient.point(point) + self.at
+    }
+
+    fn place(&self, top: &mut Drawing, child: &Drawing) -> Result<(), String> {
+        top.place_turned(child, self.at, self.orient)
+    }
 }
 
 /// One fan: wires from pins at the bottom (y = 0) to lines at the top, in a frame of its own.
@@ -67,12 +71,9 @@ struct Fan {
     levels: Vec<usize>,
 }
 
-const WIRE: Nm = MET2_WIDTH.value;
-const SPACE: Nm = MET2_SPACE.value;
-
 impl Fan {
     fn new(wires: Vec<(Nm, Nm)>) -> Fan {
-        let span = |(pin, line): (Nm, Nm)| (pin.min(line) - WIRE / 2 - SPACE, pin.max(line) + WIRE / 2 + SPACE);
+        let span = |(pin, line): (Nm, Nm)| (pin.min(line) - MET2_WIDTH.value / 2 - MET2_SPACE.value, pin.max(line) + MET2_WIDTH.value / 2 + MET2_SPACE.value);
         let overlap = |a: (Nm, Nm), b: (Nm, Nm)| {
             let (a, b) = (span(a), span(b));
             a.0 < b.1 && b.0 < a.1
@@ -112,12 +113,12 @@ impl Fan {
     /// The metal of each wire, for a fan `height` high whose levels start `base` above the pins
     /// and whose wires stop `short` below the lines.
     fn wires(&self, height: Nm, base: Nm, short: Nm) -> Vec<Vec<Rect>> {
-        let half = WIRE / 2;
+        let half = MET2_WIDTH.value / 2;
         self.wires
             .iter()
             .zip(&self.levels)
             .map(|((pin, line), level)| {
-                let across = base + half + *level as Nm * (WIRE + SPACE);
+                let across = base + half + *level as Nm * (MET2_WIDTH.value + MET2_SPACE.value);
                 if pin == line {
                     return vec![Rect::new(pin - half, 0, pin + half, height - short)];
                 }
@@ -133,7 +134,7 @@ impl Fan {
     /// The least height that holds the levels, `base` below the first and `top` above the last.
     fn least_height(&self, base: Nm, top: Nm) -> Nm {
         let depth = self.depth() as Nm;
-        base + depth * WIRE + (depth - 1).max(0) * SPACE + top
+        base + depth * MET2_WIDTH.value + (depth - 1).max(0) * MET2_SPACE.value + top
     }
 }
 
@@ -145,6 +146,13 @@ struct Metal {
     space: Rule,
     wide: Rule,
     wide_space: Rule,
+}
+
+impl Metal {
+    /// How far around a piece wide metal is looked for.
+    fn reach(&self) -> Nm {
+        self.wide_space.value + 2 * self.wide.value
+    }
 }
 
 const METAL2: Metal = Metal { layer: Layer::Met2, block: Layer::FillObsM2, space: MET2_SPACE, wide: MET2_WIDE, wide_space: MET2_WIDE_SPACE };
@@ -283,7 +291,7 @@ fn wide_parts(metal: &[Rect], blocks: &[Rect], window: &Rect, width: Nm) -> Resu
 /// How far fan metal must keep below the bottom edge of a cell's `metal` and `blocks`: the layer's
 /// spacing, or its wide spacing less the depth of the nearest wide metal above that edge.
 fn clearance(metal_shapes: &[Rect], blocks: &[Rect], bounds: &Rect, metal: &Metal) -> Result<Nm, String> {
-    let band = Rect::new(bounds.x0, bounds.y0, bounds.x1, bounds.y0 + metal.wide_space.value + 2 * metal.wide.value);
+    let band = Rect::new(bounds.x0, bounds.y0, bounds.x1, bounds.y0 + metal.reach());
     let wide = wide_parts(metal_shapes, blocks, &band, metal.wide.value)?;
     let depth = wide.iter().map(|part| part.y0 - bounds.y0).min();
     Ok(depth.map_or(metal.space.value, |depth| (metal.wide_space.value - depth).max(metal.space.value)))
@@ -438,9 +446,9 @@ impl Route {
                     Route::Gap => {
                         let outside = tracks(&supplies[outer]);
                         let outer_top = outside.iter().map(|rect| rect.y1).max().unwrap_or(along_x.y0);
-                        let right = supplies[outer].along_x.x0 - SPACE;
+                        let right = supplies[outer].along_x.x0 - MET2_SPACE.value;
                         let left = right - width;
-                        let low = (outer_top + SPACE).max(along_x.y0);
+                        let low = (outer_top + MET2_SPACE.value).max(along_x.y0);
                         let high = low + width;
                         vec![
                             Rect::new(along_y.x1, along_y.y0, right, along_y.y1),
@@ -474,7 +482,7 @@ fn join_clash(supplies: &[Supply], wires: &[Vec<Rect>], metal: &[Rect]) -> Optio
         for wire in own {
             let others = owned.iter().copied().chain(wires.iter().enumerate().flat_map(|(other, rects)| rects.iter().map(move |rect| (*rect, Some(other)))));
             for (rect, belongs) in others {
-                if belongs != Some(net) && !spaced(wire, &rect, SPACE) {
+                if belongs != Some(net) && !spaced(wire, &rect, MET2_SPACE.value) {
                     return Some((net, *wire, rect, belongs));
                 }
             }
@@ -499,46 +507,90 @@ fn join_supplies(supplies: &[Supply], metal: &[Rect], origin: Point) -> Result<V
         let Some((net, wire, rect, belongs)) = join_clash(supplies, &wires, metal) else {
             return Ok(wires);
         };
-        let near = spacing::intersection(&wire.grow(SPACE), &rect);
+        let near = spacing::intersection(&wire.grow(MET2_SPACE.value), &rect);
         let at = Point::new(near.centre().x - origin.x, near.centre().y - origin.y);
         let other = belongs.map_or("other metal 2", |index| supplies[index].port);
         refusals.push(format!("{} {} comes to {other} at ({}, {})", route.describe(), supplies[net].port, microns(at.x), microns(at.y)));
     }
-    Err(format!("no join of the supplies at the corner keeps {} um on metal 2 ({}): {}", microns(SPACE), MET2_SPACE.name, refusals.join(", ")))
+    Err(format!("no join of the supplies at the corner keeps {} um on metal 2 ({}): {}", microns(MET2_SPACE.value), MET2_SPACE.name, refusals.join(", ")))
 }
 
 fn mean(values: &[Nm]) -> Nm {
     values.iter().sum::<Nm>() / values.len().max(1) as Nm
 }
 
+/// A line of a receptor array, by its run and index.
+fn line_of(port: &Port) -> Option<(Run, usize)> {
+    match (port.run, port.copy) {
+        (Some(Run::Vertical), Some((column, _))) => Some((Run::Vertical, column)),
+        (Some(Run::Horizontal), Some((_, row))) => Some((Run::Horizontal, row)),
+        _ => None,
+    }
+}
+
+/// The lines of a receptor array that run one way, in the order of their index.
+fn lines(receptors: &Built, run: Run) -> Vec<(usize, &Port)> {
+    let mut found: Vec<(usize, &Port)> = receptors.ports.iter().filter_map(|port| line_of(port).filter(|line| line.0 == run).map(|line| (line.1, port))).collect();
+    found.sort_by_key(|(index, _)| *index);
+    found
+}
+
+/// The ports that a receptor array gives each copy of its own, column by column.
+fn copies(receptors: &Built) -> Vec<(usize, usize, &Port)> {
+    let mut found: Vec<(usize, usize, &Port)> = receptors.ports.iter().filter(|port| port.run.is_none()).filter_map(|port| port.copy.map(|(column, row)| (column, row, port))).collect();
+    found.sort_by_key(|(column, row, _)| (*column, *row));
+    found
+}
+
+/// Where the tile's parts land, and the fans between them.
+struct Plan {
+    receptors: Placing,
+    x_array: Placing,
+    y_array: Placing,
+    edge_depth: Nm,
+    fan_x: Fan,
+    fan_x_height: Nm,
+    fan_y: Fan,
+    fan_y_width: Nm,
+    from_tails: Nm,
+    y_short: Nm,
+    vias: Vec<Point>,
+}
+
 impl TileCell {
     pub fn from_description(description: &TileDescription, receptors: &Built, edge: &Built) -> Result<TileCell, String> {
         let called = description.name.clone().unwrap_or_else(|| Self::default_name(receptors, edge));
-        let count = |prefix: &str, cell: &Built| (0..).take_while(|index| cell.ports.iter().any(|port| port.name == format!("{prefix}{index}"))).count();
-        let lines = count("X", receptors);
-        if lines < 2 || count("Y", receptors) != lines {
-            return Err(format!("{called}: {} has {lines} X lines and {} Y lines, and a tile takes a square receptor array of at least 2 lines", receptors.name, count("Y", receptors)));
+        let (lines_x, lines_y) = (lines(receptors, Run::Vertical), lines(receptors, Run::Horizontal));
+        let count = lines_x.len();
+        if count < 2 || lines_y.len() != count {
+            return Err(format!("{called}: {} has {count} X lines and {} Y lines, and a tile takes a square receptor array of at least 2 lines", receptors.name, lines_y.len()));
         }
-        let tails = count("TAIL", edge);
-        if tails != lines {
-            return Err(format!("{called}: {} has {tails} tails for {lines} lines of {}", edge.name, receptors.name));
+        for (letter, found) in [("X", &lines_x), ("Y", &lines_y)] {
+            if found.iter().enumerate().any(|(index, (line, _))| *line != index) {
+                return Err(format!("{called}: {} numbers its {letter} lines other than 0 to {}", receptors.name, count - 1));
+            }
+        }
+        let count_tails = (0..).take_while(|index| edge.ports.iter().any(|port| port.name == format!("TAIL{index}"))).count();
+        if count_tails != count {
+            return Err(format!("{called}: {} has {count_tails} tails for {count} lines of {}", edge.name, receptors.name));
         }
         for wanted in ["L0", "LN", "OUT", "VDD", "VSS"] {
             if !edge.ports.iter().any(|port| port.name == wanted) {
                 return Err(format!("{called}: {} has no port {wanted}, so it is no edge array", edge.name));
             }
         }
-        for column in 0..lines {
-            for row in 0..lines {
-                if !receptors.ports.iter().any(|port| port.name == format!("PH_{column}_{row}")) {
-                    return Err(format!("{called}: {} has no port PH_{column}_{row}, so it is no receptor array", receptors.name));
+        let owned = copies(receptors);
+        for column in 0..count {
+            for row in 0..count {
+                if !owned.iter().any(|(at_column, at_row, _)| (*at_column, *at_row) == (column, row)) {
+                    return Err(format!("{called}: {} has no port of receptor {column}, {row} of its own, so it is no receptor array", receptors.name));
                 }
             }
         }
         if !receptors.ports.iter().any(|port| port.usage == Use::Ground) {
             return Err(format!("{called}: {} has no substrate port", receptors.name));
         }
-        let tile = TileCell { name: description.name.clone(), receptors: receptors.clone(), edge: edge.clone(), lines };
+        let tile = TileCell { name: description.name.clone(), receptors: receptors.clone(), edge: edge.clone(), lines: count };
         tile.drawing().map_err(|error| format!("{called}: {error}"))?;
         Ok(tile)
     }
@@ -570,15 +622,16 @@ impl TileCell {
             .ok_or_else(|| format!("{} has no metal 2 strap under its pin {port}", self.edge.name))
     }
 
-    /// Centres along the edge of a line's pieces at one edge of the receptor array (x for X at the bottom, y for Y at the left).
-    fn line_centres(&self, prefix: &str) -> Result<Vec<Nm>, String> {
-        (0..self.lines)
-            .map(|index| {
-                let name = format!("{prefix}{index}");
-                let at_edge = |shape: &Rect| if prefix == "X" { shape.y0 == 0 } else { shape.x0 == 0 };
-                let piece = self.receptors.drawing.labels.iter().find(|label| label.text == name && at_edge(&label.shape));
-                let piece = piece.ok_or_else(|| format!("{}: the line {name} does not reach the edge", self.receptors.name))?;
-                Ok(if prefix == "X" { piece.shape.centre().x } else { piece.shape.centre().y })
+    /// Centres along the edge of the pieces of the lines that run one way, at one edge of the
+    /// receptor array (x for X at the bottom, y for Y at the left).
+    fn line_centres(&self, run: Run) -> Result<Vec<Nm>, String> {
+        lines(&self.receptors, run)
+            .into_iter()
+            .map(|(_, port)| {
+                let at_edge = |shape: &Rect| if run == Run::Vertical { shape.y0 == 0 } else { shape.x0 == 0 };
+                let piece = self.receptors.drawing.labels.iter().find(|label| label.text == port.name && at_edge(&label.shape));
+                let piece = piece.ok_or_else(|| format!("{}: the line {} does not reach the edge", self.receptors.name, port.name))?;
+                Ok(if run == Run::Vertical { piece.shape.centre().x } else { piece.shape.centre().y })
             })
             .collect()
     }
@@ -586,6 +639,119 @@ impl TileCell {
     /// Centres of the tail pins along the edge array's bottom edge.
     fn tail_centres(&self) -> Result<Vec<Nm>, String> {
         (0..self.lines).map(|index| Ok(Self::pin(&self.edge, &format!("TAIL{index}"))?.centre().x)).collect()
+    }
+
+    /// How far the fans keep from the edges they run between, by the wide metal along each edge:
+    /// from the tails, below the X lines and left of the Y lines.
+    fn clearances(&self, edge: &Rect, receptors: &Rect) -> Result<(Nm, Nm, Nm), String> {
+        let transposed = |rects: Vec<Rect>| -> Vec<Rect> { rects.iter().map(Rect::transposed).collect() };
+        let (edge_drawing, receptors_drawing) = (&self.edge.drawing, &self.receptors.drawing);
+        let from_tails = clearance(&edge_drawing.flat(Layer::Met2), &edge_drawing.flat(Layer::FillObsM2), edge, &METAL2)?;
+        let below_lines = clearance(&receptors_drawing.flat(Layer::Met2), &receptors_drawing.flat(Layer::FillObsM2), receptors, &METAL2)?;
+        let left_of_lines = clearance(&transposed(receptors_drawing.flat(Layer::Met2)), &transposed(receptors_drawing.flat(Layer::FillObsM2)), &receptors.transposed(), &METAL2)?;
+        Ok((from_tails, below_lines, left_of_lines))
+    }
+
+    fn plan(&self) -> Result<Plan, String> {
+        let receptors = self.receptors.drawing.bounds().ok_or("the receptor array has no shapes")?;
+        let edge = self.edge.drawing.bounds().ok_or("the edge array has no shapes")?;
+        if receptors.x0 != 0 || receptors.y0 != 0 || edge.x0 != 0 || edge.y0 != 0 {
+            return Err("the receptor and edge arrays must have their lower left corners at the origin".into());
+        }
+        let edge_depth = edge.height();
+        let tails = self.tail_centres()?;
+        let (lines_x, lines_y) = (self.line_centres(Run::Vertical)?, self.line_centres(Run::Horizontal)?);
+        let (from_tails, below_lines, left_of_lines) = self.clearances(&edge, &receptors)?;
+
+        // the y fan: tails at the y array's right edge, lines at the receptors' left edge
+        let pad = VIA2.value / 2 + MET2_ENCLOSES_VIA2_ONE_WAY.value;
+        let y_short = 2 * pad + left_of_lines;
+        let y_shift = snap_down(mean(&lines_y) - mean(&tails));
+        let fan_y = Fan::new(tails.iter().zip(&lines_y).map(|(tail, line)| (tail + y_shift, *line)).collect());
+        // the arrays keep nwell.2a from each other, the widest spacing that their edges hold
+        let mut fan_y_width = fan_y.least_height(from_tails, MET2_SPACE.value + y_short).max(NWELL_SPACE.value);
+
+        // the x fan: tails at the x array's top edge, lines at the receptors' bottom edge
+        let x_shift = snap_down(mean(&lines_x) - mean(&tails));
+        let fan_x = Fan::new(tails.iter().zip(&lines_x).map(|(tail, line)| (tail + x_shift, *line)).collect());
+        let fan_x_height = fan_x.least_height(from_tails, below_lines).max(NWELL_SPACE.value);
+
+        // the x array must clear the y array where the y array reaches down beside it
+        let receptors_y = edge_depth + fan_x_height;
+        let y_array_y = receptors_y + y_shift;
+        if y_array_y < edge_depth + NWELL_SPACE.value {
+            fan_y_width = fan_y_width.max(NWELL_SPACE.value - x_shift);
+        }
+        let receptors_x = edge_depth + fan_y_width;
+        let x_array_x = receptors_x + x_shift;
+
+        Ok(Plan {
+            receptors: Placing { orient: Orient::R0, at: Point::new(receptors_x, receptors_y) },
+            x_array: Placing { orient: Orient::MX, at: Point::new(x_array_x, edge_depth) },
+            y_array: Placing { orient: Orient::R90, at: Point::new(edge_depth, y_array_y) },
+            edge_depth,
+            fan_x,
+            fan_x_height,
+            fan_y,
+            fan_y_width,
+            from_tails,
+            y_short,
+            vias: lines_y.iter().map(|line| Point::new(receptors_x - pad - left_of_lines, receptors_y + line)).collect(),
+        })
+    }
+
+    /// The fans, each net with its via's metal 2 and its metal 3 on to the Y line, checked against
+    /// the metal of the parts placed before them.
+    fn draw_fans(&self, top: &mut Drawing, plan: &Plan, origin: Point) -> Result<(), String> {
+        let (receptors_x, receptors_y, edge_depth) = (plan.receptors.at.x, plan.receptors.at.y, plan.edge_depth);
+        let children: Vec<(Vec<Rect>, Vec<Rect>)> = [METAL2, METAL3].iter().map(|metal| (top.flat(metal.layer), top.flat(metal.block))).collect();
+        let x_nets: Vec<Vec<Rect>> = plan.fan_x.wires(plan.fan_x_height, plan.from_tails, 0).iter().map(|wire| wire.iter().map(|rect| rect.moved(Point::new(receptors_x, edge_depth))).collect()).collect();
+        let y_wires: Vec<Vec<Rect>> = plan.fan_y.wires(plan.fan_y_width, plan.from_tails, plan.y_short).iter().map(|wire| wire.iter().map(|rect| rect.transposed().moved(Point::new(edge_depth, receptors_y))).collect()).collect();
+        let mut y_nets = y_wires.clone();
+        let mut y_stubs = Vec::new();
+        for (net, centre) in y_nets.iter_mut().zip(&plan.vias) {
+            let (lower, upper) = via2(&mut Drawing::new("via2"), *centre);
+            net.push(lower);
+            y_stubs.push(vec![upper, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1)]);
+        }
+        for (fan, nets, metal, (metal_shapes, blocks)) in [("x fan", &x_nets, METAL2, &children[0]), ("y fan", &y_nets, METAL2, &children[0]), ("y fan", &y_stubs, METAL3, &children[1])] {
+            let bounds = nets.iter().flatten().copied().reduce(|total, rect| total.union(&rect)).ok_or_else(|| format!("the {fan} has no wires"))?;
+            let beside = Beside::new(metal_shapes, blocks, &bounds.grow(metal.reach()), &metal)?;
+            check_fan(fan, nets, &beside, &metal, origin)?;
+        }
+        top.add_all(Layer::Met2, x_nets.into_iter().chain(y_wires).flatten());
+        for centre in &plan.vias {
+            let (_, upper) = via2(top, *centre);
+            top.add(Layer::Met3, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1));
+        }
+        Ok(())
+    }
+
+    /// The supplies: the straps of the two arrays joined by the first route that keeps met2.2.
+    fn join_straps(&self, top: &mut Drawing, plan: &Plan, origin: Point) -> Result<(), String> {
+        let mut straps = Vec::new();
+        for port in ["VDD", "VSS"] {
+            let strap = self.strap(port)?;
+            straps.push(Supply { port, along_y: plan.y_array.rect(&strap), along_x: plan.x_array.rect(&strap) });
+        }
+        for wires in join_supplies(&straps, &top.flat(Layer::Met2), origin)? {
+            top.add_all(Layer::Met2, wires);
+        }
+        Ok(())
+    }
+
+    fn label_ports(&self, top: &mut Drawing, plan: &Plan) -> Result<(), String> {
+        let (x_array, y_array) = (plan.x_array, plan.y_array);
+        let renamed = [("L0", x_array, "X0"), ("LN", x_array, "XN"), ("L0", y_array, "Y0"), ("LN", y_array, "YN"), ("OUT", x_array, "OUTX"), ("OUT", y_array, "OUTY"), ("VDD", x_array, "VDD"), ("VSS", x_array, "VSS")];
+        for (port, placing, name) in renamed {
+            let label = self.edge.drawing.labels.iter().find(|label| label.text == port).ok_or_else(|| format!("{} labels no {port}", self.edge.name))?;
+            top.label(name, label.layer, placing.rect(&label.shape));
+        }
+        let owned: Vec<&str> = copies(&self.receptors).iter().map(|(_, _, port)| port.name.as_str()).collect();
+        for label in self.receptors.drawing.labels.iter().filter(|label| owned.contains(&label.text.as_str())) {
+            top.labels.push(Label { at: plan.receptors.point(label.at), shape: plan.receptors.rect(&label.shape), ..label.clone() });
+        }
+        Ok(())
     }
 }
 
@@ -599,11 +765,7 @@ impl Generator for TileCell {
     fn ports(&self) -> Vec<Port> {
         let mut ports: Vec<Port> = ["X0", "XN", "Y0", "YN"].iter().map(|name| Port::signal(name, Direction::Input)).collect();
         ports.extend(["OUTX", "OUTY"].iter().map(|name| Port::signal(name, Direction::Output)));
-        for column in 0..self.lines {
-            for row in 0..self.lines {
-                ports.push(Port::signal(&format!("PH_{column}_{row}"), Direction::Input));
-            }
-        }
+        ports.extend(copies(&self.receptors).into_iter().map(|(_, _, port)| Port::new(&port.name, port.direction, port.usage)));
         ports.push(Port::new("VDD", Direction::Inout, Use::Power));
         ports.push(Port::new("VSS", Direction::Inout, Use::Ground));
         ports
@@ -622,17 +784,11 @@ impl Generator for TileCell {
             .receptors
             .ports
             .iter()
-            .map(|port| {
-                let name = &port.name;
-                if *name == ground {
-                    "VSS".to_string()
-                } else if let Some(index) = name.strip_prefix('X').filter(|rest| rest.parse::<usize>().is_ok()) {
-                    format!("line_x{index}")
-                } else if let Some(index) = name.strip_prefix('Y').filter(|rest| rest.parse::<usize>().is_ok()) {
-                    format!("line_y{index}")
-                } else {
-                    name.clone()
-                }
+            .map(|port| match line_of(port) {
+                _ if port.name == ground => "VSS".to_string(),
+                Some((Run::Vertical, index)) => format!("line_x{index}"),
+                Some((_, index)) => format!("line_y{index}"),
+                None => port.name.clone(),
             })
             .collect();
         let nets: Vec<&str> = receptor_nets.iter().map(String::as_str).collect();
@@ -659,98 +815,15 @@ impl Generator for TileCell {
     }
 
     fn drawing(&self) -> Result<Drawing, String> {
-        let name = self.name();
-        let receptors = self.receptors.drawing.bounds().ok_or("the receptor array has no shapes")?;
-        let edge = self.edge.drawing.bounds().ok_or("the edge array has no shapes")?;
-        if receptors.x0 != 0 || receptors.y0 != 0 || edge.x0 != 0 || edge.y0 != 0 {
-            return Err("the receptor and edge arrays must have their lower left corners at the origin".into());
-        }
-        let edge_depth = edge.height();
-        let tails = self.tail_centres()?;
-        let (lines_x, lines_y) = (self.line_centres("X")?, self.line_centres("Y")?);
-
-        // how far the fans keep from the edges they run between, by the wide metal along each edge
-        let transposed = |rects: Vec<Rect>| -> Vec<Rect> { rects.iter().map(Rect::transposed).collect() };
-        let (edge_drawing, receptors_drawing) = (&self.edge.drawing, &self.receptors.drawing);
-        let from_tails = clearance(&edge_drawing.flat(Layer::Met2), &edge_drawing.flat(Layer::FillObsM2), &edge, &METAL2)?;
-        let below_lines = clearance(&receptors_drawing.flat(Layer::Met2), &receptors_drawing.flat(Layer::FillObsM2), &receptors, &METAL2)?;
-        let left_of_lines = clearance(&transposed(receptors_drawing.flat(Layer::Met2)), &transposed(receptors_drawing.flat(Layer::FillObsM2)), &receptors.transposed(), &METAL2)?;
-
-        // the y fan: tails at the y array's right edge, lines at the receptors' left edge
-        let pad = VIA2.value / 2 + MET2_ENCLOSES_VIA2_ONE_WAY.value;
-        let y_short = 2 * pad + left_of_lines;
-        let y_shift = snap_down(mean(&lines_y) - mean(&tails));
-        let fan_y = Fan::new(tails.iter().zip(&lines_y).map(|(tail, line)| (tail + y_shift, *line)).collect());
-        let mut fan_y_width = fan_y.least_height(from_tails, SPACE + y_short).max(BLOCK_GAP.value);
-
-        // the x fan: tails at the x array's top edge, lines at the receptors' bottom edge
-        let x_shift = snap_down(mean(&lines_x) - mean(&tails));
-        let fan_x = Fan::new(tails.iter().zip(&lines_x).map(|(tail, line)| (tail + x_shift, *line)).collect());
-        let fan_x_height = fan_x.least_height(from_tails, below_lines).max(BLOCK_GAP.value);
-
-        // the x array must clear the y array where the y array reaches down beside it
-        let receptors_y = edge_depth + fan_x_height;
-        let y_array_y = receptors_y + y_shift;
-        if y_array_y < edge_depth + BLOCK_GAP.value {
-            fan_y_width = fan_y_width.max(BLOCK_GAP.value - x_shift);
-        }
-        let receptors_x = edge_depth + fan_y_width;
-        let x_array_x = receptors_x + x_shift;
-
-        let receptors_at = Point::new(receptors_x, receptors_y);
-        let x_array = Placing { orient: Orient::MX, at: Point::new(x_array_x, edge_depth) };
-        let y_array = Placing { orient: Orient::R90, at: Point::new(edge_depth, y_array_y) };
-        let mut top = Drawing::new(&name);
-        top.place(&self.receptors.drawing, receptors_at)?;
-        top.place_turned(&self.edge.drawing, x_array.at, x_array.orient)?;
-        top.place_turned(&self.edge.drawing, y_array.at, y_array.orient)?;
-
+        let plan = self.plan()?;
+        let mut top = Drawing::new(&self.name());
+        plan.receptors.place(&mut top, &self.receptors.drawing)?;
+        plan.x_array.place(&mut top, &self.edge.drawing)?;
+        plan.y_array.place(&mut top, &self.edge.drawing)?;
         let origin = top.bounds().map_or(Point::new(0, 0), |bounds| Point::new(bounds.x0, bounds.y0));
-        let children: Vec<(Vec<Rect>, Vec<Rect>)> = [METAL2, METAL3].iter().map(|metal| (top.flat(metal.layer), top.flat(metal.block))).collect();
-
-        // the fans, each net with its via's metal 2 and its metal 3 on to the Y line
-        let x_nets: Vec<Vec<Rect>> = fan_x.wires(fan_x_height, from_tails, 0).iter().map(|wire| wire.iter().map(|rect| rect.moved(Point::new(receptors_x, edge_depth))).collect()).collect();
-        let y_wires: Vec<Vec<Rect>> = fan_y.wires(fan_y_width, from_tails, y_short).iter().map(|wire| wire.iter().map(|rect| rect.transposed().moved(Point::new(edge_depth, receptors_y))).collect()).collect();
-        let vias: Vec<Point> = lines_y.iter().map(|line| Point::new(receptors_x - pad - left_of_lines, receptors_y + line)).collect();
-        let mut y_nets = y_wires.clone();
-        let mut y_stubs = Vec::new();
-        for (net, centre) in y_nets.iter_mut().zip(&vias) {
-            let (lower, upper) = via2(&mut Drawing::new("via2"), *centre);
-            net.push(lower);
-            y_stubs.push(vec![upper, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1)]);
-        }
-        for (fan, nets, metal, (metal_shapes, blocks)) in [("x fan", &x_nets, METAL2, &children[0]), ("y fan", &y_nets, METAL2, &children[0]), ("y fan", &y_stubs, METAL3, &children[1])] {
-            let bounds = nets.iter().flatten().copied().reduce(|total, rect| total.union(&rect)).ok_or_else(|| format!("the {fan} has no wires"))?;
-            let window = bounds.grow(metal.wide_space.value + 2 * metal.wide.value);
-            let beside = Beside::new(metal_shapes, blocks, &window, &metal)?;
-            check_fan(fan, nets, &beside, &metal, origin)?;
-        }
-        top.add_all(Layer::Met2, x_nets.into_iter().chain(y_wires).flatten());
-        for centre in vias {
-            let (_, upper) = via2(&mut top, centre);
-            top.add(Layer::Met3, Rect::new(upper.x0, upper.y0, receptors_x, upper.y1));
-        }
-
-        // supplies: the straps of the two arrays joined by the first route that keeps met2.2
-        let mut straps = Vec::new();
-        for port in ["VDD", "VSS"] {
-            let strap = self.strap(port)?;
-            straps.push(Supply { port, along_y: y_array.rect(&strap), along_x: x_array.rect(&strap) });
-        }
-        for wires in join_supplies(&straps, &top.flat(Layer::Met2), origin)? {
-            top.add_all(Layer::Met2, wires);
-        }
-
-        // ports
-        let renamed = [("L0", x_array, "X0"), ("LN", x_array, "XN"), ("L0", y_array, "Y0"), ("LN", y_array, "YN"), ("OUT", x_array, "OUTX"), ("OUT", y_array, "OUTY"), ("VDD", x_array, "VDD"), ("VSS", x_array, "VSS")];
-        for (port, placing, name) in renamed {
-            let label = self.edge.drawing.labels.iter().find(|label| label.text == port).ok_or_else(|| format!("{} labels no {port}", self.edge.name))?;
-            top.label(name, label.layer, placing.rect(&label.shape));
-        }
-        for label in self.receptors.drawing.labels.iter().filter(|label| label.text.starts_with("PH_")) {
-            top.labels.push(Label { at: label.at + receptors_at, shape: label.shape.moved(receptors_at), ..label.clone() });
-        }
-
+        self.draw_fans(&mut top, &plan, origin)?;
+        self.join_straps(&mut top, &plan, origin)?;
+        self.label_ports(&mut top, &plan)?;
         top.at_origin()
     }
 }
@@ -758,6 +831,68 @@ impl Generator for TileCell {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The receptor and edge arrays of the 2 by 2 tile with the ladder 20 um long.
+    fn parts() -> (Built, Built) {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/tile_2x2_ladder20.toml")).unwrap();
+        let description: crate::Description = toml::from_str(&text).unwrap();
+        let built = crate::build(&description).unwrap();
+        let find = |prefix: &str| built.iter().find(|cell| cell.name.starts_with(prefix)).unwrap().clone();
+        (find("array_2x2"), find("edge_array_2"))
+    }
+
+    fn tile(receptors: &Built, edge: &Built) -> Result<TileCell, String> {
+        TileCell::from_description(&TileDescription { name: None, receptors: receptors.name.clone(), edge: edge.name.clone() }, receptors, edge)
+    }
+
+    fn port<'a>(cell: &'a mut Built, name: &str) -> &'a mut Port {
+        cell.ports.iter_mut().find(|port| port.name == name).unwrap()
+    }
+
+    #[test]
+    fn lines_and_receptors_are_read_from_the_declarations() {
+        let (receptors, edge) = parts();
+        let cell = tile(&receptors, &edge).unwrap();
+        let numbered = |run| lines(&receptors, run).into_iter().map(|(index, port)| (index, port.name.clone())).collect::<Vec<_>>();
+        assert_eq!(numbered(Run::Vertical), [(0, "X0".to_string()), (1, "X1".to_string())]);
+        assert_eq!(numbered(Run::Horizontal), [(0, "Y0".to_string()), (1, "Y1".to_string())]);
+        let names: Vec<String> = cell.ports().into_iter().map(|port| port.name).collect();
+        assert_eq!(names[6..10], ["PH_0_0", "PH_0_1", "PH_1_0", "PH_1_1"]);
+        let netlist = cell.netlist();
+        assert_eq!(netlist.elements[0].nets[..4], ["line_x0", "line_x1", "line_y0", "line_y1"]);
+    }
+
+    #[test]
+    fn line_numbers_must_run_from_zero() {
+        let (mut receptors, edge) = parts();
+        port(&mut receptors, "X0").copy = Some((2, 0));
+        let error = tile(&receptors, &edge).unwrap_err();
+        assert!(error.contains("numbers its X lines other than 0 to 1"), "{error}");
+        let (mut receptors, edge) = parts();
+        port(&mut receptors, "Y1").copy = Some((0, 0));
+        let error = tile(&receptors, &edge).unwrap_err();
+        assert!(error.contains("numbers its Y lines other than 0 to 1"), "{error}");
+    }
+
+    #[test]
+    fn undeclared_line_is_missing() {
+        let (mut receptors, edge) = parts();
+        port(&mut receptors, "Y1").run = None;
+        let error = tile(&receptors, &edge).unwrap_err();
+        assert!(error.contains("2 X lines and 1 Y lines"), "{error}");
+    }
+
+    #[test]
+    fn every_receptor_needs_a_port_of_its_own() {
+        let (mut receptors, edge) = parts();
+        port(&mut receptors, "PH_1_0").copy = None;
+        let error = tile(&receptors, &edge).unwrap_err();
+        assert!(error.contains("no port of receptor 1, 0 of its own"), "{error}");
+        let (mut receptors, edge) = parts();
+        port(&mut receptors, "PH_1_1").copy = Some((0, 1));
+        let error = tile(&receptors, &edge).unwrap_err();
+        assert!(error.contains("no port of receptor 1, 1 of its own"), "{error}");
+    }
 
     #[test]
     fn overlapping_rightward_wires_run_higher_from_the_left() {
@@ -786,16 +921,16 @@ mod tests {
     #[test]
     fn drawn_fan_keeps_its_spacing() {
         let fan = Fan::new(vec![(0, 3000), (1000, 4000), (2000, 5000), (9000, 6000), (9500, 8000)]);
-        let height = fan.least_height(SPACE, SPACE);
-        assert_eq!(crowding(&fan.wires(height, SPACE, 0), &METAL2), None);
+        let height = fan.least_height(MET2_SPACE.value, MET2_SPACE.value);
+        assert_eq!(crowding(&fan.wires(height, MET2_SPACE.value, 0), &METAL2), None);
     }
 
     #[test]
     fn fan_without_levels_is_crowded() {
         let fan = Fan { wires: vec![(0, 3000), (1000, 4000)], levels: vec![0, 0] };
-        assert_eq!(crowding(&fan.wires(2000, SPACE, 0), &METAL2), Some((0, Some(1), "met2.2")));
+        assert_eq!(crowding(&fan.wires(2000, MET2_SPACE.value, 0), &METAL2), Some((0, Some(1), "met2.2")));
         let fan = Fan { wires: vec![(1000, 4000), (0, 3000)], levels: vec![0, 0] };
-        assert_eq!(crowding(&fan.wires(2000, SPACE, 0), &METAL2), Some((0, Some(1), "met2.2")));
+        assert_eq!(crowding(&fan.wires(2000, MET2_SPACE.value, 0), &METAL2), Some((0, Some(1), "met2.2")));
     }
 
     #[test]
@@ -810,8 +945,8 @@ mod tests {
     fn least_height_holds_both_clearances() {
         let fan = Fan::new(vec![(0, 3000), (1000, 4000)]);
         assert_eq!(fan.depth(), 2);
-        assert_eq!(fan.least_height(SPACE, MET2_WIDE_SPACE.value), SPACE + 2 * WIRE + SPACE + 280);
-        assert_eq!(fan.least_height(MET2_WIDE_SPACE.value, SPACE), fan.least_height(SPACE, MET2_WIDE_SPACE.value));
+        assert_eq!(fan.least_height(MET2_SPACE.value, MET2_WIDE_SPACE.value), MET2_SPACE.value + 2 * MET2_WIDTH.value + MET2_SPACE.value + 280);
+        assert_eq!(fan.least_height(MET2_WIDE_SPACE.value, MET2_SPACE.value), fan.least_height(MET2_SPACE.value, MET2_WIDE_SPACE.value));
     }
 
     fn window() -> Rect {
@@ -865,11 +1000,11 @@ mod tests {
         let bounds = Rect::new(0, 0, 20_000, 20_000);
         let block_from = |depth: Nm| Rect::new(0, depth, 5000, depth + 5000);
         let clear = |blocks: &[Rect]| clearance(&[], blocks, &bounds, &METAL2).unwrap();
-        assert_eq!(clear(&[]), SPACE);
+        assert_eq!(clear(&[]), MET2_SPACE.value);
         assert_eq!(clear(&[block_from(0)]), 280);
         assert_eq!(clear(&[block_from(100)]), 180);
-        assert_eq!(clear(&[block_from(140)]), SPACE);
-        assert_eq!(clear(&[block_from(145)]), SPACE);
+        assert_eq!(clear(&[block_from(140)]), MET2_SPACE.value);
+        assert_eq!(clear(&[block_from(145)]), MET2_SPACE.value);
         let (near, far) = (block_from(50).moved(Point::new(10_000, 0)), block_from(200));
         assert_eq!(clear(&[near, far]), 230);
         assert_eq!(clear(&[far, near]), 230);
@@ -973,7 +1108,7 @@ mod tests {
     #[test]
     fn straight_wire_has_one_piece() {
         let fan = Fan::new(vec![(500, 500)]);
-        assert_eq!(fan.wires(1000, SPACE, 100), vec![vec![Rect::new(430, 0, 570, 900)]]);
+        assert_eq!(fan.wires(1000, MET2_SPACE.value, 100), vec![vec![Rect::new(430, 0, 570, 900)]]);
     }
 
     const E: Nm = 53_005;
@@ -1014,7 +1149,7 @@ mod tests {
         let gap = Route::Gap.wires(&supplies);
         let outer_top = tracks[0].iter().map(|rect| rect.y1).max().unwrap();
         assert_eq!(gap[1][2].y0, supplies[1].along_x.y0);
-        assert!(gap[1][2].y0 > outer_top + SPACE);
+        assert!(gap[1][2].y0 > outer_top + MET2_SPACE.value);
     }
 
     #[test]
@@ -1026,7 +1161,7 @@ mod tests {
         let metal = straps(&supplies);
         assert_eq!(route_of(&supplies, &metal), Some(Route::Gap));
         let gap = Route::Gap.wires(&supplies);
-        assert_eq!(gap[1][2].y0, supplies[0].along_x.y1 + SPACE);
+        assert_eq!(gap[1][2].y0, supplies[0].along_x.y1 + MET2_SPACE.value);
         let mut closer = gap.clone();
         closer[1][2].y0 -= 5;
         assert!(matches!(join_clash(&supplies, &closer, &metal), Some((0, _, _, Some(1)) | (1, _, _, Some(0)))));
@@ -1058,11 +1193,11 @@ mod tests {
         let supplies = supplies(E + 1_270);
         let metal = straps(&supplies);
         let vdd = supplies[0].along_x;
-        let apart = vec![vec![], vec![Rect::new(vdd.x1 + SPACE, vdd.y0, vdd.x1 + SPACE + 260, vdd.y1)]];
+        let apart = vec![vec![], vec![Rect::new(vdd.x1 + MET2_SPACE.value, vdd.y0, vdd.x1 + MET2_SPACE.value + 260, vdd.y1)]];
         assert!(join_clash(&supplies, &apart, &metal).is_none());
-        let closer = vec![vec![], vec![Rect::new(vdd.x1 + SPACE - 5, vdd.y0, vdd.x1 + SPACE + 255, vdd.y1)]];
+        let closer = vec![vec![], vec![Rect::new(vdd.x1 + MET2_SPACE.value - 5, vdd.y0, vdd.x1 + MET2_SPACE.value + 255, vdd.y1)]];
         assert!(matches!(join_clash(&supplies, &closer, &metal), Some((1, _, _, Some(0)))));
-        let other = vec![Rect::new(vdd.x1 + SPACE - 5, vdd.y0, vdd.x1 + SPACE + 255, vdd.y1)];
+        let other = vec![Rect::new(vdd.x1 + MET2_SPACE.value - 5, vdd.y0, vdd.x1 + MET2_SPACE.value + 255, vdd.y1)];
         let wires = vec![vec![vdd], vec![]];
         assert!(matches!(join_clash(&supplies, &wires, &other), Some((0, _, _, None))));
     }
