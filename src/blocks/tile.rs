@@ -862,35 +862,32 @@ mod tests {
         assert_eq!(netlist.elements[0].nets[..4], ["line_x0", "line_x1", "line_y0", "line_y1"]);
     }
 
+    /// The tile's refusal once `edit` has changed the receptor array's ports.
+    fn refused(edit: impl Fn(&mut Built)) -> String {
+        let (mut receptors, edge) = parts();
+        edit(&mut receptors);
+        tile(&receptors, &edge).unwrap_err()
+    }
+
     #[test]
     fn line_numbers_must_run_from_zero() {
-        let (mut receptors, edge) = parts();
-        port(&mut receptors, "X0").copy = Some((2, 0));
-        let error = tile(&receptors, &edge).unwrap_err();
+        let error = refused(|receptors| port(receptors, "X0").copy = Some((2, 0)));
         assert!(error.contains("numbers its X lines other than 0 to 1"), "{error}");
-        let (mut receptors, edge) = parts();
-        port(&mut receptors, "Y1").copy = Some((0, 0));
-        let error = tile(&receptors, &edge).unwrap_err();
+        let error = refused(|receptors| port(receptors, "Y1").copy = Some((0, 0)));
         assert!(error.contains("numbers its Y lines other than 0 to 1"), "{error}");
     }
 
     #[test]
     fn undeclared_line_is_missing() {
-        let (mut receptors, edge) = parts();
-        port(&mut receptors, "Y1").run = None;
-        let error = tile(&receptors, &edge).unwrap_err();
+        let error = refused(|receptors| port(receptors, "Y1").run = None);
         assert!(error.contains("2 X lines and 1 Y lines"), "{error}");
     }
 
     #[test]
     fn every_receptor_needs_a_port_of_its_own() {
-        let (mut receptors, edge) = parts();
-        port(&mut receptors, "PH_1_0").copy = None;
-        let error = tile(&receptors, &edge).unwrap_err();
+        let error = refused(|receptors| port(receptors, "PH_1_0").copy = None);
         assert!(error.contains("no port of receptor 1, 0 of its own"), "{error}");
-        let (mut receptors, edge) = parts();
-        port(&mut receptors, "PH_1_1").copy = Some((0, 1));
-        let error = tile(&receptors, &edge).unwrap_err();
+        let error = refused(|receptors| port(receptors, "PH_1_1").copy = Some((0, 1)));
         assert!(error.contains("no port of receptor 1, 1 of its own"), "{error}");
     }
 
