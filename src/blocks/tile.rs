@@ -23,6 +23,10 @@ pub struct TileDescription {
 
 /// The receptor array with an edge array along two of its sides.
 ///
+/// The receptor array's ports say what the tile joins: line X(i) is the port that runs from bottom
+/// to top and names column i, line Y(j) the one that runs from left to right and names row j, and
+/// every port that names one receptor becomes a port of the tile.
+///
 /// The x edge array lies below the receptors, mirrored so that its tail pins face up, and the y edge
 /// array lies to their left, turned by a quarter so that its tail pins face right. Each is centred
 /// on the lines it serves, and a fan on metal 2 joins tail i to line X(i) or Y(j). A fan wire runs

@@ -107,9 +107,9 @@ pub struct Axis {
 /// A port that declares a run is a line, which the copies join by abutment, so it keeps no spacing
 /// along its run and becomes one port for each column (NAME0, NAME1 and so on) or each row. Its
 /// labels must reach both edges on one layer, and labels that reach them where no run is declared
-/// are refused unless every copy shares the port anyway. A checkerboard places two cells of one outline, the
-/// same ports, lines and outer ring at one pitch taken over the shapes of both, and never shares
-/// their rings.
+/// are refused unless every copy shares the port anyway. A checkerboard places two cells of one
+/// outline, the same ports, lines and outer ring at one pitch taken over the shapes of both, and
+/// never shares their rings.
 #[derive(Clone, Debug)]
 pub struct ArrayCell {
     pub name: Option<String>,
@@ -123,7 +123,8 @@ pub struct ArrayCell {
     pub y: Axis,
     /// Shapes of the top cell that join neighbouring copies, with copy (0, 0) at the origin.
     pub joins: Vec<(Layer, Rect)>,
-    /// Inner ports that every copy shares: the substrate, and a well merged across the array.
+    /// Inner ports that every copy shares: the substrate, a well merged across the array, and a
+    /// port that runs both ways.
     pub common: Vec<String>,
     /// Inner ports that the copies of a column or a row share.
     pub lines: Vec<Line>,
@@ -644,7 +645,8 @@ impl Generator for ArrayCell {
     }
 
     /// Each inner port in turn: once if every copy shares it, once for each column or row that a
-    /// line joins, else once for each copy.
+    /// line joins, else once for each copy. A line keeps its run, and every port that is not
+    /// shared names the copy it belongs to.
     fn ports(&self) -> Vec<Port> {
         let mut ports = Vec::new();
         for port in &self.inner.ports {
