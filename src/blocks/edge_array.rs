@@ -126,7 +126,7 @@ impl EdgeArray {
         let follower = Follower::ports();
         let of_follower = |name: &str| follower.iter().find(|port| port.name == name).expect("the follower declares it").clone();
         let mut ports = vec![Port::signal("L0", Direction::Input), Port::signal("LN", Direction::Input), of_follower("OUT")];
-        ports.extend((0..self.followers).map(|index| Port { name: format!("TAIL{index}"), ..of_follower("TAIL") }));
+        ports.extend((0..self.followers).map(|index| Port { name: format!("TAIL{index}"), ..of_follower("TAIL") }.of_copy(index, 0)));
         ports.extend([of_follower("VDD"), of_follower("VSS")]);
         ports
     }

@@ -546,6 +546,13 @@ fn copies(receptors: &Built) -> Vec<(usize, usize, &Port)> {
     found
 }
 
+/// The tails of an edge array, one for each line, in the order of their index, by name.
+fn tails(edge: &Built) -> Vec<(usize, String)> {
+    let mut found: Vec<(usize, String)> = edge.ports.iter().filter_map(|port| port.copy.map(|(index, _)| (index, port.name.clone()))).collect();
+    found.sort_by_key(|(index, _)| *index);
+    found
+}
+
 /// Where the tile's parts land, and the fans between them.
 struct Plan {
     receptors: Placing,
@@ -574,14 +581,17 @@ impl TileCell {
                 return Err(format!("{called}: {} numbers its {letter} lines other than 0 to {}", receptors.name, count - 1));
             }
         }
-        let count_tails = (0..).take_while(|index| edge.ports.iter().any(|port| port.name == format!("TAIL{index}"))).count();
-        if count_tails != count {
-            return Err(format!("{called}: {} has {count_tails} tails for {count} lines of {}", edge.name, receptors.name));
-        }
         for wanted in ["L0", "LN", "OUT", "VDD", "VSS"] {
             if !edge.ports.iter().any(|port| port.name == wanted) {
                 return Err(format!("{called}: {} has no port {wanted}, so it is no edge array", edge.name));
             }
+        }
+        let count_tails = tails(edge).len();
+        if tails(edge).iter().enumerate().any(|(index, (tail, _))| *tail != index) {
+            return Err(format!("{called}: {} numbers its tails other than 0 to {}", edge.name, count_tails.saturating_sub(1)));
+        }
+        if count_tails != count {
+            return Err(format!("{called}: {} has {count_tails} tails for {count} lines of {}", edge.name, receptors.name));
         }
         let owned = copies(receptors);
         for column in 0..count {
@@ -642,7 +652,7 @@ impl TileCell {
 
     /// Centres of the tail pins along the edge array's bottom edge.
     fn tail_centres(&self) -> Result<Vec<Nm>, String> {
-        (0..self.lines).map(|index| Ok(Self::pin(&self.edge, &format!("TAIL{index}"))?.centre().x)).collect()
+        tails(&self.edge).iter().map(|(_, name)| Ok(Self::pin(&self.edge, name)?.centre().x)).collect()
     }
 
     /// How far the fans keep from the edges they run between, by the wide metal along each edge:
@@ -802,14 +812,12 @@ impl Generator for TileCell {
                 .edge
                 .ports
                 .iter()
-                .map(|port| match port.name.as_str() {
-                    "L0" => low.to_string(),
-                    "LN" => high.to_string(),
-                    "OUT" => out.to_string(),
-                    other => match other.strip_prefix("TAIL") {
-                        Some(index) => format!("line_{axis}{index}"),
-                        None => other.to_string(),
-                    },
+                .map(|port| match (port.name.as_str(), port.copy) {
+                    ("L0", _) => low.to_string(),
+                    ("LN", _) => high.to_string(),
+                    ("OUT", _) => out.to_string(),
+                    (_, Some((index, _))) => format!("line_{axis}{index}"),
+                    (other, None) => other.to_string(),
                 })
                 .collect();
             let nets: Vec<&str> = edge_nets.iter().map(String::as_str).collect();
@@ -879,6 +887,29 @@ mod tests {
         assert!(error.contains("numbers its X lines other than 0 to 1"), "{error}");
         let error = refused(|receptors| port(receptors, "Y1").copy = Some((0, 0)));
         assert!(error.contains("numbers its Y lines other than 0 to 1"), "{error}");
+    }
+
+    #[test]
+    fn tails_are_read_from_the_declarations_in_either_order() {
+        let (receptors, mut edge) = parts();
+        let netlist = tile(&receptors, &edge).unwrap().netlist();
+        edge.ports.reverse();
+        assert_eq!(tails(&edge), [(0, "TAIL0".to_string()), (1, "TAIL1".to_string())]);
+        let turned = tile(&receptors, &edge).unwrap().netlist();
+        let edge_nets = |netlist: &Subcircuit| netlist.elements.iter().filter(|element| element.name.starts_with("xedge")).map(|element| element.nets.iter().filter(|net| net.starts_with("line")).cloned().collect::<Vec<_>>()).collect::<Vec<_>>();
+        assert_eq!(edge_nets(&netlist), [["line_x0", "line_x1"], ["line_y0", "line_y1"]]);
+        assert_eq!(edge_nets(&turned), [["line_x1", "line_x0"], ["line_y1", "line_y0"]]);
+    }
+
+    #[test]
+    fn tail_numbers_must_run_from_zero() {
+        let (receptors, mut edge) = parts();
+        port(&mut edge, "TAIL0").copy = Some((2, 0));
+        let error = tile(&receptors, &edge).unwrap_err();
+        assert!(error.contains("numbers its tails other than 0 to 1"), "{error}");
+        port(&mut edge, "TAIL0").copy = None;
+        let error = tile(&receptors, &edge).unwrap_err();
+        assert!(error.contains("has 1 tails for 2 lines"), "{error}");
     }
 
     #[test]
