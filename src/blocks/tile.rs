@@ -907,7 +907,8 @@ mod tests {
         port(&mut edge, "TAIL0").copy = Some((2, 0));
         let error = tile(&receptors, &edge).unwrap_err();
         assert!(error.contains("numbers its tails other than 0 to 1"), "{error}");
-        port(&mut edge, "TAIL0").copy = None;
+        port(&mut edge, "TAIL0").copy = Some((0, 0));
+        port(&mut edge, "TAIL1").copy = None;
         let error = tile(&receptors, &edge).unwrap_err();
         assert!(error.contains("has 1 tails for 2 lines"), "{error}");
     }
