@@ -8,26 +8,35 @@ in the top cell. The netlist half chains the pixels from the description
 alone, so LVS holds the drawn abutment to it. designs/column.toml gives the
 column by a ``[[column]]`` table named column, which names its pixel by
 ``pixel = "pixel"``. column.spice holds the column's subcircuit alone, and its
-first line names pixel.spice, which a deck includes beside it.
+first lines name pixel.spice, which a deck includes beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
+     - Direction
      - Layer
      - Description
    * - V0, VN
+     - input
      - metal 1
      - ladder ends
    * - OUT
+     - output
      - metal 2
      - centre of intensity
    * - PH0 to PH31
+     - input
      - metal 1
      - photocurrent stand-ins, unconnected on silicon
-   * - VDD, VSS
+   * - VDD
+     - inout, power
      - metal 1
-     - supplies
+     - 5 V supply
+   * - VSS
+     - inout, ground
+     - metal 1
+     - substrate and ground
 
 Track figures
 -------------
@@ -37,13 +46,15 @@ central 70 % of the column at a 100 mV and a 1.6 V ladder span, fits a line to
 OUT in pixels against the stimulus centre and reports its slope, its intercept
 (mean_offset_px, in pixels) and its greatest residual. A mismatch sample, where
 the kit's MC_MM_SWITCH is 1, runs the 100 mV sweep alone, because no mismatch
-row reads the median mode, and the 1.6 V sweep at the cold corners is the
-slowest part of a run. The deck of mismatch sample 38 at ss_cold, taken from a
-signoff run and run by hand in ngspice on one core with signoff's .spiceinit,
-took 11.7 s whole and 4.9 s with the 100 mV sweep alone. The figures below were
-printed by ``signoff run signoff/column.toml`` at commit 66ef20c on the
-extracted column of the pixel assembled from the library cells, with a
-background of 2 nA a pixel.
+row reads the median mode and the 1.6 V sweep is the slowest part of a run at
+the cold corners. The deck of mismatch sample 38 at ss_cold, taken from a
+signoff run before the sample left the 1.6 V sweep out (commit 374db93) and
+run by hand in ngspice on one core with signoff's .spiceinit, took 11.7 s
+whole and 4.9 s with the 100 mV sweep alone.
+
+The figures below are those of ``signoff run signoff/column.toml`` in CI at
+commit de92aab on the extracted column, with a background of 2 nA a pixel.
+Its spec/values.csv is kept as doc/data/column_values_de92aab.csv.
 
 .. list-table::
    :header-rows: 1
@@ -92,27 +103,26 @@ background of 2 nA a pixel.
      - 0.4279
 
 Every corner meets mean_slope (0.45 to 0.55), median_slope (at least 0.7) and
-mean_deviation (at most 2 %). The figures differ from those of the pixel drawn
-before the library cells (commit c5edfd5) by at most 0.0002 in slope, 0.001 %
-in deviation and 0.03 pixel in intercept. The stretch row mean_slope_light is
-missed at 1 nA at ss_cold and ff_cold and at 4 nA at ss_hot and ff_hot, so the
-slope holds its window over 1 nA to 4 nA only at tt.
+mean_deviation (at most 2 %). The stretch row mean_slope_light is missed at
+1 nA at ss_cold and ff_cold and at 4 nA at ss_hot and ff_hot, so the slope
+holds its window over 1 nA to 4 nA only at tt. The datasheet gives the whole
+light band.
 
 The stretch row mean_offset (−0.5 to 0.5 pixel) is met only at ss_cold. The
-intercept is 0.38 pixel at 4.5 V at ss_cold, 0.52 and 0.65 pixel at the two ff
-corners (4.5 V), 1.06 pixels at tt (5.0 V) and 1.50 pixels at ss_hot (5.5 V),
-so it grows with the supply. A servo that reads OUT as a position would see
-this as a supply-dependent shift. The architecture points to the mirror, whose
-diode side runs at a source-drain voltage of about 0.4 to 1.2 V while M4 runs
-at VDD − OUT. That cause has not been traced in simulation here, and no fix has
-been tried.
+intercept is 0.38 pixel at ss_cold and 0.52 and 0.65 pixel at the two ff
+corners, all at 4.5 V, 1.06 pixels at tt (5.0 V) and 1.50 pixels at ss_hot
+(5.5 V), so it grows with the supply. A servo that reads OUT as a position
+will see this as a supply-dependent shift. The architecture's section
+Specification points to the mirror, whose diode side runs at a source-drain
+voltage of about 0.4 to 1.2 V while M4 runs at VDD − OUT. That cause has not
+been traced in simulation.
 
 Mismatch
 --------
 
 With 40 mismatch samples on the extracted column at every corner, the
-mean-mode deviation at mean + 3σ meets mean_deviation_mc (at most 2 %) with
-the figures below (sign-off run at 66ef20c).
+mean-mode deviation at mean + 3σ meets mean_deviation_mc (at most 2 %), in the
+same run.
 
 .. list-table::
    :header-rows: 1
@@ -130,16 +140,17 @@ the figures below (sign-off run at 66ef20c).
    * - ff_hot
      - 1.222 %
 
-The mean-mode slope under mismatch (the project's row mean_slope_mc) spreads to
-0.427 to 0.481 at ss_hot and 0.515 to 0.577 at ff_cold at mean ∓ 3σ, outside
-0.45 to 0.55, and stands in signoff/pending as out of reach by sizing (Mean-mode
-slope under mismatch).
+The mean-mode slope under mismatch (the project's row mean_slope_mc) spreads
+to 0.427 to 0.481 at ss_hot and 0.515 to 0.577 at ff_cold at mean ∓ 3σ,
+outside 0.45 to 0.55, in the same run. The row stands in signoff/pending as
+out of reach by sizing, and Mean-mode slope under mismatch gives the study
+behind it.
 
 Area
 ----
 
 The pixel is 26.35 by 18.505 µm, 487.61 µm² with its light window, and the
-column is 843.2 by 18.505 µm, 15603 µm² or 487.61 µm² a pixel (sign-off run at
-66ef20c). Both meet the 900 µm² row and goal, and the pixel meets the 500 µm²
-stretch row. The pixel drawn before the library cells was 598.5 µm² (commit
-129120b); Pixel, section Area, gives where the difference comes from.
+column is 843.2 by 18.505 µm, 15603 µm² or 487.61 µm² a pixel (lef/pixel.lef
+and lef/column.lef, and pixel_area in the same run). Both meet the 900 µm²
+row and goal, and the pixel meets the 500 µm² stretch row. Pixel, section
+Area, gives where the area goes.
