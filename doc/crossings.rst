@@ -3,14 +3,14 @@ Corner crossings of the track testbench
 
 The specification holds the track figures of the column at five corners (tt,
 ss_cold, ss_hot, ff_cold and ff_hot, all at 2 nA a pixel), which are the ends
-of the operating range that the sizing study and the design review found for
-each row. The crossing run checks that choice on the extracted column. It runs
-the track testbench once at every combination of process (tt, ss, ff, sf, fs),
-supply (4.5 and 5.5 V), temperature (−40, 27 and 85 °C) and passives (low and
-high) that the five corners leave out, with the background photocurrent at
-2 nA. Four of the 60 combinations are specification corners (ss_cold, ss_hot,
-ff_cold and ff_hot), so 56 crossings are run. The tt corner sits at 5.0 V with
-typical passives and is not on the grid.
+of the operating range for each row. The crossing run holds that choice to the
+extracted column. It runs the track testbench once at every combination of
+process (tt, ss, ff, sf, fs), supply (4.5 and 5.5 V), temperature (−40, 27 and
+85 °C) and passives (low and high) that the five corners leave out, with the
+background photocurrent at 2 nA. Four of the 60 combinations are
+specification corners (ss_cold, ss_hot, ff_cold and ff_hot), so 56 crossings
+are run. The tt corner sits at 5.0 V with typical passives and is not on the
+grid. The run is outside CI.
 
 Configuration
 -------------
@@ -20,7 +20,7 @@ signoff sim runs only the corners of a configuration, so the crossings are
 holds kind and kit, the corners, and the same [library], [[cell]] and track
 [[bench]] entries as the column configuration. It does not include the locked
 limits file and has no [[spec]] rows, so signoff sim prints the figures and
-judges nothing. Every crossing is named process, supply, temperature and
+judges nothing. Every crossing is named by process, supply, temperature and
 passives (ss_4v5_m40_high), carries photocurrent = 2e-9 and sets res and cap
 both low or both high.
 
@@ -30,31 +30,28 @@ different extremes of process. A tt crossing with low or high passives does
 not count as typical, and a configuration of crossings alone is refused with
 "the [[corner]] entries need a typical corner and two different extremes of
 process". The configuration therefore also carries the specification's tt
-corner (tt, 5.0 V, 27 °C, typical passives). Its figures equal those of the
-column configuration at tt, and it is not counted as a crossing. The crossings
-were run with signoff sim on this configuration, and no --at route was needed.
+corner (tt, 5.0 V, 27 °C, typical passives), which is not counted as a
+crossing.
 
-The configuration is written and the runs are driven by
-studies/crossings/crossings.py. The figures below are those of the pixel
-assembled from the library cells, from a clean export of commit 66ef20c run
-from its root::
+studies/crossings/crossings.py writes the configuration, drives the run and
+prints the table. The figures below were made in a clean export of commit
+66ef20c, run from its root::
 
    make build
    signoff extract signoff/column.toml column
    python3 studies/crossings/crossings.py --write-config
    python3 studies/crossings/crossings.py --jobs 6
 
-The last command runs ``signoff sim signoff/crossings.toml track --samples 0 -j 6``
-on the extracted column, keeps its output in build/crossings/sim.log and
-prints the table. No mismatch samples were drawn. The pixel drawn before the
-library cells gave figures within 0.0003 in slope and 0.002 % in deviation of
-these (commit 8789638), and the same crossings missed the same row.
+The last command runs ``signoff sim signoff/crossings.toml track --samples 0
+-j 6`` on the extracted column and keeps its output in build/crossings/sim.log.
+No mismatch samples were drawn.
 
 Specification corners
 ---------------------
 
-For comparison, the five corners of the column configuration on the same
-extracted column, from ``signoff run signoff/column.toml`` at commit 66ef20c:
+The five corners of the column configuration on the same extracted column, from
+``signoff run signoff/column.toml`` at commit 66ef20c, are given for
+comparison. The tt corner of signoff/crossings.toml gave the same figures.
 
 =========  ==========  ============  ==================
 Corner     mean_slope  median_slope  mean_deviation_pct
@@ -140,29 +137,25 @@ ends of that range. The lowest mean-mode slope among these crossings is 0.4586
 is at least 0.792 and the mean-mode deviation at most 0.146 % at every
 crossing, so those two rows keep a wide margin everywhere.
 
-The fs crossings at 85 °C give the lowest mean-mode slopes of the grid. Note
-that at the same process, supply and temperature, high passives give a
-mean-mode slope 0.002 to 0.008 above low passives. The ladder is driven by
-ideal sources and its taps are unloaded, so the resistor corner does not move
-the taps, and the path by which the passives corner reaches the followers was
-not traced.
+At the same process, supply and temperature, high passives give a mean-mode
+slope 0.002 to 0.008 above low passives. The ladder is driven by ideal sources
+and its taps are unloaded, so the resistor corner does not move the taps. The
+path by which the passives corner reaches the followers has not been traced.
 
-Crossings that miss a row
--------------------------
+Crossings outside the rated range
+---------------------------------
 
-Four crossings miss the mean_slope row, all at process fs and 85 °C:
+The rated process range is tt, ss and ff, and every crossing inside it meets
+every row. The fs crossings at 85 °C give the lowest mean-mode slopes of the
+grid, and four of them miss the mean_slope row:
 
 - fs_4v5_85_low (fs, 4.5 V, 85 °C, low passives), mean_slope 0.4424
 - fs_4v5_85_high (fs, 4.5 V, 85 °C, high passives), mean_slope 0.4478
 - fs_5v5_85_low (fs, 5.5 V, 85 °C, low passives), mean_slope 0.4392
 - fs_5v5_85_high (fs, 5.5 V, 85 °C, high passives), mean_slope 0.4445
 
-The rated process range of the specification is tt, ss and ff, and every
-crossing inside it meets every row. The fs figures (0.439 to 0.448 at 85 °C)
-are measured results outside the rated range, kept here as such. No limit was
-changed and no corner was added. The row project:study:crossings stays in
-signoff/pending until the datasheet states the rated range together with this
-result.
+The column is therefore not rated at fs, and the datasheet states the rated
+range with these figures (section Rated range and the crossings).
 
 Not run
 -------
