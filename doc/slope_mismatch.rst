@@ -2,27 +2,28 @@ Mean-mode slope under mismatch
 ==============================
 
 The mean-mode slope of the column is set by the inversion level of the pixel
-pairs and by the tanh compression of the far pixels, and at the chosen sizing
-it runs from 0.457 at ss_hot to 0.544 at ff_cold on the nominal deck, inside
-the mean_slope window of 0.45 to 0.55. Random offsets of the pair and the
-mirror shift the effective tap of every pixel, and because the offsets of the
-pixels under the stimulus are averaged into OUT, they add a random term to the
-fitted slope. The mean_slope row is run without mismatch and the
-mean_deviation_mc row removes the fitted slope before it takes residuals, so no
-row of the specification sees this term. The question is how large it is at the
-two corners that lie nearest the window edges, and whether the pixel sizing can
-bring the 3σ band inside the window.
+pairs and by the tanh compression of the far pixels, and at the architecture's
+sizing it runs from 0.457 at ss_hot to 0.544 at ff_cold on the nominal deck,
+inside the mean_slope window of 0.45 to 0.55. Random offsets of the pair and
+the mirror shift the effective tap of every pixel, and because the offsets of
+the pixels under the stimulus are averaged into OUT, they add a random term to
+the fitted slope. The locked row mean_slope is run without mismatch, and
+mean_deviation_mc removes the fitted slope before it takes residuals, so
+neither sees this term. This study gives its size at the two corners nearest
+the window's edges, and whether the pixel's sizing can bring the 3σ band
+inside the window. The project's row mean_slope_mc holds the extracted column
+to the window at 3σ, and stands in signoff/pending as out of reach.
 
 Method
 ------
 
 The study ``studies/slope_mismatch/slope_mismatch.py`` runs the schematic
-column of the sizing study (the deck writer and the line fit are adapted from
-it) in mean mode only, with a 100 mV span, 2 nA a pixel and ladder halves of
-1.41 by 2.25 µm. Every corner runs sample 0 on the nominal section of the
-combined library and samples 1 to 40 on its mismatch section. Each run has its
-own folder under ``build/slope_mismatch/`` with a ``.spiceinit`` that sets one
-thread, and at most three runs go at once.
+column in mean mode only, with a 100 mV span, 2 nA a pixel and ladder halves
+of 1.41 by 2.25 µm. Its deck and line fit follow the column sizing study of
+the architecture's section Sizing. Every corner runs sample 0 on the nominal
+section of the combined library and samples 1 to 40 on its mismatch
+section. Each run has its own folder under ``build/slope_mismatch/`` with a
+``.spiceinit`` that sets one thread, and at most three runs go at once.
 
 .. list-table::
    :header-rows: 1
@@ -56,14 +57,13 @@ the resistor corner scales every segment alike and does not move the taps. The
 study therefore uses the kit sections as they are. The same seeds are used at
 every corner, so a seed draws the same mismatch pattern at each of them.
 
-Results at the chosen sizing
-----------------------------
+Results at the architecture's sizing
+------------------------------------
 
-Command, run from the repository root::
+The study was run at pair 4.8/12 and mirror 7.5/12, seeds 1 to 40, from the
+repository root::
 
    python3 studies/slope_mismatch/slope_mismatch.py --work build/slope_mismatch/baseline
-
-Output (pair 4.8/12, mirror 7.5/12, seeds 1 to 40):
 
 .. list-table::
    :header-rows: 1
@@ -97,22 +97,26 @@ Output (pair 4.8/12, mirror 7.5/12, seeds 1 to 40):
      - 0.5840
      - 13 of 40
 
-The slope σ is 0.011 to 0.013, somewhat above the hand estimate of 0.009. The
+The slope σ is 0.011 to 0.013, somewhat above a hand estimate of 0.009. The
 3σ band runs from 0.425 to 0.584 over the two corners, 0.16 wide against a
 window of 0.10, and a quarter to a third of the samples at ss_hot and ff_cold
-fall outside the window.
+fall outside the window. The built pixel has a mirror of 7.0/12, and on its
+extracted column mean_slope_mc spreads to 0.427 to 0.481 at ss_hot and 0.515
+to 0.577 at ff_cold (see Column, section Mismatch).
 
 Sizing attempts
 ---------------
 
-Three changes were tried with the same study and seeds. Each keeps the W/L of
-the pair and the mirror, so the nominal slopes stay where the pair's W/L put
+Three sizings were run with the same study and seeds. Each keeps the W/L of
+the pair and the mirror, so the nominal slopes stay where the pair's W/L puts
 them, and takes the length of one or both devices to 20 µm, the end of the
-model bins. The nominal five-corner slopes come from the shared sizing study,
-``python3 ../shared/studies/column_sizing/sizing.py --wn W --ln L --wp W --lp L --seeds 0 --jobs 3 --work build/sizing_NAME``,
-and the mismatch figures from
-``python3 studies/slope_mismatch/slope_mismatch.py --wn W --ln L --wp W --lp L --work build/slope_mismatch/NAME``.
-Gate area is the total of M1 to M4.
+model bins used. The mismatch figures come from ``python3
+studies/slope_mismatch/slope_mismatch.py --wn W --ln L --wp W --lp L --work
+build/slope_mismatch/NAME``, and studies/slope_mismatch/attempts holds each
+attempt's command and figures. The nominal five-corner slopes come from the
+column sizing study of the architecture's section Sizing with the same sizes
+and ``--seeds 0``, whose script is not part of this repository. Gate area is
+the total of M1 to M4.
 
 .. list-table::
    :header-rows: 1
@@ -171,18 +175,17 @@ inside the window needs σ of at most about 0.002. Extrapolated from these runs
 (not simulated), that is 35 to 40 times the gate area of the baseline, over
 10,000 µm², against a pixel of at most 900 µm².
 
-What follows for the specification
-----------------------------------
+Consequence for the specification
+---------------------------------
 
-The slope window does not hold under mismatch. The window of 0.45 to 0.55 is met by the nominal slope at every
-corner and by the mismatch samples at tt, but not at 3σ at ss_hot or ff_cold,
-and no pixel sizing within the model bins and the pixel area brings it there.
-The nominal corner spread alone takes 0.089 of the 0.10 window, so the mismatch
-term cannot be bought back with gate area. A mean_slope row held at 3σ at
-ss_hot and ff_cold would fail with the chosen sizing and with every attempt
-above. If it is added, it stands in signoff/pending until the column gains a
-trim or a per-chip calibration of its gain, such as the calibration maps of
-the architecture's Order of work (step 6), because the slope error from
-mismatch is a fixed gain error of each die. The limits are not changed, and the
-pixel keeps pair 4.8/12 and mirror 7.5/12, since the larger attempts cost up to
-525 µm² of extra gate without meeting the band.
+The slope window does not hold under mismatch. The window of 0.45 to 0.55 is
+met by the nominal slope at every corner and by the mismatch samples at tt,
+but not at 3σ at ss_hot or ff_cold, and no pixel sizing within the model bins
+and the pixel area brings it there. The nominal corner spread alone takes
+0.089 of the 0.10 window, so the mismatch term cannot be bought back with gate
+area. The slope error from mismatch is a fixed gain error of each die, so
+mean_slope_mc stands in signoff/pending until the column gains a trim or a
+calibration of its gain, such as the calibration curve of the architecture's
+section Calibration. The limits are those of the locked specification, and the
+pixel keeps the pair 4.8/12, because the larger attempts cost up to 525 µm² of
+extra gate without meeting the band.
