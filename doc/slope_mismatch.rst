@@ -162,6 +162,12 @@ the total of M1 to M4.
      - 0.4366 to 0.4762
      - 0.5217 to 0.5679
 
+Note that studies/slope_mismatch/attempts/pair_8_20.txt gives the pair
+attempt's mirror and command as 4.8/12 (``--wp 4.8``), while its gate area of
+500 µm² is that of a 7.5/12 mirror. The study run at tt with ``--wn 8 --ln 20
+--wp 7.5 --lp 12`` at commit 03eff00 gives σ 0.0093, as in the table above, so
+the table's mirror of 7.5/12 is the one that was run.
+
 In every attempt the nominal slopes stay inside the window at all five corners
 (ss_hot is the lowest and ff_cold the highest), and the 3σ band leaves it at
 both ss_hot and ff_cold. With both devices at 20 µm, 8 of 40 samples at ss_hot
