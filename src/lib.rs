@@ -6,6 +6,7 @@ pub mod drawing;
 pub mod geometry;
 pub mod netlist;
 pub mod primitives;
+pub mod ring;
 pub mod spacing;
 pub mod tech;
 

@@ -1,6 +1,6 @@
 use crate::drawing::Drawing;
 use crate::geometry::{Nm, Rect};
-use crate::primitives::guard_ring::RingKind;
+use crate::ring::RingKind;
 use crate::tech::*;
 
 // rules that only the rings and arrays draw with

@@ -93,7 +93,7 @@ fn no_thick_oxide_over_the_pnp() {
     assert_eq!(nwell, vec![well], "the pnp identification covers exactly its well");
 
     // the emitter, the base tap and the collector ring lie in the well or beside it
-    let reach = revealspot::tech::PTAP_TO_NWELL.value + revealspot::primitives::guard_ring::GuardRing::width();
+    let reach = revealspot::tech::PTAP_TO_NWELL.value + revealspot::ring::GuardRing::width();
     let pnp_area = well.grow(reach);
     let parts: Vec<Rect> = [Layer::Diff, Layer::Tap].iter().flat_map(|layer| drawing.flat(*layer)).filter(|rect| pnp_area.contains(rect)).collect();
     assert!(parts.len() >= 6, "emitter, base and four ring sides, found {}", parts.len());
@@ -209,7 +209,7 @@ fn a_band_longer_than_the_pair_and_the_mirror_widens_the_tile() {
     assert!(wider > fits, "a wider window keeps the tile at {wider} nm");
 
     // the pnp's ring, 130 nm past its well and 290 nm wide, keeps difftap.3 from the next pixel's ladder ring
-    let ring_end = well.x1 + revealspot::tech::PTAP_TO_NWELL.value + revealspot::primitives::guard_ring::GuardRing::width();
+    let ring_end = well.x1 + revealspot::tech::PTAP_TO_NWELL.value + revealspot::ring::GuardRing::width();
     let next_ring = wider + first_tap;
     assert_eq!(next_ring - ring_end, revealspot::tech::DIFFTAP_SPACE.value, "the next pixel's ladder ring");
 }

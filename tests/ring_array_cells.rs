@@ -1,6 +1,7 @@
 use revealspot::drawing::Drawing;
 use revealspot::geometry::{Nm, Point, Rect};
-use revealspot::primitives::guard_ring::{GuardRing, RingCell, RingDescription, RingKind};
+use revealspot::primitives::guard_ring::{RingCell, RingDescription};
+use revealspot::ring::{GuardRing, RingKind};
 use revealspot::primitives::tiled::{ArrayCell, ArrayDescription, Axis, Meeting};
 use revealspot::r#abstract::Use;
 use revealspot::spacing::*;

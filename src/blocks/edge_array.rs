@@ -5,7 +5,7 @@ use crate::blocks::pixel::Size;
 use crate::drawing::Drawing;
 use crate::geometry::{microns, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
-use crate::primitives::guard_ring::GuardRing;
+use crate::ring::GuardRing;
 use crate::r#abstract::{Direction, Port};
 use crate::tech::*;
 use crate::Generator;

@@ -5,7 +5,7 @@ use crate::drawing::Drawing;
 use crate::geometry::{microns, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::PairCell;
-use crate::primitives::guard_ring::GuardRing;
+use crate::ring::GuardRing;
 use crate::primitives::ladder::LadderCell;
 use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};

@@ -7,7 +7,7 @@ use crate::drawing::Drawing;
 use crate::geometry::{centred_run, microns, nanometres, snap_down, snap_up, Nm, Point, Rect, GRID};
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::{PairCell, PairDescription};
-use crate::primitives::guard_ring::GuardRing;
+use crate::ring::GuardRing;
 use crate::primitives::ladder::{LadderCell, LadderDescription};
 use crate::primitives::mirror::{MirrorCell, MirrorDescription};
 use crate::r#abstract::{Direction, Port, Use};

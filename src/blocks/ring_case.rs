@@ -4,7 +4,7 @@ use crate::devices::mos::{MosRow, Polarity, Side};
 use crate::devices::pnp::Pnp;
 use crate::drawing::Drawing;
 use crate::geometry::Point;
-use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::ring::{GuardRing, RingKind};
 use crate::tech::*;
 
 /// A test structure for the guard-ring check: one device and one ring, drawn right or wrong on purpose.

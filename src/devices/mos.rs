@@ -3,7 +3,7 @@ use serde::Deserialize;
 use crate::drawing::Drawing;
 use crate::geometry::{centred_run, snap_down, snap_up, Nm, Point, Rect};
 use crate::geometry::{microns, nanometres};
-use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::ring::{GuardRing, RingKind};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;

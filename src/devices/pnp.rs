@@ -2,7 +2,7 @@ use serde::Deserialize;
 
 use crate::drawing::Drawing;
 use crate::geometry::{microns, nanometres, Nm, Point, Rect};
-use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
+use crate::ring::{GuardRing, RingKind, RingLayout};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;

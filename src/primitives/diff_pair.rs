@@ -6,7 +6,7 @@ use crate::{name_number, Generator};
 use crate::devices::mos::{enclose, join_drains, join_sources, MosLayout, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
 use crate::geometry::{microns, nanometres, Nm, Point, Rect};
-use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
+use crate::ring::{GuardRing, RingKind, RingLayout};
 use crate::tech::*;
 
 /// Two nfets sharing their source (the tail), inside a p+ substrate ring. The plus gate is contacted below, the minus gate above.

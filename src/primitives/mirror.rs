@@ -6,7 +6,7 @@ use crate::{name_number, Generator};
 use crate::devices::mos::{enclose, join_drains, join_sources, MosLayout, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
 use crate::geometry::{microns, nanometres, snap_down, snap_up, Nm, Point, Rect};
-use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
+use crate::ring::{GuardRing, RingKind, RingLayout};
 use crate::tech::*;
 
 /// Two pfets sharing their source, with their gates joined by one poly bar below, inside an n+ ring in their nwell.
