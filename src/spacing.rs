@@ -3,27 +3,6 @@ use crate::geometry::{Nm, Rect};
 use crate::ring::RingKind;
 use crate::tech::*;
 
-// rules that only the rings and arrays draw with
-pub const NWELL_WIDTH: Rule = Rule::new("nwell.1", 840);
-pub const NWELL_SPACE: Rule = Rule::new("nwell.2a", 1270);
-pub const MV_NWELL_SPACE: Rule = Rule::new("nwell.8", 2000);
-pub const NDIFF_TO_NWELL: Rule = Rule::new("difftap.9", 340);
-pub const HVI_SPACE: Rule = Rule::new("hvi.2a", 700);
-pub const POLY_SPACE: Rule = Rule::new("poly.2", 210);
-pub const NPC_SPACE: Rule = Rule::new("npc.2", 270);
-pub const RPM_SPACE: Rule = Rule::new("rpm.2", 840);
-pub const RPM_TO_NDIFF: Rule = Rule::new("rpm.6+nsd.5a", 325);
-pub const VIA_SPACE: Rule = Rule::new("via.2", 170);
-/// Magic grows hvntm 185 nm round every MV n diffusion and holds 700 nm between the grown shapes.
-pub const MV_NDIFF_SPACE: Rule = Rule::new("hvntm.2+hvntm.3", 1070);
-/// Metal 1 this wide both ways is large metal, from which met1.3a and met1.3b space other metal further.
-pub const MET1_LARGE: Rule = Rule::new("met1.3a", 3000);
-/// Magic's full rules check a layout in squares of 157.28 um and see a tap only within about 49.4 um of
-/// the square. A well that runs further from its taps fails nwell.4, and the MV diffusion beside it
-/// fails hvi.5 as though the well were thin-oxide, so every point of a well is kept this close, along
-/// x and along y, to a contacted n tap of the same well.
-pub const NWELL_TAP_REACH: Rule = Rule::new("nwell.4", 40_000);
-
 /// A shape of a cell, sorted by what a ring or a neighbouring copy must keep from it.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum Feature {

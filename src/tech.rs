@@ -111,8 +111,8 @@ impl Rule {
 }
 
 macro_rules! rules {
-    ($($constant:ident = $name:literal, $value:literal;)*) => {
-        $(pub const $constant: Rule = Rule::new($name, $value);)*
+    ($($(#[$attribute:meta])* $constant:ident = $name:literal, $value:literal;)*) => {
+        $($(#[$attribute])* pub const $constant: Rule = Rule::new($name, $value);)*
     };
 }
 
@@ -182,6 +182,29 @@ rules! {
     IMPLANT_ENCLOSES_DIFF = "nsd.5a", 125;
     POLY_RESISTOR_HEAD = "licon.1c+li.5", 2160;
     RESISTOR_BODY_LENGTH = "rpm.1b+licon.8a", 510;
+}
+
+// rules of the rings, arrays and blocks
+rules! {
+    NWELL_WIDTH = "nwell.1", 840;
+    NWELL_SPACE = "nwell.2a", 1270;
+    MV_NWELL_SPACE = "nwell.8", 2000;
+    NDIFF_TO_NWELL = "difftap.9", 340;
+    HVI_SPACE = "hvi.2a", 700;
+    POLY_SPACE = "poly.2", 210;
+    NPC_SPACE = "npc.2", 270;
+    RPM_SPACE = "rpm.2", 840;
+    RPM_TO_NDIFF = "rpm.6+nsd.5a", 325;
+    VIA_SPACE = "via.2", 170;
+    /// Magic grows hvntm 185 nm round every MV n diffusion and holds 700 nm between the grown shapes.
+    MV_NDIFF_SPACE = "hvntm.2+hvntm.3", 1070;
+    /// Metal 1 this wide both ways is large metal, from which met1.3a and met1.3b space other metal further.
+    MET1_LARGE = "met1.3a", 3000;
+    /// Magic's full rules check a layout in squares of 157.28 um and see a tap only within about 49.4 um of
+    /// the square. A well that runs further from its taps fails nwell.4, and the MV diffusion beside it
+    /// fails hvi.5 as though the well were thin-oxide, so every point of a well is kept this close, along
+    /// x and along y, to a contacted n tap of the same well.
+    NWELL_TAP_REACH = "nwell.4", 40_000;
 }
 
 // metal wider than 3 um both ways, or a fill block as wide less the metal in it, is wide metal, which

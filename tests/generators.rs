@@ -273,7 +273,8 @@ fn wells_and_taps(wells: &[Rect], taps: &[Rect]) -> revealspot::drawing::Drawing
 
 #[test]
 fn a_well_just_past_the_reach_of_its_tap_fails() {
-    use revealspot::spacing::{check_well_taps, NWELL_TAP_REACH};
+    use revealspot::spacing::check_well_taps;
+    use revealspot::tech::NWELL_TAP_REACH;
     let reach = NWELL_TAP_REACH.value;
     let tap = Rect::new(330, 330, 500, 4670);
     let well = |length: i64| Rect::new(0, 0, length, 5000);
@@ -334,7 +335,7 @@ fn large_metal(shapes: &[Rect]) -> Result<Option<Rect>, String> {
     if shapes.is_empty() {
         return Err("no metal 1 to check".into());
     }
-    let side = revealspot::spacing::MET1_LARGE.value + revealspot::geometry::GRID;
+    let side = revealspot::tech::MET1_LARGE.value + revealspot::geometry::GRID;
     let mut xs: Vec<i64> = shapes.iter().flat_map(|rect| [rect.x0, rect.x1]).collect();
     let mut ys: Vec<i64> = shapes.iter().flat_map(|rect| [rect.y0, rect.y1]).collect();
     xs.sort();

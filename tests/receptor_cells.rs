@@ -3,7 +3,7 @@ use revealspot::drawing::Drawing;
 use revealspot::geometry::{Nm, Point, Rect, GRID};
 use revealspot::primitives::tiled::ArrayCell;
 use revealspot::r#abstract::{Direction, Use};
-use revealspot::spacing::{extent, NWELL_SPACE};
+use revealspot::spacing::extent;
 use revealspot::tech::*;
 use revealspot::{Built, Generator};
 

@@ -9,7 +9,7 @@ use crate::ring::GuardRing;
 use crate::primitives::ladder::LadderCell;
 use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::{check_well_taps, RPM_SPACE};
+use crate::spacing::check_well_taps;
 use crate::tech::*;
 use crate::Generator;
 

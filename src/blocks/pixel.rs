@@ -11,7 +11,7 @@ use crate::ring::GuardRing;
 use crate::primitives::ladder::{LadderCell, LadderDescription};
 use crate::primitives::mirror::{MirrorCell, MirrorDescription};
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::{check_well_taps, extent, MET1_LARGE, NWELL_TAP_REACH};
+use crate::spacing::{check_well_taps, extent};
 use crate::tech::*;
 use crate::{name_number, Generator};
 

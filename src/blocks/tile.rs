@@ -8,7 +8,7 @@ use crate::geometry::{microns, snap_down, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::guard_ring::adopt;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::{self, spaced, NWELL_SPACE};
+use crate::spacing::{self, spaced};
 use crate::tech::*;
 use crate::{Built, Generator};
 

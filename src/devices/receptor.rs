@@ -5,7 +5,6 @@ use crate::drawing::Drawing;
 use crate::geometry::{nanometres, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::NWELL_SPACE;
 use crate::tech::*;
 use crate::{name_number, Generator};
 

@@ -6,7 +6,7 @@ use crate::{Built, Generator};
 use crate::drawing::Drawing;
 use crate::geometry::{snap_down, snap_up, Point, Rect};
 use crate::ring::{GuardRing, RingKind};
-use crate::spacing::{extent, features, intersection, ring_clearance, ring_well_enclosure, surroundings, Surroundings, METAL_BLOCKS, NWELL_WIDTH};
+use crate::spacing::{extent, features, intersection, ring_clearance, ring_well_enclosure, surroundings, Surroundings, METAL_BLOCKS};
 use crate::tech::*;
 
 /// A ring table of a description: a ring around another cell of the description.

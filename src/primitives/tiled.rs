@@ -8,7 +8,7 @@ use crate::{Built, Generator};
 use crate::drawing::{Drawing, Label};
 use crate::geometry::{microns, Nm, Point, Rect};
 use crate::primitives::guard_ring::adopt;
-use crate::spacing::{copy_rule, gaps, intersection, spaced, surroundings, Copies, Surroundings, LAYERS, MV_NDIFF_SPACE};
+use crate::spacing::{copy_rule, gaps, intersection, spaced, surroundings, Copies, Surroundings, LAYERS};
 use crate::tech::*;
 
 /// Copies of one tile abutted along x at a fixed pitch.
