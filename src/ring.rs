@@ -1,5 +1,5 @@
 use crate::drawing::Drawing;
-use crate::geometry::{centred_run, Nm, Point, Rect};
+use crate::geometry::{centred_run, Nm, Rect};
 use crate::tech::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -25,12 +25,6 @@ pub struct RingLayout {
     pub outer: Rect,
     /// The four sides in local interconnect: bottom, top, left, right.
     pub sides: [Rect; 4],
-}
-
-impl RingLayout {
-    pub fn moved(&self, by: Point) -> RingLayout {
-        RingLayout { drawing: self.drawing.moved(by), outer: self.outer.moved(by), sides: self.sides.map(|side| side.moved(by)) }
-    }
 }
 
 impl GuardRing {

@@ -105,21 +105,6 @@ pub struct MosLayout {
     pub head_cuts: Vec<(Rect, Rect)>,
 }
 
-impl MosLayout {
-    pub fn moved(&self, by: Point) -> MosLayout {
-        let each = |rects: &[Rect]| rects.iter().map(|rect| rect.moved(by)).collect::<Vec<Rect>>();
-        MosLayout {
-            drawing: self.drawing.moved(by),
-            diffusion: self.diffusion.moved(by),
-            gates: each(&self.gates),
-            columns: each(&self.columns),
-            heads: each(&self.heads),
-            extent: self.extent.moved(by),
-            head_cuts: self.head_cuts.iter().map(|(cuts, li)| (cuts.moved(by), li.moved(by))).collect(),
-        }
-    }
-}
-
 impl MosRow {
     pub fn check(&self, name: &str) -> Result<(), String> {
         let (least_length, most_length, least_width, most_width) = MV_MOS_BINS;

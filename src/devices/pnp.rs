@@ -32,19 +32,6 @@ pub struct PnpLayout {
     pub window: Rect,
 }
 
-impl PnpLayout {
-    pub fn moved(&self, by: Point) -> PnpLayout {
-        PnpLayout {
-            drawing: self.drawing.moved(by),
-            emitter: self.emitter.moved(by),
-            well: self.well.moved(by),
-            emitter_metal: self.emitter_metal.moved(by),
-            base_metal: self.base_metal.moved(by),
-            window: self.window.moved(by),
-        }
-    }
-}
-
 impl Pnp {
     /// The same window on every side.
     pub fn square(window: Nm) -> Pnp {

@@ -1,7 +1,7 @@
 use serde::Deserialize;
 
 use crate::drawing::Drawing;
-use crate::geometry::{centred_run, Nm, Point, Rect};
+use crate::geometry::{centred_run, Nm, Rect};
 use crate::geometry::{microns, nanometres};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
@@ -26,13 +26,6 @@ pub struct StripLayout {
     pub head_metal: Vec<Rect>,
     /// Everything of the strip: poly, marker, implant and cut layers.
     pub extent: Rect,
-}
-
-impl StripLayout {
-    pub fn moved(&self, by: Point) -> StripLayout {
-        let each = |rects: &[Rect]| rects.iter().map(|rect| rect.moved(by)).collect::<Vec<Rect>>();
-        StripLayout { drawing: self.drawing.moved(by), poly: self.poly.moved(by), heads: each(&self.heads), head_metal: each(&self.head_metal), extent: self.extent.moved(by) }
-    }
 }
 
 impl ResistorStrip {
