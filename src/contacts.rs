@@ -26,11 +26,23 @@ pub fn strap(drawing: &mut Drawing, li: Rect) -> Option<Rect> {
     Some(metal)
 }
 
-/// A via 1 centred on `at` with its landing pads: (metal 1 pad, metal 2 pad).
+/// A via 1 centred on `at` with its landing pads: (metal 1 pad, metal 2 pad). The metal 1 pad is long
+/// along x and the metal 2 pad along y.
 pub fn via(drawing: &mut Drawing, at: Point) -> (Rect, Rect) {
+    via_turned(drawing, at, false)
+}
+
+/// The same via a quarter turn round, for a metal 1 column: its metal 1 pad is long along y.
+pub fn upright_via(drawing: &mut Drawing, at: Point) -> (Rect, Rect) {
+    via_turned(drawing, at, true)
+}
+
+fn via_turned(drawing: &mut Drawing, at: Point, upright: bool) -> (Rect, Rect) {
     let cut = Rect::centred(at.x, at.y, VIA.value, VIA.value);
-    let lower = cut.grow_xy(MET1_ENCLOSES_VIA_ONE_WAY.value, MET1_ENCLOSES_VIA.value);
-    let upper = cut.grow_xy(MET2_ENCLOSES_VIA.value, MET2_ENCLOSES_VIA_ONE_WAY.value);
+    let (long, short) = (MET1_ENCLOSES_VIA_ONE_WAY.value, MET1_ENCLOSES_VIA.value);
+    let lower = if upright { cut.grow_xy(short, long) } else { cut.grow_xy(long, short) };
+    let (long, short) = (MET2_ENCLOSES_VIA_ONE_WAY.value, MET2_ENCLOSES_VIA.value);
+    let upper = if upright { cut.grow_xy(long, short) } else { cut.grow_xy(short, long) };
     drawing.add(Layer::Via, cut);
     drawing.add(Layer::Met1, lower);
     drawing.add(Layer::Met2, upper);

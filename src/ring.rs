@@ -1,5 +1,5 @@
 use crate::drawing::Drawing;
-use crate::geometry::{centred_run, Nm, Rect};
+use crate::geometry::{centred_run, snap_down, snap_up, Nm, Rect};
 use crate::tech::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -84,4 +84,11 @@ impl GuardRing {
         }
         RingLayout { drawing, outer, sides }
     }
+}
+
+/// The hole of a ring around `shapes`, each grown by the distance that the ring's tap keeps from it,
+/// snapped outward onto the grid.
+pub fn hole_around(shapes: impl IntoIterator<Item = (Rect, Nm)>) -> Option<Rect> {
+    let hole = shapes.into_iter().map(|(rect, distance)| rect.grow(distance)).reduce(|total, rect| total.union(&rect))?;
+    Some(Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1)))
 }

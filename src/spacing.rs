@@ -217,8 +217,6 @@ pub const LAYERS: [Layer; 26] = [
     Layer::FillObsM5,
 ];
 
-pub const METAL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, Layer::FillObsM3, Layer::FillObsM4, Layer::FillObsM5];
-
 /// The box of every shape of one layer, through the instances.
 pub fn extent(drawing: &Drawing, layer: Layer) -> Option<Rect> {
     drawing.flat(layer).into_iter().reduce(|total, rect| total.union(&rect))
@@ -343,7 +341,7 @@ pub fn surroundings(drawing: &Drawing, power_port: bool) -> Surroundings {
         _ => None,
     };
     let metal = [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect));
-    let metal_blocks_outside = METAL_BLOCKS.iter().all(|layer| match (extent(drawing, *layer), metal) {
+    let metal_blocks_outside = METAL_FILL_BLOCKS.iter().all(|layer| match (extent(drawing, *layer), metal) {
         (Some(block), Some(metal)) => block.contains(&metal),
         (None, _) => true,
         (Some(_), None) => true,
@@ -395,7 +393,7 @@ pub fn features(drawing: &Drawing) -> Vec<(Feature, Rect)> {
     for (layer, feature) in direct {
         found.extend(flat(layer).into_iter().map(|rect| (feature, rect)));
     }
-    for layer in METAL_BLOCKS {
+    for layer in METAL_FILL_BLOCKS {
         found.extend(flat(layer).into_iter().map(|rect| (Feature::MetalBlock, rect)));
     }
     found

@@ -182,10 +182,6 @@ rules! {
     IMPLANT_ENCLOSES_DIFF = "nsd.5a", 125;
     POLY_RESISTOR_HEAD = "licon.1c+li.5", 2160;
     RESISTOR_BODY_LENGTH = "rpm.1b+licon.8a", 510;
-}
-
-// rules of the rings, arrays and blocks
-rules! {
     NWELL_WIDTH = "nwell.1", 840;
     NWELL_SPACE = "nwell.2a", 1270;
     MV_NWELL_SPACE = "nwell.8", 2000;
@@ -221,6 +217,9 @@ rules! {
     PTAP_REACH = "LU.2", 14_915;
     NTAP_REACH = "LU.3", 14_915;
 }
+
+/// The kit's fill-block layers for metal 1 to metal 5.
+pub const METAL_FILL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, Layer::FillObsM3, Layer::FillObsM4, Layer::FillObsM5];
 
 /// The widths that the res_high_po model offers.
 pub const RES_HIGH_PO_WIDTHS: [Nm; 5] = [350, 690, 1410, 2850, 5730];

@@ -265,7 +265,7 @@ fn a_ring_merges_what_it_should() {
     let pnp = device("pnp_05v5_w0p68_window1p7");
     let drawing = ring("p", &pnp).unwrap().drawing().unwrap();
     let metal = drawing.shapes.iter().filter(|(layer, _)| *layer == Layer::Met1).map(|(_, rect)| *rect).reduce(|total, rect| total.union(&rect)).unwrap();
-    for layer in METAL_BLOCKS {
+    for layer in METAL_FILL_BLOCKS {
         assert!(drawing.shapes.iter().any(|(each, rect)| *each == layer && rect.contains(&metal)), "{layer:?}");
     }
 }

@@ -39,7 +39,7 @@ impl RingCase {
         let (device, hole, thick) = match self.device.as_str() {
             "pnp" => {
                 let pnp = Pnp::square(0).draw("pnp");
-                let hole = pnp.well.grow(PTAP_TO_NWELL.value);
+                let hole = pnp.collector_hole();
                 top.merge(&pnp.drawing, Point::new(0, 0))?;
                 (pnp.well, hole, false)
             }

@@ -1,9 +1,10 @@
 use serde::Deserialize;
 
+use crate::contacts::upright_via;
 use crate::drawing::Drawing;
 use crate::geometry::{centred_run, snap_down, snap_up, Nm, Point, Rect};
 use crate::geometry::{microns, nanometres};
-use crate::ring::{GuardRing, RingKind};
+use crate::ring::{hole_around, GuardRing, RingKind};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
@@ -297,6 +298,19 @@ fn one() -> usize {
     1
 }
 
+/// The W and L of a transistor description, in nanometres.
+pub fn sizes(called: &str, w: f64, l: f64) -> Result<(Nm, Nm), String> {
+    Ok((nanometres(&format!("{called} w"), w)?, nanometres(&format!("{called} l"), l)?))
+}
+
+/// Refuses a transistor size off the model bins or the rules, and `count` gates of it in one
+/// diffusion where that would be too long for a GDS cell. `what` names the gates in the message.
+pub fn check_size(name: &str, polarity: Polarity, width: Nm, length: Nm, count: i128, what: &str) -> Result<(), String> {
+    let one = MosRow { polarity, width, length, heads: vec![Side::Top], joined_heads: true };
+    one.check(name)?;
+    one.check_reach(name, count, what)
+}
+
 /// An nfet or pfet table of a description, in microns.
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -328,45 +342,16 @@ impl MosCell {
         if description.fingers == 0 {
             return Err(format!("{called}: fingers is 0, and a transistor needs at least one"));
         }
-        let cell = MosCell {
-            name: description.name.clone(),
-            polarity,
-            width: nanometres(&format!("{called} w"), description.w)?,
-            length: nanometres(&format!("{called} l"), description.l)?,
-            fingers: description.fingers,
-        };
-        cell.check()?;
+        let (width, length) = sizes(&called, description.w, description.l)?;
+        let cell = MosCell { name: description.name.clone(), polarity, width, length, fingers: description.fingers };
+        check_size(&cell.name(), polarity, width, length, cell.fingers as i128, "fingers")?;
+        cell.drawing()?;
         Ok(cell)
     }
 
     pub fn row(&self) -> MosRow {
         MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top; self.fingers], joined_heads: true }
     }
-
-    /// Refuses a point off the model bins or the rules, one too long for a GDS cell, and one that draws unclean.
-    pub fn check(&self) -> Result<(), String> {
-        let name = self.name();
-        let one = self.row_of_one();
-        one.check(&name)?;
-        one.check_reach(&name, self.fingers as i128, "fingers")?;
-        self.drawing().map(|_| ())
-    }
-
-    fn row_of_one(&self) -> MosRow {
-        MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true }
-    }
-}
-
-/// A via 1 for a metal 1 column: its pad runs along the column, its metal 2 pad across.
-fn column_via(drawing: &mut Drawing, column: &Rect) -> (Rect, Rect) {
-    let centre = Point::new(column.centre().x, column.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value);
-    let cut = Rect::centred(centre.x, centre.y, VIA.value, VIA.value);
-    let lower = cut.grow_xy(MET1_ENCLOSES_VIA.value, MET1_ENCLOSES_VIA_ONE_WAY.value);
-    let upper = cut.grow_xy(MET2_ENCLOSES_VIA_ONE_WAY.value, MET2_ENCLOSES_VIA.value);
-    drawing.add(Layer::Via, cut);
-    drawing.add(Layer::Met1, lower);
-    drawing.add(Layer::Met2, upper);
-    (lower, upper)
 }
 
 /// A pin: the layer and the shape that is labelled.
@@ -380,7 +365,8 @@ pub fn join_drains(drawing: &mut Drawing, drains: &[Rect]) -> Result<(Pin, Vec<R
         [] => Err(format!("{}: a drain net holds no column", drawing.name)),
         [only] => Ok(((Layer::Met1, *only), metal)),
         _ => {
-            let pads: Vec<(Rect, Rect)> = drains.iter().map(|column| column_via(drawing, column)).collect();
+            let landing = |column: &Rect| Point::new(column.centre().x, column.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value);
+            let pads: Vec<(Rect, Rect)> = drains.iter().map(|column| upright_via(drawing, landing(column))).collect();
             let (first, last) = (pads[0].1, pads[pads.len() - 1].1);
             let strap = Rect::new(first.x0, first.y0, last.x1, first.y1);
             drawing.add(Layer::Met2, strap);
@@ -418,24 +404,22 @@ pub fn enclose(drawing: &mut Drawing, row: &MosLayout, polarity: Polarity) -> Re
         Polarity::N => (MV_NDIFF_TO_MV_PTAP, POLY_LICON_TO_PDIFF, RingKind::P, PTAP_REACH),
         Polarity::P => (DIFFTAP_SPACE, POLY_LICON_TO_DIFF, RingKind::N, NTAP_REACH),
     };
-    let mut hole = row.diffusion.grow(diff_to_tap.value);
+    let mut kept = vec![(row.diffusion, diff_to_tap.value)];
     for (layer, rect) in &drawing.shapes {
         let clearance = match layer {
             Layer::Poly => POLY_TO_TAP,
             Layer::Li => LI_SPACE,
             Layer::Npc => DIFF_LICON_TO_NPC,
-            Layer::Met1 => {
-                hole.x0 = hole.x0.min(rect.x0 - MET1_SPACE.value - MET1_ENCLOSES_MCON.value);
-                continue;
-            }
             _ => continue,
         };
-        hole = hole.union(&rect.grow(clearance.value));
+        kept.push((*rect, clearance.value));
     }
-    for (cuts, _) in &row.head_cuts {
-        hole = hole.union(&cuts.grow(contact_to_tap.value));
+    kept.extend(row.head_cuts.iter().map(|(cuts, _)| (*cuts, contact_to_tap.value)));
+    let mut hole = hole_around(kept).ok_or_else(|| format!("{name}: nothing is drawn"))?;
+    let strap_clear = MET1_SPACE.value + MET1_ENCLOSES_MCON.value;
+    if let Some(left) = drawing.shapes.iter().filter(|(layer, _)| *layer == Layer::Met1).map(|(_, rect)| rect.x0 - strap_clear).min() {
+        hole.x0 = hole.x0.min(snap_down(left));
     }
-    let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
 
     // every source and drain within reach of the ring's contacts
     let far = hole.grow(-reach.value);

@@ -8,9 +8,6 @@ use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
 use crate::{name_number, Generator};
 
-/// The kit's fill-block layers for metal 1 to metal 5.
-pub const METAL_FILL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, Layer::FillObsM3, Layer::FillObsM4, Layer::FillObsM5];
-
 /// The vertical pnp: a p+ emitter and an n+ base tap in a low-voltage nwell marked as a pnp. Its collector is the substrate.
 #[derive(Clone, Debug)]
 pub struct Pnp {
@@ -30,6 +27,13 @@ pub struct PnpLayout {
     pub base_metal: Rect,
     /// The light window: the whole well, under the fill blocks.
     pub window: Rect,
+}
+
+impl PnpLayout {
+    /// The hole of the collector ring, which stands difftap.11 off the well.
+    pub fn collector_hole(&self) -> Rect {
+        self.well.grow(PTAP_TO_NWELL.value)
+    }
 }
 
 impl Pnp {
@@ -113,7 +117,7 @@ impl Pnp {
         let mut pnp = self.draw(name);
 
         // collector ring, as the pixel draws it
-        let ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(PTAP_TO_NWELL.value), gap: false }.draw("collector");
+        let ring = GuardRing { kind: RingKind::P, hole: pnp.collector_hole(), gap: false }.draw("collector");
         pnp.drawing.merge(&ring.drawing, Point::new(0, 0))?;
         let collector = crate::contacts::strap(&mut pnp.drawing, ring.sides[1]).ok_or("pnp: the collector ring holds no mcon")?;
         // the via keeps the emitter strap's metal 2 from floating

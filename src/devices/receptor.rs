@@ -1,6 +1,6 @@
 use serde::Deserialize;
 
-use crate::devices::pnp::{Pnp, METAL_FILL_BLOCKS};
+use crate::devices::pnp::Pnp;
 use crate::drawing::Drawing;
 use crate::geometry::{nanometres, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;

@@ -3,9 +3,9 @@ use serde::Deserialize;
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port};
 use crate::{name_number, Generator};
-use crate::devices::mos::{enclose, join_drains, join_sources, MosRow, Polarity, Side};
+use crate::devices::mos::{check_size, enclose, join_drains, join_sources, sizes, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
-use crate::geometry::{microns, nanometres, Nm};
+use crate::geometry::{microns, Nm};
 use crate::tech::*;
 
 fn one() -> usize {
@@ -48,28 +48,15 @@ impl PairCell {
         if description.fingers == 0 {
             return Err(format!("{called}: fingers is 0, and each device of a pair needs at least one"));
         }
-        let cell = PairCell {
-            name: description.name.clone(),
-            polarity,
-            width: nanometres(&format!("{called} w"), description.w)?,
-            length: nanometres(&format!("{called} l"), description.l)?,
-            fingers: description.fingers,
-        };
-        cell.check()?;
+        let (width, length) = sizes(&called, description.w, description.l)?;
+        let cell = PairCell { name: description.name.clone(), polarity, width, length, fingers: description.fingers };
+        check_size(&cell.name(), polarity, width, length, 2 * cell.fingers as i128, "gates")?;
+        cell.drawing()?;
         Ok(cell)
     }
 
     pub fn row(&self) -> MosRow {
         MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top; 2 * self.fingers], joined_heads: false }
-    }
-
-    /// Refuses a point off the model bins or the rules, one too long for a GDS cell, and one that draws unclean.
-    pub fn check(&self) -> Result<(), String> {
-        let name = self.name();
-        let one = MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true };
-        one.check(&name)?;
-        one.check_reach(&name, 2 * self.fingers as i128, "gates")?;
-        self.drawing().map(|_| ())
     }
 }
 

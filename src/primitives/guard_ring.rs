@@ -4,9 +4,9 @@ use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::{Built, Generator};
 use crate::drawing::Drawing;
-use crate::geometry::{snap_down, snap_up, Point, Rect};
-use crate::ring::{GuardRing, RingKind};
-use crate::spacing::{extent, features, intersection, ring_clearance, ring_well_enclosure, surroundings, Surroundings, METAL_BLOCKS};
+use crate::geometry::{Point, Rect};
+use crate::ring::{hole_around, GuardRing, RingKind};
+use crate::spacing::{extent, features, intersection, ring_clearance, ring_well_enclosure, surroundings, Surroundings};
 use crate::tech::*;
 
 /// A ring table of a description: a ring around another cell of the description.
@@ -73,12 +73,8 @@ impl RingCell {
 
     /// The ring tap's hole: every feature of the inner cell grown by what the ring table asks of it.
     pub fn hole(&self) -> Result<Rect, String> {
-        let hole = features(&self.inner.drawing)
-            .into_iter()
-            .filter_map(|(feature, rect)| ring_clearance(self.kind, &self.inside, feature).map(|distance| rect.grow(distance)))
-            .reduce(|total, rect| total.union(&rect))
-            .ok_or_else(|| format!("{}: {} holds nothing to ring", self.name(), self.inner.name))?;
-        Ok(Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1)))
+        let kept = features(&self.inner.drawing).into_iter().filter_map(|(feature, rect)| ring_clearance(self.kind, &self.inside, feature).map(|distance| (rect, distance)));
+        hole_around(kept).ok_or_else(|| format!("{}: {} holds nothing to ring", self.name(), self.inner.name))
     }
 }
 
@@ -193,7 +189,7 @@ impl Generator for RingCell {
             }
             drawing.add(Layer::Hvi, hvi);
         }
-        for layer in METAL_BLOCKS {
+        for layer in METAL_FILL_BLOCKS {
             if let Some(block) = extent(inner, layer) {
                 drawing.add(layer, block.union(&strap_outer));
             }

@@ -3,9 +3,9 @@ use serde::Deserialize;
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port};
 use crate::{name_number, Generator};
-use crate::devices::mos::{enclose, join_drains, join_sources, MosRow, Polarity, Side};
+use crate::devices::mos::{check_size, enclose, join_drains, join_sources, sizes, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
-use crate::geometry::{microns, nanometres, Nm, Rect};
+use crate::geometry::{microns, Nm, Rect};
 use crate::tech::*;
 
 fn one() -> usize {
@@ -48,28 +48,15 @@ impl MirrorCell {
         if description.ratio == 0 {
             return Err(format!("{called}: ratio is 0, and a mirror needs at least one output device"));
         }
-        let cell = MirrorCell {
-            name: description.name.clone(),
-            polarity,
-            width: nanometres(&format!("{called} w"), description.w)?,
-            length: nanometres(&format!("{called} l"), description.l)?,
-            ratio: description.ratio,
-        };
-        cell.check()?;
+        let (width, length) = sizes(&called, description.w, description.l)?;
+        let cell = MirrorCell { name: description.name.clone(), polarity, width, length, ratio: description.ratio };
+        check_size(&cell.name(), polarity, width, length, cell.ratio as i128 + 1, "gates")?;
+        cell.drawing()?;
         Ok(cell)
     }
 
     pub fn row(&self) -> MosRow {
         MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top; self.ratio + 1], joined_heads: true }
-    }
-
-    /// Refuses a point off the model bins or the rules, one too long for a GDS cell, and one that draws unclean.
-    pub fn check(&self) -> Result<(), String> {
-        let name = self.name();
-        let one = MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true };
-        one.check(&name)?;
-        one.check_reach(&name, self.ratio as i128 + 1, "gates")?;
-        self.drawing().map(|_| ())
     }
 }
 
