@@ -12,8 +12,8 @@ fn build(polarity: Polarity, w: f64, l: f64, fingers: usize) -> Result<Built, St
 }
 
 fn refusal(polarity: Polarity, description: &MosDescription) -> String {
-    match MosCell::from_description(polarity, description) {
-        Ok(cell) => panic!("{} was accepted", cell.name()),
+    match MosCell::from_description(polarity, description).and_then(|cell| cell.built()) {
+        Ok(cell) => panic!("{} was accepted", cell.name),
         Err(message) => message,
     }
 }
@@ -132,7 +132,7 @@ fn points_past_each_limit_are_refused_by_rule() {
 fn the_limits_themselves_are_accepted() {
     for polarity in both() {
         for (w, l, fingers) in [(0.42, 0.5, 1), (100.0, 0.5, 1), (0.42, 100.0, 1), (25.0, 100.0, 4), (100.0, 100.0, 1)] {
-            let cell = MosCell::from_description(polarity, &table(w, l, fingers));
+            let cell = build(polarity, w, l, fingers);
             assert!(cell.is_ok(), "W {w} L {l} f {fingers}: {:?}", cell.err());
         }
     }

@@ -21,15 +21,15 @@ fn mirror(device: &str, w: f64, l: f64, ratio: usize) -> Built {
 }
 
 fn pair_refusal(description: &PairDescription) -> String {
-    match PairCell::from_description(description) {
-        Ok(cell) => panic!("{} was accepted", cell.name()),
+    match PairCell::from_description(description).and_then(|cell| cell.built()) {
+        Ok(cell) => panic!("{} was accepted", cell.name),
         Err(message) => message,
     }
 }
 
 fn mirror_refusal(description: &MirrorDescription) -> String {
-    match MirrorCell::from_description(description) {
-        Ok(cell) => panic!("{} was accepted", cell.name()),
+    match MirrorCell::from_description(description).and_then(|cell| cell.built()) {
+        Ok(cell) => panic!("{} was accepted", cell.name),
         Err(message) => message,
     }
 }
@@ -115,9 +115,9 @@ fn points_past_each_limit_are_refused_by_rule() {
 fn the_limits_themselves_are_accepted() {
     for device in ["nfet", "pfet"] {
         for (w, l, count) in [(0.42, 0.5, 1), (100.0, 0.5, 1), (0.42, 100.0, 1), (25.0, 100.0, 2), (28.0, 20.0, 2)] {
-            let cell = PairCell::from_description(&pair_table(device, w, l, count));
+            let cell = PairCell::from_description(&pair_table(device, w, l, count)).and_then(|cell| cell.built());
             assert!(cell.is_ok(), "pair {device} W {w} L {l} f {count}: {:?}", cell.err());
-            let cell = MirrorCell::from_description(&mirror_table(device, w, l, count));
+            let cell = MirrorCell::from_description(&mirror_table(device, w, l, count)).and_then(|cell| cell.built());
             assert!(cell.is_ok(), "mirror {device} W {w} L {l} r {count}: {:?}", cell.err());
         }
     }

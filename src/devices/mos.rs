@@ -178,13 +178,13 @@ impl MosRow {
     /// Draws the row with each run of `groups` gates, left to right, joined by a poly bar of its own.
     pub fn draw_in_groups(&self, name: &str, end: Nm, groups: &[usize]) -> Result<MosLayout, String> {
         if groups.contains(&0) || groups.iter().sum::<usize>() != self.heads.len() {
-            return Err(format!("{name}: the gate groups {groups:?} do not cover the row's {} gates", self.heads.len()));
+            return Err(format!("the gate groups {groups:?} do not cover the row's {} gates", self.heads.len()));
         }
         if end < DIFF_ENCLOSES_LICON.value {
-            return Err(format!("{name}: the end contacts need {} um of diffusion ({})", microns(DIFF_ENCLOSES_LICON.value), DIFF_ENCLOSES_LICON.name));
+            return Err(format!("the end contacts need {} um of diffusion ({})", microns(DIFF_ENCLOSES_LICON.value), DIFF_ENCLOSES_LICON.name));
         }
         if self.heads.is_empty() {
-            return Err(format!("{name}: a row needs at least one gate"));
+            return Err("a row needs at least one gate".to_string());
         }
         let mut drawing = Drawing::new(name);
         let width = self.width;
@@ -208,7 +208,7 @@ impl MosRow {
         for x in edges {
             let rows = centred_run(DIFF_ENCLOSES_LICON_ONE_WAY.value, width - DIFF_ENCLOSES_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value);
             if rows.is_empty() {
-                return Err(format!("{name}: W {} um holds no diffusion contact ({})", microns(width), TRANSISTOR_WIDTH.name));
+                return Err(format!("W {} um holds no diffusion contact ({})", microns(width), TRANSISTOR_WIDTH.name));
             }
             for y in &rows {
                 drawing.add(Layer::Licon, Rect::sized(x, *y, LICON.value, LICON.value));
@@ -217,7 +217,7 @@ impl MosRow {
             let last = rows[rows.len() - 1] + LICON.value;
             drawing.add(Layer::Li, Rect::new(x, first - LI_ENCLOSES_LICON_ONE_WAY.value, x + LICON.value, last + LI_ENCLOSES_LICON_ONE_WAY.value));
             let metal = crate::contacts::strap(&mut drawing, Rect::new(x, first, x + LICON.value, last))
-                .ok_or_else(|| format!("{name}: a source or drain column holds no mcon"))?;
+                .ok_or_else(|| "a source or drain column holds no mcon".to_string())?;
             columns.push(widened(&mut drawing, metal));
         }
 
@@ -242,7 +242,7 @@ impl MosRow {
             let last = first + count - 1;
             let side = self.heads[first];
             if self.heads[first..=last].iter().any(|each| *each != side) {
-                return Err(format!("{name}: joined gates need their contacts on one side"));
+                return Err("joined gates need their contacts on one side".to_string());
             }
             spans.push((gates[first].x0, gates[last].x1, side, self.joined_heads || *count > 1));
             first = last + 1;
@@ -261,7 +261,7 @@ impl MosRow {
             // a short gate leaves no room inside the inset, so its head holds one contact on the gate's centre
             if cuts.is_empty() {
                 if to - from < LICON.value + 2 * POLY_ENCLOSES_LICON.value {
-                    return Err(format!("{name}: a gate of {} um holds no poly contact ({}, {})", microns(to - from), LICON.name, POLY_ENCLOSES_LICON.name));
+                    return Err(format!("a gate of {} um holds no poly contact ({}, {})", microns(to - from), LICON.name, POLY_ENCLOSES_LICON.name));
                 }
                 cuts.push(snap_down((from + to - LICON.value) / 2));
             }
@@ -273,7 +273,7 @@ impl MosRow {
             let li = cut_span.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.value, 0);
             drawing.add(Layer::Li, li);
             head_cuts.push((cut_span, li));
-            let metal = crate::contacts::strap(&mut drawing, li).ok_or_else(|| format!("{name}: a gate head holds no mcon ({})", MCON.name))?;
+            let metal = crate::contacts::strap(&mut drawing, li).ok_or_else(|| format!("a gate head holds no mcon ({})", MCON.name))?;
             heads.push(widened(&mut drawing, metal));
         }
 
@@ -345,7 +345,6 @@ impl MosCell {
         let (width, length) = sizes(&called, description.w, description.l)?;
         let cell = MosCell { name: description.name.clone(), polarity, width, length, fingers: description.fingers };
         check_size(&cell.name(), polarity, width, length, cell.fingers as i128, "fingers")?;
-        cell.drawing()?;
         Ok(cell)
     }
 
@@ -362,7 +361,7 @@ pub type Pin = (Layer, Rect);
 pub fn join_drains(drawing: &mut Drawing, drains: &[Rect]) -> Result<(Pin, Vec<Rect>), String> {
     let mut metal = drains.to_vec();
     match drains {
-        [] => Err(format!("{}: a drain net holds no column", drawing.name)),
+        [] => Err("a drain net holds no column".to_string()),
         [only] => Ok(((Layer::Met1, *only), metal)),
         _ => {
             let landing = |column: &Rect| Point::new(column.centre().x, column.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value);
@@ -379,7 +378,7 @@ pub fn join_drains(drawing: &mut Drawing, drains: &[Rect]) -> Result<(Pin, Vec<R
 /// Source columns joined on a metal 1 bus below the drains' metal, or the one column.
 pub fn join_sources(drawing: &mut Drawing, sources: &[Rect], drain_metal: &[Rect]) -> Result<Pin, String> {
     match sources {
-        [] => Err(format!("{}: the source net holds no column", drawing.name)),
+        [] => Err("the source net holds no column".to_string()),
         [only] => Ok((Layer::Met1, *only)),
         _ => {
             let floor = drain_metal.iter().map(|rect| rect.y0).min().unwrap_or(0) - MET1_SPACE.value;
@@ -415,7 +414,7 @@ pub fn enclose(drawing: &mut Drawing, row: &MosLayout, polarity: Polarity) -> Re
         kept.push((*rect, clearance.value));
     }
     kept.extend(row.head_cuts.iter().map(|(cuts, _)| (*cuts, contact_to_tap.value)));
-    let mut hole = hole_around(kept).ok_or_else(|| format!("{name}: nothing is drawn"))?;
+    let mut hole = hole_around(kept).ok_or_else(|| "nothing is drawn".to_string())?;
     let strap_clear = MET1_SPACE.value + MET1_ENCLOSES_MCON.value;
     if let Some(left) = drawing.shapes.iter().filter(|(layer, _)| *layer == Layer::Met1).map(|(_, rect)| rect.x0 - strap_clear).min() {
         hole.x0 = hole.x0.min(snap_down(left));
@@ -431,17 +430,17 @@ pub fn enclose(drawing: &mut Drawing, row: &MosLayout, polarity: Polarity) -> Re
         edges.push(row.diffusion.x1);
         for pair in edges.chunks(2) {
             if Rect::new(pair[0], row.diffusion.y0, pair[1], row.diffusion.y1).overlaps(&far) {
-                return Err(format!("{name}: a source or drain lies more than {} um from the body ring's contacts ({})", microns(reach.value), reach.name));
+                return Err(format!("a source or drain lies more than {} um from the body ring's contacts ({})", microns(reach.value), reach.name));
             }
         }
     }
 
     let ring = GuardRing { kind, hole, gap: false }.draw_narrow(&name);
     drawing.merge(&ring.drawing, Point::new(0, 0))?;
-    let body = crate::contacts::strap(drawing, ring.sides[2]).ok_or_else(|| format!("{name}: the body ring holds no mcon"))?;
+    let body = crate::contacts::strap(drawing, ring.sides[2]).ok_or_else(|| "the body ring holds no mcon".to_string())?;
 
     // thick oxide over the device, its ring and its well
-    let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
+    let bounds = drawing.bounds().ok_or_else(|| "nothing is drawn".to_string())?;
     drawing.add(Layer::Hvi, bounds.union(&ring.outer.grow(HVI_ENCLOSES_DIFF.value)));
     Ok(body)
 }

@@ -51,7 +51,6 @@ impl PairCell {
         let (width, length) = sizes(&called, description.w, description.l)?;
         let cell = PairCell { name: description.name.clone(), polarity, width, length, fingers: description.fingers };
         check_size(&cell.name(), polarity, width, length, 2 * cell.fingers as i128, "gates")?;
-        cell.drawing()?;
         Ok(cell)
     }
 

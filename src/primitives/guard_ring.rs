@@ -66,15 +66,13 @@ impl RingCell {
             };
             Port::new(&tie, Direction::Inout, usage)
         });
-        let cell = RingCell { name: description.name.clone(), kind, inner: inner.clone(), inside, tie };
-        cell.drawing()?;
-        Ok(cell)
+        Ok(RingCell { name: description.name.clone(), kind, inner: inner.clone(), inside, tie })
     }
 
     /// The ring tap's hole: every feature of the inner cell grown by what the ring table asks of it.
     pub fn hole(&self) -> Result<Rect, String> {
         let kept = features(&self.inner.drawing).into_iter().filter_map(|(feature, rect)| ring_clearance(self.kind, &self.inside, feature).map(|distance| (rect, distance)));
-        hole_around(kept).ok_or_else(|| format!("{}: {} holds nothing to ring", self.name(), self.inner.name))
+        hole_around(kept).ok_or_else(|| format!("{} holds nothing to ring", self.inner.name))
     }
 }
 
@@ -129,7 +127,7 @@ impl Generator for RingCell {
         }
         for side in &ring.sides {
             if !ring.drawing.shapes.iter().any(|(layer, rect)| *layer == Layer::Licon && side.contains(rect)) {
-                return Err(format!("{name}: a side of the ring holds no licon ({})", LICON.name));
+                return Err(format!("a side of the ring holds no licon ({})", LICON.name));
             }
         }
 
@@ -145,7 +143,7 @@ impl Generator for RingCell {
         ] {
             let run = crate::contacts::cuts_in(region, MCON.value, MCON_SPACE.value);
             if run.is_empty() {
-                return Err(format!("{name}: a side of the ring holds no mcon ({})", MCON.name));
+                return Err(format!("a side of the ring holds no mcon ({})", MCON.name));
             }
             cuts.extend(run);
         }

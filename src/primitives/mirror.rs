@@ -51,7 +51,6 @@ impl MirrorCell {
         let (width, length) = sizes(&called, description.w, description.l)?;
         let cell = MirrorCell { name: description.name.clone(), polarity, width, length, ratio: description.ratio };
         check_size(&cell.name(), polarity, width, length, cell.ratio as i128 + 1, "gates")?;
-        cell.drawing()?;
         Ok(cell)
     }
 
