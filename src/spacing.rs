@@ -322,16 +322,32 @@ pub fn spaced(a: &Rect, b: &Rect, space: Nm) -> bool {
     (dx as i128).pow(2) + (dy as i128).pow(2) >= (space as i128).pow(2) && (dx > 0 || dy > 0)
 }
 
-/// What a cell holds, read from its drawing and its power ports.
-pub fn surroundings(drawing: &Drawing, power_port: bool) -> Surroundings {
-    let active = [Layer::Diff, Layer::Tap].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect));
-    let holds_active = |outer: Option<Rect>| match (outer, active) {
+/// The box of every diffusion and tap of a drawing.
+fn active_extent(drawing: &Drawing) -> Option<Rect> {
+    [Layer::Diff, Layer::Tap].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect))
+}
+
+/// Whether a box holds every diffusion and tap, which any box does where there are none.
+fn holds(outer: Option<Rect>, active: Option<Rect>) -> bool {
+    match (outer, active) {
         (Some(outer), Some(active)) => outer.contains(&active),
         (Some(_), None) => true,
         _ => false,
-    };
+    }
+}
+
+/// Whether the box of the drawing's nwell holds every diffusion and tap, which makes that well the
+/// outermost one of the cell.
+pub fn well_holds_active(drawing: &Drawing) -> bool {
+    holds(extent(drawing, Layer::Nwell), active_extent(drawing))
+}
+
+/// What a cell holds, read from its drawing and its power ports.
+pub fn surroundings(drawing: &Drawing, power_port: bool) -> Surroundings {
+    let active = active_extent(drawing);
+    let holds_active = |outer: Option<Rect>| holds(outer, active);
     let thick = holds_active(extent(drawing, Layer::Hvi));
-    let power_well = power_port && holds_active(extent(drawing, Layer::Nwell));
+    let power_well = power_port && well_holds_active(drawing);
     let (n, p) = (extent(drawing, Layer::Nsdm), extent(drawing, Layer::Psdm));
     let outer_implant = match (n, p) {
         (Some(n), Some(p)) if p.contains(&n) && p != n && holds_active(Some(p)) => Some(Layer::Psdm),

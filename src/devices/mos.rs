@@ -56,11 +56,11 @@ impl Polarity {
         }
     }
 
-    /// The use of the body port: the substrate is ground, the nwell power.
-    pub fn body(self) -> Use {
+    /// The body port B: the substrate is ground, and the nwell, which holds the whole cell, power.
+    pub fn body_port(self) -> Port {
         match self {
-            Polarity::N => Use::Ground,
-            Polarity::P => Use::Power,
+            Polarity::N => Port::new("B", Direction::Inout, Use::Ground),
+            Polarity::P => Port::new("B", Direction::Inout, Use::Power).of_well(),
         }
     }
 
@@ -456,7 +456,7 @@ impl Generator for MosCell {
             Port::signal("D", Direction::Inout),
             Port::signal("G", Direction::Input),
             Port::signal("S", Direction::Inout),
-            Port::new("B", Direction::Inout, self.polarity.body()),
+            self.polarity.body_port(),
         ]
     }
 

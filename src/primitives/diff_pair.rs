@@ -72,7 +72,7 @@ impl Generator for PairCell {
             Port::signal("G1", Direction::Input),
             Port::signal("G2", Direction::Input),
             Port::signal("S", Direction::Inout),
-            Port::new("B", Direction::Inout, self.polarity.body()),
+            self.polarity.body_port(),
         ]
     }
 

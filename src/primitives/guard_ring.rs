@@ -6,7 +6,7 @@ use crate::{Built, Generator};
 use crate::drawing::Drawing;
 use crate::geometry::{Point, Rect};
 use crate::ring::{hole_around, GuardRing, RingKind};
-use crate::spacing::{extent, features, intersection, ring_clearance, ring_well_enclosure, surroundings, Surroundings};
+use crate::spacing::{extent, features, intersection, ring_clearance, ring_well_enclosure, surroundings, well_holds_active, Surroundings};
 use crate::tech::*;
 
 /// A ring table of a description: a ring around another cell of the description.
@@ -42,8 +42,9 @@ impl RingCell {
         if inner.netlist.is_none() {
             return Err(format!("{called}: {} is a test structure, and a ring goes only around a library cell", inner.name));
         }
-        let power = inner.ports.iter().any(|port| port.usage == Use::Power);
-        let inside = surroundings(&inner.drawing, power);
+        check_well_port(&inner.drawing, &inner.ports).map_err(|error| format!("{called}: {error}"))?;
+        let power_well = inner.ports.iter().any(|port| port.usage == Use::Power && port.well);
+        let inside = surroundings(&inner.drawing, power_well);
         if extent(&inner.drawing, Layer::Hvi).is_some() && !inside.thick {
             return Err(format!("{called}: hvi covers only part of {}, and the ring's tap may not cross the hvi edge (hvi.4)", inner.name));
         }
@@ -51,7 +52,7 @@ impl RingCell {
         // a p ring reaches the substrate, which every ground port of the library already is
         let joined = match kind {
             RingKind::P => inner.ports.iter().any(|port| port.usage == Use::Ground),
-            RingKind::N => inside.power_well,
+            RingKind::N => power_well,
         };
         let tie = (!joined).then(|| {
             let mut tie = "TIE".to_string();
@@ -60,11 +61,10 @@ impl RingCell {
                 tie = format!("TIE{index}");
                 index += 1;
             }
-            let usage = match kind {
-                RingKind::P => Use::Ground,
-                RingKind::N => Use::Power,
-            };
-            Port::new(&tie, Direction::Inout, usage)
+            match kind {
+                RingKind::P => Port::new(&tie, Direction::Inout, Use::Ground),
+                RingKind::N => Port::new(&tie, Direction::Inout, Use::Power).of_well(),
+            }
         });
         Ok(RingCell { name: description.name.clone(), kind, inner: inner.clone(), inside, tie })
     }
@@ -73,6 +73,29 @@ impl RingCell {
     pub fn hole(&self) -> Result<Rect, String> {
         let kept = features(&self.inner.drawing).into_iter().filter_map(|(feature, rect)| ring_clearance(self.kind, &self.inside, feature).map(|distance| (rect, distance)));
         hole_around(kept).ok_or_else(|| format!("{} holds nothing to ring", self.inner.name))
+    }
+}
+
+/// Refuses a cell whose ports and drawing disagree about its well: a power port declared the net of
+/// the outermost well where the nwell does not hold every diffusion and tap, or such an nwell where
+/// the cell has power ports and none is declared its net.
+pub fn check_well_port(drawing: &Drawing, ports: &[Port]) -> Result<(), String> {
+    let cell = &drawing.name;
+    if drawing.bounds().is_none() {
+        return Err(format!("{cell} has nothing drawn to check its well against"));
+    }
+    let power: Vec<&Port> = ports.iter().filter(|port| port.usage == Use::Power).collect();
+    let holds = well_holds_active(drawing);
+    match power.iter().find(|port| port.well) {
+        Some(port) if !holds => {
+            let shows = if drawing.flat(Layer::Nwell).is_empty() { "it has no nwell" } else { "its nwell does not hold every diffusion and tap" };
+            Err(format!("{cell} declares {} the net of its outermost well, but {shows}", port.name))
+        }
+        None if holds && !power.is_empty() => {
+            let names: Vec<&str> = power.iter().map(|port| port.name.as_str()).collect();
+            Err(format!("the nwell of {cell} holds every diffusion and tap, but no power port ({}) is declared its net", names.join(", ")))
+        }
+        _ => Ok(()),
     }
 }
 
@@ -95,6 +118,12 @@ impl Generator for RingCell {
 
     fn ports(&self) -> Vec<Port> {
         let mut ports = self.inner.ports.clone();
+        // a p ring's tap lies outside every nwell of the inner cell, so no inner well is outermost
+        if self.kind == RingKind::P {
+            for port in &mut ports {
+                port.well = false;
+            }
+        }
         ports.extend(self.tie.clone());
         ports
     }
@@ -198,5 +227,111 @@ impl Generator for RingCell {
             drawing.label(&tie.name, Layer::Met1, strap[0]);
         }
         drawing.at_origin()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geometry::Rect;
+
+    const DEVICES: &str = "[[nfet]]\nw = 1.0\nl = 0.5\n[[pfet]]\nw = 1.0\nl = 0.5\n[[pnp]]\n[[pair]]\ndevice = \"pfet\"\nw = 1.0\nl = 0.5\n[[mirror]]\ndevice = \"pfet\"\nw = 1.0\nl = 0.5\n";
+
+    fn cells(text: &str) -> Vec<Built> {
+        crate::build(&toml::from_str(text).unwrap()).unwrap()
+    }
+
+    fn cell(name: &str) -> Built {
+        cells(DEVICES).into_iter().find(|cell| cell.name == name).unwrap()
+    }
+
+    fn power(name: &str) -> Port {
+        Port::new(name, Direction::Inout, Use::Power)
+    }
+
+    #[test]
+    fn every_library_cell_and_its_rings_agree_with_their_ports() {
+        let description = crate::read_description(std::path::Path::new("designs/library.toml")).unwrap();
+        let library = crate::build(&description).unwrap();
+        let devices = ["nfet_", "pfet_", "pnp_", "receptor_", "res_high_po_", "pair_", "mirror_", "ladder_", "ring_"];
+        let inner_cells: Vec<&Built> = library.iter().filter(|cell| devices.iter().any(|prefix| cell.name.starts_with(prefix))).collect();
+        assert!(inner_cells.len() > 30, "{}", inner_cells.len());
+        for inner in inner_cells {
+            assert_eq!(check_well_port(&inner.drawing, &inner.ports), Ok(()), "{}", inner.name);
+            for kind in ["p", "n"] {
+                let ring = RingCell::from_description(&RingDescription { name: None, kind: kind.into(), cell: inner.name.clone() }, inner).unwrap().built().unwrap();
+                assert_eq!(check_well_port(&ring.drawing, &ring.ports), Ok(()), "{}", ring.name);
+            }
+        }
+    }
+
+    #[test]
+    fn the_pfet_body_is_the_well_and_the_nfet_body_is_not() {
+        let wells = |name: &str| -> Vec<String> { cell(name).ports.iter().filter(|port| port.well).map(|port| port.name.clone()).collect() };
+        assert_eq!(wells("pfet_g5v0d10v5_w1_l0p5_f1"), ["B"]);
+        assert_eq!(wells("pair_pfet_w1_l0p5_f1"), ["B"]);
+        assert_eq!(wells("mirror_pfet_w1_l0p5_r1"), ["B"]);
+        assert!(wells("nfet_g5v0d10v5_w1_l0p5_f1").is_empty());
+        assert!(wells("pnp_05v5_w0p68_window0").is_empty());
+    }
+
+    #[test]
+    fn the_tie_follows_the_ports() {
+        let ring = |kind: &str, inner: &Built| RingCell::from_description(&RingDescription { name: None, kind: kind.into(), cell: inner.name.clone() }, inner);
+        let (nfet, pfet, pnp) = (cell("nfet_g5v0d10v5_w1_l0p5_f1"), cell("pfet_g5v0d10v5_w1_l0p5_f1"), cell("pnp_05v5_w0p68_window0"));
+        assert!(ring("n", &pfet).unwrap().tie.is_none());
+        assert!(ring("p", &nfet).unwrap().tie.is_none());
+        assert!(ring("p", &pnp).unwrap().tie.is_none());
+        let tie = ring("n", &nfet).unwrap().tie.unwrap();
+        assert!(tie.usage == Use::Power && tie.well, "{tie:?}");
+        let tie = ring("p", &pfet).unwrap().tie.unwrap();
+        assert!(tie.usage == Use::Ground && !tie.well, "{tie:?}");
+        assert!(ring("n", &pnp).unwrap().tie.unwrap().well);
+        assert!(ring("p", &pfet).unwrap().ports().iter().all(|port| !port.well));
+
+        let mut undeclared = pfet.clone();
+        undeclared.ports.iter_mut().for_each(|port| port.well = false);
+        let error = ring("n", &undeclared).unwrap_err();
+        assert!(error.starts_with("ring_n_pfet_g5v0d10v5_w1_l0p5_f1: ") && error.contains("(B)"), "{error}");
+    }
+
+    #[test]
+    fn a_tap_just_outside_the_declared_well_is_refused() {
+        let pfet = cell("pfet_g5v0d10v5_w1_l0p5_f1");
+        let well = extent(&pfet.drawing, Layer::Nwell).unwrap();
+        let mut inside = pfet.drawing.clone();
+        inside.add(Layer::Tap, Rect::new(well.x1 - 300, well.y0, well.x1, well.y0 + 300));
+        assert_eq!(check_well_port(&inside, &pfet.ports), Ok(()));
+        let mut outside = pfet.drawing.clone();
+        outside.add(Layer::Tap, Rect::new(well.x1 - 295, well.y0, well.x1 + 5, well.y0 + 300));
+        let error = check_well_port(&outside, &pfet.ports).unwrap_err();
+        assert!(error.contains("declares B") && error.contains("does not hold every diffusion and tap"), "{error}");
+    }
+
+    #[test]
+    fn a_well_that_holds_everything_needs_a_declared_power_port() {
+        let pfet = cell("pfet_g5v0d10v5_w1_l0p5_f1");
+        for ports in [vec![power("VDD"), power("B")], vec![power("B"), power("VDD")]] {
+            let error = check_well_port(&pfet.drawing, &ports).unwrap_err();
+            assert!(error.contains("no power port (VDD, B)") || error.contains("no power port (B, VDD)"), "{error}");
+        }
+        for ports in [vec![power("VDD"), power("B").of_well()], vec![power("B").of_well(), power("VDD")]] {
+            assert_eq!(check_well_port(&pfet.drawing, &ports), Ok(()));
+        }
+        let signal_only = [Port::signal("B", Direction::Inout)];
+        assert_eq!(check_well_port(&pfet.drawing, &signal_only), Ok(()));
+    }
+
+    #[test]
+    fn a_declared_well_port_needs_an_nwell_and_a_drawing() {
+        let nfet = cell("nfet_g5v0d10v5_w1_l0p5_f1");
+        assert_eq!(check_well_port(&nfet.drawing, &nfet.ports), Ok(()));
+        for ports in [vec![power("VDD"), power("B").of_well()], vec![power("B").of_well(), power("VDD")]] {
+            let error = check_well_port(&nfet.drawing, &ports).unwrap_err();
+            assert!(error.contains("declares B") && error.contains("it has no nwell"), "{error}");
+        }
+        let error = check_well_port(&Drawing::new("blank"), &[power("B").of_well()]).unwrap_err();
+        assert!(error.contains("blank") && error.contains("nothing"), "{error}");
+        assert!(check_well_port(&Drawing::new("blank"), &[]).is_err());
     }
 }

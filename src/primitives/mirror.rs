@@ -70,7 +70,7 @@ impl Generator for MirrorCell {
             Port::signal("IN", Direction::Inout),
             Port::signal("OUT", Direction::Inout),
             Port::signal("S", Direction::Inout),
-            Port::new("B", Direction::Inout, self.polarity.body()),
+            self.polarity.body_port(),
         ]
     }
 
