@@ -193,7 +193,6 @@ impl MosRow {
         let implant = diffusion.grow(IMPLANT_ENCLOSES_DIFF.value);
         drawing.add(self.polarity.implant(), implant);
 
-        let head = self.head();
         let gates: Vec<Rect> = (0..self.heads.len() as Nm)
             .map(|index| {
                 let x = self.end_column_with(end) + index * (self.length + self.middle_column());
@@ -204,8 +203,20 @@ impl MosRow {
         // source and drain columns
         let mut edges = vec![end];
         edges.extend(gates.iter().map(|gate| gate.x1 + LICON_TO_GATE.value));
+        let columns = self.draw_columns(&mut drawing, &edges)?;
+
+        // gates and their contact heads
+        let (heads, head_cuts) = self.draw_heads(&mut drawing, &gates, groups)?;
+
+        let extent = drawing.shapes.iter().fold(implant, |total, (_, rect)| total.union(rect));
+        Ok(MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts })
+    }
+
+    /// A contacted source or drain column at each of `edges`, returning the metal 1 over each.
+    fn draw_columns(&self, drawing: &mut Drawing, edges: &[Nm]) -> Result<Vec<Rect>, String> {
+        let width = self.width;
         let mut columns = Vec::new();
-        for x in edges {
+        for &x in edges {
             let rows = centred_run(DIFF_ENCLOSES_LICON_ONE_WAY.value, width - DIFF_ENCLOSES_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value);
             if rows.is_empty() {
                 return Err(format!("W {} um holds no diffusion contact ({})", microns(width), TRANSISTOR_WIDTH.name));
@@ -216,12 +227,17 @@ impl MosRow {
             let first = rows[0];
             let last = rows[rows.len() - 1] + LICON.value;
             drawing.add(Layer::Li, Rect::new(x, first - LI_ENCLOSES_LICON_ONE_WAY.value, x + LICON.value, last + LI_ENCLOSES_LICON_ONE_WAY.value));
-            let metal = crate::contacts::strap(&mut drawing, Rect::new(x, first, x + LICON.value, last))
+            let metal = crate::contacts::strap(drawing, Rect::new(x, first, x + LICON.value, last))
                 .ok_or_else(|| "a source or drain column holds no mcon".to_string())?;
-            columns.push(widened(&mut drawing, metal));
+            columns.push(widened(drawing, metal));
         }
+        Ok(columns)
+    }
 
-        // gates and their contact heads
+    /// The poly of every gate, and a contact head for each run of `groups` gates. Returns the metal 1
+    /// over each head and its cuts with their local interconnect.
+    fn draw_heads(&self, drawing: &mut Drawing, gates: &[Rect], groups: &[usize]) -> Result<(Vec<Rect>, Vec<(Rect, Rect)>), String> {
+        let (width, head) = (self.width, self.head());
         let mut heads = Vec::new();
         let mut head_cuts = Vec::new();
         let inset = LICON_TO_GATE.value + MET1_SPACE.value;
@@ -273,12 +289,10 @@ impl MosRow {
             let li = cut_span.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.value, 0);
             drawing.add(Layer::Li, li);
             head_cuts.push((cut_span, li));
-            let metal = crate::contacts::strap(&mut drawing, li).ok_or_else(|| format!("a gate head holds no mcon ({})", MCON.name))?;
-            heads.push(widened(&mut drawing, metal));
+            let metal = crate::contacts::strap(drawing, li).ok_or_else(|| format!("a gate head holds no mcon ({})", MCON.name))?;
+            heads.push(widened(drawing, metal));
         }
-
-        let extent = drawing.shapes.iter().fold(implant, |total, (_, rect)| total.union(rect));
-        Ok(MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts })
+        Ok((heads, head_cuts))
     }
 }
 

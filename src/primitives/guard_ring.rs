@@ -74,6 +74,61 @@ impl RingCell {
         let kept = features(&self.inner.drawing).into_iter().filter_map(|(feature, rect)| ring_clearance(self.kind, &self.inside, feature).map(|distance| (rect, distance)));
         hole_around(kept).ok_or_else(|| format!("{} holds nothing to ring", self.inner.name))
     }
+
+    /// Mcons and metal 1 on every side, returning the strap's four sides. The runs of mcons stop short
+    /// of the corners by mcon.2, so that copies of the cell side by side keep it where they share a side.
+    fn draw_strap(&self, drawing: &mut Drawing, outer: Rect, hole: Rect) -> Result<[Rect; 4], String> {
+        let clear = GuardRing::narrow_width() + MCON_SPACE.value;
+        let mut cuts = Vec::new();
+        for region in [
+            Rect::new(outer.x0 + clear, outer.y0, outer.x1 - clear, hole.y0),
+            Rect::new(outer.x0 + clear, hole.y1, outer.x1 - clear, outer.y1),
+            Rect::new(outer.x0, outer.y0 + clear, hole.x0, outer.y1 - clear),
+            Rect::new(hole.x1, outer.y0 + clear, outer.x1, outer.y1 - clear),
+        ] {
+            let run = crate::contacts::cuts_in(region, MCON.value, MCON_SPACE.value);
+            if run.is_empty() {
+                return Err(format!("a side of the ring holds no mcon ({})", MCON.name));
+            }
+            cuts.extend(run);
+        }
+        drawing.add_all(Layer::Mcon, cuts);
+        let strap = outer.grow(MET1_ENCLOSES_MCON.value).ring_sides(&hole.grow(-MET1_ENCLOSES_MCON.value));
+        drawing.add_all(Layer::Met1, strap);
+        Ok(strap)
+    }
+
+    /// The ring's implant, joined to the inner cell's where that is the outermost.
+    fn draw_implant(&self, drawing: &mut Drawing, outer: Rect, hole: Rect) {
+        let implant = match self.kind {
+            RingKind::P => Layer::Psdm,
+            RingKind::N => Layer::Nsdm,
+        };
+        let mut implant_hole = hole.grow(-IMPLANT_ENCLOSES_DIFF.value);
+        if self.inside.outer_implant == Some(implant) {
+            if let Some(inner_implant) = extent(&self.inner.drawing, implant) {
+                implant_hole = intersection(&implant_hole, &inner_implant);
+            }
+        }
+        drawing.add_all(implant, outer.grow(IMPLANT_ENCLOSES_DIFF.value).ring_sides(&implant_hole));
+    }
+
+    /// The n ring's well, joined to the inner well of the same net or else a frame of its own at least
+    /// nwell.1 wide. Returns its outer edge.
+    fn draw_well(&self, drawing: &mut Drawing, outer: Rect, hole: Rect) -> Option<Rect> {
+        if self.kind == RingKind::P {
+            return None;
+        }
+        let enclosure = ring_well_enclosure(self.inside.thick).value;
+        let mut well_hole = hole.grow(-enclosure);
+        let mut well_outer = outer.grow(enclosure);
+        match extent(&self.inner.drawing, Layer::Nwell) {
+            Some(inner_well) if self.inside.power_well => well_hole = intersection(&well_hole, &inner_well),
+            _ => well_outer = well_outer.union(&well_hole.grow(NWELL_WIDTH.value)),
+        }
+        drawing.add_all(Layer::Nwell, well_outer.ring_sides(&well_hole));
+        Some(well_outer)
+    }
 }
 
 /// Refuses a cell whose ports and drawing disagree about its well: a power port declared the net of
@@ -141,7 +196,6 @@ impl Generator for RingCell {
     fn drawing(&self) -> Result<Drawing, String> {
         let name = self.name();
         let inner = &self.inner.drawing;
-        let thick = self.inside.thick;
         let hole = self.hole()?;
         let mut drawing = Drawing::new(&name);
         drawing.place(inner, Point::new(0, 0))?;
@@ -160,53 +214,15 @@ impl Generator for RingCell {
             }
         }
 
-        // metal 1 all round; the runs of mcons stop short of the corners by mcon.2, so that copies
-        // of the cell side by side keep it where they share a side
-        let clear = GuardRing::narrow_width() + MCON_SPACE.value;
-        let mut cuts = Vec::new();
-        for region in [
-            Rect::new(outer.x0 + clear, outer.y0, outer.x1 - clear, hole.y0),
-            Rect::new(outer.x0 + clear, hole.y1, outer.x1 - clear, outer.y1),
-            Rect::new(outer.x0, outer.y0 + clear, hole.x0, outer.y1 - clear),
-            Rect::new(hole.x1, outer.y0 + clear, outer.x1, outer.y1 - clear),
-        ] {
-            let run = crate::contacts::cuts_in(region, MCON.value, MCON_SPACE.value);
-            if run.is_empty() {
-                return Err(format!("a side of the ring holds no mcon ({})", MCON.name));
-            }
-            cuts.extend(run);
-        }
-        drawing.add_all(Layer::Mcon, cuts);
+        // metal 1 all round
+        let strap = self.draw_strap(&mut drawing, outer, hole)?;
         let strap_outer = outer.grow(MET1_ENCLOSES_MCON.value);
-        let strap = strap_outer.ring_sides(&hole.grow(-MET1_ENCLOSES_MCON.value));
-        drawing.add_all(Layer::Met1, strap);
 
-        // implant, joined to the inner cell's where that is the outermost
-        let implant = match self.kind {
-            RingKind::P => Layer::Psdm,
-            RingKind::N => Layer::Nsdm,
-        };
-        let mut implant_hole = hole.grow(-IMPLANT_ENCLOSES_DIFF.value);
-        if self.inside.outer_implant == Some(implant) {
-            if let Some(inner_implant) = extent(inner, implant) {
-                implant_hole = intersection(&implant_hole, &inner_implant);
-            }
-        }
-        drawing.add_all(implant, outer.grow(IMPLANT_ENCLOSES_DIFF.value).ring_sides(&implant_hole));
+        // implant
+        self.draw_implant(&mut drawing, outer, hole);
 
-        // the n ring's well, joined to the inner well of the same net or else a frame of its own at least nwell.1 wide
-        let mut well = None;
-        if self.kind == RingKind::N {
-            let enclosure = ring_well_enclosure(thick).value;
-            let mut well_hole = hole.grow(-enclosure);
-            let mut well_outer = outer.grow(enclosure);
-            match extent(inner, Layer::Nwell) {
-                Some(inner_well) if self.inside.power_well => well_hole = intersection(&well_hole, &inner_well),
-                _ => well_outer = well_outer.union(&well_hole.grow(NWELL_WIDTH.value)),
-            }
-            drawing.add_all(Layer::Nwell, well_outer.ring_sides(&well_hole));
-            well = Some(well_outer);
-        }
+        // the n ring's well
+        let well = self.draw_well(&mut drawing, outer, hole);
 
         // thick oxide and the metal fill blocks reach over the ring
         if let Some(inner_hvi) = extent(inner, Layer::Hvi) {
