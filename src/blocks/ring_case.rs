@@ -3,12 +3,20 @@ use serde::Deserialize;
 use crate::devices::mos::{MosRow, Polarity, Side};
 use crate::devices::pnp::Pnp;
 use crate::drawing::Drawing;
-use crate::geometry::Point;
+use crate::geometry::{Nm, Point};
 use crate::ring::{GuardRing, RingKind};
 use crate::tech::*;
 use crate::netlist::Subcircuit;
 use crate::r#abstract::Port;
 use crate::{check_grid, Built, Generator};
+
+/// W and L of the case's transistor, a point inside the model bins and no rule's value.
+const CASE_GATE: Nm = 1000;
+
+/// How far right of its own hole an outside case's ring is drawn. It is more than nwell.8
+/// (MV_NWELL_SPACE), the widest spacing that can apply between a ring and the device, so that the
+/// case fails for the enclosure alone.
+const OUTSIDE_GAP: Nm = 3000;
 
 /// A test structure for the guard-ring check: one device and one ring, drawn right or wrong on purpose.
 #[derive(Clone, Debug, Deserialize)]
@@ -45,7 +53,7 @@ impl RingCase {
             }
             kind => {
                 let polarity = if kind == "nfet" { Polarity::N } else { Polarity::P };
-                let row = MosRow { polarity, width: 1000, length: 1000, heads: vec![Side::Top], joined_heads: false }.draw("device")?;
+                let row = MosRow { polarity, width: CASE_GATE, length: CASE_GATE, heads: vec![Side::Top], joined_heads: false }.draw("device")?;
                 top.merge(&row.drawing, Point::new(0, 0))?;
                 let hole = row.extent.grow(MV_NDIFF_TO_MV_PTAP.value.max(NWELL_ENCLOSES_MV_NTAP.value + DIFFTAP_SPACE.value));
                 if polarity == Polarity::P && self.ring != "n" {
@@ -54,7 +62,7 @@ impl RingCase {
                 (row.extent, hole, true)
             }
         };
-        let hole = if self.outside { hole.moved(Point::new(hole.width() + 3000, 0)) } else { hole };
+        let hole = if self.outside { hole.moved(Point::new(hole.width() + OUTSIDE_GAP, 0)) } else { hole };
         let kind = match self.ring.as_str() {
             "p" => Some(RingKind::P),
             "n" => Some(RingKind::N),

@@ -120,7 +120,9 @@ impl ResistorStrip {
             let li = Rect::new(*from, 0, *to, width);
             drawing.add(Layer::Li, li);
             heads.push(li);
-            let metal = crate::contacts::strap(&mut drawing, Rect::new(cut_from, 0, cut_to, width).grow_xy(0, -DIFF_ENCLOSES_LICON_ONE_WAY.value)).expect("a head holds an mcon");
+            // the mcons stay met1.5 in from the head's long edges, so the strap lies on the head whichever way it takes met1.5
+            let landing = Rect::new(cut_from, 0, cut_to, width).grow_xy(0, -MET1_ENCLOSES_MCON_ONE_WAY.value);
+            let metal = crate::contacts::strap(&mut drawing, landing).expect("a head holds an mcon");
             head_metal.push(metal);
         }
 
