@@ -1,7 +1,6 @@
 use std::ops::Add;
 
-/// Integer nanometres.
-pub type Nm = i64;
+pub use crate::tech::Nm;
 
 pub const GRID: Nm = 5;
 

@@ -1,4 +1,5 @@
-use crate::geometry::Nm;
+/// Integer nanometres.
+pub type Nm = i64;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
