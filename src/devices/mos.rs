@@ -90,6 +90,9 @@ pub struct MosRow {
     pub joined_heads: bool,
 }
 
+/// The span of a head's poly contacts and the local interconnect over them.
+pub type HeadCut = (Rect, Rect);
+
 /// The drawn row and the places its wiring starts from.
 #[derive(Clone, Debug)]
 pub struct MosLayout {
@@ -103,7 +106,7 @@ pub struct MosLayout {
     /// Everything of the row but the well: diffusion, poly and implant.
     pub extent: Rect,
     /// The poly contacts and the local interconnect over them, one pair a head.
-    pub head_cuts: Vec<(Rect, Rect)>,
+    pub head_cuts: Vec<HeadCut>,
 }
 
 impl MosRow {
@@ -236,7 +239,7 @@ impl MosRow {
 
     /// The poly of every gate, and a contact head for each run of `groups` gates. Returns the metal 1
     /// over each head and its cuts with their local interconnect.
-    fn draw_heads(&self, drawing: &mut Drawing, gates: &[Rect], groups: &[usize]) -> Result<(Vec<Rect>, Vec<(Rect, Rect)>), String> {
+    fn draw_heads(&self, drawing: &mut Drawing, gates: &[Rect], groups: &[usize]) -> Result<(Vec<Rect>, Vec<HeadCut>), String> {
         let (width, head) = (self.width, self.head());
         let mut heads = Vec::new();
         let mut head_cuts = Vec::new();
