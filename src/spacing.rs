@@ -1,28 +1,7 @@
 use crate::drawing::Drawing;
 use crate::geometry::{Nm, Rect};
-use crate::primitives::guard_ring::RingKind;
+use crate::ring::RingKind;
 use crate::tech::*;
-
-// rules that only the rings and arrays draw with
-pub const NWELL_WIDTH: Rule = Rule::new("nwell.1", 840);
-pub const NWELL_SPACE: Rule = Rule::new("nwell.2a", 1270);
-pub const MV_NWELL_SPACE: Rule = Rule::new("nwell.8", 2000);
-pub const NDIFF_TO_NWELL: Rule = Rule::new("difftap.9", 340);
-pub const HVI_SPACE: Rule = Rule::new("hvi.2a", 700);
-pub const POLY_SPACE: Rule = Rule::new("poly.2", 210);
-pub const NPC_SPACE: Rule = Rule::new("npc.2", 270);
-pub const RPM_SPACE: Rule = Rule::new("rpm.2", 840);
-pub const RPM_TO_NDIFF: Rule = Rule::new("rpm.6+nsd.5a", 325);
-pub const VIA_SPACE: Rule = Rule::new("via.2", 170);
-/// Magic grows hvntm 185 nm round every MV n diffusion and holds 700 nm between the grown shapes.
-pub const MV_NDIFF_SPACE: Rule = Rule::new("hvntm.2+hvntm.3", 1070);
-/// Metal 1 this wide both ways is large metal, from which met1.3a and met1.3b space other metal further.
-pub const MET1_LARGE: Rule = Rule::new("met1.3a", 3000);
-/// Magic's full rules check a layout in squares of 157.28 um and see a tap only within about 49.4 um of
-/// the square. A well that runs further from its taps fails nwell.4, and the MV diffusion beside it
-/// fails hvi.5 as though the well were thin-oxide, so every point of a well is kept this close, along
-/// x and along y, to a contacted n tap of the same well.
-pub const NWELL_TAP_REACH: Rule = Rule::new("nwell.4", 40_000);
 
 /// A shape of a cell, sorted by what a ring or a neighbouring copy must keep from it.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
@@ -238,8 +217,6 @@ pub const LAYERS: [Layer; 26] = [
     Layer::FillObsM5,
 ];
 
-pub const METAL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, Layer::FillObsM3, Layer::FillObsM4, Layer::FillObsM5];
-
 /// The box of every shape of one layer, through the instances.
 pub fn extent(drawing: &Drawing, layer: Layer) -> Option<Rect> {
     drawing.flat(layer).into_iter().reduce(|total, rect| total.union(&rect))
@@ -345,16 +322,32 @@ pub fn spaced(a: &Rect, b: &Rect, space: Nm) -> bool {
     (dx as i128).pow(2) + (dy as i128).pow(2) >= (space as i128).pow(2) && (dx > 0 || dy > 0)
 }
 
-/// What a cell holds, read from its drawing and its power ports.
-pub fn surroundings(drawing: &Drawing, power_port: bool) -> Surroundings {
-    let active = [Layer::Diff, Layer::Tap].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect));
-    let holds_active = |outer: Option<Rect>| match (outer, active) {
+/// The box of every diffusion and tap of a drawing.
+fn active_extent(drawing: &Drawing) -> Option<Rect> {
+    [Layer::Diff, Layer::Tap].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect))
+}
+
+/// Whether a box holds every diffusion and tap, which any box does where there are none.
+fn holds(outer: Option<Rect>, active: Option<Rect>) -> bool {
+    match (outer, active) {
         (Some(outer), Some(active)) => outer.contains(&active),
         (Some(_), None) => true,
         _ => false,
-    };
+    }
+}
+
+/// Whether the box of the drawing's nwell holds every diffusion and tap, which makes that well the
+/// outermost one of the cell.
+pub fn well_holds_active(drawing: &Drawing) -> bool {
+    holds(extent(drawing, Layer::Nwell), active_extent(drawing))
+}
+
+/// What a cell holds, read from its drawing and its power ports.
+pub fn surroundings(drawing: &Drawing, power_port: bool) -> Surroundings {
+    let active = active_extent(drawing);
+    let holds_active = |outer: Option<Rect>| holds(outer, active);
     let thick = holds_active(extent(drawing, Layer::Hvi));
-    let power_well = power_port && holds_active(extent(drawing, Layer::Nwell));
+    let power_well = power_port && well_holds_active(drawing);
     let (n, p) = (extent(drawing, Layer::Nsdm), extent(drawing, Layer::Psdm));
     let outer_implant = match (n, p) {
         (Some(n), Some(p)) if p.contains(&n) && p != n && holds_active(Some(p)) => Some(Layer::Psdm),
@@ -364,7 +357,7 @@ pub fn surroundings(drawing: &Drawing, power_port: bool) -> Surroundings {
         _ => None,
     };
     let metal = [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3].iter().filter_map(|layer| extent(drawing, *layer)).reduce(|total, rect| total.union(&rect));
-    let metal_blocks_outside = METAL_BLOCKS.iter().all(|layer| match (extent(drawing, *layer), metal) {
+    let metal_blocks_outside = METAL_FILL_BLOCKS.iter().all(|layer| match (extent(drawing, *layer), metal) {
         (Some(block), Some(metal)) => block.contains(&metal),
         (None, _) => true,
         (Some(_), None) => true,
@@ -416,7 +409,7 @@ pub fn features(drawing: &Drawing) -> Vec<(Feature, Rect)> {
     for (layer, feature) in direct {
         found.extend(flat(layer).into_iter().map(|rect| (feature, rect)));
     }
-    for layer in METAL_BLOCKS {
+    for layer in METAL_FILL_BLOCKS {
         found.extend(flat(layer).into_iter().map(|rect| (Feature::MetalBlock, rect)));
     }
     found

@@ -93,7 +93,7 @@ fn no_thick_oxide_over_the_pnp() {
     assert_eq!(nwell, vec![well], "the pnp identification covers exactly its well");
 
     // the emitter, the base tap and the collector ring lie in the well or beside it
-    let reach = revealspot::tech::PTAP_TO_NWELL.value + revealspot::primitives::guard_ring::GuardRing::width();
+    let reach = revealspot::tech::PTAP_TO_NWELL.value + revealspot::ring::GuardRing::width();
     let pnp_area = well.grow(reach);
     let parts: Vec<Rect> = [Layer::Diff, Layer::Tap].iter().flat_map(|layer| drawing.flat(*layer)).filter(|rect| pnp_area.contains(rect)).collect();
     assert!(parts.len() >= 6, "emitter, base and four ring sides, found {}", parts.len());
@@ -209,7 +209,7 @@ fn a_band_longer_than_the_pair_and_the_mirror_widens_the_tile() {
     assert!(wider > fits, "a wider window keeps the tile at {wider} nm");
 
     // the pnp's ring, 130 nm past its well and 290 nm wide, keeps difftap.3 from the next pixel's ladder ring
-    let ring_end = well.x1 + revealspot::tech::PTAP_TO_NWELL.value + revealspot::primitives::guard_ring::GuardRing::width();
+    let ring_end = well.x1 + revealspot::tech::PTAP_TO_NWELL.value + revealspot::ring::GuardRing::width();
     let next_ring = wider + first_tap;
     assert_eq!(next_ring - ring_end, revealspot::tech::DIFFTAP_SPACE.value, "the next pixel's ladder ring");
 }
@@ -273,7 +273,8 @@ fn wells_and_taps(wells: &[Rect], taps: &[Rect]) -> revealspot::drawing::Drawing
 
 #[test]
 fn a_well_just_past_the_reach_of_its_tap_fails() {
-    use revealspot::spacing::{check_well_taps, NWELL_TAP_REACH};
+    use revealspot::spacing::check_well_taps;
+    use revealspot::tech::NWELL_TAP_REACH;
     let reach = NWELL_TAP_REACH.value;
     let tap = Rect::new(330, 330, 500, 4670);
     let well = |length: i64| Rect::new(0, 0, length, 5000);
@@ -334,7 +335,7 @@ fn large_metal(shapes: &[Rect]) -> Result<Option<Rect>, String> {
     if shapes.is_empty() {
         return Err("no metal 1 to check".into());
     }
-    let side = revealspot::spacing::MET1_LARGE.value + revealspot::geometry::GRID;
+    let side = revealspot::tech::MET1_LARGE.value + revealspot::geometry::GRID;
     let mut xs: Vec<i64> = shapes.iter().flat_map(|rect| [rect.x0, rect.x1]).collect();
     let mut ys: Vec<i64> = shapes.iter().flat_map(|rect| [rect.y0, rect.y1]).collect();
     xs.sort();

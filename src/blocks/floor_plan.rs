@@ -7,10 +7,10 @@ use crate::geometry::{centred_run, microns, snap_down, snap_up, Nm, Point, Rect,
 use crate::name_number;
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::{PairCell, PairDescription};
-use crate::primitives::guard_ring::GuardRing;
+use crate::ring::GuardRing;
 use crate::primitives::ladder::{LadderCell, LadderDescription};
 use crate::primitives::mirror::{MirrorCell, MirrorDescription};
-use crate::spacing::{extent, MET1_LARGE, NWELL_TAP_REACH};
+use crate::spacing::extent;
 use crate::tech::*;
 
 /// How far a port's pin shape reaches along its rail or wire from the cell edge.

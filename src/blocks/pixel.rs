@@ -6,7 +6,7 @@ use crate::drawing::{Drawing, Orient};
 use crate::geometry::{nanometres, snap_up, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::PairCell;
-use crate::primitives::guard_ring::GuardRing;
+use crate::ring::GuardRing;
 use crate::primitives::ladder::LadderCell;
 use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};

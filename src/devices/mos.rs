@@ -1,9 +1,10 @@
 use serde::Deserialize;
 
+use crate::contacts::upright_via;
 use crate::drawing::Drawing;
 use crate::geometry::{centred_run, snap_down, snap_up, Nm, Point, Rect};
 use crate::geometry::{microns, nanometres};
-use crate::primitives::guard_ring::{GuardRing, RingKind};
+use crate::ring::{hole_around, GuardRing, RingKind};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
@@ -55,11 +56,11 @@ impl Polarity {
         }
     }
 
-    /// The use of the body port: the substrate is ground, the nwell power.
-    pub fn body(self) -> Use {
+    /// The body port B: the substrate is ground, and the nwell, which holds the whole cell, power.
+    pub fn body_port(self) -> Port {
         match self {
-            Polarity::N => Use::Ground,
-            Polarity::P => Use::Power,
+            Polarity::N => Port::new("B", Direction::Inout, Use::Ground),
+            Polarity::P => Port::new("B", Direction::Inout, Use::Power).of_well(),
         }
     }
 
@@ -89,6 +90,9 @@ pub struct MosRow {
     pub joined_heads: bool,
 }
 
+/// The span of a head's poly contacts and the local interconnect over them.
+pub type HeadCut = (Rect, Rect);
+
 /// The drawn row and the places its wiring starts from.
 #[derive(Clone, Debug)]
 pub struct MosLayout {
@@ -102,22 +106,7 @@ pub struct MosLayout {
     /// Everything of the row but the well: diffusion, poly and implant.
     pub extent: Rect,
     /// The poly contacts and the local interconnect over them, one pair a head.
-    pub head_cuts: Vec<(Rect, Rect)>,
-}
-
-impl MosLayout {
-    pub fn moved(&self, by: Point) -> MosLayout {
-        let each = |rects: &[Rect]| rects.iter().map(|rect| rect.moved(by)).collect::<Vec<Rect>>();
-        MosLayout {
-            drawing: self.drawing.moved(by),
-            diffusion: self.diffusion.moved(by),
-            gates: each(&self.gates),
-            columns: each(&self.columns),
-            heads: each(&self.heads),
-            extent: self.extent.moved(by),
-            head_cuts: self.head_cuts.iter().map(|(cuts, li)| (cuts.moved(by), li.moved(by))).collect(),
-        }
-    }
+    pub head_cuts: Vec<HeadCut>,
 }
 
 impl MosRow {
@@ -192,13 +181,13 @@ impl MosRow {
     /// Draws the row with each run of `groups` gates, left to right, joined by a poly bar of its own.
     pub fn draw_in_groups(&self, name: &str, end: Nm, groups: &[usize]) -> Result<MosLayout, String> {
         if groups.contains(&0) || groups.iter().sum::<usize>() != self.heads.len() {
-            return Err(format!("{name}: the gate groups {groups:?} do not cover the row's {} gates", self.heads.len()));
+            return Err(format!("the gate groups {groups:?} do not cover the row's {} gates", self.heads.len()));
         }
         if end < DIFF_ENCLOSES_LICON.value {
-            return Err(format!("{name}: the end contacts need {} um of diffusion ({})", microns(DIFF_ENCLOSES_LICON.value), DIFF_ENCLOSES_LICON.name));
+            return Err(format!("the end contacts need {} um of diffusion ({})", microns(DIFF_ENCLOSES_LICON.value), DIFF_ENCLOSES_LICON.name));
         }
         if self.heads.is_empty() {
-            return Err(format!("{name}: a row needs at least one gate"));
+            return Err("a row needs at least one gate".to_string());
         }
         let mut drawing = Drawing::new(name);
         let width = self.width;
@@ -207,7 +196,6 @@ impl MosRow {
         let implant = diffusion.grow(IMPLANT_ENCLOSES_DIFF.value);
         drawing.add(self.polarity.implant(), implant);
 
-        let head = self.head();
         let gates: Vec<Rect> = (0..self.heads.len() as Nm)
             .map(|index| {
                 let x = self.end_column_with(end) + index * (self.length + self.middle_column());
@@ -218,11 +206,23 @@ impl MosRow {
         // source and drain columns
         let mut edges = vec![end];
         edges.extend(gates.iter().map(|gate| gate.x1 + LICON_TO_GATE.value));
+        let columns = self.draw_columns(&mut drawing, &edges)?;
+
+        // gates and their contact heads
+        let (heads, head_cuts) = self.draw_heads(&mut drawing, &gates, groups)?;
+
+        let extent = drawing.shapes.iter().fold(implant, |total, (_, rect)| total.union(rect));
+        Ok(MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts })
+    }
+
+    /// A contacted source or drain column at each of `edges`, returning the metal 1 over each.
+    fn draw_columns(&self, drawing: &mut Drawing, edges: &[Nm]) -> Result<Vec<Rect>, String> {
+        let width = self.width;
         let mut columns = Vec::new();
-        for x in edges {
+        for &x in edges {
             let rows = centred_run(DIFF_ENCLOSES_LICON_ONE_WAY.value, width - DIFF_ENCLOSES_LICON_ONE_WAY.value, LICON.value, LICON_SPACE.value);
             if rows.is_empty() {
-                return Err(format!("{name}: W {} um holds no diffusion contact ({})", microns(width), TRANSISTOR_WIDTH.name));
+                return Err(format!("W {} um holds no diffusion contact ({})", microns(width), TRANSISTOR_WIDTH.name));
             }
             for y in &rows {
                 drawing.add(Layer::Licon, Rect::sized(x, *y, LICON.value, LICON.value));
@@ -230,12 +230,17 @@ impl MosRow {
             let first = rows[0];
             let last = rows[rows.len() - 1] + LICON.value;
             drawing.add(Layer::Li, Rect::new(x, first - LI_ENCLOSES_LICON_ONE_WAY.value, x + LICON.value, last + LI_ENCLOSES_LICON_ONE_WAY.value));
-            let metal = crate::contacts::strap(&mut drawing, Rect::new(x, first, x + LICON.value, last))
-                .ok_or_else(|| format!("{name}: a source or drain column holds no mcon"))?;
-            columns.push(widened(&mut drawing, metal));
+            let metal = crate::contacts::strap(drawing, Rect::new(x, first, x + LICON.value, last))
+                .ok_or_else(|| "a source or drain column holds no mcon".to_string())?;
+            columns.push(widened(drawing, metal));
         }
+        Ok(columns)
+    }
 
-        // gates and their contact heads
+    /// The poly of every gate, and a contact head for each run of `groups` gates. Returns the metal 1
+    /// over each head and its cuts with their local interconnect.
+    fn draw_heads(&self, drawing: &mut Drawing, gates: &[Rect], groups: &[usize]) -> Result<(Vec<Rect>, Vec<HeadCut>), String> {
+        let (width, head) = (self.width, self.head());
         let mut heads = Vec::new();
         let mut head_cuts = Vec::new();
         let inset = LICON_TO_GATE.value + MET1_SPACE.value;
@@ -256,7 +261,7 @@ impl MosRow {
             let last = first + count - 1;
             let side = self.heads[first];
             if self.heads[first..=last].iter().any(|each| *each != side) {
-                return Err(format!("{name}: joined gates need their contacts on one side"));
+                return Err("joined gates need their contacts on one side".to_string());
             }
             spans.push((gates[first].x0, gates[last].x1, side, self.joined_heads || *count > 1));
             first = last + 1;
@@ -275,7 +280,7 @@ impl MosRow {
             // a short gate leaves no room inside the inset, so its head holds one contact on the gate's centre
             if cuts.is_empty() {
                 if to - from < LICON.value + 2 * POLY_ENCLOSES_LICON.value {
-                    return Err(format!("{name}: a gate of {} um holds no poly contact ({}, {})", microns(to - from), LICON.name, POLY_ENCLOSES_LICON.name));
+                    return Err(format!("a gate of {} um holds no poly contact ({}, {})", microns(to - from), LICON.name, POLY_ENCLOSES_LICON.name));
                 }
                 cuts.push(snap_down((from + to - LICON.value) / 2));
             }
@@ -287,12 +292,10 @@ impl MosRow {
             let li = cut_span.grow_xy(LI_ENCLOSES_LICON_ONE_WAY.value, 0);
             drawing.add(Layer::Li, li);
             head_cuts.push((cut_span, li));
-            let metal = crate::contacts::strap(&mut drawing, li).ok_or_else(|| format!("{name}: a gate head holds no mcon ({})", MCON.name))?;
-            heads.push(widened(&mut drawing, metal));
+            let metal = crate::contacts::strap(drawing, li).ok_or_else(|| format!("a gate head holds no mcon ({})", MCON.name))?;
+            heads.push(widened(drawing, metal));
         }
-
-        let extent = drawing.shapes.iter().fold(implant, |total, (_, rect)| total.union(rect));
-        Ok(MosLayout { drawing, diffusion, gates, columns, heads, extent, head_cuts })
+        Ok((heads, head_cuts))
     }
 }
 
@@ -310,6 +313,19 @@ fn widened(drawing: &mut Drawing, metal: Rect) -> Rect {
 
 fn one() -> usize {
     1
+}
+
+/// The W and L of a transistor description, in nanometres.
+pub fn sizes(called: &str, w: f64, l: f64) -> Result<(Nm, Nm), String> {
+    Ok((nanometres(&format!("{called} w"), w)?, nanometres(&format!("{called} l"), l)?))
+}
+
+/// Refuses a transistor size off the model bins or the rules, and `count` gates of it in one
+/// diffusion where that would be too long for a GDS cell. `what` names the gates in the message.
+pub fn check_size(name: &str, polarity: Polarity, width: Nm, length: Nm, count: i128, what: &str) -> Result<(), String> {
+    let one = MosRow { polarity, width, length, heads: vec![Side::Top], joined_heads: true };
+    one.check(name)?;
+    one.check_reach(name, count, what)
 }
 
 /// An nfet or pfet table of a description, in microns.
@@ -343,45 +359,15 @@ impl MosCell {
         if description.fingers == 0 {
             return Err(format!("{called}: fingers is 0, and a transistor needs at least one"));
         }
-        let cell = MosCell {
-            name: description.name.clone(),
-            polarity,
-            width: nanometres(&format!("{called} w"), description.w)?,
-            length: nanometres(&format!("{called} l"), description.l)?,
-            fingers: description.fingers,
-        };
-        cell.check()?;
+        let (width, length) = sizes(&called, description.w, description.l)?;
+        let cell = MosCell { name: description.name.clone(), polarity, width, length, fingers: description.fingers };
+        check_size(&cell.name(), polarity, width, length, cell.fingers as i128, "fingers")?;
         Ok(cell)
     }
 
     pub fn row(&self) -> MosRow {
         MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top; self.fingers], joined_heads: true }
     }
-
-    /// Refuses a point off the model bins or the rules, one too long for a GDS cell, and one that draws unclean.
-    pub fn check(&self) -> Result<(), String> {
-        let name = self.name();
-        let one = self.row_of_one();
-        one.check(&name)?;
-        one.check_reach(&name, self.fingers as i128, "fingers")?;
-        self.drawing().map(|_| ())
-    }
-
-    fn row_of_one(&self) -> MosRow {
-        MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true }
-    }
-}
-
-/// A via 1 for a metal 1 column: its pad runs along the column, its metal 2 pad across.
-fn column_via(drawing: &mut Drawing, column: &Rect) -> (Rect, Rect) {
-    let centre = Point::new(column.centre().x, column.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value);
-    let cut = Rect::centred(centre.x, centre.y, VIA.value, VIA.value);
-    let lower = cut.grow_xy(MET1_ENCLOSES_VIA.value, MET1_ENCLOSES_VIA_ONE_WAY.value);
-    let upper = cut.grow_xy(MET2_ENCLOSES_VIA_ONE_WAY.value, MET2_ENCLOSES_VIA.value);
-    drawing.add(Layer::Via, cut);
-    drawing.add(Layer::Met1, lower);
-    drawing.add(Layer::Met2, upper);
-    (lower, upper)
 }
 
 /// A pin: the layer and the shape that is labelled.
@@ -392,10 +378,11 @@ pub type Pin = (Layer, Rect);
 pub fn join_drains(drawing: &mut Drawing, drains: &[Rect]) -> Result<(Pin, Vec<Rect>), String> {
     let mut metal = drains.to_vec();
     match drains {
-        [] => Err(format!("{}: a drain net holds no column", drawing.name)),
+        [] => Err("a drain net holds no column".to_string()),
         [only] => Ok(((Layer::Met1, *only), metal)),
         _ => {
-            let pads: Vec<(Rect, Rect)> = drains.iter().map(|column| column_via(drawing, column)).collect();
+            let landing = |column: &Rect| Point::new(column.centre().x, column.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value);
+            let pads: Vec<(Rect, Rect)> = drains.iter().map(|column| upright_via(drawing, landing(column))).collect();
             let (first, last) = (pads[0].1, pads[pads.len() - 1].1);
             let strap = Rect::new(first.x0, first.y0, last.x1, first.y1);
             drawing.add(Layer::Met2, strap);
@@ -408,7 +395,7 @@ pub fn join_drains(drawing: &mut Drawing, drains: &[Rect]) -> Result<(Pin, Vec<R
 /// Source columns joined on a metal 1 bus below the drains' metal, or the one column.
 pub fn join_sources(drawing: &mut Drawing, sources: &[Rect], drain_metal: &[Rect]) -> Result<Pin, String> {
     match sources {
-        [] => Err(format!("{}: the source net holds no column", drawing.name)),
+        [] => Err("the source net holds no column".to_string()),
         [only] => Ok((Layer::Met1, *only)),
         _ => {
             let floor = drain_metal.iter().map(|rect| rect.y0).min().unwrap_or(0) - MET1_SPACE.value;
@@ -433,24 +420,22 @@ pub fn enclose(drawing: &mut Drawing, row: &MosLayout, polarity: Polarity) -> Re
         Polarity::N => (MV_NDIFF_TO_MV_PTAP, POLY_LICON_TO_PDIFF, RingKind::P, PTAP_REACH),
         Polarity::P => (DIFFTAP_SPACE, POLY_LICON_TO_DIFF, RingKind::N, NTAP_REACH),
     };
-    let mut hole = row.diffusion.grow(diff_to_tap.value);
+    let mut kept = vec![(row.diffusion, diff_to_tap.value)];
     for (layer, rect) in &drawing.shapes {
         let clearance = match layer {
             Layer::Poly => POLY_TO_TAP,
             Layer::Li => LI_SPACE,
             Layer::Npc => DIFF_LICON_TO_NPC,
-            Layer::Met1 => {
-                hole.x0 = hole.x0.min(rect.x0 - MET1_SPACE.value - MET1_ENCLOSES_MCON.value);
-                continue;
-            }
             _ => continue,
         };
-        hole = hole.union(&rect.grow(clearance.value));
+        kept.push((*rect, clearance.value));
     }
-    for (cuts, _) in &row.head_cuts {
-        hole = hole.union(&cuts.grow(contact_to_tap.value));
+    kept.extend(row.head_cuts.iter().map(|(cuts, _)| (*cuts, contact_to_tap.value)));
+    let mut hole = hole_around(kept).ok_or_else(|| "nothing is drawn".to_string())?;
+    let strap_clear = MET1_SPACE.value + MET1_ENCLOSES_MCON.value;
+    if let Some(left) = drawing.shapes.iter().filter(|(layer, _)| *layer == Layer::Met1).map(|(_, rect)| rect.x0 - strap_clear).min() {
+        hole.x0 = hole.x0.min(snap_down(left));
     }
-    let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
 
     // every source and drain within reach of the ring's contacts
     let far = hole.grow(-reach.value);
@@ -462,17 +447,17 @@ pub fn enclose(drawing: &mut Drawing, row: &MosLayout, polarity: Polarity) -> Re
         edges.push(row.diffusion.x1);
         for pair in edges.chunks(2) {
             if Rect::new(pair[0], row.diffusion.y0, pair[1], row.diffusion.y1).overlaps(&far) {
-                return Err(format!("{name}: a source or drain lies more than {} um from the body ring's contacts ({})", microns(reach.value), reach.name));
+                return Err(format!("a source or drain lies more than {} um from the body ring's contacts ({})", microns(reach.value), reach.name));
             }
         }
     }
 
     let ring = GuardRing { kind, hole, gap: false }.draw_narrow(&name);
     drawing.merge(&ring.drawing, Point::new(0, 0))?;
-    let body = crate::contacts::strap(drawing, ring.sides[2]).ok_or_else(|| format!("{name}: the body ring holds no mcon"))?;
+    let body = crate::contacts::strap(drawing, ring.sides[2]).ok_or_else(|| "the body ring holds no mcon".to_string())?;
 
     // thick oxide over the device, its ring and its well
-    let bounds = drawing.bounds().ok_or_else(|| format!("{name}: nothing is drawn"))?;
+    let bounds = drawing.bounds().ok_or_else(|| "nothing is drawn".to_string())?;
     drawing.add(Layer::Hvi, bounds.union(&ring.outer.grow(HVI_ENCLOSES_DIFF.value)));
     Ok(body)
 }
@@ -484,15 +469,11 @@ impl Generator for MosCell {
     }
 
     fn ports(&self) -> Vec<Port> {
-        let body = Port::new("B", Direction::Inout, self.polarity.body());
         vec![
             Port::signal("D", Direction::Inout),
             Port::signal("G", Direction::Input),
             Port::signal("S", Direction::Inout),
-            match self.polarity {
-                Polarity::N => body,
-                Polarity::P => body.of_well(),
-            },
+            self.polarity.body_port(),
         ]
     }
 

@@ -2,14 +2,11 @@ use serde::Deserialize;
 
 use crate::drawing::Drawing;
 use crate::geometry::{microns, nanometres, Nm, Point, Rect};
-use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
+use crate::ring::{GuardRing, RingKind, RingLayout};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
 use crate::{name_number, Generator};
-
-/// The kit's fill-block layers for metal 1 to metal 5.
-pub const METAL_FILL_BLOCKS: [Layer; 5] = [Layer::FillObsM1, Layer::FillObsM2, Layer::FillObsM3, Layer::FillObsM4, Layer::FillObsM5];
 
 /// The vertical pnp: a p+ emitter and an n+ base tap in a low-voltage nwell marked as a pnp. Its collector is the substrate.
 #[derive(Clone, Debug)]
@@ -33,15 +30,9 @@ pub struct PnpLayout {
 }
 
 impl PnpLayout {
-    pub fn moved(&self, by: Point) -> PnpLayout {
-        PnpLayout {
-            drawing: self.drawing.moved(by),
-            emitter: self.emitter.moved(by),
-            well: self.well.moved(by),
-            emitter_metal: self.emitter_metal.moved(by),
-            base_metal: self.base_metal.moved(by),
-            window: self.window.moved(by),
-        }
+    /// The hole of the collector ring, which stands difftap.11 off the well.
+    pub fn collector_hole(&self) -> Rect {
+        self.well.grow(PTAP_TO_NWELL.value)
     }
 }
 
@@ -126,7 +117,7 @@ impl Pnp {
         let mut pnp = self.draw(name);
 
         // collector ring, as the pixel draws it
-        let ring = GuardRing { kind: RingKind::P, hole: pnp.well.grow(PTAP_TO_NWELL.value), gap: false }.draw("collector");
+        let ring = GuardRing { kind: RingKind::P, hole: pnp.collector_hole(), gap: false }.draw("collector");
         pnp.drawing.merge(&ring.drawing, Point::new(0, 0))?;
         let collector = crate::contacts::strap(&mut pnp.drawing, ring.sides[1]).ok_or("pnp: the collector ring holds no mcon")?;
         // the via keeps the emitter strap's metal 2 from floating

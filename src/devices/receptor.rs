@@ -1,11 +1,10 @@
 use serde::Deserialize;
 
-use crate::devices::pnp::{Pnp, METAL_FILL_BLOCKS};
+use crate::devices::pnp::Pnp;
 use crate::drawing::Drawing;
 use crate::geometry::{nanometres, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::spacing::NWELL_SPACE;
 use crate::tech::*;
 use crate::{name_number, Generator};
 

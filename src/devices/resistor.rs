@@ -1,7 +1,7 @@
 use serde::Deserialize;
 
 use crate::drawing::Drawing;
-use crate::geometry::{centred_run, Nm, Point, Rect};
+use crate::geometry::{centred_run, Nm, Rect};
 use crate::geometry::{microns, nanometres};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
@@ -26,13 +26,6 @@ pub struct StripLayout {
     pub head_metal: Vec<Rect>,
     /// Everything of the strip: poly, marker, implant and cut layers.
     pub extent: Rect,
-}
-
-impl StripLayout {
-    pub fn moved(&self, by: Point) -> StripLayout {
-        let each = |rects: &[Rect]| rects.iter().map(|rect| rect.moved(by)).collect::<Vec<Rect>>();
-        StripLayout { drawing: self.drawing.moved(by), poly: self.poly.moved(by), heads: each(&self.heads), head_metal: each(&self.head_metal), extent: self.extent.moved(by) }
-    }
 }
 
 impl ResistorStrip {
@@ -127,7 +120,9 @@ impl ResistorStrip {
             let li = Rect::new(*from, 0, *to, width);
             drawing.add(Layer::Li, li);
             heads.push(li);
-            let metal = crate::contacts::strap(&mut drawing, Rect::new(cut_from, 0, cut_to, width).grow_xy(0, -DIFF_ENCLOSES_LICON_ONE_WAY.value)).expect("a head holds an mcon");
+            // the mcons stay met1.5 in from the head's long edges, so the strap lies on the head whichever way it takes met1.5
+            let landing = Rect::new(cut_from, 0, cut_to, width).grow_xy(0, -MET1_ENCLOSES_MCON_ONE_WAY.value);
+            let metal = crate::contacts::strap(&mut drawing, landing).expect("a head holds an mcon");
             head_metal.push(metal);
         }
 

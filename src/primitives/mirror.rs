@@ -3,56 +3,10 @@ use serde::Deserialize;
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port};
 use crate::{name_number, Generator};
-use crate::devices::mos::{enclose, join_drains, join_sources, MosLayout, MosRow, Polarity, Side};
+use crate::devices::mos::{check_size, enclose, join_drains, join_sources, sizes, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
-use crate::geometry::{microns, nanometres, snap_down, snap_up, Nm, Point, Rect};
-use crate::primitives::guard_ring::{GuardRing, RingKind, RingLayout};
+use crate::geometry::{microns, Nm, Rect};
 use crate::tech::*;
-
-/// Two pfets sharing their source, with their gates joined by one poly bar below, inside an n+ ring in their nwell.
-#[derive(Clone, Debug)]
-pub struct Mirror {
-    pub width: Nm,
-    pub length: Nm,
-}
-
-pub struct MirrorLayout {
-    pub drawing: Drawing,
-    pub row: MosLayout,
-    pub ring: RingLayout,
-    pub well: Rect,
-}
-
-impl MirrorLayout {
-    pub fn moved(&self, by: Point) -> MirrorLayout {
-        MirrorLayout { drawing: self.drawing.moved(by), row: self.row.moved(by), ring: self.ring.moved(by), well: self.well.moved(by) }
-    }
-}
-
-impl Mirror {
-    pub fn row(&self) -> MosRow {
-        MosRow { polarity: Polarity::P, width: self.width, length: self.length, heads: vec![Side::Bottom, Side::Bottom], joined_heads: true }
-    }
-
-    pub fn check(&self) -> Result<(), String> {
-        self.row().check("mirror")
-    }
-
-    pub fn draw(&self, name: &str) -> Result<MirrorLayout, String> {
-        let row = self.row().draw(name)?;
-        let mut drawing = row.drawing.clone();
-        let poly = drawing.flat(Layer::Poly).into_iter().reduce(|total, rect| total.union(&rect)).unwrap();
-        let mut hole = row.diffusion.grow(DIFFTAP_SPACE.value).union(&poly.grow(POLY_TO_TAP.value));
-        for (cuts, li) in &row.head_cuts {
-            hole = hole.union(&cuts.grow(POLY_LICON_TO_DIFF.value)).union(&li.grow(LI_SPACE.value));
-        }
-        let hole = Rect::new(snap_down(hole.x0), snap_down(hole.y0), snap_up(hole.x1), snap_up(hole.y1));
-        let ring = GuardRing { kind: RingKind::N, hole, gap: false }.draw(name);
-        drawing.merge(&ring.drawing, Point::new(0, 0))?;
-        let well = ring.outer.grow(NWELL_ENCLOSES_MV_NTAP.value);
-        Ok(MirrorLayout { drawing, row, ring, well })
-    }
-}
 
 fn one() -> usize {
     1
@@ -94,28 +48,14 @@ impl MirrorCell {
         if description.ratio == 0 {
             return Err(format!("{called}: ratio is 0, and a mirror needs at least one output device"));
         }
-        let cell = MirrorCell {
-            name: description.name.clone(),
-            polarity,
-            width: nanometres(&format!("{called} w"), description.w)?,
-            length: nanometres(&format!("{called} l"), description.l)?,
-            ratio: description.ratio,
-        };
-        cell.check()?;
+        let (width, length) = sizes(&called, description.w, description.l)?;
+        let cell = MirrorCell { name: description.name.clone(), polarity, width, length, ratio: description.ratio };
+        check_size(&cell.name(), polarity, width, length, cell.ratio as i128 + 1, "gates")?;
         Ok(cell)
     }
 
     pub fn row(&self) -> MosRow {
         MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top; self.ratio + 1], joined_heads: true }
-    }
-
-    /// Refuses a point off the model bins or the rules, one too long for a GDS cell, and one that draws unclean.
-    pub fn check(&self) -> Result<(), String> {
-        let name = self.name();
-        let one = MosRow { polarity: self.polarity, width: self.width, length: self.length, heads: vec![Side::Top], joined_heads: true };
-        one.check(&name)?;
-        one.check_reach(&name, self.ratio as i128 + 1, "gates")?;
-        self.drawing().map(|_| ())
     }
 }
 
@@ -130,7 +70,7 @@ impl Generator for MirrorCell {
             Port::signal("IN", Direction::Inout),
             Port::signal("OUT", Direction::Inout),
             Port::signal("S", Direction::Inout),
-            Port::new("B", Direction::Inout, self.polarity.body()),
+            self.polarity.body_port(),
         ]
     }
 
