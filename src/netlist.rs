@@ -35,6 +35,14 @@ impl Subcircuit {
         });
     }
 
+    /// Uses a child subcircuit and everything it uses.
+    pub fn adopt(&mut self, child: &Subcircuit) {
+        for grandchild in &child.children {
+            self.uses(grandchild);
+        }
+        self.uses(child);
+    }
+
     pub fn uses(&mut self, child: &Subcircuit) {
         if !self.children.iter().any(|known| known.name == child.name) {
             self.children.push(child.clone());

@@ -7,7 +7,7 @@ use crate::netlist::Subcircuit;
 use crate::primitives::tiled::TiledArray;
 use crate::r#abstract::{Direction, Port};
 use crate::tech::Layer;
-use crate::Generator;
+use crate::cell::Generator;
 
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]

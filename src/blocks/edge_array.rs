@@ -7,7 +7,7 @@ use crate::geometry::{microns, snap_down, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port};
 use crate::tech::*;
-use crate::Generator;
+use crate::cell::Generator;
 
 /// An edge_array table of a description, in microns.
 #[derive(Clone, Debug, Deserialize)]

@@ -4,7 +4,7 @@ use serde::Deserialize;
 
 use crate::drawing::{Drawing, Orient};
 use crate::geometry::{centred_run, microns, snap_down, snap_up, Nm, Point, Rect, GRID};
-use crate::name_number;
+use crate::cell::name_number;
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::{PairCell, PairDescription};
 use crate::ring::GuardRing;
@@ -357,7 +357,7 @@ mod tests {
     use crate::blocks::pixel::{Pixel, PixelDescription};
     use crate::r#abstract::Use;
     use crate::spacing::surroundings;
-    use crate::Generator;
+    use crate::cell::Generator;
 
     const LOW: Rect = Rect { x0: 0, y0: 0, x1: 100, y1: 50 };
     const HIGH: Rect = Rect { x0: 20, y0: 200, x1: 40, y1: 300 };

@@ -10,7 +10,7 @@ use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::spacing::check_well_taps;
 use crate::tech::*;
-use crate::Generator;
+use crate::cell::Generator;
 
 /// A follower table of a description, in microns.
 #[derive(Clone, Debug, Deserialize)]

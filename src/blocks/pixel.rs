@@ -12,7 +12,7 @@ use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::spacing::check_well_taps;
 use crate::tech::*;
-use crate::Generator;
+use crate::cell::Generator;
 
 /// The pixel's description, in microns.
 #[derive(Clone, Debug, Deserialize)]

@@ -8,7 +8,7 @@ use crate::ring::{GuardRing, RingKind};
 use crate::tech::*;
 use crate::netlist::Subcircuit;
 use crate::r#abstract::Port;
-use crate::{check_grid, Built, Generator};
+use crate::cell::{check_grid, Built, Generator};
 
 /// W and L of the case's transistor, a point inside the model bins and no rule's value.
 const CASE_GATE: Nm = 1000;

@@ -6,11 +6,10 @@ use crate::contacts::via2;
 use crate::drawing::{Drawing, Label, Orient};
 use crate::geometry::{microns, snap_down, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
-use crate::primitives::guard_ring::adopt;
 use crate::r#abstract::{Direction, Port, Run, Use};
 use crate::spacing::{self, spaced};
 use crate::tech::*;
-use crate::{Built, Generator};
+use crate::cell::{Built, Generator};
 
 /// A tile table of a description: the receptor array and the edge array that serves each axis, by name.
 #[derive(Clone, Debug, Deserialize)]
@@ -790,7 +789,7 @@ impl Generator for TileCell {
         let mut netlist = Subcircuit::new(&self.name(), &self.ports());
         for child in [&self.receptors, &self.edge] {
             if let Some(inner) = &child.netlist {
-                adopt(&mut netlist, inner);
+                netlist.adopt(inner);
             }
         }
         let ground = self.ground();

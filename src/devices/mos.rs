@@ -8,7 +8,7 @@ use crate::ring::{hole_around, GuardRing, RingKind};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
-use crate::{name_number, Generator};
+use crate::cell::{name_number, Generator};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Polarity {

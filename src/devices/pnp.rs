@@ -6,7 +6,7 @@ use crate::ring::{GuardRing, RingKind, RingLayout};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
-use crate::{name_number, Generator};
+use crate::cell::{name_number, Generator};
 
 /// The vertical pnp: a p+ emitter and an n+ base tap in a low-voltage nwell marked as a pnp. Its collector is the substrate.
 #[derive(Clone, Debug)]

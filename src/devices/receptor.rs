@@ -6,7 +6,7 @@ use crate::geometry::{nanometres, snap_up, Nm, Point, Rect};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
-use crate::{name_number, Generator};
+use crate::cell::{name_number, Generator};
 
 /// The line that a receptor's emitter joins.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

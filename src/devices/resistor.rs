@@ -6,7 +6,7 @@ use crate::geometry::{microns, nanometres};
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::tech::*;
-use crate::{name_number, Generator};
+use crate::cell::{name_number, Generator};
 
 /// A straight res_high_po strip along x of several bodies in series, with a contact head at each end and between bodies.
 #[derive(Clone, Debug)]

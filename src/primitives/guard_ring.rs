@@ -2,7 +2,7 @@ use serde::Deserialize;
 
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::{Built, Generator};
+use crate::cell::{Built, Generator};
 use crate::drawing::Drawing;
 use crate::geometry::{Point, Rect};
 use crate::ring::{hole_around, GuardRing, RingKind};
@@ -154,14 +154,6 @@ pub fn check_well_port(drawing: &Drawing, ports: &[Port]) -> Result<(), String> 
     }
 }
 
-/// Adds a child subcircuit and everything it uses.
-pub fn adopt(netlist: &mut Subcircuit, child: &Subcircuit) {
-    for grandchild in &child.children {
-        netlist.uses(grandchild);
-    }
-    netlist.uses(child);
-}
-
 impl Generator for RingCell {
     fn name(&self) -> String {
         let kind = match self.kind {
@@ -186,7 +178,7 @@ impl Generator for RingCell {
     fn netlist(&self) -> Subcircuit {
         let mut netlist = Subcircuit::new(&self.name(), &self.ports());
         if let Some(inner) = &self.inner.netlist {
-            adopt(&mut netlist, inner);
+            netlist.adopt(inner);
             let nets: Vec<&str> = inner.ports.iter().map(String::as_str).collect();
             netlist.add("x1", &nets, &inner.name, &[]);
         }

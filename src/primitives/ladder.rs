@@ -2,7 +2,7 @@ use serde::Deserialize;
 
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port, Use};
-use crate::{name_number, Generator};
+use crate::cell::{name_number, Generator};
 use crate::devices::resistor::ResistorCell;
 use crate::geometry::{nanometres, Nm};
 

@@ -2,7 +2,7 @@ use serde::Deserialize;
 
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Direction, Port};
-use crate::{name_number, Generator};
+use crate::cell::{name_number, Generator};
 use crate::devices::mos::{check_size, enclose, join_drains, join_sources, sizes, MosRow, Polarity, Side};
 use crate::drawing::Drawing;
 use crate::geometry::{microns, Nm, Rect};

@@ -4,10 +4,9 @@ use serde::Deserialize;
 
 use crate::netlist::Subcircuit;
 use crate::r#abstract::{Port, Run, Use};
-use crate::{Built, Generator};
+use crate::cell::{Built, Generator};
 use crate::drawing::{Drawing, Label};
 use crate::geometry::{microns, Nm, Point, Rect};
-use crate::primitives::guard_ring::adopt;
 use crate::spacing::{copy_rule, gaps, intersection, spaced, surroundings, Copies, Surroundings, LAYERS};
 use crate::tech::*;
 
@@ -672,7 +671,7 @@ impl Generator for ArrayCell {
         let mut netlist = Subcircuit::new(&self.name(), &self.ports());
         for cell in [Some(&self.inner), self.other.as_ref()].into_iter().flatten() {
             if let Some(inner) = &cell.netlist {
-                adopt(&mut netlist, inner);
+                netlist.adopt(inner);
             }
         }
         for row in 0..self.rows {
