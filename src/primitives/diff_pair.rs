@@ -98,7 +98,7 @@ impl Generator for PairCell {
         let mut first = Vec::new();
         let mut second = Vec::new();
         for (index, column) in row.columns.iter().enumerate() {
-            if (index + fingers) % 2 == 0 {
+            if (index + fingers).is_multiple_of(2) {
                 sources.push(*column);
             } else if index < fingers {
                 first.push(*column);

@@ -496,7 +496,7 @@ impl Grid<'_> {
         for (layer, extent) in &self.along.extents {
             let Copies::Merge(limit) = copy_rule(*layer, self.tile) else { continue };
             let (gap_x, gap_y) = self.gap(extent);
-            let bridge = |gap: Nm, count: usize| count > 1 && gap > 0 && limit.map_or(true, |rule| gap < rule.value);
+            let bridge = |gap: Nm, count: usize| count > 1 && gap > 0 && limit.is_none_or(|rule| gap < rule.value);
             let bridge = (bridge(gap_x, columns), bridge(gap_y, rows));
             let joined = (columns == 1 || gap_x <= 0 || bridge.0, rows == 1 || gap_y <= 0 || bridge.1);
             if *layer == Layer::Nwell {
