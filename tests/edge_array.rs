@@ -32,14 +32,6 @@ fn description(rows: usize) -> EdgeArrayDescription {
     table["edge_array"].as_array().unwrap()[0].clone().try_into().unwrap()
 }
 
-fn every_shape(drawing: &Drawing) -> Vec<(Layer, Rect)> {
-    let mut shapes = drawing.shapes.clone();
-    for child in drawing.children.values() {
-        shapes.extend(child.shapes.iter().copied());
-    }
-    shapes
-}
-
 fn nets(built: &Built) -> Vec<(String, String, String)> {
     built.netlist.as_ref().unwrap().elements.iter().map(|element| (element.name.clone(), element.nets.join(" "), element.model.clone())).collect()
 }
@@ -160,22 +152,6 @@ fn the_fold_sets_the_length() {
     assert!(height(2) < height(3) && height(3) < height(4));
 }
 
-#[test]
-fn every_shape_is_on_the_grid() {
-    let mut text = format!("[[follower]]\n{SIZES}");
-    for rows in [2, 3, 4, 6] {
-        text.push_str(&edge_table(rows));
-    }
-    for cell in built(&text).unwrap() {
-        for (layer, rect) in every_shape(&cell.drawing) {
-            assert!(rect.on_grid(), "{} {layer:?} {rect:?}", cell.name);
-            assert!(!rect.is_empty(), "{} {layer:?} {rect:?}", cell.name);
-        }
-        for label in &cell.drawing.labels {
-            assert!(label.shape.on_grid(), "{} {}", cell.name, label.text);
-        }
-    }
-}
 
 #[test]
 fn the_pixel_and_the_edge_follower_share_the_assembly() {

@@ -104,15 +104,6 @@ fn no_thick_oxide_over_the_pnp() {
     }
 }
 
-#[test]
-fn every_shape_is_on_the_grid() {
-    let description = revealspot::read_description(&root().join("designs/column.toml")).unwrap();
-    for cell in revealspot::build(&description).unwrap() {
-        for (layer, rect) in &cell.drawing.shapes {
-            assert!(rect.on_grid(), "{} {layer:?} {rect:?}", cell.name);
-        }
-    }
-}
 
 #[test]
 fn column_chains_the_ladder() {

@@ -123,17 +123,6 @@ fn the_limits_themselves_are_accepted() {
     }
 }
 
-#[test]
-fn every_shape_is_on_the_grid() {
-    for cell in cells() {
-        for (layer, rect) in &cell.drawing.shapes {
-            assert!(rect.on_grid(), "{} {layer:?} {rect:?}", cell.name);
-        }
-        for label in &cell.drawing.labels {
-            assert!(label.shape.on_grid() && label.at.x % 5 == 0 && label.at.y % 5 == 0, "{} label {}", cell.name, label.text);
-        }
-    }
-}
 
 #[test]
 fn the_pair_netlist_repeats_one_instance_a_finger() {

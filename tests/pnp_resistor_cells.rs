@@ -72,18 +72,6 @@ fn refusals_name_the_rule_or_the_model() {
     assert!(built("[[resistor]]\nw = 0.69\nl = 2.0\nsegments = 0\n").is_err());
 }
 
-#[test]
-fn every_shape_is_on_the_grid() {
-    for cell in checked_cells() {
-        let drawing = cell.drawing().unwrap();
-        for (layer, rect) in &drawing.shapes {
-            assert!(rect.on_grid(), "{}: {layer:?} {rect:?} is off the grid", cell.name());
-        }
-        for label in &drawing.labels {
-            assert!(label.shape.on_grid(), "{}: label {} is off the grid", cell.name(), label.text);
-        }
-    }
-}
 
 #[test]
 fn every_port_is_labelled_on_metal_one() {

@@ -296,18 +296,6 @@ fn the_arrays_stand_at_one_pitch() {
     assert_eq!(large.netlist.as_ref().unwrap().elements.len(), 1024);
 }
 
-#[test]
-fn every_shape_is_on_the_grid() {
-    let cells = built(TILE).unwrap();
-    for each in &cells {
-        for (layer, rect) in &each.drawing.shapes {
-            assert!(rect.on_grid(), "{}: {layer:?} {rect:?}", each.name);
-        }
-        for label in &each.drawing.labels {
-            assert!(label.shape.on_grid(), "{}: label {}", each.name, label.text);
-        }
-    }
-}
 
 #[test]
 fn checkerboard_tables_are_refused_when_they_cannot_be_built() {

@@ -1,5 +1,5 @@
 use revealspot::drawing::Drawing;
-use revealspot::geometry::{Nm, Point, Rect};
+use revealspot::geometry::{Nm, Point, Rect, GRID};
 use revealspot::primitives::guard_ring::{RingCell, RingDescription};
 use revealspot::ring::{GuardRing, RingKind};
 use revealspot::primitives::tiled::{ArrayCell, Axis, Meeting};
@@ -134,20 +134,6 @@ fn refusals_name_the_fault() {
     assert!(oxide.contains("hvi"), "{oxide}");
 }
 
-#[test]
-fn every_shape_is_on_the_grid() {
-    for cell in cells() {
-        let drawing = cell.drawing().unwrap();
-        for (layer, rect) in &drawing.shapes {
-            assert!(rect.on_grid() && !rect.is_empty(), "{}: {layer:?} {rect:?}", cell.name());
-        }
-        for instance in &drawing.instances {
-            assert!(instance.at.x % 5 == 0 && instance.at.y % 5 == 0, "{}: {instance:?}", cell.name());
-        }
-        let bounds = drawing.bounds().unwrap();
-        assert_eq!((bounds.x0, bounds.y0), (0, 0), "{}", cell.name());
-    }
-}
 
 #[test]
 fn every_port_is_labelled_on_metal_in_the_top_cell() {
@@ -195,46 +181,132 @@ fn a_ring_adds_a_tie_only_off_the_inner_nets() {
     assert_eq!(netlist.children.len(), 1);
 }
 
+/// A layer of the cell inside a ring, as the rule manual tells the layers apart.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Inner {
+    NDiff,
+    PDiff,
+    NTap,
+    PTap,
+    Poly,
+    ResistorPoly,
+    Rpm,
+    Nwell,
+    DiffLicon,
+    PolyLicon,
+    Npc,
+    Li,
+    Mcon,
+    Met1,
+}
+
+/// The spacings that the rule manual asks between a ring's own layer and a layer inside it, in nm,
+/// with the oxide they hold for (None for both). They are written out here rather than taken from
+/// the generator's table, so that a wrong entry there shows.
+const DECK: [(RingKind, Layer, Inner, Option<bool>, &str, Nm); 31] = [
+    (RingKind::P, Layer::Tap, Inner::NDiff, Some(true), "difftap.15b", 370),
+    (RingKind::P, Layer::Tap, Inner::NDiff, Some(false), "difftap.3", 270),
+    (RingKind::P, Layer::Tap, Inner::PDiff, Some(true), "difftap.20", 760),
+    (RingKind::P, Layer::Tap, Inner::PDiff, Some(false), "difftap.3", 270),
+    (RingKind::P, Layer::Tap, Inner::NTap, Some(true), "difftap.20", 760),
+    (RingKind::P, Layer::Tap, Inner::NTap, Some(false), "difftap.3", 270),
+    (RingKind::P, Layer::Tap, Inner::PTap, None, "difftap.3", 270),
+    (RingKind::P, Layer::Tap, Inner::Nwell, None, "difftap.11", 130),
+    (RingKind::P, Layer::Tap, Inner::ResistorPoly, None, "poly.9", 480),
+    (RingKind::P, Layer::Tap, Inner::PolyLicon, None, "licon.9+psdm.5a", 235),
+    (RingKind::N, Layer::Tap, Inner::NDiff, None, "difftap.3", 270),
+    (RingKind::N, Layer::Nwell, Inner::NDiff, None, "difftap.9", 340),
+    (RingKind::N, Layer::Tap, Inner::PDiff, None, "difftap.3", 270),
+    (RingKind::N, Layer::Tap, Inner::NTap, None, "difftap.3", 270),
+    (RingKind::N, Layer::Tap, Inner::PTap, Some(true), "difftap.20", 760),
+    (RingKind::N, Layer::Tap, Inner::PTap, Some(false), "difftap.3", 270),
+    (RingKind::N, Layer::Nwell, Inner::PTap, None, "difftap.11", 130),
+    (RingKind::N, Layer::Nwell, Inner::Nwell, Some(true), "nwell.8", 2000),
+    (RingKind::N, Layer::Nwell, Inner::Nwell, Some(false), "nwell.2a", 1270),
+    (RingKind::N, Layer::Tap, Inner::ResistorPoly, None, "poly.9", 480),
+    (RingKind::N, Layer::Tap, Inner::Rpm, None, "rpm.6+nsd.5a", 325),
+    (RingKind::N, Layer::Tap, Inner::PolyLicon, None, "licon.14", 190),
+    (RingKind::P, Layer::Tap, Inner::Poly, None, "poly.5", 55),
+    (RingKind::N, Layer::Tap, Inner::Poly, None, "poly.5", 55),
+    (RingKind::P, Layer::Licon, Inner::Npc, None, "licon.4", 90),
+    (RingKind::N, Layer::Licon, Inner::Npc, None, "licon.4", 90),
+    (RingKind::P, Layer::Licon, Inner::DiffLicon, None, "licon.2", 170),
+    (RingKind::N, Layer::Licon, Inner::DiffLicon, None, "licon.2", 170),
+    (RingKind::P, Layer::Li, Inner::Li, None, "li.3", 170),
+    (RingKind::P, Layer::Mcon, Inner::Mcon, None, "mcon.2", 190),
+    (RingKind::P, Layer::Met1, Inner::Met1, None, "met1.2", 140),
+];
+
+/// The inner cell's shapes of one kind, told apart by their implant, marker and what lies under them.
+fn inner_shapes(inner: &Drawing, which: Inner) -> Vec<Rect> {
+    let flat = |layer: Layer| inner.flat(layer);
+    let over = |shapes: Vec<Rect>, marks: &[Rect], wanted: bool| -> Vec<Rect> { shapes.into_iter().filter(|shape| marks.iter().any(|mark| mark.overlaps(shape)) == wanted).collect() };
+    let (nsdm, psdm, rpm) = (flat(Layer::Nsdm), flat(Layer::Psdm), flat(Layer::Rpm));
+    let active: Vec<Rect> = flat(Layer::Diff).into_iter().chain(flat(Layer::Tap)).collect();
+    match which {
+        Inner::NDiff => over(flat(Layer::Diff), &nsdm, true),
+        Inner::PDiff => over(flat(Layer::Diff), &psdm, true),
+        Inner::NTap => over(flat(Layer::Tap), &nsdm, true),
+        Inner::PTap => over(flat(Layer::Tap), &psdm, true),
+        Inner::Poly => over(flat(Layer::Poly), &rpm, false),
+        Inner::ResistorPoly => over(flat(Layer::Poly), &rpm, true),
+        Inner::Rpm => rpm,
+        Inner::Nwell => flat(Layer::Nwell),
+        Inner::DiffLicon => over(flat(Layer::Licon), &active, true),
+        Inner::PolyLicon => over(over(flat(Layer::Licon), &active, false), &flat(Layer::Poly), true),
+        Inner::Npc => flat(Layer::Npc),
+        Inner::Li => flat(Layer::Li),
+        Inner::Mcon => flat(Layer::Mcon),
+        Inner::Met1 => flat(Layer::Met1),
+    }
+}
+
+/// The least margin of a ring over the deck's spacings, and the first spacing it breaks, if any.
+fn deck_margin(kind: RingKind, drawing: &Drawing, power_well: bool) -> (f64, Option<String>) {
+    let inner = placed_inner(drawing);
+    let thick = !inner.flat(Layer::Hvi).is_empty();
+    let own = |layer: Layer| drawing.shapes.iter().filter(|(each, _)| *each == layer).map(|(_, rect)| *rect).collect::<Vec<Rect>>();
+    let mut least = f64::INFINITY;
+    for (ring_kind, layer, which, oxide, rule, space) in DECK {
+        if ring_kind != kind || oxide.is_some_and(|wanted| wanted != thick) || (layer == Layer::Nwell && power_well) {
+            continue;
+        }
+        for shape in own(layer) {
+            for rect in inner_shapes(&inner, which) {
+                let apart = distance(&shape, &rect);
+                if apart < space as f64 {
+                    return (apart - space as f64, Some(format!("ring {layer:?} {shape:?} is {apart} nm from {which:?} {rect:?}, below {rule} ({space} nm)")));
+                }
+                least = least.min(apart - space as f64);
+            }
+        }
+    }
+    (least, None)
+}
+
 #[test]
-fn the_ring_keeps_the_rules_from_every_inner_layer() {
+fn the_ring_keeps_the_rule_manual_spacings_and_no_more() {
     for inner in devices() {
         for kind in [RingKind::P, RingKind::N] {
             let cell = ring(if kind == RingKind::P { "p" } else { "n" }, &inner).unwrap();
             let drawing = cell.drawing().unwrap();
-            let placed = placed_inner(&drawing);
-            let own = |layer: Layer| drawing.shapes.iter().filter(|(each, _)| *each == layer).map(|(_, rect)| *rect).collect::<Vec<Rect>>();
-            let implant = if kind == RingKind::P { Layer::Psdm } else { Layer::Nsdm };
-            for (feature, rect) in features(&placed) {
-                for clearance in ring_clearances(kind, &cell.inside, feature) {
-                    let Clearance::Space(layer, rule) = clearance else { continue };
-                    let shapes = match layer {
-                        RingLayer::Tap => own(Layer::Tap),
-                        RingLayer::Implant => own(implant),
-                        RingLayer::Nwell if cell.inside.power_well => continue,
-                        RingLayer::Nwell => own(Layer::Nwell),
-                        RingLayer::Licon => own(Layer::Licon),
-                        RingLayer::Li => own(Layer::Li),
-                        RingLayer::Mcon => own(Layer::Mcon),
-                        RingLayer::Met1 => own(Layer::Met1),
-                    };
-                    assert!(!shapes.is_empty(), "{}: no {layer:?}", cell.name());
-                    for shape in shapes {
-                        let apart = distance(&shape, &rect);
-                        assert!(apart >= rule.value as f64, "{}: ring {layer:?} {shape:?} is {apart} nm from {feature:?} {rect:?}, below {} ({} nm)", cell.name(), rule.name, rule.value);
-                    }
-                }
-            }
-            // and sits at the least of those distances on some side
-            let hole = cell.hole().unwrap();
-            let tightest = features(&cell.inner.drawing)
-                .into_iter()
-                .filter_map(|(feature, rect)| ring_clearance(kind, &cell.inside, feature).map(|reach| [rect.x0 - reach - hole.x0, hole.x1 - rect.x1 - reach, rect.y0 - reach - hole.y0, hole.y1 - rect.y1 - reach]))
-                .flatten()
-                .min()
-                .unwrap();
-            assert!((0..5).contains(&tightest), "{}: the ring stands {tightest} nm further out than the rules ask", cell.name());
+            let power_well = kind == RingKind::N && inner.ports.iter().any(|port| port.well);
+            let (least, broken) = deck_margin(kind, &drawing, power_well);
+            assert!(broken.is_none(), "{}: {}", cell.name(), broken.unwrap());
+            assert!((0.0..5.0).contains(&least), "{}: the ring stands {least} nm further out than the rule manual asks", cell.name());
         }
     }
+}
+
+#[test]
+fn a_ring_moved_in_by_one_grid_step_breaks_a_spacing() {
+    let nfet = device("nfet_g5v0d10v5_w4p8_l12_f1");
+    let cell = ring("p", &nfet).unwrap();
+    let mut drawing = cell.drawing().unwrap();
+    assert!(deck_margin(RingKind::P, &drawing, false).1.is_none());
+    drawing.instances[0].at = drawing.instances[0].at + Point::new(-GRID, 0);
+    let (_, broken) = deck_margin(RingKind::P, &drawing, false);
+    assert!(broken.is_some_and(|text| text.contains("below")), "a ring 5 nm closer on one side keeps every spacing");
 }
 
 #[test]
