@@ -95,7 +95,7 @@ mod tests {
         fn drawing(&self) -> Result<Drawing, String> {
             let mut drawing = Drawing::new("plate");
             drawing.add(Layer::Met1, self.rect);
-            drawing.label(self.label, Layer::Met1, self.rect);
+            drawing.label(self.label, Layer::Met1, Rect::new(0, 0, 500, 500));
             Ok(drawing)
         }
     }
