@@ -1743,8 +1743,8 @@ names a receptor array and an edge array by ``receptors`` and ``edge``. A key
 that is not listed, a length off the 5 nm grid, a name that does not begin
 with a letter or holds other than letters, digits and underscores, two cells
 of one name, a ``cell`` or ``receptors`` or ``edge`` that names no cell of the
-description, a ``pixel`` that names no pixel of it and rings or arrays that
-name each other in a loop are refused.
+description, a ``pixel`` that names no cell of it or a cell that is not a
+pixel, and tables that name each other in a loop are refused.
 
 .. code-block:: toml
 
@@ -1796,6 +1796,62 @@ that it instances, directly or through another, and the file that holds each
 it, so that no deck defines a subcircuit twice. A subcircuit that the
 description has no table for, such as the follower inside an edge array, is
 written to a file of its own as well.
+
+Generators
+----------
+
+The crate is built in layers, and a module imports only from its own layer or
+those below it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Layer
+     - Contents
+   * - tech
+     - layers, their GDS numbers and LEF names, every design rule (name and
+       value), the model names and bins
+   * - geometry, drawing
+     - rectangles on the 5 nm grid, the drawing of a cell with its labels and
+       placed child cells, and its GDS
+   * - contacts, ring
+     - contact and via stacks, and the tap ring's geometry
+   * - spacing
+     - what a ring or a neighbouring copy keeps from a cell's layers
+   * - abstract, netlist
+     - ports and the LEF abstract, and the SPICE subcircuit
+   * - cell
+     - the generator trait and the checks of every built cell
+   * - devices
+     - nfet and pfet, pnp, receptor, res_high_po
+   * - primitives
+     - pair, mirror, ladder, guard ring, tiled array
+   * - blocks
+     - the floor plan that the follower and the pixel share, the follower,
+       the edge array, the pixel, the column, the tile and the ring test
+       structure
+
+A generator is a description table (a struct read by serde, which refuses an
+unknown key) and a type that implements ``Generator``. Its
+``from_description`` reads and checks the table and draws nothing. Its
+``name``, ``ports`` and ``netlist`` are made from the table alone, and
+``drawing`` draws the cell. Each port declares its direction and use, and
+where it applies the line it forms (the way its metal runs from edge to edge),
+the copy of an array it belongs to, and whether it is the net of the cell's
+outermost well. A ring decides its tie port, an array its lines and shared
+nets, and a tile its lines, receptors and tails from these declarations, and
+the drawing is checked against them.
+
+The build reads every table of a description into one list and builds each
+table once the cells it names are built, so a table that names another cell
+may stand anywhere in the file. Each cell is drawn once. Its name, the grid of
+every shape, pin shape and placement, and the match of its labels with its
+ports are checked, and its LEF abstract is made, before the next table is
+taken. Files are written only after every cell of the description has passed.
+A new generator therefore needs its table struct, its ``Generator``
+implementation, a field of ``Description`` and an entry of the build's table
+list (src/lib.rs).
 
 Pictures
 --------

@@ -58,7 +58,7 @@ The project needs the installed sign-off tool `signoff`, which runs the kit's DR
 
 | Folder | Holds |
 |---|---|
-| src | the crate: tech, geometry, netlist, drawing, abstract, devices, primitives, blocks |
+| src | the crate: tech, geometry, drawing, contacts, ring, spacing, abstract, netlist, cell, devices, primitives, blocks |
 | designs | descriptions of the blocks |
 | checks | the guard-ring and light-window checks (KLayout) and the LEF load check (OpenROAD) |
 | tb | testbenches |
