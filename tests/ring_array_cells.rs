@@ -181,83 +181,68 @@ fn a_ring_adds_a_tie_only_off_the_inner_nets() {
     assert_eq!(netlist.children.len(), 1);
 }
 
-/// A layer of the cell inside a ring, as the rule manual tells the layers apart.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-enum Inner {
-    NDiff,
-    PDiff,
-    NTap,
-    PTap,
-    Poly,
-    ResistorPoly,
-    Rpm,
-    Nwell,
-    DiffLicon,
-    PolyLicon,
-    Npc,
-    Li,
-    Mcon,
-    Met1,
+/// The spacings that the rule manual asks between a ring's own layer and a layer inside it, in nm,
+/// with the oxide they hold for. They are written out in tests/cases/ring_spacings.csv rather than
+/// taken from the generator's table, so that a wrong entry there shows.
+fn deck() -> Vec<(RingKind, Layer, Feature, Option<bool>, String, Nm)> {
+    let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/ring_spacings.csv")).expect("tests/cases/ring_spacings.csv");
+    let mut rows = Vec::new();
+    for line in text.lines().skip(1) {
+        let fields: Vec<&str> = line.split(',').collect();
+        let [kind, layer, feature, oxide, rule, space] = fields[..] else { panic!("ring_spacings.csv: {line:?} has not six fields") };
+        let kind = match kind {
+            "p" => RingKind::P,
+            "n" => RingKind::N,
+            _ => panic!("ring_spacings.csv: ring {kind:?}"),
+        };
+        let layer = match layer {
+            "Tap" => Layer::Tap,
+            "Nwell" => Layer::Nwell,
+            "Licon" => Layer::Licon,
+            "Li" => Layer::Li,
+            "Mcon" => Layer::Mcon,
+            "Met1" => Layer::Met1,
+            _ => panic!("ring_spacings.csv: layer {layer:?}"),
+        };
+        let feature = [Feature::NDiff, Feature::PDiff, Feature::NTap, Feature::PTap, Feature::Poly, Feature::ResistorPoly, Feature::Rpm, Feature::Nwell, Feature::DiffLicon, Feature::PolyLicon, Feature::Npc, Feature::Li, Feature::Mcon, Feature::Met1]
+            .into_iter()
+            .find(|each| format!("{each:?}") == feature)
+            .unwrap_or_else(|| panic!("ring_spacings.csv: feature {feature:?}"));
+        let oxide = match oxide {
+            "thick" => Some(true),
+            "thin" => Some(false),
+            "any" => None,
+            _ => panic!("ring_spacings.csv: oxide {oxide:?}"),
+        };
+        let space: Nm = space.parse().unwrap_or_else(|_| panic!("ring_spacings.csv: space {space:?}"));
+        rows.push((kind, layer, feature, oxide, rule.to_string(), space));
+    }
+    assert!(rows.len() > 20, "ring_spacings.csv holds {} rows", rows.len());
+    rows
 }
 
-/// The spacings that the rule manual asks between a ring's own layer and a layer inside it, in nm,
-/// with the oxide they hold for (None for both). They are written out here rather than taken from
-/// the generator's table, so that a wrong entry there shows.
-const DECK: [(RingKind, Layer, Inner, Option<bool>, &str, Nm); 31] = [
-    (RingKind::P, Layer::Tap, Inner::NDiff, Some(true), "difftap.15b", 370),
-    (RingKind::P, Layer::Tap, Inner::NDiff, Some(false), "difftap.3", 270),
-    (RingKind::P, Layer::Tap, Inner::PDiff, Some(true), "difftap.20", 760),
-    (RingKind::P, Layer::Tap, Inner::PDiff, Some(false), "difftap.3", 270),
-    (RingKind::P, Layer::Tap, Inner::NTap, Some(true), "difftap.20", 760),
-    (RingKind::P, Layer::Tap, Inner::NTap, Some(false), "difftap.3", 270),
-    (RingKind::P, Layer::Tap, Inner::PTap, None, "difftap.3", 270),
-    (RingKind::P, Layer::Tap, Inner::Nwell, None, "difftap.11", 130),
-    (RingKind::P, Layer::Tap, Inner::ResistorPoly, None, "poly.9", 480),
-    (RingKind::P, Layer::Tap, Inner::PolyLicon, None, "licon.9+psdm.5a", 235),
-    (RingKind::N, Layer::Tap, Inner::NDiff, None, "difftap.3", 270),
-    (RingKind::N, Layer::Nwell, Inner::NDiff, None, "difftap.9", 340),
-    (RingKind::N, Layer::Tap, Inner::PDiff, None, "difftap.3", 270),
-    (RingKind::N, Layer::Tap, Inner::NTap, None, "difftap.3", 270),
-    (RingKind::N, Layer::Tap, Inner::PTap, Some(true), "difftap.20", 760),
-    (RingKind::N, Layer::Tap, Inner::PTap, Some(false), "difftap.3", 270),
-    (RingKind::N, Layer::Nwell, Inner::PTap, None, "difftap.11", 130),
-    (RingKind::N, Layer::Nwell, Inner::Nwell, Some(true), "nwell.8", 2000),
-    (RingKind::N, Layer::Nwell, Inner::Nwell, Some(false), "nwell.2a", 1270),
-    (RingKind::N, Layer::Tap, Inner::ResistorPoly, None, "poly.9", 480),
-    (RingKind::N, Layer::Tap, Inner::Rpm, None, "rpm.6+nsd.5a", 325),
-    (RingKind::N, Layer::Tap, Inner::PolyLicon, None, "licon.14", 190),
-    (RingKind::P, Layer::Tap, Inner::Poly, None, "poly.5", 55),
-    (RingKind::N, Layer::Tap, Inner::Poly, None, "poly.5", 55),
-    (RingKind::P, Layer::Licon, Inner::Npc, None, "licon.4", 90),
-    (RingKind::N, Layer::Licon, Inner::Npc, None, "licon.4", 90),
-    (RingKind::P, Layer::Licon, Inner::DiffLicon, None, "licon.2", 170),
-    (RingKind::N, Layer::Licon, Inner::DiffLicon, None, "licon.2", 170),
-    (RingKind::P, Layer::Li, Inner::Li, None, "li.3", 170),
-    (RingKind::P, Layer::Mcon, Inner::Mcon, None, "mcon.2", 190),
-    (RingKind::P, Layer::Met1, Inner::Met1, None, "met1.2", 140),
-];
-
 /// The inner cell's shapes of one kind, told apart by their implant, marker and what lies under them.
-fn inner_shapes(inner: &Drawing, which: Inner) -> Vec<Rect> {
+fn inner_shapes(inner: &Drawing, which: Feature) -> Vec<Rect> {
     let flat = |layer: Layer| inner.flat(layer);
     let over = |shapes: Vec<Rect>, marks: &[Rect], wanted: bool| -> Vec<Rect> { shapes.into_iter().filter(|shape| marks.iter().any(|mark| mark.overlaps(shape)) == wanted).collect() };
     let (nsdm, psdm, rpm) = (flat(Layer::Nsdm), flat(Layer::Psdm), flat(Layer::Rpm));
     let active: Vec<Rect> = flat(Layer::Diff).into_iter().chain(flat(Layer::Tap)).collect();
     match which {
-        Inner::NDiff => over(flat(Layer::Diff), &nsdm, true),
-        Inner::PDiff => over(flat(Layer::Diff), &psdm, true),
-        Inner::NTap => over(flat(Layer::Tap), &nsdm, true),
-        Inner::PTap => over(flat(Layer::Tap), &psdm, true),
-        Inner::Poly => over(flat(Layer::Poly), &rpm, false),
-        Inner::ResistorPoly => over(flat(Layer::Poly), &rpm, true),
-        Inner::Rpm => rpm,
-        Inner::Nwell => flat(Layer::Nwell),
-        Inner::DiffLicon => over(flat(Layer::Licon), &active, true),
-        Inner::PolyLicon => over(over(flat(Layer::Licon), &active, false), &flat(Layer::Poly), true),
-        Inner::Npc => flat(Layer::Npc),
-        Inner::Li => flat(Layer::Li),
-        Inner::Mcon => flat(Layer::Mcon),
-        Inner::Met1 => flat(Layer::Met1),
+        Feature::NDiff => over(flat(Layer::Diff), &nsdm, true),
+        Feature::PDiff => over(flat(Layer::Diff), &psdm, true),
+        Feature::NTap => over(flat(Layer::Tap), &nsdm, true),
+        Feature::PTap => over(flat(Layer::Tap), &psdm, true),
+        Feature::Poly => over(flat(Layer::Poly), &rpm, false),
+        Feature::ResistorPoly => over(flat(Layer::Poly), &rpm, true),
+        Feature::Rpm => rpm,
+        Feature::Nwell => flat(Layer::Nwell),
+        Feature::DiffLicon => over(flat(Layer::Licon), &active, true),
+        Feature::PolyLicon => over(over(flat(Layer::Licon), &active, false), &flat(Layer::Poly), true),
+        Feature::Npc => flat(Layer::Npc),
+        Feature::Li => flat(Layer::Li),
+        Feature::Mcon => flat(Layer::Mcon),
+        Feature::Met1 => flat(Layer::Met1),
+        _ => Vec::new(),
     }
 }
 
@@ -267,7 +252,7 @@ fn deck_margin(kind: RingKind, drawing: &Drawing, power_well: bool) -> (f64, Opt
     let thick = !inner.flat(Layer::Hvi).is_empty();
     let own = |layer: Layer| drawing.shapes.iter().filter(|(each, _)| *each == layer).map(|(_, rect)| *rect).collect::<Vec<Rect>>();
     let mut least = f64::INFINITY;
-    for (ring_kind, layer, which, oxide, rule, space) in DECK {
+    for (ring_kind, layer, which, oxide, rule, space) in deck() {
         if ring_kind != kind || oxide.is_some_and(|wanted| wanted != thick) || (layer == Layer::Nwell && power_well) {
             continue;
         }
