@@ -71,7 +71,30 @@ def fit(axis, mode, indent="  "):
     return [indent + line for line in lines]
 
 
-def sweep(axis, what, body, indent=""):
+def bases(what, first=False, indent=""):
+    terms = " + ".join(f"vecmin(dc1.ph_{{$i}}_{j})*(row_number eq {j})" for j in range(SIZE))
+    lines = ["setplot const"]
+    if first:
+        lines.append("let least_base_v = vecmin(dc1.ph_0_0)")
+    lines += ["let bases_read = 0", f"foreach i {' '.join(str(n) for n in range(SIZE))}"]
+    if first:
+        lines += ["  * a let that names a missing node fails without a word and leaves its vector as it was,",
+                  "  * so column is cleared first and a short column shows in bases_read"]
+    lines.append("  let column = 0")
+    lines += wrapped(["  let"] + f"column = {terms}".split())
+    lines += [
+        "  let bases_read = bases_read + length(column)",
+        "  let least_base_v = least_base_v + (vecmin(column) lt least_base_v)*(vecmin(column) - least_base_v)",
+        "end",
+        f"if bases_read < {SIZE * SIZE}",
+        f'  echo "Error: the {what} did not return all {SIZE * SIZE} bases"',
+        "  quit 1",
+        "end",
+    ]
+    return [line if line.startswith("+") else indent + line for line in lines]
+
+
+def sweep(axis, what, body, indent="", first=False):
     lines = [
         "destroy all",
         f"dc vc{axis} {SWEEP}",
@@ -79,24 +102,24 @@ def sweep(axis, what, body, indent=""):
         f"if length(position) = {POINTS}",
         f"  let output = (v(out{axis}) - 3.0)*32/(v({axis}n) - v({axis}0))",
     ]
-    lines += body
+    lines += body + bases(what, first, indent="  ")
     lines += [
         "else",
         f'  echo "Error: the {what} did not return its {POINTS} points"',
         "  quit 1",
         "end",
     ]
-    return [indent + line for line in lines]
+    return [line if line.startswith("+") else indent + line for line in lines]
 
 
 def control():
-    lines = [".control", "* mean mode, 100 mV span, x with the spot centred on y"]
+    lines = [".control", f"let row_number = vector({SIZE})", "", "* mean mode, 100 mV span, x with the spot centred on y"]
     lines += sweep("x", "mean-mode sweep along x", fit("x", "mean") + [
         "  setplot const",
         "  let highest = dc1.output",
         "  let lowest = dc1.output",
         "  let mismatch = dc1.mismatch[0]",
-    ])
+    ], first=True)
 
     # the spread rows
     lines += [
@@ -147,6 +170,9 @@ def control():
         "      print y_line_current_$&n",
         "      let n = n + 1",
         "    end",
+    ]
+    lines += bases("line-current sweep", indent="    ")
+    lines += [
         "  else",
         f'    echo "Error: the line currents did not return their {2 * SIZE + 1} points"',
         "    quit 1",
@@ -160,7 +186,7 @@ def control():
     ]
     lines += sweep("x", "median-mode sweep along x", fit("x", "median"), indent="  ")
     lines += sweep("y", "median-mode sweep along y", fit("y", "median"), indent="  ")
-    lines += ["end", ".endc"]
+    lines += ["end", "", "* every sweep that ran in this mode", "setplot const", "print least_base_v", ".endc"]
     return lines
 
 
