@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import sys
 import re
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -15,6 +16,7 @@ BENCH = ROOT / "tb" / "track2d.sp"
 WRITER = ROOT / "studies" / "tile_sizing" / "track2d_bench.py"
 CASES = ROOT / "tests" / "cases"
 WORK = ROOT / "build" / "track2d_test"
+LIMITS = ROOT / "signoff" / "tile.limits.toml"
 
 SIZE = 32
 GAIN = 256 / 9
@@ -22,16 +24,19 @@ PHOTOCURRENT = 2e-9
 SWEEP = -11.2 + 0.2 * numpy.arange(113)
 SWEEP_LINE = "dc vcx -11.2 11.2 0.2"
 DARK_LINE = "dc vdark 0 64 1"
+SWEEP_Y_LINE = "dc vcy -11.2 11.2 0.2"
 
 MEAN = [f"{axis}_{name}" for axis in "xy" for name in ("mean_slope", "mean_offset_px", "mean_deviation_pct")]
 LINES = [f"{axis}_line_current_{n}" for axis in "xy" for n in range(SIZE)]
 NOMINAL = MEAN + [f"{axis}_{name}" for axis in "xy" for name in ("median_slope", "median_deviation_pct")] + LINES
-SAMPLE = MEAN + ["sweep_spread_pct"]
+NOMINAL += ["least_base_v"]
+SAMPLE = MEAN + ["sweep_spread_pct", "least_base_v"]
 
 SLOPE_TOLERANCE = 1e-3
 OFFSET_TOLERANCE = 1e-3
 DEVIATION_TOLERANCE = 1e-4
 CURRENT_TOLERANCE = 1e-5
+BASE_TOLERANCE = 1e-9
 
 
 
@@ -61,6 +66,32 @@ def compose(case, mismatch=False, bench=None, control=None):
 
 
 
+
+
+def nth(text, line, count):
+    index = -1
+    for _ in range(count):
+        index = text.index(line, index + 1)
+    return index
+
+
+def lowered(bases, bench=None):
+    """The bench with stand-in bases set before chosen sweeps: bases holds (sweep line, occurrence, i, j, volts).
+
+    The stand-in holds PH_i_j through vsense_i_j from VSS to PH_i_j, so a base of -v is the source at +v.
+    """
+    text = bench or BENCH.read_text()
+    for line, count, i, j, volts in sorted(bases, key=lambda base: -nth(text, base[0], base[1])):
+        index = nth(text, line, count)
+        text = text[:index] + f"alter v.xdut.vsense_{i}_{j} dc = {-volts}\n" + text[index:]
+    return text
+
+
+def base_limit():
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "receptor_base_margin"]
+    if len(rows) != 1 or rows[0]["figure"] != "track2d.least_base_v":
+        raise FigureError(f"{LIMITS}: no single row receptor_base_margin on track2d.least_base_v")
+    return rows[0]["min"]
 
 
 def stand_in_currents(folder, centre_x, centre_y):
@@ -109,6 +140,17 @@ class Track2dTest(unittest.TestCase):
         ports = ["x0", "xn", "y0", "yn", "outx", "outy"]
         ports += [f"ph_{i}_{j}" for i in range(SIZE) for j in range(SIZE)] + ["supply", "0"]
         self.assertEqual(instance[0][1:], ports + ["tile"])
+
+    def test_every_sweep_reads_the_bases(self):
+        lines = [line.strip() for line in BENCH.read_text().splitlines()]
+        sweeps = [n for n, line in enumerate(lines) if line.startswith("dc ")]
+        reads = [n for n, line in enumerate(lines) if line == "let bases_read = 0"]
+        self.assertEqual(len(sweeps), 6)
+        self.assertEqual(len(reads), len(sweeps))
+        for sweep, read in zip(sweeps, reads):
+            self.assertLess(sweep, read)
+        self.assertEqual(lines.count("print least_base_v"), 1)
+        self.assertGreater(lines.index("print least_base_v"), reads[-1])
 
     def test_coverage_at_a_sub_receptor_position(self):
         currents = stand_in_currents("cover_inside", 0.3, -0.6)
@@ -228,6 +270,56 @@ class Track2dTest(unittest.TestCase):
         bench = BENCH.read_text().replace(DARK_LINE, "dc vdark 0 10 1", 1)
         with self.assertRaisesRegex(FigureError, "x_line_current_0 missing"):
             measure("dark_sweep_short", compose("line", bench=bench), NOMINAL)
+
+    def test_bases_at_the_substrate(self):
+        figures, _ = measure("bases_zero", compose("line"), NOMINAL)
+        self.assertEqual(figures["least_base_v"], 0)
+        self.assertGreaterEqual(figures["least_base_v"], base_limit())
+
+    def test_base_just_below_the_substrate(self):
+        bench = lowered([(SWEEP_LINE, 1, 16, 16, -1e-4)])
+        figures, _ = measure("base_below", compose("line", bench=bench), NOMINAL)
+        self.assertAlmostEqual(figures["least_base_v"], -1e-4, delta=BASE_TOLERANCE)
+        self.assertLess(figures["least_base_v"], base_limit())
+
+    def test_least_base_in_the_first_sweep_at_the_last_receptor(self):
+        # -30 mV at PH_31_31 in the mean-mode sweep along x alone, -10 mV at PH_0_0 in the median-mode sweep along y
+        bench = lowered([(SWEEP_LINE, 1, 31, 31, -0.03), (SWEEP_Y_LINE, 1, 31, 31, 0),
+                         (SWEEP_Y_LINE, 2, 0, 0, -0.01)])
+        figures, _ = measure("base_first_sweep", compose("line", bench=bench), NOMINAL)
+        self.assertAlmostEqual(figures["least_base_v"], -0.03, delta=BASE_TOLERANCE)
+
+    def test_least_base_in_the_last_sweep_at_the_first_receptor(self):
+        bench = lowered([(SWEEP_LINE, 1, 31, 31, -0.01), (SWEEP_Y_LINE, 1, 31, 31, 0),
+                         (SWEEP_Y_LINE, 2, 0, 0, -0.03)])
+        figures, _ = measure("base_last_sweep", compose("line", bench=bench), NOMINAL)
+        self.assertAlmostEqual(figures["least_base_v"], -0.03, delta=BASE_TOLERANCE)
+
+    def test_least_base_in_the_spread_sweeps(self):
+        # the four rows' sweeps run under mismatch alone, between the two mean-mode sweeps
+        bench = lowered([(SWEEP_LINE, 1, 5, 7, -0.01), (SWEEP_LINE, 2, 5, 7, -0.02), (SWEEP_Y_LINE, 1, 5, 7, 0)])
+        figures, _ = measure("base_spread_sweeps", compose("spread_first", mismatch=True, bench=bench), SAMPLE)
+        self.assertAlmostEqual(figures["least_base_v"], -0.02, delta=BASE_TOLERANCE)
+
+    def test_last_sweep_without_points_prints_no_least_base(self):
+        bench = BENCH.read_text()
+        last = nth(bench, SWEEP_Y_LINE, 2)
+        bench = bench[:last] + bench[last:].replace(SWEEP_Y_LINE, "dc vcy 11.2 -11.2 0.2", 1)
+        code, log = simulate("base_last_sweep_empty", compose("line", bench=bench))
+        self.assertNotEqual(code, 0)
+        self.assertIn("Error: the median-mode sweep along y did not return its 113 points", log)
+        self.assertNotRegex(log, r"(?m)^least_base_v =")
+
+    def test_missing_base_node(self):
+        for node in ("ph_0_0", "ph_31_31"):
+            with self.subTest(node=node):
+                bench = BENCH.read_text()
+                control = bench.index(".control")
+                bench = re.sub(rf"\b{node}\b", "ph_elsewhere", bench[:control]) + bench[control:]
+                code, log = simulate(f"base_missing_{node}", compose("line", bench=bench))
+                self.assertNotEqual(code, 0)
+                self.assertIn("Error: the mean-mode sweep along x did not return all 1024 bases", log)
+                self.assertNotRegex(log, r"(?m)^least_base_v =")
 
     def test_unparsed_figure(self):
         code, log = simulate("unparsed_figure", compose("spread_first", mismatch=True))
