@@ -113,7 +113,8 @@ def sweep(axis, what, body, indent="", first=False):
 
 
 def control():
-    lines = [".control", f"let row_number = vector({SIZE})", "", "* mean mode, 100 mV span, x with the spot centred on y"]
+    lines = [".control", f"let row_number = vector({SIZE})", ""]
+    lines += ["* mean mode, 100 mV span, x with the spot centred on y"]
     lines += sweep("x", "mean-mode sweep along x", fit("x", "mean") + [
         "  setplot const",
         "  let highest = dc1.output",
