@@ -5,7 +5,7 @@ use revealspot::tech::*;
 use revealspot::{Built, Generator};
 
 fn pair_table(device: &str, w: f64, l: f64, fingers: usize) -> PairDescription {
-    PairDescription { name: None, device: device.into(), w, l, fingers }
+    PairDescription { name: None, device: device.into(), w, l, fingers, split: false }
 }
 
 fn mirror_table(device: &str, w: f64, l: f64, ratio: usize) -> MirrorDescription {

@@ -120,7 +120,7 @@ pub fn sizes_name(pair: &PairCell, mirror: &MirrorCell, ladder: &LadderCell) -> 
 
 /// The pair, the mirror and the two-segment ladder of a follower, each a library cell of the given sizes.
 pub fn library_cells(pair: &Size, mirror: &Size, ladder: &Size) -> Result<(PairCell, MirrorCell, LadderCell), String> {
-    let pair = PairCell::from_description(&PairDescription { name: None, device: "nfet".into(), w: pair.w, l: pair.l, fingers: 1 })?;
+    let pair = PairCell::from_description(&PairDescription { name: None, device: "nfet".into(), w: pair.w, l: pair.l, fingers: 1, split: false })?;
     let mirror = MirrorCell::from_description(&MirrorDescription { name: None, device: "pfet".into(), w: mirror.w, l: mirror.l, ratio: 1 })?;
     let ladder = LadderCell::from_description(&LadderDescription { name: None, w: ladder.w, l: ladder.l, segments: 2 })?;
     Ok((pair, mirror, ladder))
