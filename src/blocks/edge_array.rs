@@ -17,6 +17,8 @@ pub struct EdgeArrayDescription {
     pub pair: Size,
     pub mirror: Size,
     pub ladder: Size,
+    /// The followers' source resistors.
+    pub degeneration: Option<Size>,
     pub followers: usize,
     pub rows: usize,
 }
@@ -84,6 +86,7 @@ impl EdgeArray {
             pair: description.pair.clone(),
             mirror: description.mirror.clone(),
             ladder: description.ladder.clone(),
+            degeneration: description.degeneration.clone(),
         })?;
         let array = EdgeArray { name: description.name.clone(), follower, followers: description.followers, rows: description.rows };
         let called = array.name();

@@ -136,6 +136,19 @@ pub fn amplifier_devices(netlist: &mut Subcircuit, pair: &PairCell, mirror: &Mir
     netlist.add("xm4", &["OUT", "mirror", "VDD", "VDD"], PFET, &mirror);
 }
 
+/// The amplifier with each pair device's source on the tail through a resistor of its own.
+pub fn degenerated_devices(netlist: &mut Subcircuit, pair: &PairCell, mirror: &MirrorCell, resistor: &LadderCell) {
+    let pair = [("w", microns(pair.width)), ("l", microns(pair.length))];
+    let mirror = [("w", microns(mirror.width)), ("l", microns(mirror.length))];
+    let resistor = [("w", microns(resistor.width)), ("l", microns(resistor.length))];
+    netlist.add("xm1", &["mirror", "tap", "s1", "VSS"], NFET, &pair);
+    netlist.add("xm2", &["OUT", "OUT", "s2", "VSS"], NFET, &pair);
+    netlist.add("xr1", &["s1", "TAIL", "VSS"], RESISTOR, &resistor);
+    netlist.add("xr2", &["s2", "TAIL", "VSS"], RESISTOR, &resistor);
+    netlist.add("xm3", &["mirror", "mirror", "VDD", "VDD"], PFET, &mirror);
+    netlist.add("xm4", &["OUT", "mirror", "VDD", "VDD"], PFET, &mirror);
+}
+
 /// The two ladder halves from LO to HI, with the tap between them.
 pub fn ladder_devices(netlist: &mut Subcircuit, ladder: &LadderCell) {
     let ladder = [("w", microns(ladder.width)), ("l", microns(ladder.length))];
@@ -243,7 +256,7 @@ fn ground(top: &mut Drawing, parts: &Parts, below: &[Rect]) -> Result<Rect, Stri
             top.add(Layer::Met1, Rect::new(column, below.y0, column + vss.height(), vss.y0));
         }
     }
-    let columns = ["D1", "S", "D2"].iter().map(|column| pair.port(column)).collect::<Result<Vec<Rect>, String>>()?;
+    let columns: Vec<Rect> = ["D1", "S", "S1", "S2", "D2"].iter().filter_map(|column| pair.ports.get(*column).copied()).collect();
     if columns.iter().any(|column| column.y0 - MET1_SPACE.value < vss.y1) {
         return Err("pixel: the ground rail on the pair ring's bottom side comes within met1.2 of the pair's columns".into());
     }
@@ -322,9 +335,13 @@ fn drains(top: &mut Drawing, parts: &Parts) -> Result<(Nm, Rect), String> {
 
 /// A via at the foot of the pair's source column. Returns its metal 2 landing.
 pub fn source_foot(top: &mut Drawing, pair: &Placed) -> Result<Rect, String> {
-    let source = pair.port("S")?;
-    let (_, foot) = crate::contacts::via(top, snapped(Point::new(source.centre().x, source.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA.value)));
-    Ok(foot)
+    Ok(foot_of(top, pair.port("S")?))
+}
+
+/// A via at the foot of a metal 1 column. Returns its metal 2 landing.
+pub fn foot_of(top: &mut Drawing, column: Rect) -> Rect {
+    let (_, foot) = crate::contacts::via(top, snapped(Point::new(column.centre().x, column.y0 + VIA.value / 2 + MET1_ENCLOSES_VIA.value)));
+    foot
 }
 
 /// Tap: the ladder's centre head to the plus gate on metal 2, across the ground rail, clear of `others` on metal 2.

@@ -1,16 +1,16 @@
 use serde::Deserialize;
 
-use crate::blocks::floor_plan::{amplifier_devices, in_line, ladder_devices, library_cells, sizes_name, snapped, source_foot, stacked, tap, via_landing, wire, Parts, Placed, Size, Wired, PIN_LENGTH};
+use crate::blocks::floor_plan::{amplifier_devices, degenerated_devices, foot_of, in_line, ladder_devices, library_cells, sizes_name, snapped, source_foot, stacked, tap, via_landing, wire, Parts, Placed, Size, Wired, PIN_LENGTH};
 use crate::drawing::{Drawing, Orient};
-use crate::geometry::{microns, snap_down, snap_up, Nm, Point, Rect};
+use crate::geometry::{microns, snap_down, snap_up, Nm, Point, Rect, GRID};
 use crate::netlist::Subcircuit;
 use crate::primitives::diff_pair::PairCell;
-use crate::primitives::ladder::LadderCell;
+use crate::primitives::ladder::{LadderCell, LadderDescription};
 use crate::primitives::mirror::MirrorCell;
 use crate::r#abstract::{Direction, Port, Use};
 use crate::spacing::check_well_taps;
 use crate::tech::*;
-use crate::cell::Generator;
+use crate::cell::{name_number, Generator};
 
 /// A follower table of a description, in microns.
 #[derive(Clone, Debug, Deserialize)]
@@ -21,6 +21,8 @@ pub struct FollowerDescription {
     pub mirror: Size,
     /// Width and the length of each half of the ladder segment.
     pub ladder: Size,
+    /// A res_high_po resistor from each pair device's source to the tail.
+    pub degeneration: Option<Size>,
 }
 
 /// The pixel's follower without its pnp: the pair, the mirror and the ladder segment, with the tail a port.
@@ -36,6 +38,8 @@ pub struct Follower {
     pub pair: PairCell,
     pub mirror: MirrorCell,
     pub ladder: LadderCell,
+    /// The two source resistors, drawn as a two-segment ladder with its middle head on the tail.
+    pub degeneration: Option<LadderCell>,
 }
 
 /// The follower's drawing and the places that an array of copies wires to.
@@ -68,11 +72,19 @@ const PAD_HALF: Nm = VIA.value / 2 + MET1_ENCLOSES_VIA_ONE_WAY.value;
 impl Follower {
     pub fn from_description(description: &FollowerDescription) -> Result<Follower, String> {
         let (pair, mirror, ladder) = library_cells(&description.pair, &description.mirror, &description.ladder)?;
-        Ok(Follower { name: description.name.clone(), pair, mirror, ladder })
+        let Some(size) = &description.degeneration else {
+            return Ok(Follower { name: description.name.clone(), pair, mirror, ladder, degeneration: None });
+        };
+        let degeneration = LadderCell::from_description(&LadderDescription { name: None, w: size.w, l: size.l, segments: 2 })?;
+        let pair = PairCell { split: true, ..pair };
+        Ok(Follower { name: description.name.clone(), pair, mirror, ladder, degeneration: Some(degeneration) })
     }
 
     /// The floor plan: the pixel's, with the ladder alone in the band.
     fn parts(&self) -> Result<Parts, String> {
+        if let Some(degeneration) = &self.degeneration {
+            return self.degenerated_parts(degeneration).map(|(parts, _)| parts);
+        }
         let pair = Placed::of(self.pair.drawing()?)?;
         let mirror = Placed::of(self.mirror.drawing()?)?;
         let ladder = Placed::of(self.ladder.drawing()?)?.turned(Orient::MX);
@@ -106,12 +118,23 @@ impl Follower {
         let Wired { vss, vdd, middle, d2 } = wire(&mut top, &parts)?;
         let out = output(&mut top, &parts, middle, d2)?;
 
-        // tail: straight down from the source's foot to the bottom edge
-        let foot = source_foot(&mut top, pair)?;
-        let centre = foot.centre().x;
-        let tail = Rect::new(centre - MET2_WIDTH.value / 2, 0, centre + MET2_WIDTH.value / 2, foot.y1);
-        top.add(Layer::Met2, tail);
-        tap(&mut top, &parts, &[tail])?;
+        let (tail, foot) = match &self.degeneration {
+            Some(degeneration) => {
+                let (_, routes) = self.degenerated_parts(degeneration)?;
+                let wires = routes.draw(&mut top, &parts)?;
+                tap(&mut top, &parts, &wires.met2)?;
+                (wires.tail, wires.foot)
+            }
+            None => {
+                // tail: straight down from the source's foot to the bottom edge
+                let foot = source_foot(&mut top, pair)?;
+                let centre = foot.centre().x;
+                let tail = Rect::new(centre - MET2_WIDTH.value / 2, 0, centre + MET2_WIDTH.value / 2, foot.y1);
+                top.add(Layer::Met2, tail);
+                tap(&mut top, &parts, &[tail])?;
+                (tail, foot)
+            }
+        };
 
         let (heads, links) = link_landings(&mut top, &parts)?;
         let lanes = free_lanes(&top, width, &links);
@@ -158,7 +181,8 @@ impl Follower {
 
 impl Generator for Follower {
     fn name(&self) -> String {
-        self.name.clone().unwrap_or_else(|| format!("follower_{}", sizes_name(&self.pair, &self.mirror, &self.ladder)))
+        let degeneration = self.degeneration.as_ref().map_or(String::new(), |resistor| format!("_degeneration_w{}_l{}", name_number(resistor.width), name_number(resistor.length)));
+        self.name.clone().unwrap_or_else(|| format!("follower_{}{degeneration}", sizes_name(&self.pair, &self.mirror, &self.ladder)))
     }
 
     fn ports(&self) -> Vec<Port> {
@@ -167,13 +191,162 @@ impl Generator for Follower {
 
     fn netlist(&self) -> Subcircuit {
         let mut netlist = Subcircuit::new(&self.name(), &self.ports());
-        amplifier_devices(&mut netlist, &self.pair, &self.mirror, "TAIL");
+        match &self.degeneration {
+            Some(degeneration) => degenerated_devices(&mut netlist, &self.pair, &self.mirror, degeneration),
+            None => amplifier_devices(&mut netlist, &self.pair, &self.mirror, "TAIL"),
+        }
         ladder_devices(&mut netlist, &self.ladder);
         netlist
     }
 
     fn drawing(&self) -> Result<Drawing, String> {
         Ok(self.layout()?.drawing)
+    }
+}
+
+impl Follower {
+    /// The floor plan with the source resistors above the ladder, and where its metal 2 runs. The pair
+    /// and the mirror move along x until every wire of metal 2 clears the others.
+    fn degenerated_parts(&self, degeneration: &LadderCell) -> Result<(Parts, Routes), String> {
+        let pair = Placed::of(self.pair.drawing()?)?;
+        let mirror = Placed::of(self.mirror.drawing()?)?;
+        let signal = Placed::of(self.ladder.drawing()?)?.turned(Orient::MX);
+        let resistors = Placed::of(degeneration.drawing()?)?.turned(Orient::MX);
+        let ladder = band(&signal, &resistors)?;
+        let (pair_x, mirror_x, block) = in_line(&pair, &mirror)?;
+        let ring = ladder.extent(Layer::Tap)?;
+        let band = (ring.width() + DIFFTAP_SPACE.value).max(ladder.extent(Layer::Rpm)?.width() + RPM_SPACE.value).max(ladder.bounds().width());
+
+        let mut shift = 0;
+        let routes = loop {
+            let width = snap_up((shift + block).max(band));
+            if let Some(routes) = Routes::find(&pair.moved(Point::new(pair_x + shift, 0)), &mirror.moved(Point::new(mirror_x + shift, 0)), &ladder, width)? {
+                break routes;
+            }
+            if shift > band {
+                return Err(format!("{}: the sources' wires, the tail and the tap find no places on metal 2 that clear each other (met2.2)", self.name()));
+            }
+            shift += GRID;
+        };
+        let width = snap_up((shift + block).max(band));
+        let (pair, mirror) = stacked(pair, mirror, &ladder, None, pair_x + shift, mirror_x + shift)?;
+        Ok((Parts { width, pair, mirror, ladder, pnp: None }, routes))
+    }
+}
+
+/// The band of the degenerated follower: the source resistors above the ladder, their rings difftap.3
+/// and their markers rpm.2 apart, one p implant over both, and the rings' facing sides joined on li.
+/// The ladder's taps keep their names, the resistors' heads become R0 to R2 and their body strap B.
+fn band(signal: &Placed, resistors: &Placed) -> Result<Placed, String> {
+    let low = signal.extent(Layer::Tap)?;
+    let rise = (low.y1 + DIFFTAP_SPACE.value - resistors.extent(Layer::Tap)?.y0).max(signal.extent(Layer::Rpm)?.y1 + RPM_SPACE.value - resistors.extent(Layer::Rpm)?.y0);
+    let resistors = resistors.moved(Point::new(0, snap_up(rise)));
+    let high = resistors.extent(Layer::Tap)?;
+    let mut drawing = signal.drawing.clone();
+    drawing.merge(&resistors.drawing, Point::new(0, 0))?;
+    drawing.add(Layer::Psdm, signal.extent(Layer::Psdm)?.union(&resistors.extent(Layer::Psdm)?));
+    drawing.add(Layer::Li, Rect::new(low.x0.max(high.x0), low.y1 - LICON.value, low.x1.min(high.x1), high.y0 + LICON.value));
+
+    let mut ports: std::collections::BTreeMap<String, Rect> = signal.ports.iter().filter(|(name, _)| name.starts_with('T')).map(|(name, rect)| (name.clone(), *rect)).collect();
+    for index in 0..3 {
+        ports.insert(format!("R{index}"), resistors.port(&format!("T{index}"))?);
+    }
+    ports.insert("B".into(), resistors.port("B")?);
+    Ok(Placed { drawing, ports })
+}
+
+/// Where the degenerated follower's metal 2 lies along x: each source's drop to its resistor's outer
+/// head, and the tail from the middle head to the bottom edge.
+#[derive(Clone, Copy, Debug)]
+struct Routes {
+    ends: [Nm; 2],
+    tail: Nm,
+}
+
+/// The metal 2 that the degenerated follower draws, with the tail and the landing at its top.
+struct SourceWires {
+    tail: Rect,
+    foot: Rect,
+    met2: Vec<Rect>,
+}
+
+/// Heights that a wire of metal 2 passes, as bits: the ladder, the resistors and the pair with the rails between.
+const AT_LADDER: u8 = 1;
+const AT_RESISTORS: u8 = 2;
+const ABOVE: u8 = 4;
+const EVERYWHERE: u8 = AT_LADDER | AT_RESISTORS | ABOVE;
+
+impl Routes {
+    /// The places for a pair and a mirror at these offsets, or none where some wire comes within met2.2 of another.
+    fn find(pair: &Placed, mirror: &Placed, ladder: &Placed, width: Nm) -> Result<Option<Routes>, String> {
+        let landing = VIA.value / 2 + MET2_ENCLOSES_VIA.value;
+        let wire = MET2_WIDTH.value / 2;
+        let span = |x: Nm, half: Nm| (x - half, x + half);
+
+        // links, the output's hop and the tap, as the plain follower draws them
+        let (first, last) = (ladder.port("T0")?, ladder.port("T2")?);
+        let left_link = snap_down(first.x0 + PAD_HALF);
+        let right_link = snap_down(last.x1.max(width - first.x0) - PAD_HALF);
+        let node = pair.port("D1")?.x0.min(mirror.port("IN")?.x0);
+        let hop_reach = MET1_SPACE.value + PAD_HALF + VIA.value / 2 + MET2_ENCLOSES_VIA.value;
+        if left_link + landing + MET2_SPACE.value + hop_reach > node {
+            return Ok(None);
+        }
+        let tap = ladder.port("T1")?;
+        let plus = pair.port("G1")?;
+        let up = snap_down(tap.centre().x.clamp(plus.x0 + PAD_HALF, plus.x1 - PAD_HALF));
+        let low = snap_down(tap.centre().x);
+
+        // sources out to the resistors' outer heads, the tail from the middle head between them
+        let sources = [snap_down(pair.port("S1")?.centre().x), snap_down(pair.port("S2")?.centre().x)];
+        let ends = [snap_down(ladder.port("R0")?.x1 - PAD_HALF), snap_up(ladder.port("R2")?.x0 + PAD_HALF)];
+        let across = |index: usize| (sources[index].min(ends[index]) - landing, sources[index].max(ends[index]) + landing);
+        let taken = vec![
+            (span(left_link, landing), EVERYWHERE, "LO"),
+            (span(right_link, landing), EVERYWHERE, "HI"),
+            ((low.min(up) - landing, low.max(up) + landing), AT_LADDER, "tap"),
+            (span(up, landing), EVERYWHERE, "tap"),
+            (span(sources[0], landing), AT_RESISTORS | ABOVE, "S1"),
+            (span(sources[1], landing), AT_RESISTORS | ABOVE, "S2"),
+            (across(0), AT_RESISTORS, "S1"),
+            (across(1), AT_RESISTORS, "S2"),
+        ];
+        let middle = ladder.port("R1")?;
+        let clear = |(from, to): (Nm, Nm), at: u8, net: &str| taken.iter().all(|&((x0, x1), levels, other)| other == net || levels & at == 0 || x1 + MET2_SPACE.value <= from || to + MET2_SPACE.value <= x0);
+        if !taken.iter().all(|&(span, levels, net)| clear(span, levels, net)) {
+            return Ok(None);
+        }
+        let mut tail = snap_up(middle.x0 + PAD_HALF);
+        while !(clear(span(tail, wire), AT_LADDER, "TAIL") && clear(span(tail, landing), AT_RESISTORS, "TAIL")) {
+            tail += GRID;
+            if tail > middle.x1 - PAD_HALF {
+                return Ok(None);
+            }
+        }
+        Ok(Some(Routes { ends, tail }))
+    }
+
+    fn draw(&self, top: &mut Drawing, parts: &Parts) -> Result<SourceWires, String> {
+        let Parts { pair, ladder, .. } = parts;
+        let mut met2 = Vec::new();
+        for (index, (source, end)) in [("S1", "R0"), ("S2", "R2")].into_iter().enumerate() {
+            let foot = foot_of(top, pair.port(source)?);
+            let head = ladder.port(end)?;
+            let (_, landing) = crate::contacts::via(top, snapped(Point::new(self.ends[index], head.centre().y)));
+            let drop = Rect::new(foot.x0, landing.y0, foot.x1, foot.y1);
+            let along = Rect::new(foot.x0.min(landing.x0), landing.y0, foot.x1.max(landing.x1), landing.y1);
+            top.add(Layer::Met2, drop);
+            top.add(Layer::Met2, along);
+            met2.extend([foot, landing, drop, along]);
+        }
+
+        // tail: from the middle head straight down to the bottom edge
+        let middle = ladder.port("R1")?;
+        let (_, foot) = crate::contacts::via(top, snapped(Point::new(self.tail, middle.centre().y)));
+        let tail = Rect::new(self.tail - MET2_WIDTH.value / 2, 0, self.tail + MET2_WIDTH.value / 2, foot.y1);
+        top.add(Layer::Met2, tail);
+        met2.extend([tail, foot]);
+        Ok(SourceWires { tail, foot, met2 })
     }
 }
 
