@@ -322,8 +322,12 @@ fn drains(top: &mut Drawing, parts: &Parts) -> Result<(Nm, Rect), String> {
     let pair_ring = pair.extent(Layer::Tap)?;
     let middle = snap_down((pair_ring.y1 + mirror.extent(Layer::Tap)?.y0) / 2);
     let (d1, d2) = (pair.port("D1")?, pair.port("D2")?);
+    let plus = pair.port("G1")?;
     for (low, high) in [(d1, mirror.port("IN")?), (d2, mirror.port("OUT")?)] {
         let jog = snap_down(middle - low.width() / 2);
+        if low == d1 && plus.grow(MET1_SPACE.value).overlaps(&Rect::new(low.x0, low.y0, low.x1, jog)) {
+            return Err("pixel: D1's run up to the mirror passes within met1.2 of the plus gate's head".into());
+        }
         top.add(Layer::Met1, Rect::new(low.x0, low.y0, low.x1, jog + low.width()));
         top.add(Layer::Met1, Rect::new(low.x0.min(high.x0), jog, low.x1.max(high.x1), jog + low.width()));
         top.add(Layer::Met1, Rect::new(high.x0, jog, high.x1, high.y1));

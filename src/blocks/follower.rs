@@ -75,7 +75,7 @@ impl Follower {
         let Some(size) = &description.degeneration else {
             return Ok(Follower { name: description.name.clone(), pair, mirror, ladder, degeneration: None });
         };
-        let degeneration = LadderCell::from_description(&LadderDescription { name: None, w: size.w, l: size.l, segments: 2 })?;
+        let degeneration = LadderCell::from_description(&LadderDescription { name: None, w: size.w, l: size.l, segments: 2 }).map_err(|error| format!("degeneration: {error}"))?;
         let pair = PairCell { split: true, ..pair };
         Ok(Follower { name: description.name.clone(), pair, mirror, ladder, degeneration: Some(degeneration) })
     }
@@ -224,13 +224,12 @@ impl Follower {
                 break routes;
             }
             if shift > band {
-                return Err(format!("{}: the sources' wires, the tail and the tap find no places on metal 2 that clear each other (met2.2)", self.name()));
+                return Err("the sources' wires, the tail and the tap find no places on metal 2 that clear each other (met2.2)".into());
             }
             shift += GRID;
         };
-        let width = snap_up((shift + block).max(band));
         let (pair, mirror) = stacked(pair, mirror, &ladder, None, pair_x + shift, mirror_x + shift)?;
-        Ok((Parts { width, pair, mirror, ladder, pnp: None }, routes))
+        Ok((Parts { width: routes.width, pair, mirror, ladder, pnp: None }, routes))
     }
 }
 
@@ -261,6 +260,7 @@ fn band(signal: &Placed, resistors: &Placed) -> Result<Placed, String> {
 struct Routes {
     ends: [Nm; 2],
     tail: Nm,
+    width: Nm,
 }
 
 /// The metal 2 that the degenerated follower draws, with the tail and the landing at its top.
@@ -278,13 +278,16 @@ const EVERYWHERE: u8 = AT_LADDER | AT_RESISTORS | ABOVE;
 
 impl Routes {
     /// The places for a pair and a mirror at these offsets, or none where some wire comes within met2.2 of another.
-    fn find(pair: &Placed, mirror: &Placed, ladder: &Placed, width: Nm) -> Result<Option<Routes>, String> {
+    fn find(pair: &Placed, mirror: &Placed, ladder: &Placed, least_width: Nm) -> Result<Option<Routes>, String> {
         let landing = VIA.value / 2 + MET2_ENCLOSES_VIA.value;
         let wire = MET2_WIDTH.value / 2;
         let span = |x: Nm, half: Nm| (x - half, x + half);
+        let sources = [snap_down(pair.port("S1")?.centre().x), snap_down(pair.port("S2")?.centre().x)];
 
-        // links, the output's hop and the tap, as the plain follower draws them
+        // links, the output's hop and the tap, as the plain follower draws them, with the cell widened
+        // until the right link clears S2's drop
         let (first, last) = (ladder.port("T0")?, ladder.port("T2")?);
+        let width = least_width.max(snap_up(sources[1] + 2 * landing + MET2_SPACE.value + PAD_HALF + first.x0));
         let left_link = snap_down(first.x0 + PAD_HALF);
         let right_link = snap_down(last.x1.max(width - first.x0) - PAD_HALF);
         let node = pair.port("D1")?.x0.min(mirror.port("IN")?.x0);
@@ -298,7 +301,6 @@ impl Routes {
         let low = snap_down(tap.centre().x);
 
         // sources out to the resistors' outer heads, the tail from the middle head between them
-        let sources = [snap_down(pair.port("S1")?.centre().x), snap_down(pair.port("S2")?.centre().x)];
         let ends = [snap_down(ladder.port("R0")?.x1 - PAD_HALF), snap_up(ladder.port("R2")?.x0 + PAD_HALF)];
         let across = |index: usize| (sources[index].min(ends[index]) - landing, sources[index].max(ends[index]) + landing);
         let taken = vec![
@@ -323,7 +325,7 @@ impl Routes {
                 return Ok(None);
             }
         }
-        Ok(Some(Routes { ends, tail }))
+        Ok(Some(Routes { ends, tail, width }))
     }
 
     fn draw(&self, top: &mut Drawing, parts: &Parts) -> Result<SourceWires, String> {
