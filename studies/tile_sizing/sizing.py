@@ -24,7 +24,8 @@ LIMITS = ROOT / "signoff" / "tile.limits.toml"
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PASSIVES = {None: ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
-SAMPLED = ("x_mean_deviation_pct", "y_mean_deviation_pct", "sweep_spread_pct", "x_mean_slope", "y_mean_slope")
+SAMPLED = ("x_mean_deviation_pct", "y_mean_deviation_pct", "sweep_spread_pct", "x_mean_slope", "y_mean_slope", "least_base_v",
+           "seconds")
 
 
 def corners():
@@ -63,13 +64,16 @@ def run(work, name, corner, seed, photocurrent):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text(deck(corner, seed, photocurrent))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    # the run's own processor time, read from its rusage, so that runs side by side don't count
+    with open(folder / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text()
     errors = [line for line in log.splitlines() if line.lower().startswith("error")]
-    if result.returncode or errors:
-        raise RuntimeError(f"{folder}: ngspice exited with {result.returncode}: {'; '.join(errors)}")
-    figures = {}
+    if process.returncode or errors:
+        raise RuntimeError(f"{folder}: ngspice exited with {process.returncode}: {'; '.join(errors)}")
+    figures = {"seconds": usage.ru_utime + usage.ru_stime}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
         if match:
@@ -82,12 +86,13 @@ def line_currents(figures, axis):
 
 
 def report(args, results, names):
+    degeneration = f"  source resistors {args.degeneration_w:g} x {args.degeneration_l:g}" if args.degeneration_l > 0 else ""
     print(f"pair {args.pair_w:g}/{args.pair_l:g}  mirror {args.mirror_w:g}/{args.mirror_l:g}"
-          f"  ladder halves {args.ladder_w:g} x {args.ladder_l:g}  photocurrent {args.photocurrent:g} A")
+          f"  ladder halves {args.ladder_w:g} x {args.ladder_l:g}{degeneration}  photocurrent {args.photocurrent:g} A")
     nominal = {name: figures for name, seed, figures in results if not seed}
     if nominal:
         print(f"{'corner':8} {'axis':4} {'mean_slope':>10} {'offset_px':>10} {'mean_dev_%':>10}"
-              f" {'median_slope':>12} {'median_dev_%':>12} {'line_min_nA':>11} {'line_max_nA':>11}")
+              f" {'median_slope':>12} {'median_dev_%':>12} {'line_min_nA':>11} {'line_max_nA':>11} {'least_base_V':>12}")
     for name in names:
         figures = nominal.get(name)
         if figures is None:
@@ -97,7 +102,7 @@ def report(args, results, names):
             print(f"{name:8} {axis:4} {figures[f'{axis}_mean_slope']:10.4f} {figures[f'{axis}_mean_offset_px']:+10.3f}"
                   f" {figures[f'{axis}_mean_deviation_pct']:10.3f} {figures[f'{axis}_median_slope']:12.4f}"
                   f" {figures[f'{axis}_median_deviation_pct']:12.3f} {min(currents) * 1e9:11.1f}"
-                  f" {max(currents) * 1e9:11.1f}")
+                  f" {max(currents) * 1e9:11.1f} {figures['least_base_v']:12.4f}")
     if "tt" in nominal and args.lines:
         for axis in "xy":
             currents = " ".join(f"{current * 1e9:.1f}" for current in line_currents(nominal["tt"], axis))
@@ -134,7 +139,7 @@ def main():
     if unknown:
         parser.error(f"no corner {', '.join(unknown)} in {LIMITS}")
 
-    tag = f"pair_{args.pair_w:g}_{args.pair_l:g}_mirror_{args.mirror_w:g}_{args.mirror_l:g}_{args.photocurrent:g}"
+    tag = f"pair_{args.pair_w:g}_{args.pair_l:g}_mirror_{args.mirror_w:g}_{args.mirror_l:g}_r{args.degeneration_l:g}_{args.photocurrent:g}"
     work = Path(args.work, tag)
     work.mkdir(parents=True, exist_ok=True)
     (work / "tile.spice").write_text(tile_netlist.netlist(args))

@@ -36,10 +36,15 @@ def wrapped(words, width=100):
 
 
 def follower(args):
+    degenerated = args.degeneration_l > 0
+    sources = ("s1", "s2") if degenerated else ("TAIL", "TAIL")
+    resistors = [f"xr1 s1 TAIL VSS {RESISTOR} w={args.degeneration_w:g} l={args.degeneration_l:g}",
+                 f"xr2 s2 TAIL VSS {RESISTOR} w={args.degeneration_w:g} l={args.degeneration_l:g}"] if degenerated else []
     return [
         ".subckt tile_follower LO HI OUT TAIL VDD VSS",
-        f"xm1 mirror tap TAIL VSS {NFET} w={args.pair_w:g} l={args.pair_l:g}",
-        f"xm2 OUT OUT TAIL VSS {NFET} w={args.pair_w:g} l={args.pair_l:g}",
+        f"xm1 mirror tap {sources[0]} VSS {NFET} w={args.pair_w:g} l={args.pair_l:g}",
+        f"xm2 OUT OUT {sources[1]} VSS {NFET} w={args.pair_w:g} l={args.pair_l:g}",
+    ] + resistors + [
         f"xm3 mirror mirror VDD VDD {PFET} w={args.mirror_w:g} l={args.mirror_l:g}",
         f"xm4 OUT mirror VDD VDD {PFET} w={args.mirror_w:g} l={args.mirror_l:g}",
         f"xra LO tap VSS {RESISTOR} w={args.ladder_w:g} l={args.ladder_l:g}",
@@ -81,6 +86,8 @@ def add_size_arguments(parser):
     parser.add_argument("--mirror-l", type=float, required=True)
     parser.add_argument("--ladder-w", type=float, default=1.41)
     parser.add_argument("--ladder-l", type=float, default=2.25, help="length of each ladder half (um)")
+    parser.add_argument("--degeneration-w", type=float, default=0.35)
+    parser.add_argument("--degeneration-l", type=float, default=0.0, help="source resistor length, none if 0 (um)")
 
 
 def main():
