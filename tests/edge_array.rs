@@ -232,3 +232,66 @@ fn the_strip_keeps_its_spacing_at_every_ladder_width_and_fold() {
         }
     }
 }
+
+const DEGENERATED: &str = "pair = { w = 48.8, l = 1.0 }\nmirror = { w = 28.0, l = 3.0 }\nladder = { w = 1.41, l = 2.25 }\ndegeneration = { w = 0.35, l = 3.0 }\n";
+const DEGENERATED_NAME: &str = "follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3";
+
+#[test]
+fn the_degenerated_follower_puts_a_resistor_on_each_source() {
+    let follower = built(&format!("[[follower]]\n{DEGENERATED}")).unwrap().remove(0);
+    assert_eq!(follower.name, DEGENERATED_NAME);
+    let netlist = follower.netlist.as_ref().unwrap();
+    assert_eq!(netlist.ports, ["LO", "HI", "OUT", "TAIL", "VDD", "VSS"]);
+    let spice = netlist.spice("test");
+    let devices: Vec<&str> = spice.lines().filter(|line| line.starts_with('x')).collect();
+    assert_eq!(
+        devices,
+        [
+            "xm1 mirror tap s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=48.8 l=1",
+            "xm2 OUT OUT s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=48.8 l=1",
+            "xr1 s1 TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=3",
+            "xr2 s2 TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=3",
+            "xm3 mirror mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=28 l=3",
+            "xm4 OUT mirror VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=28 l=3",
+            "xra LO tap VSS sky130_fd_pr__res_high_po w=1.41 l=2.25",
+            "xrb tap HI VSS sky130_fd_pr__res_high_po w=1.41 l=2.25",
+        ]
+    );
+    let tail = follower.drawing.labels.iter().find(|label| label.text == "TAIL").unwrap();
+    assert_eq!((tail.layer, tail.shape.y0), (Layer::Met2, 0));
+}
+
+#[test]
+fn the_degenerated_edge_array_is_named_for_its_follower_and_keeps_its_pins() {
+    let array = built(&format!("[[edge_array]]\n{DEGENERATED}followers = 32\nrows = 2\n")).unwrap().remove(0);
+    assert_eq!(array.name, format!("edge_array_32_r2_{DEGENERATED_NAME}"));
+    let netlist = array.netlist.as_ref().unwrap();
+    assert_eq!(netlist.children[0].name, DEGENERATED_NAME);
+    assert!(netlist.elements.iter().all(|element| element.model == DEGENERATED_NAME));
+    let mut last = None;
+    for index in 0..32 {
+        let pin = array.drawing.labels.iter().find(|label| label.text == format!("TAIL{index}")).unwrap();
+        assert_eq!((pin.layer, pin.shape.y0), (Layer::Met2, 0), "TAIL{index}");
+        if let Some(before) = last {
+            assert!(pin.shape.x0 > before, "TAIL{index} is out of order");
+        }
+        last = Some(pin.shape.x1);
+    }
+    let plain = built(&format!("[[edge_array]]\n{SIZES}followers = 2\nrows = 2\n")).unwrap().remove(0);
+    assert!(!plain.name.contains("degeneration"));
+}
+
+#[test]
+fn degeneration_past_its_limits_is_refused_by_rule() {
+    let with = |resistor: &str| built(&format!("[[follower]]\npair = {{ w = 48.8, l = 1.0 }}\nmirror = {{ w = 28.0, l = 3.0 }}\nladder = {{ w = 1.41, l = 2.25 }}\ndegeneration = {resistor}\n"));
+    let short = with("{ w = 0.35, l = 0.505 }").unwrap_err();
+    assert!(short.contains("degeneration") && short.contains("rpm.1b+licon.8a"), "{short}");
+    assert!(with("{ w = 0.5, l = 3.0 }").unwrap_err().contains("no width of the sky130_fd_pr__res_high_po model"));
+    assert!(with("{ w = 0.35, l = 3.002 }").unwrap_err().contains("grid"));
+    // the resistors' middle head then lies left of the tap's wire, and the tail has no way down
+    assert!(with("{ w = 0.35, l = 0.51 }").unwrap_err().contains("met2.2"));
+    assert!(with("{ w = 0.35, l = 3.0 }").is_ok());
+    for garbled in ["{ w = 0.35 }", "{ w = 0.35, l = 3.0, segments = 2 }", "3.0", "{ w = \"wide\", l = 3.0 }"] {
+        assert!(with(garbled).is_err(), "{garbled} was accepted");
+    }
+}

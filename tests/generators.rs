@@ -386,3 +386,34 @@ fn large_metal_is_a_square_just_past_3_um() {
     assert_eq!(large_metal(&[Rect::new(0, 0, 1500, 3005), Rect::new(1505, 0, 3010, 3005)]), Ok(None));
     assert!(large_metal(&[]).is_err());
 }
+
+#[test]
+fn a_refused_degeneration_writes_nothing() {
+    let description = std::env::temp_dir().join(format!("revealspot_{}_short_degeneration.toml", std::process::id()));
+    let out = std::env::temp_dir().join(format!("revealspot_{}_short_degeneration", std::process::id()));
+    let _ = std::fs::remove_dir_all(&out);
+    let follower = "[[follower]]\npair = { w = 48.8, l = 1.0 }\nmirror = { w = 28.0, l = 3.0 }\nladder = { w = 1.41, l = 2.25 }\n";
+    std::fs::write(&description, format!("{follower}degeneration = {{ w = 0.35, l = 0.505 }}\n")).unwrap();
+    let output = run(&description, &out);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("rpm.1b+licon.8a"));
+    assert!(!out.exists());
+    std::fs::write(&description, format!("{follower}degeneration = {{ w = 0.35, l = 0.51 }}\n")).unwrap();
+    let output = run(&description, &out);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("met2.2"));
+    assert!(!out.exists());
+}
+
+#[test]
+fn a_drain_run_beside_the_plus_gate_head_is_refused() {
+    let follower = |pair: &str| {
+        let text = format!("[[follower]]\npair = {pair}\nmirror = {{ w = 7.0, l = 12.0 }}\nladder = {{ w = 1.41, l = 2.25 }}\n");
+        revealspot::build(&toml::from_str(&text).unwrap())
+    };
+    for degeneration in ["", "degeneration = { w = 1.41, l = 3.0 }"] {
+        let small = follower(&format!("{{ w = 0.42, l = 0.5 }}\n{degeneration}"));
+        assert!(small.unwrap_err().contains("met1.2"), "{degeneration}");
+        assert!(follower(&format!("{{ w = 2.0, l = 1.0 }}\n{degeneration}")).is_ok(), "{degeneration}");
+    }
+}

@@ -225,3 +225,56 @@ fn descriptions_build_through_the_library() {
     let refused: revealspot::Description = toml::from_str("mirror = [{ device = \"pnp\", w = 1.0, l = 0.5 }]\n").unwrap();
     assert!(revealspot::build(&refused).unwrap_err().contains("neither nfet nor pfet"));
 }
+
+fn split_pair(device: &str, w: f64, l: f64, fingers: usize) -> Built {
+    PairCell::from_description(&PairDescription { split: true, ..pair_table(device, w, l, fingers) }).and_then(|cell| cell.built()).unwrap()
+}
+
+#[test]
+fn a_split_pair_has_a_source_port_for_each_device() {
+    for (device, model) in [("nfet", NFET), ("pfet", PFET)] {
+        for fingers in [1, 2, 3] {
+            let cell = split_pair(device, 5.0, 20.0, fingers);
+            assert_eq!(cell.name, format!("pair_{device}_w5_l20_f{fingers}_split"));
+            let spice = cell.netlist.unwrap().spice("test");
+            assert!(spice.contains(&format!(".subckt {} D1 D2 G1 G2 S1 S2 B\n", cell.name)), "{spice}");
+            let devices: Vec<&str> = spice.lines().filter(|line| line.starts_with("xm")).collect();
+            assert_eq!(devices.len(), 2 * fingers, "{spice}");
+            for (index, line) in devices.iter().enumerate() {
+                let side = if index < fingers { 1 } else { 2 };
+                assert_eq!(*line, format!("xm{} D{side} G{side} S{side} B {model} w=5 l=20", index + 1));
+            }
+        }
+    }
+}
+
+#[test]
+fn a_split_pair_draws_two_diffusions_in_one_ring_with_the_sources_apart() {
+    for device in ["nfet", "pfet"] {
+        for (w, l, fingers) in [(0.42, 0.5, 1), (48.8, 1.0, 1), (4.8, 12.0, 2), (1.0, 0.5, 3)] {
+            let cell = split_pair(device, w, l, fingers);
+            let diffusion = cell.drawing.flat(Layer::Diff);
+            assert_eq!(diffusion.len(), 2, "{}", cell.name);
+            assert_eq!(diffusion[1].x0 - diffusion[0].x1, 300, "{}: the diffusions are not difftap.15a apart", cell.name);
+            assert_eq!(cell.drawing.flat(Layer::Tap).len(), 4, "{}: one ring", cell.name);
+            for port in &cell.ports {
+                let labels: Vec<_> = cell.drawing.labels.iter().filter(|label| label.text == port.name).collect();
+                assert_eq!(labels.len(), 1, "{} {}", cell.name, port.name);
+                assert!(cell.drawing.flat(labels[0].layer).iter().any(|rect| rect.contains(&labels[0].shape)), "{} {} is on no metal", cell.name, port.name);
+            }
+            let source = |name: &str| cell.drawing.labels.iter().find(|label| label.text == name).unwrap().shape;
+            let island = islands(&cell.drawing.flat(Layer::Met1)).into_iter().find(|island| island.contains(&source("S1"))).unwrap();
+            assert!(!island.contains(&source("S2")), "{}: S1 and S2 share metal 1", cell.name);
+        }
+    }
+}
+
+#[test]
+fn a_split_pair_keeps_the_limits_of_the_pair() {
+    let split = |w: f64, l: f64| PairDescription { split: true, ..pair_table("nfet", w, l, 1) };
+    assert!(pair_refusal(&split(0.415, 1.0)).contains("difftap.2"));
+    assert!(pair_refusal(&split(1.0, 0.495)).contains("poly.13"));
+    assert!(PairCell::from_description(&split(0.42, 0.5)).and_then(|cell| cell.built()).is_ok());
+    let text = "device = \"nfet\"\nw = 1.0\nl = 1.0\nsplit = \"yes\"\n";
+    assert!(toml::from_str::<PairDescription>(text).is_err());
+}
