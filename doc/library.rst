@@ -484,6 +484,17 @@ met1.6).
 The column's pair, two nfets of W 4.8 µm and L 12 µm with one finger each, is
 26.26 by 6.475 µm (170.03 µm²) against the 211.20 µm² of two gencells.
 
+A split pair (``split = true``) keeps each device's sources apart, as the
+degenerated follower needs. Each device is drawn in a diffusion of its own,
+with its gates under one poly bar as above, and the two diffusions stand
+difftap.15a (0.3 µm) apart inside the one ring. The source columns lie at the
+outer ends, so the columns run S1 D1 | D2 S2 for one finger and S1 D1 S1 | S2
+D2 S2 for two. Drains and sources of each device are joined as in the plain
+pair, on a metal 2 strap and a metal 1 bus of its own. The split pair of the
+tile's edge follower, two nfets of W 48.8 µm and L 1 µm, is 4.81 by 50.475 µm
+(242.78 µm²), and the least split pair is 3.81 by 2.095 µm (7.98 µm²) against
+3.26 by 2.095 µm for the joined one.
+
 Parameters
 ~~~~~~~~~~
 
@@ -515,6 +526,11 @@ Parameters
      - 1 or more
      - LU.2 (nfet), LU.3 (pfet)
      - 1
+   * - split
+     -
+     - true or false
+     -
+     - false
    * - name
      -
      - a letter, then letters, digits and underscores
@@ -559,7 +575,16 @@ Ports
      - inout
      - signal
      - shared source, metal 1 over the middle column, or the metal 1 bus with
-       two or more fingers
+       two or more fingers (joined pair only)
+   * - S1
+     - inout
+     - signal
+     - device 1's source, metal 1 over its source column, or its metal 1 bus
+       with two or more source columns (split pair only)
+   * - S2
+     - inout
+     - signal
+     - device 2's source, as S1 (split pair only)
    * - B
      - inout
      - ground (nfet), power (pfet)
@@ -567,14 +592,17 @@ Ports
 
 The SPICE subcircuit holds xm1 to xmF for device 1 (D1 G1 S B) and xmF+1 to
 xm2F for device 2 (D2 G2 S B), each with the cell's w and l, where F is the
-number of fingers. The subcircuit's ports are in the order D1 D2 G1 G2 S B.
+number of fingers. The subcircuit's ports are in the order D1 D2 G1 G2 S B. A
+split pair puts device 1 on S1 and device 2 on S2, and its ports are in the
+order D1 D2 G1 G2 S1 S2 B.
 
 Cell name
 ~~~~~~~~~
 
 The name is ``pair_DEVICE_wW_lL_fF`` with DEVICE nfet or pfet, W and L in µm
 written with p for the decimal point and F the fingers of each device. Two
-nfets of W 4.8 µm and L 12 µm with one finger make pair_nfet_w4p8_l12_f1.
+nfets of W 4.8 µm and L 12 µm with one finger make pair_nfet_w4p8_l12_f1. A
+split pair adds ``_split``, as in pair_nfet_w48p8_l1_f1_split.
 
 Current mirror
 --------------
@@ -1156,6 +1184,39 @@ mirror and at the tile's sizes.
 The tile's edge follower, a pair of W 18.3 µm and L 3 µm and a mirror of W 28
 µm and L 3 µm, is 12.19 by 53.005 µm.
 
+Source degeneration
+~~~~~~~~~~~~~~~~~~~
+
+With a degeneration table each pair device's source reaches the tail through
+a res_high_po resistor of its own. The pair is then the split pair, and the
+two resistors are a ladder of two segments whose middle head is the tail. The resistors' ladder lies in the band above the signal
+ladder, both flipped, their rings difftap.3 and their markers rpm.2 apart. One
+p implant covers both, and the facing sides of the two rings are joined on li,
+so the signal ladder's body reaches VSS through the resistors' ring and its
+strap. S1 drops on metal 2 from the foot of its column across the ground rail
+and runs left to a via on R0's inner end, and S2 likewise runs right to R2.
+The tail leaves a via on R1 and runs straight down on metal 2 to the pin at the
+bottom edge, right of the tap's wire and left of S2's drop. The pair and the
+mirror are moved along x, and the cell is widened where S2's drop would come
+within met2.2 of the right link, until every one of these wires keeps met2.2
+from the others and from the links. The interface that an edge array uses
+(the tail, the heads and links, the lanes and the rails) is the plain
+follower's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width by height (µm)
+   * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
+     - 13.69 by 85.425
+   * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - 12.19 by 53.005
+
+The degenerated follower of the tile (pair 48.8/1, mirror 28/3, resistors 0.35
+by 3 µm) is 13.69 µm wide, set by the resistors' band, and 85.425 µm high,
+of which the pair takes 50.475 µm.
+
 Parameters
 ~~~~~~~~~~
 
@@ -1200,6 +1261,16 @@ pair, mirror and ladder are inline tables of w and l, for example
      - 0.51 or more
      - rpm.1b+licon.8a
      - required
+   * - degeneration.w
+     - µm
+     - 0.35, 0.69, 1.41, 2.85 or 5.73
+     - the model's widths
+     - none
+   * - degeneration.l
+     - µm
+     - 0.51 or more
+     - rpm.1b+licon.8a, met2.2
+     - none
    * - name
      -
      - a letter, then letters, digits and underscores
@@ -1217,8 +1288,13 @@ the output's hop left of the mirror node (met1.2), outer ladder heads too short
 to hold a via (via.5a), a ladder link on metal 2 that runs into the follower's
 own metal 2 (met2.2), a VSS rail within met1.2 of the pair's columns, a VDD
 rail too low to hold a via (via.4a), a plus gate head too short to hold a via
-(via.5a) and a tap wire that crosses the tail (met2.2). These depend on the
-sizes together. None of them is met at the following points, built with
+(via.5a), a tap wire that crosses the tail (met2.2) and a run from D1 up to
+the mirror within met1.2 of the plus gate's head (which a pair of L 0.5 µm and
+W 0.42 µm meets). A degenerated follower is also refused where the sources'
+wires, the tail and the tap find no places on metal 2 that clear each other
+(met2.2). This happens where R1 lies left of the tap's wire, as it does for
+resistors of l 0.51 µm beside the tile's pair. These depend on the sizes
+together. None of them is met at the following points, built with
 ``target/release/revealspot build`` at commit 03eff00: the least pair and
 mirror (W 0.42 µm, L 0.5 µm) with the least ladder segment (w 0.35 µm, l 0.51
 µm), with the column's segment and with a segment of w 5.73 µm and l 20 µm, the
@@ -1251,7 +1327,8 @@ Ports
    * - TAIL
      - inout
      - signal
-     - the pair's sources, metal 2 pin at the bottom edge
+     - the pair's sources, or the resistors' middle head with degeneration,
+       metal 2 pin at the bottom edge
    * - VDD
      - inout
      - power
@@ -1265,7 +1342,9 @@ The SPICE subcircuit holds xm1 (mirror tap TAIL VSS) and xm2 (OUT OUT TAIL VSS)
 of the nfet model at the pair's w and l, xm3 (mirror mirror VDD VDD) and xm4
 (OUT mirror VDD VDD) of the pfet model at the mirror's, and xra (LO tap VSS)
 and xrb (tap HI VSS) of the res_high_po model at the ladder's. The
-subcircuit's ports are in the order LO HI OUT TAIL VDD VSS.
+subcircuit's ports are in the order LO HI OUT TAIL VDD VSS. With degeneration
+xm1 and xm2 have their sources on s1 and s2, and xr1 (s1 TAIL VSS) and xr2 (s2
+TAIL VSS) of the res_high_po model at the degeneration's w and l follow them.
 
 Cell name
 ~~~~~~~~~
@@ -1273,7 +1352,9 @@ Cell name
 The name is ``follower_pair_wA_lB_mirror_wC_lD_ladder_wE_lF`` with the pair's,
 the mirror's and the ladder's w and l in µm, written with p for the decimal
 point. The tile's follower is
-follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.
+follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25. Degeneration adds
+``_degeneration_wG_lH`` with the resistors' w and l, as in
+follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3.
 
 Edge array
 ----------
@@ -1301,7 +1382,10 @@ follower table.
 .. image:: pictures/edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.png
    :alt: edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
 
-The tile's edge array, 32 followers in 2 rows, is 196.27 by 106.315 µm.
+The tile's edge array, 32 followers in 2 rows, is 196.27 by 106.315 µm. The
+same array of the degenerated follower (pair 48.8/1, mirror 28/3, resistors
+0.35 by 3 µm) is 220.27 by 171.155 µm, and two of them in two rows are 14.92
+by 171.155 µm.
 
 Parameters
 ~~~~~~~~~~
@@ -1319,6 +1403,11 @@ Parameters
      - as the follower's
      - as the follower's
      - required
+   * - degeneration
+     - µm
+     - as the follower's
+     - as the follower's
+     - none
    * - followers
      -
      - 2 or more
@@ -1394,7 +1483,9 @@ Cell name
 
 The name is ``edge_array_N_rR_FOLLOWER`` with N the followers, R the rows and
 FOLLOWER the follower's name. The tile's edge array is
-edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.
+edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25, and
+that of the degenerated follower is
+edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3.
 
 Pixel
 -----
@@ -1880,7 +1971,7 @@ builds at the same commit.
 Size grid
 ---------
 
-designs/library.toml holds the size grid of the library, 62 cells. The device
+designs/library.toml holds the size grid of the library, 67 cells. The device
 tables are given at their least legal point, at every point that an area goal
 names (the nfet among them at the size of the column's pair) and at one large
 point. The pnp is given with no window, with a window of 1.7 µm and with the
@@ -1888,14 +1979,17 @@ column's flat window, and the receptor as the tile's x and y receptors. The
 ladder is given at the column's segment with 2, 8 and 32 segments. The pairs
 and mirrors are given at their least point, at the sizes of the goals (the
 column's pair and a mirror of W 7.5 µm) and at one large point, with a mirror
-of ratio three and the column's mirror of W 7 µm besides. The rings are p and n
+of ratio three and the column's mirror of W 7 µm besides, and the split pair at
+its least point and at the degenerated edge follower's size. The rings are p and n
 rings around the column's pair and around a resistor. The arrays are one by
 four and four by four of the pnp of window 1.7 µm, two by two of a pfet whose
 rings are shared, and checkerboards of the tile's receptors of two by two, four
 by four, eight by eight and 32 by 32. The blocks are given at the points of the
 findings B1 to B5 and B9 of the design review (Design review findings, section
 Blocks at other sizes): five followers, four pixels, four edge arrays and three
-tiles. The project's own pixel, column and tile are given in
+tiles. The degenerated edge follower of issue 19 (pair 48.8/1, mirror 28/3,
+ladder 1.41/2.25, resistors 0.35 by 3 µm) is given alone and in edge arrays of
+2 followers in 2 rows and 32 followers in 2 rows. The project's own pixel, column and tile are given in
 designs/column.toml and designs/tile.toml.
 
 The table lists every cell in the order in which ``target/release/revealspot
@@ -1913,6 +2007,12 @@ or a mirror of ratio one is twice the gencell's.
 descriptions were built into build as ``make build`` does, ended SIGNOFF PASS.
 Every one of the 62 cells passed DRC in Magic and KLayout, LVS, extraction and
 the LEF check, and each of the 10 goals was met.
+
+The five cells of source degeneration (the two split pairs, the degenerated
+follower and its two edge arrays) were added later. Their rows come from the
+build at commit 41fb165, where ``signoff run signoff/library.toml`` ended
+SIGNOFF PASS on all 67 cells. The area study was not run at that commit, so the
+split pairs have no gencell figure.
 
 .. list-table::
    :header-rows: 1
@@ -2079,6 +2179,18 @@ the LEF check, and each of the 10 goals was met.
      - 11178.36
      - 0.961
      -
+   * - pair_nfet_w0p42_l0p5_f1_split
+     - 3.81 by 2.095
+     - 7.98
+     - not run
+     -
+     -
+   * - pair_nfet_w48p8_l1_f1_split
+     - 4.81 by 50.475
+     - 242.78
+     - not run
+     -
+     -
    * - mirror_pfet_w0p42_l0p5_r1
      - 3.35 by 2.285
      - 7.65
@@ -2163,6 +2275,12 @@ the LEF check, and each of the 10 goals was met.
      - none
      -
      -
+   * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
+     - 13.69 by 85.425
+     - 1169.47
+     - none
+     -
+     -
    * - edge_array_2_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w0p35_l2p25
      - 13.42 by 104.195
      - 1398.30
@@ -2184,6 +2302,18 @@ the LEF check, and each of the 10 goals was met.
    * - edge_array_8_r8_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
      - 13.42 by 426.175
      - 5719.27
+     - none
+     -
+     -
+   * - edge_array_2_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
+     - 14.92 by 171.155
+     - 2553.63
+     - none
+     -
+     -
+   * - edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
+     - 220.27 by 171.155
+     - 37700.31
      - none
      -
      -
@@ -2398,4 +2528,5 @@ and mirrors of the least size save most, and the resistors save under 1 %. The
 other 36 cells of the grid have no Magic counterpart: the three pnp cells, the
 two receptors, the resistor of two segments, the three ladders, the four
 rings, the seven arrays and the 16 blocks. The study prints them with their
-own area and leaves them out of the count.
+own area and leaves them out of the count. It has not been run on the five
+cells of source degeneration.
