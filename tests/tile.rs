@@ -138,7 +138,7 @@ fn tile_refuses_a_cell_that_is_not_in_the_description() {
 #[test]
 fn tile_refuses_a_receptor_array_as_its_edge() {
     let receptors = "array_32x32_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635";
-    let text = tile_text().replace("edge = \"edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25\"", &format!("edge = \"{receptors}\""));
+    let text = tile_text().replace("edge = \"edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25\"", &format!("edge = \"{receptors}\""));
     let error = built(&text).unwrap_err();
     assert!(error.contains("has no port L0, so it is no edge array"), "{error}");
 }
