@@ -1208,14 +1208,16 @@ follower's.
 
    * - Cell
      - Width by height (µm)
-   * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
-     - 13.69 by 85.425
+   * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
+     - 12.45 by 85.425
    * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
      - 12.19 by 53.005
 
 The degenerated follower of the tile (pair 48.8/1, mirror 28/3, resistors 0.35
-by 3 µm) is 13.69 µm wide, set by the resistors' band, and 85.425 µm high,
-of which the pair takes 50.475 µm.
+by 2.25 µm) is 12.45 µm wide and 85.425 µm high, of which the pair takes
+50.475 µm. Resistors as long as the ladder's halves keep the band no wider than
+the plain follower's, while resistors of 0.35 by 3 µm widen the follower to
+13.69 µm.
 
 Parameters
 ~~~~~~~~~~
@@ -1354,7 +1356,7 @@ the mirror's and the ladder's w and l in µm, written with p for the decimal
 point. The tile's follower is
 follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25. Degeneration adds
 ``_degeneration_wG_lH`` with the resistors' w and l, as in
-follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3.
+follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25.
 
 Edge array
 ----------
@@ -1382,10 +1384,10 @@ follower table.
 .. image:: pictures/edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.png
    :alt: edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
 
-The tile's edge array, 32 followers in 2 rows, is 196.27 by 106.315 µm. The
-same array of the degenerated follower (pair 48.8/1, mirror 28/3, resistors
-0.35 by 3 µm) is 220.27 by 171.155 µm, and two of them in two rows are 14.92
-by 171.155 µm.
+The tile's edge array, 32 degenerated followers (pair 48.8/1, mirror 28/3,
+resistors 0.35 by 2.25 µm) in 2 rows, is 200.43 by 171.155 µm, and two of
+them in two rows are 13.68 by 171.155 µm. The same array of the plain
+follower (pair 18.3/3) is 196.27 by 106.315 µm.
 
 Parameters
 ~~~~~~~~~~
@@ -1485,7 +1487,7 @@ The name is ``edge_array_N_rR_FOLLOWER`` with N the followers, R the rows and
 FOLLOWER the follower's name. The tile's edge array is
 edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25, and
 that of the degenerated follower is
-edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3.
+edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25.
 
 Pixel
 -----
@@ -2009,9 +2011,10 @@ Every one of the 62 cells passed DRC in Magic and KLayout, LVS, extraction and
 the LEF check, and each of the 10 goals was met.
 
 The five cells of source degeneration (the two split pairs, the degenerated
-follower and its two edge arrays) were added later. Their rows come from the
-build at commit 41fb165, where ``signoff run signoff/library.toml`` ended
-SIGNOFF PASS on all 67 cells. The area study was not run at that commit, so the
+follower and its two edge arrays) and the plain follower's edge array of 32
+lines in two rows were added later. Their rows come from the build at commit
+79067c5, where ``signoff run signoff/library.toml`` ended SIGNOFF PASS on all
+68 cells. The area study was not run at that commit, so the
 split pairs have no gencell figure.
 
 .. list-table::
@@ -2275,9 +2278,9 @@ split pairs have no gencell figure.
      - none
      -
      -
-   * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
-     - 13.69 by 85.425
-     - 1169.47
+   * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
+     - 12.45 by 85.425
+     - 1063.54
      - none
      -
      -
@@ -2305,15 +2308,21 @@ split pairs have no gencell figure.
      - none
      -
      -
-   * - edge_array_2_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
-     - 14.92 by 171.155
-     - 2553.63
+   * - edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - 196.27 by 106.315
+     - 20866.33
      - none
      -
      -
-   * - edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l3
-     - 220.27 by 171.155
-     - 37700.31
+   * - edge_array_2_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
+     - 13.68 by 171.155
+     - 2341.40
+     - none
+     -
+     -
+   * - edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
+     - 200.43 by 171.155
+     - 34304.60
      - none
      -
      -
