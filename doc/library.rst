@@ -2310,7 +2310,7 @@ split pairs have no gencell figure.
      -
    * - edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
      - 196.27 by 106.315
-     - 20866.33
+     - 20866.45
      - none
      -
      -

@@ -154,16 +154,18 @@ window-check`` holds every well of the 32 by 32 array and of the tile to
 Edge followers
 --------------
 
-An edge follower is the pixel's assembly without the pnp (the follower
-generator shares the pixel's placement and routing), with its tail brought
-down on metal 2 to a pin at its bottom edge. designs/tile.toml gives the sizes
-below, from the Sizing of the tile's edge followers study
-(studies/tile_sizing), which ran every point on a schematic tile of kit
-devices with tb/track2d.sp and holds each command. Each line sums 16
-receptors at 2 nA, so a follower's tail is about 16 times a pixel's, and the
-pair has about 16 times the column pair's W/L at a similar gate area. The
-pair's W/L moves the whole spread of the mean-mode slope over the corners, and
-its length and the mirror move it little. The chosen point centres the spread.
+An edge follower is the pixel's five-transistor follower without the pnp, with
+its tail brought down on metal 2 to a pin at its bottom edge, and with source
+degeneration: each pair device's source reaches the tail through a res_high_po
+resistor of its own (xr1 from s1, xr2 from s2). The pair is a split pair, each
+device in its own diffusion with its source on a port of its own. Each line
+sums 16 receptors at 2 nA, so a follower's tail is about 16 times a pixel's.
+The pair's W/L (48.8) keeps the spot's lines, up to 5.3 µA at ss_hot, in weak
+inversion, and the resistors weigh a line down by 1/(1 + I·R/(2n·UT)), which
+lowers the slope most at the hot corners, where the spot's lines carry the
+most current, and brings the band of corners inside the window. designs/tile.toml
+gives the sizes below, from the Sizing of the tile's edge followers study
+(studies/tile_sizing, its section Source degeneration and its attempts).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +173,9 @@ its length and the mirror move it little. The chosen point centres the spread.
    * - Device
      - Size
    * - pair (M1, M2)
-     - W 18.3 µm, L 3 µm (W/L 6.1, 54.9 µm² of gate)
+     - W 48.8 µm, L 1 µm (48.8 µm² of gate)
+   * - source resistors (R1, R2)
+     - res_high_po, w 0.35 µm, l 2.25 µm
    * - mirror (M3, M4)
      - W 28 µm, L 3 µm (84 µm² of gate)
    * - ladder halves
@@ -180,14 +184,14 @@ its length and the mirror move it little. The chosen point centres the spread.
 Floor plan
 ----------
 
-The edge arrays are folded to the receptor pitch. The follower at these sizes
-is 12.19 by 53.005 µm, its width set by the ladder cell and its ring. The
-edge-array generator places the 32 followers in two rows, follower i in column
-i / 2, and chains the ladder up the even columns and down the odd ones, so
-that the taps stay in order and the tail pins come out in line order along the
-bottom edge. The edge array is then 196.27 by 106.315 µm, as long as the
-receptor array is wide (196.48 µm), and each column of two followers serves
-two lines, 12.19 µm against two receptor pitches of 6.14 µm.
+The edge arrays are folded to the receptor pitch. The follower is 12.45 by
+85.425 µm: the pair stands 50.475 µm high, and the source resistors lie in the
+band above the ladder, as long as its halves, so that the band is no wider
+than the plain follower's. The edge-array generator places the 32 followers in
+two rows, follower i in column i / 2, and chains the ladder up the even
+columns and down the odd ones, so that the taps stay in order and the tail
+pins come out in line order along the bottom edge. The edge array is 200.43 by
+171.155 µm, 3.95 µm wider than the receptor array (196.48 µm).
 
 The x edge array lies below the receptor array, mirrored about the x axis so
 that its tail pins face up, and the y edge array lies to its left, turned a
@@ -198,25 +202,17 @@ the line. Wires that head the same way and overlap take levels in order, so
 none cross, and the generator checks the spacing of every pair of wires, and
 of every wire to wide metal beside it, before the drawing is written. The y
 fan steps up to metal 3 through a via 2 just short of the receptors, where the
-Y lines run. The x fan takes one level and the y fan three, whose tails lie up
-to 8.7 µm from their lines, so the x fan's height is the nwell spacing
-(nwell.2a, 1.27 µm) that the generator keeps between blocks. The y edge array
-reaches 10.8 µm below the receptor array, beside the x edge array's left end,
-so the y fan is widened to 4.605 µm to keep that spacing between the two edge
-arrays. Their VDD and VSS straps meet in that corner and are joined on
-metal 2. Library cells, section Tile, gives the corner join and the tile's
-refusals.
+Y lines run. The VDD and VSS straps of the two edge arrays meet in the corner
+and are joined on metal 2. Library cells, section Tile, gives the corner join
+and the tile's refusals.
 
 .. image:: pictures/tile.png
 
 .. image:: pictures/tile_corner.png
 
-The second picture is the corner from (96, 90) to (126, 120) µm: the right
-edge of the y edge array with its fan to Y0 to Y2, the top of the x edge array
-with its fan to X0 to X2, and the receptors at the top right. Both were drawn
-from the build of commit 6684e66 by ``$PYTHON_EXE doc/render.py build/gds
-doc/pictures tile tile:96,90,126,120:tile_corner``, and the same command on
-the build of commit 03eff00 writes identical files.
+The second picture is the corner from (160, 160) to (190, 190) µm. Both were
+drawn from the build of commit 79067c5 by ``$PYTHON_EXE doc/render.py
+build/gds doc/pictures tile tile:160,160,190,190:tile_corner``.
 
 .. list-table::
    :header-rows: 1
@@ -228,21 +224,16 @@ the build of commit 03eff00 writes identical files.
      - 196.48 by 181.12
      - 35586
    * - edge array, each
-     - 196.27 by 106.315
-     - 20866
-   * - x fan, y fan
-     - 1.27 high, 4.605 wide
-     -
+     - 200.43 by 171.155
+     - 34305
    * - tile
-     - 307.4 by 293.08
-     - 90093
+     - 374.245 by 360.075
+     - 134756
 
-The tile's bounding box is 90093 µm², 87.98 µm² a receptor against the goal
-tile_area_per_receptor of 150 µm², and 18 % of the column's pixel
-(487.61 µm²). The receptors fill 39.5 % of it and the edge arrays 46.3 %. Most
-of the rest is the corner below the y edge array and left of the x edge array,
-107.6 by 96.8 µm, which holds only the supply join. The sizes are those of the
-LEF views and of the tile's GDS built at commit 03eff00.
+The tile's bounding box is 134756 µm², 131.6 µm² a receptor against the goal
+tile_area_per_receptor of 150 µm². The receptors fill 26.4 % of it and the
+edge arrays 50.9 %. The sizes are those of the LEF views and of the tile's GDS
+built at commit 79067c5.
 
 Netlist
 -------
@@ -263,13 +254,14 @@ table names the receptor array and the edge array by their cell names.
    * - ``[[array]]``, a checkerboard of the two
      - array_32x32_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635
    * - ``[[edge_array]]``
-     - edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
+     - edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
    * - ``[[tile]]``
      - tile, by its ``name``
 
 The follower has no table of its own. The edge array draws it as a child cell,
 and the build writes its subcircuit to
-follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25.spice. The tile
+follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25.spice.
+The tile
 generator places one copy of the edge array for each axis and writes
 tile.gds, tile.spice and tile.lef. tile.spice holds the tile's subcircuit
 alone and names the files of the cells it uses on its first lines, which a
@@ -286,14 +278,12 @@ LVS refuses it on two nets, one with 17 emitters and one with 15.
 Figures
 -------
 
-The figures below are those of ``signoff run signoff/tile.toml -j 2 -v`` at
-commit 03eff00 on the extracted tile, run on two cores from a ``make build``
-of that commit. The run passed drc, lvs, pex, lef and the
-committed LEF view's rebuilt check. The y figures equal the
-x figures to 1e-6 or better at every corner. The bench is DC and the
-extraction adds capacitance alone, so the extracted tile gives the schematic
-tile's figures of the Sizing of the tile's edge followers study to the fourth
-digit.
+The figures below are those of ``signoff run signoff/tile.toml -v`` at commit
+79067c5 on the extracted tile, run from a ``make build`` of that commit. The
+run passed drc, lvs, pex, lef, the committed LEF view's rebuilt check and the
+fault, and every row of the specification but the three of the calibration,
+which stand in signoff/pending. The y figures equal the x figures to 1e-6 or
+better at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -305,63 +295,71 @@ digit.
      - median_slope
      - median_deviation_pct
      - line current (nA)
+     - least_base_v (V)
    * - tt
-     - 0.5023
-     - 1.082
-     - 0.098
-     - 0.8200
-     - 0.270
-     - 455 to 3014
+     - 0.5034
+     - 1.763
+     - 0.072
+     - 0.8170
+     - 0.276
+     - 455 to 3016
+     - 0.6457
    * - ss_cold
-     - 0.5511
-     - 0.372
-     - 0.053
-     - 0.8426
-     - 0.159
-     - 287 to 2047
+     - 0.5390
+     - 0.590
+     - 0.050
+     - 0.8396
+     - 0.167
+     - 287 to 2048
+     - 0.4357
    * - ss_hot
-     - 0.4492
-     - 1.614
-     - 0.156
-     - 0.7920
+     - 0.4755
+     - 2.527
+     - 0.098
+     - 0.7944
      - 0.372
-     - 848 to 5326
+     - 849 to 5331
+     - 0.7547
    * - ff_cold
-     - 0.5510
-     - 0.510
-     - 0.052
-     - 0.8378
-     - 0.171
-     - 218 to 1513
+     - 0.5343
+     - 0.834
+     - 0.053
+     - 0.8344
+     - 0.182
+     - 219 to 1514
+     - 0.5118
    * - ff_hot
-     - 0.4718
-     - 0.741
-     - 0.107
-     - 0.7985
-     - 0.299
-     - 612 to 3848
+     - 0.4853
+     - 1.223
+     - 0.064
+     - 0.7973
+     - 0.301
+     - 612 to 3851
+     - 0.8318
 
 The line current runs from a background line to one of the spot's lines at
-the centred spot. A spot line carries 6.6 times a background line at tt
-(7.1 at ss_cold, 6.3 at ss_hot), against 6.33 with an even pnp gain.
+the centred spot. least_base_v is the least base voltage of any receptor over
+every sweep of the run, which the row receptor_base_margin holds at 0 V or
+more. It is least at ss_cold in the median-mode sweep with the spot near an
+end of the array.
 
-Under 40 mismatch samples at tt, x_mean_deviation_pct is 1.188 % and
-y_mean_deviation_pct 1.159 % at mean + 3σ, which meet x_mean_deviation_mc and
-y_mean_deviation_mc (2 %). sweep_spread_pct is 0.408 % at mean + 3σ, which
-misses the stretch row tile_sweep_spread_mc (0.3 %). The five sweeps share
-their followers and differ only in the receptors under the spot, so the
-followers' sizing does not move the spread. The run met
-tile_area_per_receptor at 87.98 µm² and caught receptor_axis_swapped in LVS,
-and it ended SIGNOFF OPEN with every failing row in signoff/pending.
+Under 40 mismatch samples at tt, x_mean_deviation_pct is 1.432 % and
+y_mean_deviation_pct 1.314 % at mean + 3σ, which meet x_mean_deviation_mc and
+y_mean_deviation_mc (2 %). sweep_spread_pct is 0.506 % at mean + 3σ, which
+misses the stretch row tile_sweep_spread_mc (0.3 %); the five sweeps share
+their followers and differ only in the receptors under the spot. The spec step
+of the run took 691 s on this machine with other runs beside it. The run met
+tile_area_per_receptor at 131.6 µm² and caught receptor_axis_swapped in LVS.
 
 Slope over the corners
 ----------------------
 
-x_mean_slope and y_mean_slope miss their window (0.45 to 0.55) at ss_cold
-(0.5511), ff_cold (0.5510) and ss_hot (0.4492). The slope spreads 0.102 over
-the corners, against a window 0.10 wide. A study on the schematic tile,
-quoted in the architecture's section Tile, splits the spread in three parts.
-Its runs are not part of this repository.
+x_mean_slope and y_mean_slope run from 0.4755 (ss_hot) to 0.5390 (ss_cold),
+inside 0.45 to 0.55 with 0.0255 and 0.0110 to spare. With the plain
+five-transistor follower the slope spreads 0.102 over the corners (0.4492 to
+0.5511 at pair 18.3/3), against a window 0.10 wide. A study on the schematic
+tile, quoted in the architecture's section Tile, splits that spread in three
+parts.
 
 .. list-table::
    :header-rows: 1
@@ -382,34 +380,29 @@ Its runs are not part of this repository.
      - 0.018
      - the cold corners
 
-The receptors alone keep inside the window, so the spread comes mostly from
-the followers. The pair's W/L moves the whole band, and a wider pair removes
-the second part but leaves the first and the third. In the sizing study the
-three pair sizings whose spread is narrower than 0.10 (19.8/3, 24/3 and
-9.6/1.5) all sit above 0.55 at ss_cold, so the plain five-transistor follower
-cannot be sized into the window, and the rows wait for a follower circuit
-that keeps it.
+The pair of W/L 48.8 removes the second part, which leaves 0.511 to 0.566
+(attempts/undegenerated_48p8_1.txt of the sizing study). The source resistors
+then weigh the spot's lines down by 0.036 at ss_hot and 0.027 at ss_cold
+(attempts/degenerated_48p8_1_r2p25.txt), which moves the band inside the
+window.
 
 Open rows
 ---------
 
-The tile is laid out and signed off with the rows below open. Each stands in
-signoff/pending with its reason, so the run ends SIGNOFF OPEN.
+The rows below stand in signoff/pending with their reasons, so the run ends
+SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - State
-   * - x_mean_slope, y_mean_slope
-     - missed at ss_cold, ff_cold and ss_hot (Slope over the corners)
    * - x_curve_error_mc, x_map_error_mc, x_least_step_mc
      - not measured, because the calibration and its post script are not
        built
-   * - receptor_base_margin
-     - not measured, because the bench does not yet print least_base_v
    * - project:tile:calibration_maps
      - the tile's calibration maps are not built
 
 The stretch rows x_curve_error_mc_stretch and x_map_error_mc_stretch are
-unmeasured for the same reason and gate nothing.
+unmeasured for the same reason and gate nothing, and tile_sweep_spread_mc is
+missed as given above.
