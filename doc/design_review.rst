@@ -144,7 +144,7 @@ Library cells
 
 L1 to L5 are the findings of the Design review of the library cells. The run
 quoted is ``signoff run signoff/library.toml`` at commit 03eff00, which ended
-SIGNOFF PASS on the 62 cells of the size grid.
+SIGNOFF PASS on the 62 cells of the size grid (68 cells at commit 79067c5).
 
 .. list-table::
    :header-rows: 1
@@ -290,6 +290,56 @@ of the tile and its cells at that commit are byte-identical to those of commit
      - ``make window-check`` on the receptor arrays of the library grid and on
        the tile. At 03eff00 the least of the tile's 1024 wells has 20.50 µm²
        exposed.
+
+Edge followers
+--------------
+
+E1 to E3 are the findings of the Design review of the edge followers, on a
+follower with a diode-connected nfet between each pair device and the tail.
+The source-degenerated follower that the tile uses was chosen against them.
+The run quoted is ``signoff run signoff/tile.toml -v`` at commit 79067c5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss_cold in median mode the diode follower pulls the spot lines'
+       tails to 0.26 V, and the receptors' bases fall to −0.51 V, which
+       forward-biases their collector junctions.
+     - high
+     - The row receptor_base_margin holds every receptor's base at 0 V or
+       more over every sweep at every corner (tb/track2d.sp prints
+       least_base_v). The degenerated follower's resistors drop at most 9 mV
+       and its wide pair has a lower Vgs than the plain pair, so the least
+       base is 0.4357 V at ss_cold, against 0.3590 V for the plain follower
+       on the schematic tile. Met.
+     - receptor_base_margin in the run above; tests/track2d_test.py for the
+       measure.
+   * - E2
+     - The diode follower's samples take 2.4 times as long as the plain
+       follower's, about 75 minutes of CI on 2 cores.
+     - high
+     - No sample or sweep is cut. On the schematic tile 18 of 40 samples of
+       the degenerated follower end some points in gmin stepping (about 40
+       s to 270 s of processor time a sample, against about 40 s for the
+       plain follower). The spec step of the run above took 691 s on this
+       machine with other runs beside it. Open until a CI run on 2 cores
+       gives the time.
+     - CI time, given in the closing note of the issue with its run.
+   * - E3
+     - The diode follower's two-row fold would make the tile about 164 µm²
+       a receptor against the goal of 150.
+     - high
+     - The degenerated follower is 12.45 by 85.425 µm and its edge array
+       200.43 by 171.155 µm. The tile is 374.245 by 360.075 µm, 131.6 µm² a
+       receptor. Met.
+     - tile_area_per_receptor in the run above.
 
 Blocks at other sizes
 ---------------------

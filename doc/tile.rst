@@ -340,8 +340,7 @@ better at every corner.
 The line current runs from a background line to one of the spot's lines at
 the centred spot. least_base_v is the least base voltage of any receptor over
 every sweep of the run, which the row receptor_base_margin holds at 0 V or
-more. It is least at ss_cold in the median-mode sweep with the spot near an
-end of the array.
+more. It is least at ss_cold.
 
 Under 40 mismatch samples at tt, x_mean_deviation_pct is 1.432 % and
 y_mean_deviation_pct 1.314 % at mean + 3σ, which meet x_mean_deviation_mc and
