@@ -17,6 +17,14 @@ fn run(description: &Path, out: &Path) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_revealspot")).arg("build").arg(description).arg("--out").arg(out).output().unwrap()
 }
 
+/// A build of the description that fails, names `says` and writes nothing.
+fn refused_writing_nothing(description: &std::path::Path, out: &std::path::Path, says: &str) {
+    let output = run(description, out);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains(says), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(!out.exists());
+}
+
 #[test]
 fn refused_descriptions_name_the_rule_and_write_nothing() {
     let mut seen = 0;
@@ -50,10 +58,7 @@ fn missing_and_garbled_descriptions_fail() {
     assert!(!run(&garbled, &out).status.success());
     let unknown = std::env::temp_dir().join(format!("revealspot_{}_unknown.toml", std::process::id()));
     std::fs::write(&unknown, "[[pixel]]\nsizing = \"x\"\npair = { w = 4.8, l = 12.0 }\nmirror = { w = 7.5, l = 12.0 }\nladder = { w = 1.41, l = 2.25 }\nbogus = 1\n").unwrap();
-    let output = run(&unknown, &out);
-    assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("bogus"));
-    assert!(!out.exists());
+    refused_writing_nothing(&unknown, &out, "bogus");
 }
 
 #[test]
@@ -394,15 +399,9 @@ fn a_refused_degeneration_writes_nothing() {
     let _ = std::fs::remove_dir_all(&out);
     let follower = "[[follower]]\npair = { w = 48.8, l = 1.0 }\nmirror = { w = 28.0, l = 3.0 }\nladder = { w = 1.41, l = 2.25 }\n";
     std::fs::write(&description, format!("{follower}degeneration = {{ w = 0.35, l = 0.505 }}\n")).unwrap();
-    let output = run(&description, &out);
-    assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("rpm.1b+licon.8a"));
-    assert!(!out.exists());
+    refused_writing_nothing(&description, &out, "rpm.1b+licon.8a");
     std::fs::write(&description, format!("{follower}degeneration = {{ w = 0.35, l = 0.51 }}\n")).unwrap();
-    let output = run(&description, &out);
-    assert!(!output.status.success());
-    assert!(String::from_utf8_lossy(&output.stderr).contains("met2.2"));
-    assert!(!out.exists());
+    refused_writing_nothing(&description, &out, "met2.2");
 }
 
 #[test]

@@ -64,6 +64,19 @@ fn islands(rects: &[Rect]) -> Vec<Vec<Rect>> {
     found
 }
 
+/// A pair of 5/20 fingers: its ports, and each finger on its side's drain, gate and source.
+fn assert_pair_devices(spice: &str, name: &str, fingers: usize, model: &str, split: bool) {
+    let sources = if split { "S1 S2" } else { "S" };
+    assert!(spice.contains(&format!(".subckt {name} D1 D2 G1 G2 {sources} B\n")), "{spice}");
+    let devices: Vec<&str> = spice.lines().filter(|line| line.starts_with("xm")).collect();
+    assert_eq!(devices.len(), 2 * fingers, "{spice}");
+    for (index, line) in devices.iter().enumerate() {
+        let side = if index < fingers { 1 } else { 2 };
+        let source = if split { format!("S{side}") } else { "S".to_string() };
+        assert_eq!(*line, format!("xm{} D{side} G{side} {source} B {model} w=5 l=20", index + 1));
+    }
+}
+
 #[test]
 fn names_come_from_the_parameters_or_the_table() {
     assert_eq!(pair("nfet", 4.8, 12.0, 1).name, "pair_nfet_w4p8_l12_f1");
@@ -130,13 +143,7 @@ fn the_pair_netlist_repeats_one_instance_a_finger() {
         for fingers in [1, 2, 3] {
             let cell = pair(device, 5.0, 20.0, fingers);
             let spice = cell.netlist.unwrap().spice("test");
-            assert!(spice.contains(&format!(".subckt {} D1 D2 G1 G2 S B\n", cell.name)), "{spice}");
-            let devices: Vec<&str> = spice.lines().filter(|line| line.starts_with("xm")).collect();
-            assert_eq!(devices.len(), 2 * fingers, "{spice}");
-            for (index, line) in devices.iter().enumerate() {
-                let side = if index < fingers { 1 } else { 2 };
-                assert_eq!(*line, format!("xm{} D{side} G{side} S B {model} w=5 l=20", index + 1));
-            }
+            assert_pair_devices(&spice, &cell.name, fingers, model, false);
             assert!(!spice.contains("m="), "{spice}");
         }
     }
@@ -237,13 +244,7 @@ fn a_split_pair_has_a_source_port_for_each_device() {
             let cell = split_pair(device, 5.0, 20.0, fingers);
             assert_eq!(cell.name, format!("pair_{device}_w5_l20_f{fingers}_split"));
             let spice = cell.netlist.unwrap().spice("test");
-            assert!(spice.contains(&format!(".subckt {} D1 D2 G1 G2 S1 S2 B\n", cell.name)), "{spice}");
-            let devices: Vec<&str> = spice.lines().filter(|line| line.starts_with("xm")).collect();
-            assert_eq!(devices.len(), 2 * fingers, "{spice}");
-            for (index, line) in devices.iter().enumerate() {
-                let side = if index < fingers { 1 } else { 2 };
-                assert_eq!(*line, format!("xm{} D{side} G{side} S{side} B {model} w=5 l=20", index + 1));
-            }
+            assert_pair_devices(&spice, &cell.name, fingers, model, true);
         }
     }
 }
