@@ -325,3 +325,46 @@ column of the same layout (Corner crossings of the track testbench).
 The process corners sf and fs lie outside the rated range. At fs and 85 °C the
 mean-mode slope is 0.439 to 0.448 at both supplies and both passive corners,
 below the 0.45 of mean_slope, so the column is not rated at fs.
+
+Two-dimensional tile
+--------------------
+
+The tile is 32 by 32 receptors in a checkerboard of x and y receptors, with an
+edge array of 32 source-degenerated followers for each axis (pair 48.8/1,
+res_high_po of 0.35 by 2.25 µm from each source to the tail, mirror 28/3).
+Its manual gives the pins, the rated range and the floor plan. The figures
+below come from ``signoff run signoff/tile.toml -v`` at commit 79067c5 on the
+extracted tile, over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and
+from 40 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+   * - mean-mode slope, each axis
+     - 0.45 to 0.55
+     - 0.4755 and 0.5390
+     - ss_hot and ss_cold
+   * - median-mode slope, each axis
+     - at least 0.7
+     - 0.7944
+     - ss_hot
+   * - mean-mode deviation
+     - at most 2 %
+     - 0.098 %
+     - ss_hot
+   * - mean-mode deviation at mean + 3σ
+     - at most 2 %
+     - 1.432 % (x), 1.314 % (y)
+     - tt, 40 samples
+   * - least receptor base voltage
+     - at least 0 V
+     - 0.4357 V
+     - ss_cold
+   * - area a receptor
+     - at most 150 µm²
+     - 131.6 µm²
+     -
