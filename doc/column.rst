@@ -24,7 +24,8 @@ first lines name pixel.spice, which a deck includes beside it.
    * - OUT
      - output
      - metal 2
-     - centre of intensity
+     - centre of intensity, as a voltage between V0 and VN, at high impedance:
+       it must drive an input that draws no DC current, such as a MOS gate
    * - PH0 to PH31
      - input
      - metal 1

@@ -35,7 +35,8 @@ Pins
    * - OUT
      - output
      - metal 2
-     - centre of intensity, as a voltage between V0 and VN
+     - centre of intensity, as a voltage between V0 and VN, at high impedance:
+       it must drive an input that draws no DC current, such as a MOS gate
    * - PH0 to PH31
      - input
      - metal 1

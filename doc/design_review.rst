@@ -204,8 +204,7 @@ SIGNOFF PASS on the 62 cells of the size grid (68 cells at commit 79067c5).
      - The Makefile built only designs/column.toml, and the faults rebuilt
        with the same target, so a library configuration would have found no
        layouts and, under its pending row, passed CI. The goal cells at W 1 L
-       0.5 were not in the grid, and the generators stopped at an L of 20 µm
-       where the kit's bins run to 100 µm.
+       0.5 were not in the grid, and the generators stopped at an L of 20 µm.
      - medium
      - ``make`` and so every fault's build make designs/column.toml,
        designs/library.toml and designs/tile.toml, the grid holds every cell
@@ -224,6 +223,12 @@ SIGNOFF PASS on the 62 cells of the size grid (68 cells at commit 79067c5).
        tests/area_measure_test.py (``make study-test``). The crossing run at
        commit 5d60481 (Library cells, section Ladder tap error) meets the
        row at all 56 crossings.
+   * - L6
+     - The manual put L up to 100 µm within the model bins, which end at
+       20.2 µm.
+     - low
+     - The manual gives this bound and names the eight cells beyond it.
+     - An ngspice operating point at tt: L 100 stops, L 20 runs.
 
 Tile
 ----

@@ -7,9 +7,11 @@ complete: its body is tapped, its well is drawn, the thick-oxide marker hvi
 (75/20) covers every 5 V device and never the pnp, and every port is labelled
 on metal in the top cell, so the cell passes DRC and LVS as a top cell. Each
 cell is written as a SPICE subcircuit, a GDS layout and a LEF abstract. A point
-outside the model bins or the rules is refused before anything is written, and
-the message names the rule it breaks (for example poly.13, rpm.1a or
-difftap.2). All lengths are in µm and lie on the 5 nm grid.
+outside the rules is refused before anything is written, and the message names
+the rule it breaks (for example poly.13, rpm.1a or difftap.2). The kit's
+combined models, with which sign-off simulates, bin the 5 V MOS devices in L
+only up to 20.2 µm, so a cell with a longer gate is drawn but cannot be
+simulated with them. All lengths are in µm and lie on the 5 nm grid.
 
 The primitives are library cells of the same kind, drawn from the same parts.
 The differential pair and the current mirror are rows of gates in one
@@ -92,7 +94,7 @@ Parameters
    * - l
      - µm
      - 0.5 to 100
-     - poly.13, model bins
+     - poly.13; models to 20.2 µm
      - required
    * - fingers
      -
@@ -519,7 +521,7 @@ Parameters
    * - l
      - µm
      - 0.5 to 100
-     - poly.13, model bins
+     - poly.13; models to 20.2 µm
      - required
    * - fingers
      -
@@ -653,7 +655,7 @@ Parameters
    * - l
      - µm
      - 0.5 to 100
-     - poly.13, model bins
+     - poly.13; models to 20.2 µm
      - required
    * - ratio
      -
@@ -1241,7 +1243,7 @@ pair, mirror and ladder are inline tables of w and l, for example
    * - pair.l
      - µm
      - 0.5 to 100
-     - poly.13, model bins
+     - poly.13; models to 20.2 µm
      - required
    * - mirror.w
      - µm
@@ -1251,7 +1253,7 @@ pair, mirror and ladder are inline tables of w and l, for example
    * - mirror.l
      - µm
      - 0.5 to 100
-     - poly.13, model bins
+     - poly.13; models to 20.2 µm
      - required
    * - ladder.w
      - µm
@@ -1991,8 +1993,16 @@ findings B1 to B5 and B9 of the design review (Design review findings, section
 Blocks at other sizes): five followers, four pixels, four edge arrays and three
 tiles. The degenerated edge follower of issue 19 (pair 48.8/1, mirror 28/3,
 ladder 1.41/2.25, resistors 0.35 by 3 µm) is given alone and in edge arrays of
-2 followers in 2 rows and 32 followers in 2 rows. The project's own pixel, column and tile are given in
-designs/column.toml and designs/tile.toml.
+2 followers in 2 rows and 32 followers in 2 rows. Eight cells of the grid
+are drawn with gates beyond the model bins, longer than 20.2 µm:
+nfet_g5v0d10v5_w25_l100_f4, pfet_g5v0d10v5_w25_l100_f4, pair_nfet_w25_l100_f2,
+mirror_pfet_w25_l100_r2,
+follower_pair_w17p695_l86p73_mirror_w11p245_l11p09_ladder_w1p41_l2p25,
+pixel_pair_w17p695_l86p73_mirror_w11p245_l11p09_ladder_w1p41_l2p25_window0p3_x5p7,
+pixel_pair_w9p23_l69p33_mirror_w10p675_l35p785_ladder_w2p85_l28p9_window7p175
+and pixel_pair_w9p23_l69p33_mirror_w10p675_l35p785_ladder_w1p41_l90p425_window9p035.
+The project's own pixel, column and tile are given in designs/column.toml and
+designs/tile.toml.
 
 The table lists every cell in the order in which ``target/release/revealspot
 build designs/library.toml`` writes them at commit 03eff00. A cell's width and

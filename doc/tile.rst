@@ -18,7 +18,7 @@ Pins
 ----
 
 The pins below are those of the tile's LEF view (lef/tile.lef), a block of
-307.4 by 293.08 µm. Every light window is obstructed on li1 and metal 1 to
+374.245 by 360.075 µm. Every light window is obstructed on li1 and metal 1 to
 metal 5.
 
 .. list-table::
@@ -104,8 +104,7 @@ The corners are tt (5.0 V, 27 °C), ss_cold (4.5 V, −40 °C), ss_hot (5.5 V,
 85 °C), ff_cold (4.5 V, −40 °C) and ff_hot (4.5 V, 85 °C), the last four with
 the passives at their matching ends. A spot partly off the array folds the
 output back into the range (the paper's section 4.1), so no position outside
-the swept range is rated. The mean-mode slope misses its window at three
-corners inside this range (see Figures).
+the swept range is rated.
 
 Receptors
 ---------
