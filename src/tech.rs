@@ -130,6 +130,8 @@ rules! {
     NWELL_ENCLOSES_MV_NTAP = "difftap.19", 330;
     MV_NWELL_DIFF_TO_PTAP = "difftap.20", 760;
     HVI_ENCLOSES_DIFF = "hvi.4", 185;
+    /// Thick oxide keeps this far from every diffusion and tap outside it.
+    HVI_TO_THIN_DIFFTAP = "difftap.23", 180;
     HVI_TO_LVNWELL = "hvi.5", 700;
     MV_DIFF_TO_LVNWELL = "hvi.5+nsd.5", 825;
     POLY_TO_TAP = "poly.5", 55;

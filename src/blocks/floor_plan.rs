@@ -166,15 +166,16 @@ pub fn in_line(pair: &Placed, mirror: &Placed) -> Result<(Nm, Nm, Nm), String> {
 
 /// The pair above the band and the mirror above the pair, at the given offsets along the column axis.
 pub fn stacked(pair: Placed, mirror: Placed, ladder: &Placed, pnp: Option<&Placed>, pair_x: Nm, mirror_x: Nm) -> Result<(Placed, Placed), String> {
-    // pair above the band: difftap.3 to the band's rings, poly.9 to the ladder, hvi.5 to the pnp's well
+    // pair above the band: its thick oxide difftap.23 from the band's thin rings, poly.9 to the ladder,
+    // hvi.5 to the pnp's well
     let ladder_ring = ladder.extent(Layer::Tap)?;
     let pair_ring = pair.extent(Layer::Tap)?;
     let pair_margin = pair_ring.y0 - pair.extent(Layer::Hvi)?.y0;
-    let mut ring_low = (ladder_ring.y1 + DIFFTAP_SPACE.value).max(ladder.extent(Layer::Poly)?.y1 + POLY_RESISTOR_TO_DIFF.value);
+    let mut ring_low = (ladder_ring.y1 + HVI_TO_THIN_DIFFTAP.value + pair_margin).max(ladder.extent(Layer::Poly)?.y1 + POLY_RESISTOR_TO_DIFF.value);
     if let Some(pnp) = pnp {
         let well = pnp.extent(Layer::PnpId)?;
         ring_low = ring_low
-            .max(pnp.extent(Layer::Tap)?.y1 + DIFFTAP_SPACE.value)
+            .max(pnp.extent(Layer::Tap)?.y1 + HVI_TO_THIN_DIFFTAP.value + pair_margin)
             .max(well.y1 + MV_DIFF_TO_LVNWELL.value)
             .max(well.y1 + HVI_TO_LVNWELL.value + pair_margin);
     }
