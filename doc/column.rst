@@ -150,8 +150,9 @@ behind it.
 Area
 ----
 
-The pixel is 26.35 by 18.505 µm, 487.61 µm² with its light window, and the
-column is 843.2 by 18.505 µm, 15603 µm² or 487.61 µm² a pixel (lef/pixel.lef
-and lef/column.lef, and pixel_area in the same run). Both meet the 900 µm²
+The pixel is 26.35 by 18.6 µm, 490.11 µm² with its light window, and the
+column is 843.2 by 18.6 µm, 15684 µm² or 490.11 µm² a pixel (lef/pixel.lef
+and lef/column.lef of commit 4ae2caf, and pixel_area in
+``signoff run signoff/column.toml`` in CI at that commit). Both meet the 900 µm²
 row and goal, and the pixel meets the 500 µm² stretch row. Pixel, section
 Area, gives where the area goes.

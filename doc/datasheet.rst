@@ -114,13 +114,15 @@ Area and abstract
      - Size (µm)
      - Area (µm²)
    * - pixel
-     - 26.35 by 18.505
-     - 487.61
+     - 26.35 by 18.6
+     - 490.11
    * - column
-     - 843.2 by 18.505
-     - 15603, 487.61 a pixel
+     - 843.2 by 18.6
+     - 15684, 490.11 a pixel
 
-The LEF abstract (lef/column.lef) is CLASS BLOCK, 843.200 by 18.505 µm, with
+The sizes are those of the LEF views of commit 4ae2caf, and the areas those
+that ``signoff run signoff/column.toml`` printed in CI at that commit. The LEF
+abstract (lef/column.lef) is CLASS BLOCK, 843.200 by 18.6 µm, with
 37 pins on metal 1 and metal 2 and every other metal as an obstruction. Each
 pixel's light window is obstructed on li1 and metal 1 to metal 5, so a router
 keeps every wire off the receptors, and the PH pins, which lie in the windows,
@@ -334,8 +336,8 @@ The tile is 32 by 32 receptors in a checkerboard of x and y receptors, with an
 edge array of 32 source-degenerated followers for each axis (pair 48.8/1,
 res_high_po of 0.35 by 2.25 µm from each source to the tail, mirror 28/3).
 Its manual gives the pins, the rated range and the floor plan. The figures
-below come from ``signoff run signoff/tile.toml -v`` at commit 79067c5 on the
-extracted tile, over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and
+below come from ``signoff run signoff/tile.toml -v`` in CI at commit 4ae2caf
+on the extracted tile, over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and
 from 40 mismatch samples at tt.
 
 .. list-table::
@@ -359,7 +361,7 @@ from 40 mismatch samples at tt.
      - ss_hot
    * - mean-mode deviation at mean + 3σ
      - at most 2 %
-     - 1.432 % (x), 1.314 % (y)
+     - 1.331 % (x), 1.393 % (y)
      - tt, 40 samples
    * - least receptor base voltage
      - at least 0 V
@@ -367,5 +369,5 @@ from 40 mismatch samples at tt.
      - ss_cold
    * - area a receptor
      - at most 150 µm²
-     - 131.6 µm²
+     - 131.7 µm²
      -

@@ -341,10 +341,10 @@ The run quoted is ``signoff run signoff/tile.toml -v`` at commit 79067c5.
      - The diode follower's two-row fold would make the tile about 164 µm²
        a receptor against the goal of 150.
      - high
-     - The degenerated follower is 12.45 by 85.425 µm and its edge array
-       200.43 by 171.155 µm. The tile is 374.245 by 360.075 µm, 131.6 µm² a
-       receptor. Met.
-     - tile_area_per_receptor in the run above.
+     - The degenerated follower is 12.45 by 85.52 µm and its edge array
+       200.43 by 171.345 µm. The tile is 374.435 by 360.265 µm, 131.7 µm² a
+       receptor (131.6 µm² in the run above, before B11). Met.
+     - tile_area_per_receptor in the run above and in CI at commit 4ae2caf.
 
 Blocks at other sizes
 ---------------------
@@ -477,3 +477,17 @@ commit 03eff00 passed each in DRC, LVS, extraction and the LEF check.
        joined by a router needs its straps drawn out of the well, which
        shades the window.
      - The routing study, which routes only pins outside the windows.
+   * - B11
+     - Every follower and pixel of the flat window broke difftap.23: the
+       pair's thick oxide stood 0.085 µm from the ladder's thin ring, where
+       the rule asks 0.18 µm. The column broke it 32 times and the tile 64
+       times. signoff passed them, because neither the kit's KLayout deck
+       that it runs nor Magic's rules hold difftap.23.
+     - high
+     - The pair stands its thick oxide's margin plus difftap.23 above the
+       band's thin rings, the ladder's and the pnp's, which adds 0.095 µm to
+       the height of each such cell.
+     - tests/thick_oxide.rs measures difftap.23 on every cell of the three
+       descriptions, with cases just inside and at the rule. At commit
+       4ae2caf a one-off KLayout spacing check of 0.18 µm on all 71 built
+       GDS views found no error.

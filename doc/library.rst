@@ -1184,7 +1184,7 @@ mirror and at the tile's sizes.
    :alt: follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
 
 The tile's edge follower, a pair of W 18.3 µm and L 3 µm and a mirror of W 28
-µm and L 3 µm, is 12.19 by 53.005 µm.
+µm and L 3 µm, is 12.19 by 53.1 µm.
 
 Source degeneration
 ~~~~~~~~~~~~~~~~~~~
@@ -1211,12 +1211,12 @@ follower's.
    * - Cell
      - Width by height (µm)
    * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
-     - 12.45 by 85.425
+     - 12.45 by 85.52
    * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-     - 12.19 by 53.005
+     - 12.19 by 53.1
 
 The degenerated follower of the tile (pair 48.8/1, mirror 28/3, resistors 0.35
-by 2.25 µm) is 12.45 µm wide and 85.425 µm high, of which the pair takes
+by 2.25 µm) is 12.45 µm wide and 85.52 µm high, of which the pair takes
 50.475 µm. Resistors as long as the ladder's halves keep the band no wider than
 the plain follower's, while resistors of 0.35 by 3 µm widen the follower to
 13.69 µm.
@@ -1387,9 +1387,9 @@ follower table.
    :alt: edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
 
 The tile's edge array, 32 degenerated followers (pair 48.8/1, mirror 28/3,
-resistors 0.35 by 2.25 µm) in 2 rows, is 200.43 by 171.155 µm, and two of
-them in two rows are 13.68 by 171.155 µm. The same array of the plain
-follower (pair 18.3/3) is 196.27 by 106.315 µm.
+resistors 0.35 by 2.25 µm) in 2 rows, is 200.43 by 171.345 µm, and two of
+them in two rows are 13.68 by 171.345 µm. The same array of the plain
+follower (pair 18.3/3) is 196.27 by 106.505 µm.
 
 Parameters
 ~~~~~~~~~~
@@ -2027,6 +2027,12 @@ lines in two rows were added later. Their rows come from the build at commit
 68 cells. The area study was not run at that commit, so the
 split pairs have no gencell figure.
 
+The rows of 17 cells (the six followers, the seven edge arrays, the three
+tiles and the pixel of the flat window) come from the LEF views of commit
+4ae2caf, where the pair stands 0.095 µm higher above the ladder's ring so that
+its thick oxide keeps difftap.23 (0.18 µm) from the ring. In the other three
+pixels of the grid the pnp's well already holds the pair higher.
+
 .. list-table::
    :header-rows: 1
 
@@ -2259,86 +2265,86 @@ split pairs have no gencell figure.
      -
      -
    * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l75
-     - 157.69 by 53.005
-     - 8358.36
+     - 157.69 by 53.1
+     - 8373.34
      - none
      -
      -
    * - follower_pair_w17p695_l86p73_mirror_w11p245_l11p09_ladder_w1p41_l2p25
-     - 176.635 by 35.645
-     - 6296.15
+     - 176.635 by 35.74
+     - 6312.93
      - none
      -
      -
    * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w0p35_l2p25
-     - 12.19 by 51.945
-     - 633.21
+     - 12.19 by 52.04
+     - 634.37
      - none
      -
      -
    * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l30
-     - 67.69 by 53.005
-     - 3587.91
+     - 67.69 by 53.1
+     - 3594.34
      - none
      -
      -
    * - follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-     - 12.19 by 53.005
-     - 646.13
+     - 12.19 by 53.1
+     - 647.29
      - none
      -
      -
    * - follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
-     - 12.45 by 85.425
-     - 1063.54
+     - 12.45 by 85.52
+     - 1064.72
      - none
      -
      -
    * - edge_array_2_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w0p35_l2p25
-     - 13.42 by 104.195
-     - 1398.30
+     - 13.42 by 104.385
+     - 1400.85
      - none
      -
      -
    * - edge_array_2_r1_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l30
-     - 136.61 by 53.005
-     - 7241.01
+     - 136.61 by 53.1
+     - 7253.99
      - none
      -
      -
    * - edge_array_4_r4_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-     - 13.42 by 212.935
-     - 2857.59
+     - 13.42 by 213.315
+     - 2862.69
      - none
      -
      -
    * - edge_array_8_r8_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-     - 13.42 by 426.175
-     - 5719.27
+     - 13.42 by 426.935
+     - 5729.47
      - none
      -
      -
    * - edge_array_32_r2_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-     - 196.27 by 106.315
-     - 20866.45
+     - 196.27 by 106.505
+     - 20903.74
      - none
      -
      -
    * - edge_array_2_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
-     - 13.68 by 171.155
-     - 2341.40
+     - 13.68 by 171.345
+     - 2344.00
      - none
      -
      -
    * - edge_array_32_r2_follower_pair_w48p8_l1_mirror_w28_l3_ladder_w1p41_l2p25_degeneration_w0p35_l2p25
-     - 200.43 by 171.155
-     - 34304.60
+     - 200.43 by 171.345
+     - 34342.68
      - none
      -
      -
    * - pixel_pair_w17p695_l86p73_mirror_w11p245_l11p09_ladder_w1p41_l2p25_window0p3_x5p7
-     - 175.765 by 35.645
-     - 6265.14
+     - 175.765 by 35.74
+     - 6281.84
      - none
      -
      -
@@ -2427,20 +2433,20 @@ split pairs have no gencell figure.
      -
      -
    * - tile_array_2x2_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635_edge_array_2_r1_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l30
-     - 190.885 by 136.61
-     - 26076.80
+     - 190.98 by 136.61
+     - 26089.78
      - none
      -
      -
    * - tile_array_4x4_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635_edge_array_4_r4_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-     - 238.995 by 236.845
-     - 56604.77
+     - 239.375 by 237.225
+     - 56785.73
      - none
      -
      -
    * - tile_array_8x8_checker_receptor_x_window1p675_x1p635_receptor_y_window1p675_x1p635_edge_array_8_r8_follower_pair_w18p3_l3_mirror_w28_l3_ladder_w1p41_l2p25
-     - 477.065 by 472.855
-     - 225582.57
+     - 477.825 by 473.615
+     - 226305.09
      - none
      -
      -

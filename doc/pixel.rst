@@ -110,8 +110,8 @@ implants and thick-oxide marker, so a change to a library cell reaches the
 pixel.
 
 The column axis is x. The tile is 26.35 µm wide, the width of the mirror
-cell, and 18.505 µm high, stacked in y as below. The heights were read from
-pixel.gds built at commit 03eff00.
+cell, and 18.6 µm high, stacked in y as below. The heights were read from
+pixel.gds built at commit 4ae2caf.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,9 @@ pixel.gds built at commit 03eff00.
      - 2.835
      - the ladder cell's ring and its implant at the tile's bottom edge
    * - ladder ring to pair ring
-     - 0.27
-     - difftap.3
+     - 0.365
+     - difftap.23 (0.18 µm) from the ladder's ring, which is thin, to the
+       pair's thick-oxide marker, which reaches 0.185 µm below the pair's ring
    * - pair cell's ring
      - 6.105
      - the pair cell (W 4.8 µm)
@@ -144,7 +145,7 @@ The parts are placed and joined as follows.
    that its body strap faces the pair, and the pnp on the right. The pnp's
    light window is flat (0.3 µm across the column axis, 5.7 µm along it), so
    the pnp is no higher than the ladder cell, and its well keeps hvi.5
-   (0.7 µm) from the pair's thick-oxide marker with 0.035 µm to spare.
+   (0.7 µm) from the pair's thick-oxide marker with 0.13 µm to spare.
 2. LO and HI run on metal 1 along the bottom sides of the ladder's and the
    pnp's rings, which carry no mcon, from the ladder's outer heads to the tile
    edges.
@@ -167,10 +168,10 @@ Area
 ----
 
 The pixel's area is the bounding box of the pixel cell (pixel.area_um2),
-487.61 µm². The breakdown below assigns every point of the tile to the first
+490.11 µm². The breakdown below assigns every point of the tile to the first
 part that covers it, in the order of the table. It was printed by
 ``$PYTHON_EXE studies/least_area/breakdown.py build/gds/pixel.gds pixel`` on
-the build of commit 03eff00, and the script's tests run in ``make
+the build of commit 4ae2caf, and the script's tests run in ``make
 study-test``.
 
 .. list-table::
@@ -181,7 +182,7 @@ study-test``.
      - Share
    * - gates
      - 283.20
-     - 58.1 %
+     - 57.8 %
    * - sources and drains
      - 9.56
      - 2.0 %
@@ -195,24 +196,25 @@ study-test``.
      - 20.02
      - 4.1 %
    * - routing (li, metal 1, metal 2 over nothing above)
-     - 43.64
-     - 8.9 %
+     - 46.02
+     - 9.4 %
    * - spacing and empty
-     - 73.81
+     - 73.93
      - 15.1 %
    * - total
-     - 487.61
+     - 490.11
      -
 
 The pixel meets pixel_area (900 µm²) and the stretch row pixel_area_stretch
-(500 µm²), and the project's row pixel_area_held holds it to 500 µm². The
-values are those of ``signoff run signoff/column.toml`` in CI at commit
-de92aab, kept as doc/data/column_values_de92aab.csv. With the mirror at
-7.5 µm the same assembly is 26.35 by 19.005 µm, 500.78 µm², just over the
-stretch row (lef/pixel.lef at commit 66e1fdf).
+(500 µm²), and the project's row pixel_area_held holds it to 500 µm², in
+``signoff run signoff/column.toml`` in CI at commit 4ae2caf. With the mirror at
+7.5 µm the same assembly is 26.35 by 19.1 µm, 503.29 µm², just over the
+stretch row (its LEF view built from the description of designs/column.toml
+with the mirror's w set to 7.5 µm, at commit 4ae2caf).
 
 Magic's gencells of the same sizes with their guard rings, the kit's pnp cell
 with the same window and two resistors for the ladder, placed side by side
-without routing, come to 619.50 µm². The pixel is 0.787 of that sum, as
-printed by ``$PYTHON_EXE studies/area_versus_magic/area_study.py`` at commit
-66ef20c (the study's own page gives the whole table).
+without routing, come to 619.50 µm², as printed by ``$PYTHON_EXE
+studies/area_versus_magic/area_study.py`` at commit 66ef20c (the study's own
+page gives the whole table). The pixel was 0.787 of that sum there, and at
+490.11 µm² it is 0.791.

@@ -18,7 +18,7 @@ Pins
 ----
 
 The pins below are those of the tile's LEF view (lef/tile.lef), a block of
-374.245 by 360.075 µm. Every light window is obstructed on li1 and metal 1 to
+374.435 by 360.265 µm. Every light window is obstructed on li1 and metal 1 to
 metal 5.
 
 .. list-table::
@@ -184,13 +184,13 @@ Floor plan
 ----------
 
 The edge arrays are folded to the receptor pitch. The follower is 12.45 by
-85.425 µm: the pair stands 50.475 µm high, and the source resistors lie in the
+85.52 µm: the pair stands 50.475 µm high, and the source resistors lie in the
 band above the ladder, as long as its halves, so that the band is no wider
 than the plain follower's. The edge-array generator places the 32 followers in
 two rows, follower i in column i / 2, and chains the ladder up the even
 columns and down the odd ones, so that the taps stay in order and the tail
 pins come out in line order along the bottom edge. The edge array is 200.43 by
-171.155 µm, 3.95 µm wider than the receptor array (196.48 µm).
+171.345 µm, 3.95 µm wider than the receptor array (196.48 µm).
 
 The x edge array lies below the receptor array, mirrored about the x axis so
 that its tail pins face up, and the y edge array lies to its left, turned a
@@ -223,16 +223,16 @@ build/gds doc/pictures tile tile:160,160,190,190:tile_corner``.
      - 196.48 by 181.12
      - 35586
    * - edge array, each
-     - 200.43 by 171.155
-     - 34305
+     - 200.43 by 171.345
+     - 34343
    * - tile
-     - 374.245 by 360.075
-     - 134756
+     - 374.435 by 360.265
+     - 134896
 
-The tile's bounding box is 134756 µm², 131.6 µm² a receptor against the goal
+The tile's bounding box is 134896 µm², 131.7 µm² a receptor against the goal
 tile_area_per_receptor of 150 µm². The receptors fill 26.4 % of it and the
-edge arrays 50.9 %. The sizes are those of the LEF views and of the tile's GDS
-built at commit 79067c5.
+edge arrays 50.9 %. The sizes are those of the LEF views built at commit
+4ae2caf.
 
 Netlist
 -------
@@ -277,8 +277,8 @@ LVS refuses it on two nets, one with 17 emitters and one with 15.
 Figures
 -------
 
-The figures below are those of ``signoff run signoff/tile.toml -v`` at commit
-79067c5 on the extracted tile, run from a ``make build`` of that commit. The
+The figures below are those of ``signoff run signoff/tile.toml -v`` in CI at
+commit 4ae2caf on the extracted tile. The
 run passed drc, lvs, pex, lef, the committed LEF view's rebuilt check and the
 fault, and every row of the specification but the three of the calibration,
 which stand in signoff/pending. The y figures equal the x figures to 1e-6 or
@@ -330,7 +330,7 @@ better at every corner.
    * - ff_hot
      - 0.4853
      - 1.223
-     - 0.064
+     - 0.063
      - 0.7973
      - 0.301
      - 612 to 3851
@@ -341,13 +341,13 @@ the centred spot. least_base_v is the least base voltage of any receptor over
 every sweep of the run, which the row receptor_base_margin holds at 0 V or
 more. It is least at ss_cold.
 
-Under 40 mismatch samples at tt, x_mean_deviation_pct is 1.432 % and
-y_mean_deviation_pct 1.314 % at mean + 3σ, which meet x_mean_deviation_mc and
-y_mean_deviation_mc (2 %). sweep_spread_pct is 0.506 % at mean + 3σ, which
+Under 40 mismatch samples at tt, x_mean_deviation_pct is 1.331 % and
+y_mean_deviation_pct 1.393 % at mean + 3σ, which meet x_mean_deviation_mc and
+y_mean_deviation_mc (2 %). sweep_spread_pct is 0.513 % at mean + 3σ, which
 misses the stretch row tile_sweep_spread_mc (0.3 %); the five sweeps share
 their followers and differ only in the receptors under the spot. The spec step
-of the run took 691 s on this machine with other runs beside it. The run met
-tile_area_per_receptor at 131.6 µm² and caught receptor_axis_swapped in LVS.
+of the run took 841 s on this machine with other runs beside it. The run met
+tile_area_per_receptor at 131.7 µm² and caught receptor_axis_swapped in LVS.
 
 Slope over the corners
 ----------------------
