@@ -481,8 +481,9 @@ commit 03eff00 passed each in DRC, LVS, extraction and the LEF check.
      - Every follower and pixel of the flat window broke difftap.23: the
        pair's thick oxide stood 0.085 µm from the ladder's thin ring, where
        the rule asks 0.18 µm. The column broke it 32 times and the tile 64
-       times. signoff passed them, because neither the kit's KLayout deck
-       that it runs nor Magic's rules hold difftap.23.
+       times. signoff passed them: its KLayout run reported nothing, and
+       Magic's rules space thin from thick diffusion by 0.36 µm but a tap
+       not at all.
      - high
      - The pair stands its thick oxide's margin plus difftap.23 above the
        band's thin rings, the ladder's and the pnp's, which adds 0.095 µm to

@@ -1,7 +1,8 @@
-// difftap.23: thick oxide (hvi) keeps 0.18 um from every diffusion and tap outside it. Neither the
-// kit's KLayout deck that signoff runs nor Magic's rules hold it, so this test stands in for it over
-// every cell of the project's three descriptions. A diffusion or tap that lies partly in thick oxide
-// is a straddle (difftap.21), which this test does not look for.
+// difftap.23: thick oxide (hvi) keeps 0.18 um from every diffusion and tap outside it. signoff passed
+// cells that broke it by a thin tap: its KLayout run reported nothing, and Magic's rules space thin
+// from thick diffusion (difftap.22 + difftap.23) but hold no such space for a tap. This test stands in
+// for the rule over every cell of the project's three descriptions. A diffusion or tap that lies
+// partly in thick oxide is a straddle (difftap.21), which this test does not look for.
 
 use std::path::{Path, PathBuf};
 
