@@ -335,12 +335,8 @@ The run quoted is ``signoff run signoff/tile.toml -v`` at commit 79067c5.
        s to 270 s of processor time a sample, against about 40 s for the
        plain follower). The spec step of the run above took 691 s on this
        machine with other runs beside it. Open until a CI run on 2 cores
-       gives the time. The benches' ngspice took OpenMP's two threads a run,
-       so two runs on two cores each ran about three times as long; each
-       bench now sets one thread (commit b0eb8ea).
-     - CI time, given in the closing note of the issue with its run. CI
-       pinned to 2 cores took 3716 s at a427418, before the benches set one
-       thread.
+       gives the time.
+     - CI time, given in the closing note of the issue with its run.
    * - E3
      - The diode follower's two-row fold would make the tile about 164 µm²
        a receptor against the goal of 150.
