@@ -6,9 +6,6 @@ vhigh t32 0 3.8
 xdut t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 0 ladder_w1p41_l2p25_s32
 
 .control
-* one thread a run: two runs that share two cores and take OpenMP's default of two threads each
-* run about three times as long
-set num_threads=1
 op
 let span = v(t32) - v(t0)
 if length(span) = 1

@@ -81,9 +81,6 @@ bph31 ph31 0 i = light(31)
 bph31_model ph31_model 0 i = light(31)
 
 .control
-* one thread a run: two runs that share two cores and take OpenMP's default of two threads each
-* run about three times as long
-set num_threads=1
 * mean mode, 100 mV span
 dc vcentre -11.2 11.2 0.2
 let position = v(centre)

@@ -45,9 +45,6 @@ bph30 ph30 0 i = {photocurrent}*(1 + 32/6*max(0, min(15, v(centre)+3) - max(14, 
 bph31 ph31 0 i = {photocurrent}*(1 + 32/6*max(0, min(16, v(centre)+3) - max(15, v(centre)-3)))
 
 .control
-* one thread a run: two runs that share two cores and take OpenMP's default of two threads each
-* run about three times as long
-set num_threads=1
 * the sweep runs past both ends of the column, the fit takes the central 70 % (points 44 to 156)
 dc vcentre -20 20 0.2
 let position = v(centre)

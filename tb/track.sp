@@ -46,9 +46,6 @@ bph30 ph30 0 i = {photocurrent}*(1 + 32/6*max(0, min(15, v(centre)+3) - max(14, 
 bph31 ph31 0 i = {photocurrent}*(1 + 32/6*max(0, min(16, v(centre)+3) - max(15, v(centre)-3)))
 
 .control
-* one thread a run: two runs that share two cores and take OpenMP's default of two threads each
-* run about three times as long
-set num_threads=1
 * mean mode, 100 mV span
 dc vcentre -11.2 11.2 0.2
 let position = v(centre)

@@ -113,14 +113,7 @@ def sweep(axis, what, body, indent="", first=False):
 
 
 def control():
-    lines = [
-        ".control",
-        "* one thread a run: two runs that share two cores and take OpenMP's default of two threads each",
-        "* run about three times as long",
-        "set num_threads=1",
-        f"let row_number = vector({SIZE})",
-        "",
-    ]
+    lines = [".control", f"let row_number = vector({SIZE})", ""]
     lines += ["* mean mode, 100 mV span, x with the spot centred on y"]
     lines += sweep("x", "mean-mode sweep along x", fit("x", "mean") + [
         "  setplot const",
