@@ -54,8 +54,9 @@ run by hand in ngspice on one core with signoff's .spiceinit, took 11.7 s
 whole and 4.9 s with the 100 mV sweep alone.
 
 The figures below are those of ``signoff run signoff/column.toml`` in CI at
-commit de92aab on the extracted column, with a background of 2 nA a pixel.
-Its spec/values.csv is kept as doc/data/column_values_de92aab.csv.
+commit 337403e on a clean clone, on the extracted column of the layout of
+commit 4ae2caf, with a background of 2 nA a pixel. Its spec/values.csv is kept
+as doc/data/column_values_337403e.csv.
 
 .. list-table::
    :header-rows: 1
@@ -131,18 +132,18 @@ same run.
    * - Corner
      - mean_deviation_pct, mean + 3σ
    * - tt
-     - 1.251 %
+     - 1.530 %
    * - ss_cold
-     - 1.314 %
+     - 1.618 %
    * - ss_hot
-     - 1.169 %
+     - 1.411 %
    * - ff_cold
-     - 1.332 %
+     - 1.653 %
    * - ff_hot
-     - 1.222 %
+     - 1.481 %
 
 The mean-mode slope under mismatch (the project's row mean_slope_mc) spreads
-to 0.427 to 0.481 at ss_hot and 0.515 to 0.577 at ff_cold at mean ∓ 3σ,
+to 0.432 to 0.480 at ss_hot and 0.520 to 0.576 at ff_cold at mean ∓ 3σ,
 outside 0.45 to 0.55, in the same run. The row stands in signoff/pending as
 out of reach by sizing, and Mean-mode slope under mismatch gives the study
 behind it.

@@ -89,20 +89,22 @@ Every row of the specification, with the least, typical (tt) and greatest
 value over the corners on the extracted column. For the rows taken under
 mismatch the value is mean + 3σ of 40 samples at each corner. The table is
 written by doc/characteristics.py from the spec/values.csv that ``signoff run
-signoff/column.toml`` left in CI at commit de92aab, kept as
-doc/data/column_values_de92aab.csv::
+signoff/column.toml`` left in CI at commit 337403e on a clean clone, whose
+layout is that of commit 4ae2caf, kept as
+doc/data/column_values_337403e.csv::
 
-   python3 doc/characteristics.py doc/data/column_values_de92aab.csv \
-       --run "spec/values.csv of signoff run signoff/column.toml at commit de92aab (CI on 2 cores)"
+   python3 doc/characteristics.py doc/data/column_values_337403e.csv \
+       --run "spec/values.csv of signoff run signoff/column.toml at commit 337403e (CI on 8 cores)"
 
 .. include:: data/characteristics.rst
 
 The stretch rows (pixel_area_stretch, mean_slope_light and mean_offset) are
 printed but gate nothing. The pixel meets pixel_area_stretch. mean_slope_light
 and mean_offset are missed at some corners, as the light band and the offset
-below show. The mean-mode slope under mismatch spreads to 0.427 to 0.481 at
-ss_hot and 0.515 to 0.577 at ff_cold at mean ∓ 3σ of 40 samples, wider than
-0.45 to 0.55, and stands as the project's open row mean_slope_mc.
+below show. In the same run the mean-mode slope under mismatch spreads to
+0.432 to 0.480 at ss_hot and 0.520 to 0.576 at ff_cold at mean ∓ 3σ of 40
+samples, wider than 0.45 to 0.55, and stands as the project's open row
+mean_slope_mc.
 
 Area and abstract
 -----------------
